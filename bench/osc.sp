@@ -1,0 +1,106 @@
+oscillator range over bands and integral codes
+.include ../spice/pll_ring.spice
+.include ../spice/pll_bias.spice
+.include ../spice/pll_dac.spice
+.include ../spice/pll_vi.spice
+.include ../spice/pll_div2.spice
+.include ../spice/pll_div.spice
+.include ../spice/pll_outbuf.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param band=0 code=0
+.param bit0={band-2*floor(band/2)} bit1={floor(band/2)-2*floor(band/4)} bit2={floor(band/4)}
+
+vdd vdd 0 {vdd}
+vsense vdd vddring 0
+ven en 0 {vdd}
+xbias vdd 0 en ibcp ibdac ibvi vbp vbpc vbn vbnc vref pll_bias
+xdcp ibcp ibcp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the pump's input diode
+
+* integral code, all bits at 0 or all at 1, through kit drivers
+vcode ncode 0 {vdd*(1-code)}
+xd9 ncode 0 0 vdd vdd c9 sky130_fd_sc_hd__inv_1
+xd8 ncode 0 0 vdd vdd c8 sky130_fd_sc_hd__inv_1
+xd7 ncode 0 0 vdd vdd c7 sky130_fd_sc_hd__inv_1
+xd6 ncode 0 0 vdd vdd c6 sky130_fd_sc_hd__inv_1
+xd5 ncode 0 0 vdd vdd c5 sky130_fd_sc_hd__inv_1
+xd4 ncode 0 0 vdd vdd c4 sky130_fd_sc_hd__inv_1
+xd3 ncode 0 0 vdd vdd c3 sky130_fd_sc_hd__inv_1
+xd2 ncode 0 0 vdd vdd c2 sky130_fd_sc_hd__inv_1
+xd1 ncode 0 0 vdd vdd c1 sky130_fd_sc_hd__inv_1
+xd0 ncode 0 0 vdd vdd c0 sky130_fd_sc_hd__inv_1
+xdac vdd 0 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 ibdac vbpc iin pll_dac
+
+* proportional path at rest
+xvi vdd 0 vref vref ibvi vbpc iin pll_vi
+
+* band code
+vb0 nb0 0 {vdd*(1-bit0)}
+vb1 nb1 0 {vdd*(1-bit1)}
+vb2 nb2 0 {vdd*(1-bit2)}
+xdb0 nb0 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_1
+xdb1 nb1 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_1
+xdb2 nb2 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_1
+
+xring vddring 0 band2 band1 band0 iin vbp vbpc ck ckb pll_ring
+
+* loads
+xdiv2 vdd 0 ck ckb en ck2 ck2b pll_div2
+xdiv vdd 0 ck2 vdd 0 en fb pll_div
+cfb fb 0 10f
+xout vdd 0 ck ckb en clkout pll_outbuf
+cload clkout 0 0.5p
+cwiin iin 0 15f
+cwck ck 0 8f
+cwckb ckb 0 8f
+cwck2 ck2 0 4f
+
+.ic v(xring.ring1)=0
+
+.control
+set num_threads=1
+set flo = ( )
+set fhi = ( )
+
+* band sweep at both ends of the integral code
+foreach k 0 1
+  alterparam code=$k
+  if $k = 0
+    set tag = lo
+  else
+    set tag = hi
+  end
+  foreach b 0 1 2 3 4 5 6 7
+    alterparam band=$b
+    reset
+    tran 20p 70n
+    meas tran tstart when v(ck)=0.9 rise=1 td=30n
+    meas tran tstop when v(ck)=0.9 rise=21 td=30n
+    let fmhz = 20/(tstop-tstart)/1e6
+    echo "f_b{$b}_{$tag}_mhz = $&fmhz"
+    if $k = 0
+      set flo = ( $flo $&fmhz )
+    else
+      set fhi = ( $fhi $&fmhz )
+    end
+  end
+end
+
+* top point, band 7 and code 1023
+meas tran viinmax avg v(iin) from=30n to=70n
+echo "v_iin_max = $&viinmax"
+
+* range and overlap
+compose vlo values $flo
+compose vhi values $fhi
+let overlap = (vhi[0,6] - vlo[1,7]) / (vhi[1,7] - vlo[1,7]) * 100
+let overlapmin = vecmin(overlap)
+let flow = vlo[0]
+let fhigh = vhi[7]
+let kdac = (vhi[4] - vlo[4]) / 1023 * 1000
+echo "f_low_mhz = $&flow"
+echo "f_high_mhz = $&fhigh"
+echo "overlap_pct = $&overlapmin"
+echo "k_dac_b4_khz = $&kdac"
+.endc
+.end

@@ -1,0 +1,153 @@
+`timescale 1ns/1ps
+
+module pll_lock #(
+  parameter int WINDOW_LOG2   = 6,
+  parameter int BALANCE_LIMIT = 32,
+  parameter int COUNT_WIDTH   = 8
+) (
+  input  logic ref_clk,
+  input  logic fb_clk,
+  input  logic reset_n,
+  input  logic enable,
+  input  logic restart,
+  input  logic early,
+  input  logic clamp,
+  output logic lock,
+  output logic loss_of_lock
+);
+
+  localparam int WINDOW = 1 << WINDOW_LOG2;
+  localparam int TALLY_WIDTH = WINDOW_LOG2 + 1;
+
+  // feedback edge counter
+  logic [COUNT_WIDTH-1:0] fb_binary;
+  logic [COUNT_WIDTH-1:0] fb_binary_next;
+  logic [COUNT_WIDTH-1:0] fb_gray;
+
+  assign fb_binary_next = fb_binary + 1'b1;
+
+  always_ff @(posedge fb_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      fb_binary <= '0;
+      fb_gray   <= '0;
+    end else begin
+      fb_binary <= fb_binary_next;
+      fb_gray   <= fb_binary_next ^ (fb_binary_next >> 1);
+    end
+  end
+
+  // synchroniser into the reference domain
+  logic [COUNT_WIDTH-1:0] gray_meta;
+  logic [COUNT_WIDTH-1:0] gray_sync;
+  logic [COUNT_WIDTH-1:0] count_now;
+
+  always_ff @(negedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      gray_meta <= '0;
+      gray_sync <= '0;
+    end else begin
+      gray_meta <= fb_gray;
+      gray_sync <= gray_meta;
+    end
+  end
+
+  always_comb begin
+    for (int i = 0; i < COUNT_WIDTH; i++)
+      count_now[i] = ^(gray_sync >> i);
+  end
+
+  // window tallies
+  logic [WINDOW_LOG2-1:0] phase;
+  logic [COUNT_WIDTH-1:0] count_start;
+  logic [TALLY_WIDTH-1:0] early_tally;
+  logic [TALLY_WIDTH-1:0] late_tally;
+  logic                   unknown_seen;
+  logic                   clamp_seen;
+  logic                   good_previous;
+  logic [TALLY_WIDTH-1:0] early_total;
+  logic [TALLY_WIDTH-1:0] late_total;
+  logic                   unknown_total;
+
+  // An unknown decision (simulation only) counts as neither early nor late
+  // and spoils the window for lock.
+  always_comb begin
+    early_total   = early_tally;
+    late_total    = late_tally;
+    unknown_total = unknown_seen;
+    case (early)
+      1'b1:    early_total = early_tally + 1'b1;
+      1'b0:    late_total  = late_tally + 1'b1;
+      default: unknown_total = 1'b1;
+    endcase
+  end
+
+  // window verdict
+  logic [COUNT_WIDTH-1:0] count_error;
+  logic [COUNT_WIDTH-1:0] error_size;
+  logic [TALLY_WIDTH-1:0] imbalance;
+  logic                   count_good;
+  logic                   balance_good;
+  logic                   window_good;
+  logic                   slip;
+
+  assign count_error  = count_now - count_start - COUNT_WIDTH'(WINDOW);
+  assign error_size   = count_error[COUNT_WIDTH-1] ? -count_error : count_error;
+  assign imbalance    = (early_total > late_total) ? early_total - late_total
+                                                   : late_total - early_total;
+  assign count_good   = error_size <= 1;
+  assign balance_good = (imbalance <= TALLY_WIDTH'(BALANCE_LIMIT)) && !unknown_total;
+  assign window_good  = count_good && balance_good && !clamp_seen && !clamp;
+
+  // Once locked the count is exact, because the counter is read half a period
+  // away from the feedback edges. A single missing edge is then a slip,
+  // although a count within one is accepted while lock is being gained.
+  assign slip = (error_size >= 2) || (lock && error_size != 0);
+
+  always_ff @(negedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      phase         <= '0;
+      count_start   <= '0;
+      early_tally   <= '0;
+      late_tally    <= '0;
+      unknown_seen  <= 1'b0;
+      clamp_seen    <= 1'b0;
+      good_previous <= 1'b0;
+      lock          <= 1'b0;
+      loss_of_lock  <= 1'b0;
+    end else if (restart || !enable) begin
+      phase         <= '0;
+      count_start   <= count_now;
+      early_tally   <= '0;
+      late_tally    <= '0;
+      unknown_seen  <= 1'b0;
+      clamp_seen    <= 1'b0;
+      good_previous <= 1'b0;
+      lock          <= 1'b0;
+      if (restart)
+        loss_of_lock <= 1'b0;
+    end else begin
+      phase <= phase + 1'b1;
+      if (phase == '1) begin
+        count_start   <= count_now;
+        early_tally   <= '0;
+        late_tally    <= '0;
+        unknown_seen  <= 1'b0;
+        clamp_seen    <= 1'b0;
+        good_previous <= window_good && !slip;
+        lock          <= window_good && !slip && good_previous;
+        if (slip)
+          loss_of_lock <= 1'b1;
+      end else begin
+        early_tally  <= early_total;
+        late_tally   <= late_total;
+        unknown_seen <= unknown_total;
+        clamp_seen   <= clamp_seen || clamp;
+      end
+      if (clamp) begin
+        lock         <= 1'b0;
+        loss_of_lock <= 1'b1;
+      end
+    end
+  end
+
+endmodule

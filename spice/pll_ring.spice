@@ -1,0 +1,78 @@
+.subckt pll_ring VDD VSS BAND2 BAND1 BAND0 IIN VBP VBPC CK CKB
+
+* base source
+xpbase nbase VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=45 $ 45 unit cells, 450 uA
+xcbase IIN VBPC nbase VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=45 $ unit cascode
+
+* band bank
+xpband0 nband0 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 $ 100 uA, two thirds of the dac span
+xcband0 IIN gband0 nband0 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10
+xpband1 nband1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20
+xcband1 IIN gband1 nband1 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20
+xpband2 nband2 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=40
+xcband2 IIN gband2 nband2 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=40
+
+* band switches
+* a band cell is turned off by pulling its cascode gate to VDD, so VBP and
+* the flicker-critical source gates are never switched
+xsn0 gband0 BAND0 VBPC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nmos pass, VBPC sits well below VDD - Vtn
+xsp0 gband0 BAND0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static gate, minimum size
+xsn1 gband1 BAND1 VBPC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsp1 gband1 BAND1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsn2 gband2 BAND2 VBPC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsp2 gband2 BAND2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ring
+* the pmos is kept at 0.18 um because at 0.3 um its threshold holds IIN above
+* 1.25 V before the ring reaches 1 GHz
+xrn1 ring2 ring1 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 $ 2x min length for flicker
+xrp1 ring2 ring1 IIN IIN sky130_fd_pr__pfet_01v8 W=4 L=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=28 $ wide enough for IIN under 1.25 V at 1.5 mA
+xrn2 ring3 ring2 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+xrp2 ring3 ring2 IIN IIN sky130_fd_pr__pfet_01v8 W=4 L=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=28
+xrn3 ring1 ring3 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+xrp3 ring1 ring3 IIN IIN sky130_fd_pr__pfet_01v8 W=4 L=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=28
+
+* level restorer
+* ring1 and ring2 are one stage apart, so the latch on shift1 and shift2 makes
+* both halves switch together and centres the duty cycle
+xln1 shift1 ring1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with the 1.2 um pmos, trips near the ring's mid-swing
+xlp1 shift1 ring1 VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xln2 shift2 ring2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlp2 shift2 ring2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xln3 dummy ring3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal load on the third node
+xlp3 dummy ring3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+
+xkn1 shift2 shift1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ latch weaker than the shifters
+xkp1 shift2 shift1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkn2 shift1 shift2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xkp2 shift1 shift2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output drivers
+xon1 CK shift1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ about 25 fF of divider and buffer input
+xop1 CK shift1 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xon2 CKB shift2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xop2 CKB shift2 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* wiring
+cw_iin IIN VSS 20f
+cw_vbp VBP VSS 15f
+cw_vbpc VBPC VSS 15f
+cw_nbase nbase VSS 8f
+cw_nband0 nband0 VSS 1f
+cw_nband1 nband1 VSS 3f
+cw_nband2 nband2 VSS 6f
+cw_gband0 gband0 VSS 1f
+cw_gband1 gband1 VSS 2f
+cw_gband2 gband2 VSS 4f
+cw_ring1 ring1 VSS 6f
+cw_ring2 ring2 VSS 6f
+cw_ring3 ring3 VSS 6f
+cw_shift1 shift1 VSS 1f
+cw_shift2 shift2 VSS 1f
+cw_dummy dummy VSS 0.5f
+cw_ck CK VSS 3f
+cw_ckb CKB VSS 3f
+cw_band0 BAND0 VSS 2f
+cw_band1 BAND1 VSS 2f
+cw_band2 BAND2 VSS 2f
+.ends pll_ring

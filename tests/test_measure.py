@@ -1,0 +1,139 @@
+import math
+
+import numpy as np
+import pytest
+
+from cordon import measure
+
+
+def square(frequency, stop, delay=0.0, points=40):
+    """A trapezoid clock from 0 to 1 V with 10 % edges, sampled finely."""
+    period = 1 / frequency
+    time = np.linspace(0, stop, int(stop / period * points) + 1)
+    phase = ((time - delay) / period) % 1
+    value = np.clip(np.minimum(phase, 0.5 - phase + 0.05) / 0.05, 0, 1)
+    value[time < delay] = 0
+    return time, value
+
+
+def test_rising_crossings_of_a_ramp():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 0.0, 1.0])
+    assert measure.crossings(time, value, 0.25) == pytest.approx([0.25, 2.25])
+    assert measure.crossings(time, value, 0.25, "fall") == pytest.approx([1.75])
+
+
+def test_crossings_reject_garbled_waveforms():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1, 2], [0, 1], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1, 2], [0, math.nan, 1], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 2, 1], [0, 1, 0], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([], [], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1], [0, 1], 0.5, "both")
+
+
+def test_clock_period_from_crossings():
+    time, value = square(50e6, 400e-9, delay=3e-9)
+    edges = measure.crossings(time, value, 0.5)
+    assert measure.mean_period(edges) == pytest.approx(20e-9, rel=1e-6)
+
+
+def test_phase_error_sign_and_size():
+    reference = np.arange(10) * 20e-9
+    late = reference + 30e-12
+    times, errors = measure.phase_errors(reference, late, 20e-9)
+    assert errors == pytest.approx(np.full(10, 30e-12))
+    times, errors = measure.phase_errors(reference, reference - 45e-12, 20e-9)
+    assert errors == pytest.approx(np.full(10, -45e-12))
+
+
+def test_phase_error_skips_reference_edges_without_feedback():
+    reference = np.arange(10) * 20e-9
+    feedback = reference[5:] + 1e-9
+    times, errors = measure.phase_errors(reference, feedback, 20e-9)
+    assert times == pytest.approx(reference[5:])
+    assert errors == pytest.approx(np.full(5, 1e-9))
+
+
+def test_phase_error_rejects_missing_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors([], [1e-9], 20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors([1e-9], [math.nan], 20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.last_cycles([0, 1], [1e-12, 2e-12], 10)
+
+
+def test_static_error_is_the_mean_magnitude():
+    assert measure.static_error([10e-12, 30e-12]) == pytest.approx(20e-12)
+    assert measure.static_error([-10e-12, -30e-12]) == pytest.approx(20e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.static_error([])
+
+
+def test_worst_error_in_both_orders():
+    assert measure.worst_error([5e-12, -80e-12, 60e-12]) == pytest.approx(-80e-12)
+    assert measure.worst_error([60e-12, -80e-12, 5e-12]) == pytest.approx(-80e-12)
+    assert measure.worst_error([-60e-12, 80e-12]) == pytest.approx(80e-12)
+    assert measure.worst_error([80e-12, -60e-12]) == pytest.approx(80e-12)
+
+
+def test_lock_needs_all_three_conditions():
+    output = np.arange(201) * 1e-9
+    errors = np.full(10, 20e-12)
+    assert measure.is_locked(errors, output, 1e-9, True)
+    assert not measure.is_locked(errors, output, 1e-9, False)
+    assert not measure.is_locked(np.append(errors, 101e-12), output, 1e-9, True)
+    assert not measure.is_locked(np.append(errors, -101e-12), output, 1e-9, True)
+    assert not measure.is_locked(errors, output * 1.002, 1e-9, True)
+    assert not measure.is_locked(errors, output, 2e-9, True)
+    with pytest.raises(measure.MeasureError):
+        measure.is_locked([], output, 1e-9, True)
+
+
+def test_spur_of_a_known_modulation():
+    carrier, reference, amplitude = 1e9, 50e6, 2e-12
+    index = np.arange(201)
+    edges = index / carrier + amplitude * np.sin(2 * math.pi * reference * index / carrier + 0.3)
+    beta = 2 * math.pi * carrier * amplitude
+    expected = 20 * math.log10(beta / 2)
+    assert measure.spur_dbc(edges, reference) == pytest.approx(expected, abs=0.05)
+    doubled = index / carrier + 2 * amplitude * np.sin(2 * math.pi * reference * index / carrier)
+    assert measure.spur_dbc(doubled, reference) == pytest.approx(expected + 6.02, abs=0.05)
+
+
+def test_spur_ignores_other_frequencies():
+    carrier, reference = 1e9, 50e6
+    index = np.arange(201)
+    edges = index / carrier + 2e-12 * np.sin(2 * math.pi * 2 * reference * index / carrier)
+    assert measure.spur_dbc(edges, reference) < -80
+
+
+def test_spur_over_a_broken_number_of_periods():
+    carrier, reference, amplitude = 1e9, 50e6, 2e-12
+    index = np.arange(187)
+    edges = index / carrier + amplitude * np.sin(2 * math.pi * reference * index / carrier + 1.0)
+    expected = 20 * math.log10(math.pi * carrier * amplitude)
+    assert measure.spur_dbc(edges, reference) == pytest.approx(expected, abs=0.1)
+
+
+def test_spur_needs_two_reference_periods():
+    with pytest.raises(measure.MeasureError):
+        measure.spur_dbc(np.arange(31) * 1e-9, 50e6)
+    with pytest.raises(measure.MeasureError):
+        measure.spur_dbc([0.0, 1e-9], 50e6)
+
+
+def test_power_of_a_known_current():
+    time = np.linspace(0, 100e-9, 1001)
+    current = np.where(time < 50e-9, -1e-3, -3e-3)
+    assert measure.average_power(time, current, 1.8, 0, 100e-9) == pytest.approx(3.6e-3, rel=1e-2)
+    assert measure.average_power(time, current, 1.8, 60e-9, 100e-9) == pytest.approx(5.4e-3, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(time, current, 1.8, 50e-9, 200e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(time, current[:-1], 1.8, 0, 50e-9)
