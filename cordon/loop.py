@@ -29,6 +29,7 @@ REF_DRIVER_DELAY = 70e-12
 PHASE_STEP = 300e-12
 STEP_AT = 3.5e-6
 STOP = 6e-6
+LOOP_MINUTES = 85
 TUNE_STOP = 120e-9
 TUNE_FROM = 50e-9
 RING_KICK = "xtop.xring.ring1"
@@ -129,21 +130,17 @@ def tune(corner, folder, seed):
         band += step
     code = int(round(min(max(guess, 0), 1023)))
     lsb = PLANNED_LSB
-    # secant steps on the two measured codes nearest the target, since f(code) bends
-    for _ in range(4):
+    # secant steps against the farthest code measured in the band, since a step of a few
+    # codes is within the measurement's noise of one to two LSBs
+    for _ in range(2):
         code = min(max(code, 0), 1023)
         error = frequency(code) - TARGET
-        measured = sorted((other for (other_band, other) in tried if other_band == band), key=lambda other: abs(other - code))
-        if len(measured) > 1:
-            near = measured[1]
-            lsb = (frequency(code) - frequency(near)) / (code - near)
-        if abs(error) <= lsb or lsb <= 0:
+        far = max((other for (other_band, other) in tried if other_band == band), key=lambda other: abs(other - code))
+        if far != code:
+            lsb = (frequency(code) - frequency(far)) / (code - far)
+        if abs(error) <= 2 * lsb or lsb <= 0:
             break
         code = min(max(int(round(code - error / lsb)), 0), 1023)
-    # the gain comes from the widest span measured, since a one-code step is within the measurement's noise
-    far = max((other for (other_band, other) in tried if other_band == band), key=lambda other: abs(other - code))
-    if far != code:
-        lsb = (frequency(code) - frequency(far)) / (code - far)
     if lsb <= 0:
         raise spice.SimulationError(f"the ring does not speed up with the integral code at band {band}")
     exact = code - (frequency(code) - TARGET) / lsb
@@ -223,7 +220,7 @@ def main():
     (run_folder / "reference.inc").write_text(reference_source(corner.vdd, edges, STOP))
     (run_folder / "controls.inc").write_text(logic_controls(run_folder, corner.vdd, band, accumulator, m, k) + seed)
     deck = spice.compose(corner, DECK, run_folder, f".param tstop={STOP:g}")
-    text, cpu, points, wall = spice.run(deck, run_folder, minutes=40)
+    text, cpu, points, wall = spice.run(deck, run_folder, minutes=LOOP_MINUTES)
     waves = spice.read_waves(run_folder / "waves.txt")
     figures, _ = measure_loop(waves, corner.vdd)
     for name, value in figures.items():

@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The dividers were rated below the ring's reachable frequency.
      - moderate
      - Both dividers rated at 1.1 times the ring's frequency at band 7, code 1023 and the V-to-I at its output limit.
-     - The ``div`` bench at its rated input frequency.
+     - The row ``divider_count`` (the ``div`` bench at 1.45 GHz, every corner).
    * - 10
      - After a calibration at -40 degrees and 1.71 V with a preset near code 100, heating to 125 degrees and 1.89 V can drive the accumulator to its clamp and lose lock in a running core clock.
      - serious
@@ -70,8 +70,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 12
      - No run checks the transistor divider at N = 16 or 18, so a decoding slip could lock at the wrong frequency with the lock flag set.
      - serious
-     - The ``div`` bench counts all three ratios at the rated input frequency.
-     - The ``div`` bench (all three ratios); the count after enable at every corner is pending.
+     - Both dividers are rated at 1.45 GHz in, 1.1 times the ring's highest frequency (1313 MHz at ff_cold), and counted at all three ratios from the first period after enable.
+     - The row ``divider_count`` of the project's configuration, on the ``div`` bench at every corner.
    * - 13
      - Acquisition can end its eightfold gain at the first reversal with the frequency still wrong, and 8 fractional bits truncate the step at a fast corner, so cold start can pass 100 us.
      - serious

@@ -23,6 +23,21 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 - **V-to-I rest current 80 uA, not 100 uA.** Drain mismatch of the 1:4 mirror at L = 0.5 and a tail at 0.21 V against its diode at 0.69 V. Fix: a replica cascode on the diode side, a wider and longer tail, and an output device of 4.16 times.
 - **IB_VI node at 0.45 V,** below the bias sink's compliance. Fix: diode W = 8 um, which raises the node to 0.61 V.
 
+## pll_pfd and pll_cp
+
+- **Reset of 253 to 426 ps at tt.** A NOR, two delay inverters and minimum drivers into the pump's switch gates. Fix: no delay chain, a wider NOR pull-up and stronger output drivers, giving 117 ps.
+- **Detector one cycle slipped in its bench.** The operating point left a precharged flip-flop in an ambiguous state. Fix: the benches start both hold nodes high by .ic, as a reset would.
+- **Pump at code 38 instead of 26.** The TRIM pins were wired in reversed bit order. Fix: rewired as TRIM5 to TRIM0.
+- **Pump at 102 uA and 5.4 uA with EN low.** Internal nodes named trim0 to trim5 were the same nets as the ports TRIM0 to TRIM5, because ngspice ignores case. Fix: renamed them.
+- **Up current 1.3 % below down.** The NMOS copy and the PMOS source sat at lower drain voltages than their diodes. Fix: a wider PMOS diode and a source 0.6 % wider, leaving -1.4 % at worst at ff_cold.
+- **Loop run near 30 minutes.** The first pump (51 transistors) and PFD (32) dominated the cost of a time step with the DAC and dividers. Fix: the trim current is built once near VSS and mirrored, with one switch per bit, and the PFD's outputs take one inverter each, giving 30 and 24 transistors.
+
+## pll_div2 and pll_div
+
+- **Divide-by-9 counted 8.** Charge sharing in the first flip-flop's complex gate pulled its dynamic node up while Q switched in the clock-high phase. Fix: the clock PMOS sits next to the dynamic node.
+- **Held-high outputs dipped to 1.07 V on each clock rise.** The output stage pulled down until the precharged node fell. Fix: stronger precharged-stage NMOS and a weaker output-stage NMOS, leaving a 1.31 V dip at tt.
+- **No four-flip-flop divide-by-8, 9 and 10 with single-stage gates.** An exhaustive search of next-state functions for inverting TSPC flip-flops found none with one output edge a period. Fix: a five-flip-flop Johnson counter with skip logic, at 79 transistors for both dividers.
+
 ## pll_bbpd
 
 - **Systematic offset of 90 ps at tt.** A two-inverter REF buffer (80 ps) plus the latch aperture, because a full-swing FB keeps the latch open until it regenerates. Fix: REF drives the tail and precharge directly, and the FB path delay is matched to the aperture.
