@@ -59,5 +59,5 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 - **Tuning curve bent by a stuck bias.** ngspice's operating point fought the .ic that held each control driver's output against its input, ended true gmin stepping in a non-physical state with the bias off, and f(code) then looked bent by a factor of two. Fix: each logic output reaches its kit driver through the 20 kOhm output resistance of its register, and the .ic holds the driver's input, so the operating point converges without a fight. The bias nodes are also seeded with .nodeset from the bias block's own operating point.
 - **Lone FB edge before the first REF edge.** The divider's first edge came 0.8 ns into the run, before any REF edge, so DN stayed on for a whole period and the loop started 1.6 ns out. Fix: the first REF edge is placed 0.5 ns ahead of the first FB edge.
 
-- **Loop run over 30 minutes a corner.** The kit's transistor model carries a body-resistance network and drain and source resistances, so each of the loop's 365 transistors adds five internal nodes, and a time step costs about 15 us of CPU per transistor. At 50 steps a cycle the 6 us run took 46 minutes of CPU at tt with three corners running at once. Attempts: a slimmer pump and PFD (29 fewer transistors), two instead of five tuning runs, and KLU with bypass. A 40 ps step (25 a cycle) saved only 40 % of the CPU, because each step then took more Newton iterations, and it moved the static error over a 1.5 us run from 7 to 33 ps, so the run stays at 20 ps. The two-run form of the specification is the way under 30 minutes.
+- **Loop run over 30 minutes a corner.** The kit's transistor model carries a body-resistance network and drain and source resistances, so each of the loop's 365 transistors adds five internal nodes, and a time step costs about 15 us of CPU per transistor. At 50 steps a cycle the 6 us run took 46 minutes of CPU at tt with three corners running at once. Attempts: a slimmer pump and PFD (29 fewer transistors), two instead of five tuning runs, and KLU with bypass. A 40 ps step (25 a cycle) took 44 % fewer steps but saved only 19 % of the CPU over a 1.5 us run, because each step then took more Newton iterations, and it moved the static error from 7 to 33 ps, so the run stays at 20 ps. The two-run form of the specification is the way under 30 minutes.
 - **d_cosim halves the time step.** ngspice drops trtol to 1 when XSPICE devices are present, which doubled the time points with no gain in accuracy. Fix: xtrtol = 7 in the loop deck.
