@@ -1,12 +1,13 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
+CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/pll.toml
 CORNER ?= tt
 SIM = signoff sim $(CONFIG) $(1) --corner $(CORNER) --out build/sim/$(1)
-BENCHES := bias pfd cp bbpd dac vi ring div outbuf osc cost
+BENCHES := bias pfd cp bbpd dac vi ring div outbuf osc ripple mismatch cost model logic reset
 
-.PHONY: all venv test signoff loop loop-behav logic-image $(BENCHES) plots pending clean
+.PHONY: all venv test check signoff loop loop-behav logic-image $(BENCHES) crossings plots pending clean
 
 all: test
 
@@ -20,6 +21,14 @@ venv: $(VENV)/done
 test: venv
 	$(PY) -m pytest -q tests
 
+check: test
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "pending items:"
+	@cat signoff/pending
+
 $(BENCHES): venv
 	$(call SIM,$@)
 
@@ -28,15 +37,21 @@ loop: venv
 
 build/pll_logic_cosim.vvp: rtl/*.sv
 	mkdir -p build
-	iverilog -g2012 -s pll_logic_cosim -o $@ rtl/pll_logic_cosim.sv rtl/pll_logic.sv rtl/pll_integral.sv rtl/pll_lock.sv
+	iverilog -g2012 -s pll_logic_cosim -o $@ rtl/pll_logic_cosim.sv $(filter-out rtl/pll_logic_cosim.sv,$(wildcard rtl/*.sv))
 
 logic-image: build/pll_logic_cosim.vvp
 
 loop-behav: build/pll_logic_cosim.vvp
 	ngspice -b bench/loop_behav.sp
 
+crossings: venv
+	$(PY) scripts/crossings.py
+
+MODEL_RUN = build/sim/model/spec/model/tt
+
 plots: venv
 	$(PY) scripts/plot_lock.py build/sim/loop doc/lock_transient.png
+	$(PY) scripts/plot_noise.py $(MODEL_RUN)/params.json $(MODEL_RUN)/noise.json doc/phase_noise.png --codes $(MODEL_RUN)/codes.json
 
 signoff: venv
 	signoff run $(CONFIG)

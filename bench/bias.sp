@@ -14,7 +14,7 @@ xben enin 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xbias vddb 0 en ibcp ibdac ibvi vbp vbpc vbn vbnc vref pll_bias
 
 * the ring's 115 unit gates on vbp
-xring vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=115 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xring vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 m=115 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * receiving diodes, as the pump, dac and v-to-i place them
 vmcp dcp ibcp 0
@@ -24,10 +24,10 @@ xddac ddac ddac vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=
 vmvi dvi ibvi 0
 xdvi dvi dvi vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* unit pmos source into 1.25 v
-xup up vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xupc upd vbpc up vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vmup upd 0 1.25
+* unit pmos source at the top of the ring supply, 1.15 v
+xup up vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xupc upd vbpc up vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vmup upd 0 1.15
 
 * unit nmos source from 0.5 v
 xun un vbn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -40,8 +40,8 @@ xuntc undt vbnc unt 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=
 vmunt undt 0 {vdd-0.3}
 
 * the pmos unit at the bottom of the ring's supply range
-xupl upl vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xuplc upld vbpc upl vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xupl upl vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xuplc upld vbpc upl vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vmupl upld 0 0.8
 
 * second copy started by the supply ramp with EN tied high

@@ -5,7 +5,7 @@ pll_cp pump currents over trim and output level, and the proportional pulse
 
 * static levels of the dc pump, ones or zeros
 .param up_on=0 dn_on=0 en_on=1 dv=0
-.param b5=0 b4=1 b3=1 b2=0 b1=1 b0=0
+.param b5=0 b4=1 b3=0 b2=0 b1=1 b0=1
 
 vdd vdd 0 {vdd}
 
@@ -48,7 +48,7 @@ xdrvref2 refm 0 0 vdd vdd ref_b sky130_fd_sc_hd__inv_2
 xdrvfb1 fbs 0 0 vdd vdd fbm sky130_fd_sc_hd__inv_2
 xdrvfb2 fbm 0 0 vdd vdd fb_b sky130_fd_sc_hd__inv_2
 xpfd vdd 0 ref_b fb_b up_b upb_b dn_b dnb_b pll_pfd
-xcpb vdd 0 up_b upb_b dn_b dnb_b vdd 0 vdd vdd 0 vdd 0 ib_b vref_b vprop_b pll_cp
+xcpb vdd 0 up_b upb_b dn_b dnb_b vdd 0 vdd 0 0 vdd vdd ib_b vref_b vprop_b pll_cp
 
 .ic v(xpfd.ref_hold)={vdd} v(xpfd.fb_hold)={vdd}
 
@@ -70,7 +70,7 @@ let vprop_avg_mv = vavg * 1e3
 print vprop_peak_mv vprop_avg_mv
 
 * held pump currents at three output levels
-foreach code 26 0 63
+foreach code 19 0 63
   let c = $code
   let bit0 = c - 2 * floor(c / 2)
   let c = floor(c / 2)
@@ -119,33 +119,33 @@ foreach code 26 0 63
   set dn_hi_{$code} = "$&dn_hi"
 end
 
-let i_up_ua_c26 = $up_mid_26
-let i_dn_ua_c26 = $dn_mid_26
-let mismatch_pct = 200 * (i_up_ua_c26 - i_dn_ua_c26) / (i_up_ua_c26 + i_dn_ua_c26)
-let mismatch_lo_pct = 200 * ($up_lo_26 - $dn_lo_26) / ($up_lo_26 + $dn_lo_26)
-let mismatch_hi_pct = 200 * ($up_hi_26 - $dn_hi_26) / ($up_hi_26 + $dn_hi_26)
-let i_up_lo_ua_c26 = $up_lo_26
-let i_up_hi_ua_c26 = $up_hi_26
-let i_dn_lo_ua_c26 = $dn_lo_26
-let i_dn_hi_ua_c26 = $dn_hi_26
+let i_up_ua_c19 = $up_mid_19
+let i_dn_ua_c19 = $dn_mid_19
+let mismatch_pct = 200 * (i_up_ua_c19 - i_dn_ua_c19) / (i_up_ua_c19 + i_dn_ua_c19)
+let mismatch_lo_pct = 200 * ($up_lo_19 - $dn_lo_19) / ($up_lo_19 + $dn_lo_19)
+let mismatch_hi_pct = 200 * ($up_hi_19 - $dn_hi_19) / ($up_hi_19 + $dn_hi_19)
+let i_up_lo_ua_c19 = $up_lo_19
+let i_up_hi_ua_c19 = $up_hi_19
+let i_dn_lo_ua_c19 = $dn_lo_19
+let i_dn_hi_ua_c19 = $dn_hi_19
 let i_c0_ua = $up_mid_0
 let i_dn_c0_ua = $dn_mid_0
 let i_c63_ua = $up_mid_63
 let i_dn_c63_ua = $dn_mid_63
 let i_c63_hi_ua = $up_hi_63
 let i_dn_c63_lo_ua = $dn_lo_63
-print i_up_ua_c26 i_dn_ua_c26 mismatch_pct mismatch_lo_pct mismatch_hi_pct
-print i_up_lo_ua_c26 i_up_hi_ua_c26 i_dn_lo_ua_c26 i_dn_hi_ua_c26
+print i_up_ua_c19 i_dn_ua_c19 mismatch_pct mismatch_lo_pct mismatch_hi_pct
+print i_up_lo_ua_c19 i_up_hi_ua_c19 i_dn_lo_ua_c19 i_dn_hi_ua_c19
 print i_c0_ua i_dn_c0_ua i_c63_ua i_dn_c63_ua i_c63_hi_ua i_dn_c63_lo_ua
-set up_c26 = "$&i_up_ua_c26"
+set up_c19 = "$&i_up_ua_c19"
 
 * reference input and the disabled pump
 alterparam b5 = 0
 alterparam b4 = 1
-alterparam b3 = 1
+alterparam b3 = 0
 alterparam b2 = 0
 alterparam b1 = 1
-alterparam b0 = 0
+alterparam b0 = 1
 alterparam up_on = 1
 alterparam dn_on = 0
 reset
@@ -162,7 +162,7 @@ reset
 op
 let ib_cp_ua = $ib_cp_s
 let i_off_ua = $held_off_up - i(vhold) * 1e6
-let gain_err_pct = 100 * ($up_c26 / (ib_cp_ua * 34 / 8) - 1)
+let gain_err_pct = 100 * ($up_c19 / (ib_cp_ua * 27 / 8 * 5 / 4) - 1)
 print ib_cp_ua i_off_ua gain_err_pct
 .endc
 

@@ -51,7 +51,8 @@ xtop vdda 0 ref code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 cload clk_out 0 0.5p
 
 * d_cosim drops trtol to 1, which doubles the time points at no gain in accuracy
-.option klu bypass=1 xtrtol=7
+* device bypass stays off because it made the locked loop wander by 17 ps rms
+.option klu bypass=0 xtrtol=7
 .tran {tmax} {tstop} 0 {tmax}
 .save v(ref) v(fb) v(clk_out) v(early) v(xtop.vprop) v(xtop.vref) v(xtop.iin) i(vdda) v(lock)
 .save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

@@ -88,7 +88,13 @@ end
 
 * top point, band 7 and code 1023
 meas tran viinmax avg v(iin) from=30n to=70n
+meas tran vnbase avg v(xring.nbase) from=30n to=70n
+meas tran vsupply avg v(vdd) from=30n to=70n
+let vsrc = vsupply - vnbase
+let vcas = vnbase - viinmax
 echo "v_iin_max = $&viinmax"
+echo "vsd_base_source = $&vsrc"
+echo "vsd_base_cascode = $&vcas"
 
 * range and overlap
 compose vlo values $flo
@@ -98,9 +104,11 @@ let overlapmin = vecmin(overlap)
 let flow = vlo[0]
 let fhigh = vhi[7]
 let kdac = (vhi[4] - vlo[4]) / 1023 * 1000
+let kdac7 = (vhi[7] - vlo[7]) / 1023 * 1000
 echo "f_low_mhz = $&flow"
 echo "f_high_mhz = $&fhigh"
 echo "overlap_pct = $&overlapmin"
 echo "k_dac_b4_khz = $&kdac"
+echo "k_dac_b7_khz = $&kdac7"
 .endc
 .end

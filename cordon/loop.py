@@ -1,43 +1,51 @@
-"""The closed transistor loop at one corner, run as signoff's command bench `loop`.
+"""The closed transistor loop at one corner, run as signoff's command benches `model` and `loop`.
 
-The ring is first measured against the integral code with the pump off, the code
-for 1.0 GHz is preset within two LSBs, and the whole loop then runs from resume
-with the logic in d_cosim."""
+Both benches first measure the blocks at the corner. As `model` the script then
+runs the budget and the SystemVerilog model. As `loop` it takes the codes that
+the logic's trim chose in the model, measures the ring against the integral code
+with the pump off, presets the code within half an LSB, and runs the whole loop
+from resume with the logic in d_cosim."""
 
+import json
 import math
 import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from cordon import measure, spice
+from cordon import budget, characterise, measure, model_sv, noise, spice
 
 REFERENCE = 50e6
 RATIO = 20
 SELECT = {16: 0, 18: 1, 20: 2}
 TARGET = RATIO * REFERENCE
-TRIM = 26
-PRESET_WINDOW = (96, 927)
-PLANNED_LSB = 110e3
-PLANNED_BAND_CODES = 680
-INTEGRAL_STEP_HZ = 1.3e3
+WINDOW = 64
 PHASE_ERROR = 0.5e-9
 REF_DRIVER_DELAY = 70e-12
 PHASE_STEP = 300e-12
-STEP_AT = 3.5e-6
-STOP = 6e-6
-LOOP_MINUTES = 85
-TUNE_STOP = 120e-9
-TUNE_FROM = 50e-9
+SETTLE_AFTER_STEP = 32
+WALK_OFFSET_LSB = 2.0
+LOOP_MINUTES = 60
+TUNE_STOP = 600e-9
+TUNE_FROM = 500e-9
+TUNE_SPAN = 6
+FIRST_EDGE_STOP = 40e-9
 RING_KICK = "xtop.xring.ring1"
 DIVIDER_RESET = {"p1": 1, "p2": 0, "p3": 1, "p4": 1, "p5": 0}
 DECK = spice.ROOT / "bench" / "loop.sp"
-LOGIC = ["rtl/pll_integral.sv", "rtl/pll_lock.sv", "rtl/pll_logic.sv", "rtl/pll_logic_cosim.sv"]
+WINDOWS_BENCH = spice.ROOT / "bench" / "loop_windows.sv"
 CONTROLS = [f"code{bit}" for bit in range(9, -1, -1)] + ["band2", "band1", "band0"] + \
     [f"trim{bit}" for bit in range(5, -1, -1)] + ["sel1", "sel0", "en_bias", "en_pump", "en_div", "en_out"]
+
+
+def logic_sources():
+    # the wrapper goes first so that its timescale reaches every module
+    wrapper = spice.ROOT / "rtl" / "pll_logic_cosim.sv"
+    return [wrapper] + sorted(path for path in (spice.ROOT / "rtl").glob("*.sv") if path != wrapper)
 
 
 def bits(value, width):
@@ -87,73 +95,7 @@ def bias_nodeset(corner, folder):
     return ".nodeset " + " ".join(f"v(xtop.{name})={float(value):.5g}" for name, value in sorted(wanted.items())) + "\n"
 
 
-def frequency_run(corner, folder, code, band, seed):
-    """Ring frequency at CLK_OUT and the first FB edge, pump off and integrator held, at one code."""
-    run_folder = folder / f"tune_b{band}_c{code}"
-    run_folder.mkdir(exist_ok=True)
-    (run_folder / "controls.inc").write_text(logic_controls(run_folder, corner.vdd, band, code << 8, 2, 9, pump=False) + seed)
-    (run_folder / "reference.inc").write_text("vref_source ref_source 0 0\n")
-    deck = spice.compose(corner, DECK, run_folder, f".param tstop={TUNE_STOP:g}")
-    text, cpu, points, _ = spice.run(deck, run_folder, minutes=10)
-    waves = spice.read_waves(run_folder / "waves.txt")
-    edges = measure.crossings(waves["time"], waves["v(clk_out)"], corner.vdd / 2)
-    edges = edges[edges > TUNE_FROM]
-    feedback = measure.crossings(waves["time"], waves["v(fb)"], corner.vdd / 2)
-    if len(edges) < 20 or len(feedback) < 1:
-        raise spice.SimulationError(f"the ring did not run at band {band}, code {code}: {len(edges)} output edges")
-    return 1 / measure.mean_period(edges), feedback, cpu, points
-
-
-def tune(corner, folder, seed):
-    """Band, code and DAC gain that put the ring at the target with VPROP at VREF."""
-    band, tried, cost = 4, {}, [0.0, 0]
-
-    def frequency(code):
-        if (band, code) not in tried:
-            found = frequency_run(corner, folder, code, band, seed)
-            cost[0] += found[2]
-            cost[1] += found[3]
-            tried[band, code] = found
-            print(f"tune: band {band} code {code} {found[0] / 1e6:.3f} MHz", file=sys.stderr)
-        return tried[band, code][0]
-
-    # a step from mid-code with the planned gains picks the band, then secant steps find the code
-    code, visited = 512, set()
-    for _ in range(3):
-        visited.add(band)
-        guess = code + (TARGET - frequency(code)) / PLANNED_LSB
-        if PRESET_WINDOW[0] <= guess <= PRESET_WINDOW[1]:
-            break
-        step = int(round((guess - 512) / PLANNED_BAND_CODES)) or (1 if guess > 512 else -1)
-        if not 0 <= band + step <= 7 or band + step in visited:
-            break
-        band += step
-    code = int(round(min(max(guess, 0), 1023)))
-    lsb = PLANNED_LSB
-    # secant steps against the farthest code measured in the band, since a step of a few
-    # codes is within the measurement's noise of one to two LSBs
-    for _ in range(2):
-        code = min(max(code, 0), 1023)
-        error = frequency(code) - TARGET
-        far = max((other for (other_band, other) in tried if other_band == band), key=lambda other: abs(other - code))
-        if far != code:
-            lsb = (frequency(code) - frequency(far)) / (code - far)
-        if abs(error) <= 2 * lsb or lsb <= 0:
-            break
-        code = min(max(int(round(code - error / lsb)), 0), 1023)
-    if lsb <= 0:
-        raise spice.SimulationError(f"the ring does not speed up with the integral code at band {band}")
-    exact = code - (frequency(code) - TARGET) / lsb
-    return band, code, min(max(exact, 0), 1023), lsb, tried[band, code][1], cost
-
-
-def integral_gain(lsb_hz):
-    """(m, k) with (4 + m) 2^(8 - k) accumulator units nearest the planned integral step."""
-    wanted = INTEGRAL_STEP_HZ / lsb_hz * 256
-    return min(((m, k) for m in range(4) for k in range(11)), key=lambda pair: abs((4 + pair[0]) * 2.0 ** (8 - pair[1]) - wanted))
-
-
-def logic_controls(folder, vdd, band, accumulator, m, k, pump=True):
+def logic_controls(folder, vdd, codes, accumulator, resume=True):
     """The logic in d_cosim with its preset, compiled with Icarus into the run folder.
 
     d_cosim holds its outputs at 0 through the operating point, so the inputs of
@@ -161,81 +103,317 @@ def logic_controls(folder, vdd, band, accumulator, m, k, pump=True):
     from the first step.
     The ring gets a kick, and the PFD and the divider start from the state that
     their reset leaves, because the operating point can put them anywhere."""
-    enable = 0b1111 if pump else 0b1101
-    preset = {"PRESET_BAND": band, "PRESET_ACC": accumulator, "PRESET_DSM": 0, "PRESET_TRIM": TRIM,
-              "PRESET_SEL": SELECT[RATIO], "PRESET_M": m, "PRESET_K": k, "PRESET_ENABLE": enable}
+    preset = {"PRESET_BAND": codes["band"], "PRESET_ACC": accumulator, "PRESET_DSM": 0, "PRESET_TRIM": codes["pump"],
+              "PRESET_SEL": SELECT[RATIO], "PRESET_M": codes["m"], "PRESET_K": codes["k"]}
     command = ["iverilog", "-g2012", "-s", "pll_logic_cosim", "-o", "logic.vvp",
                *(f"-Ppll_logic_cosim.{name}={value}" for name, value in preset.items()),
-               *(str(spice.ROOT / path) for path in LOGIC)]
-    subprocess.run(command, check=True, cwd=folder)
-    levels = bits(accumulator >> 8, 10) + bits(band, 3) + bits(TRIM, 6) + bits(SELECT[RATIO], 2) + bits(enable, 4)[::-1]
-    lines = [f".param resume_level={vdd if pump else 0:g}"]
+               *map(str, logic_sources())]
+    subprocess.run(command, check=True, cwd=folder, capture_output=True)
+    enables = [1, 1 if resume else 0, 1, 1]
+    levels = bits(accumulator >> 8, 10) + bits(codes["band"], 3) + bits(codes["pump"], 6) + bits(SELECT[RATIO], 2) + enables
+    lines = [f".param resume_level={vdd if resume else 0:g}"]
     lines += [f".ic v(n_{name})={vdd * (1 - level):g}" for name, level in zip(CONTROLS, levels)]
     lines += [f".ic v({RING_KICK})=0", f".ic v(xtop.xpfd.ref_hold)={vdd:g} v(xtop.xpfd.fb_hold)={vdd:g}"]
     lines += [".ic " + " ".join(f"v(xtop.xdiv.{node})={vdd * level:g}" for node, level in DIVIDER_RESET.items())]
     return "\n".join(lines) + "\n"
 
 
-def measure_loop(waves, vdd):
+def first_feedback(corner, folder, codes, code, seed):
+    """Time of the first FB edge after start, from a short run with the pump off and the integrator held."""
+    run_folder = folder / "first_edge"
+    run_folder.mkdir(exist_ok=True)
+    (run_folder / "controls.inc").write_text(logic_controls(run_folder, corner.vdd, codes, code << 8, resume=False) + seed)
+    (run_folder / "reference.inc").write_text("vref_source ref_source 0 0\n")
+    deck = spice.compose(corner, DECK, run_folder, f".param tstop={FIRST_EDGE_STOP:g}")
+    _, cpu, _, _ = spice.run(deck, run_folder, minutes=5)
+    waves = spice.read_waves(run_folder / "waves.txt")
+    feedback = measure.crossings(waves["time"], waves["v(fb)"], corner.vdd / 2)
+    # a lone FB edge before the first REF edge would hold DN on, so REF leads the first usable one
+    usable = feedback[feedback - PHASE_ERROR - REF_DRIVER_DELAY > 0.1e-9]
+    if usable.size == 0:
+        raise spice.SimulationError(f"no FB edge in the first {FIRST_EDGE_STOP * 1e9:g} ns")
+    return usable[0] - PHASE_ERROR - REF_DRIVER_DELAY, cpu
+
+
+def proportional_run(corner, folder, codes, code, seed, first):
+    """Static REF-to-FB error of the loop closed by its proportional path alone, at one integral code.
+
+    The integral gain is set to its smallest step, a thousandth of an LSB a cycle,
+    so over the run the code stays put and the pump's own offsets are included."""
+    run_folder = folder / f"tune_b{codes['band']}_c{code}"
+    run_folder.mkdir(exist_ok=True)
+    held = codes | {"m": 0, "k": 12}
+    edges = first + np.arange(int(TUNE_STOP * REFERENCE) + 2) / REFERENCE
+    (run_folder / "reference.inc").write_text(reference_source(corner.vdd, edges, TUNE_STOP))
+    (run_folder / "controls.inc").write_text(logic_controls(run_folder, corner.vdd, held, code << 8) + seed)
+    deck = spice.compose(corner, DECK, run_folder, f".param tstop={TUNE_STOP:g}")
+    _, cpu, points, _ = spice.run(deck, run_folder, minutes=15)
+    waves = spice.read_waves(run_folder / "waves.txt")
+    reference = measure.crossings(waves["time"], waves["v(ref)"], corner.vdd / 2)
+    feedback = measure.crossings(waves["time"], waves["v(fb)"], corner.vdd / 2)
+    settled = reference[(reference >= TUNE_FROM) & (reference <= TUNE_STOP - 0.5 / REFERENCE)]
+    if settled.size < 3:
+        raise spice.SimulationError(f"the proportional run at code {code} gave {settled.size} settled cycles")
+    _, errors = measure.judged_errors(reference, feedback, 1 / REFERENCE, settled.size, TUNE_STOP)
+    if not np.all(np.isfinite(errors)):
+        raise spice.SimulationError(f"the proportional loop at band {codes['band']}, code {code} lost an FB edge")
+    return float(np.mean(errors)), cpu
+
+
+def tune(corner, folder, codes, seed, target_error):
+    """Integral code at which the proportional path alone holds the error where the detector balances.
+
+    There the integral path has nothing left to do, so the run starts in lock.
+    Two codes a few LSBs apart give the error's slope, and the preset is
+    interpolated between them, within half an LSB."""
+    cost = [0.0]
+    code = int(min(max(round(codes["preset"]), 0), 1023 - TUNE_SPAN))
+    first, cpu = first_feedback(corner, folder, codes, code, seed)
+    cost[0] += cpu
+    measured = {}
+
+    def error(value):
+        if value not in measured:
+            measured[value], cpu = proportional_run(corner, folder, codes, value, seed, first)
+            cost[0] += cpu
+            print(f"tune: band {codes['band']} code {value} error {measured[value] * 1e12:.2f} ps", file=sys.stderr)
+        return measured[value]
+
+    def interpolate():
+        low, high = sorted(sorted(measured, key=lambda value: abs(measured[value] - target_error))[:2])
+        slope = (measured[high] - measured[low]) / (high - low)
+        if slope >= 0:
+            raise spice.SimulationError(f"the loop's error does not fall with the integral code at band {codes['band']}")
+        return low + (target_error - measured[low]) / slope, slope
+
+    error(code)
+    error(code + TUNE_SPAN)
+    exact, slope = interpolate()
+    # the error bends with the code, so a target outside the pair is measured once more nearby
+    if not code - 0.5 * TUNE_SPAN <= exact <= code + 1.5 * TUNE_SPAN:
+        error(int(min(max(round(exact), 0), 1023)))
+        exact, slope = interpolate()
+    return min(max(exact, 0), 1023), slope, first, cost[0]
+
+
+def model_codes(params, folder):
+    """Band, gains, pump code and preset that the logic's trim chose in the model at N = 20."""
+    result = model_sv.cold_start(params, RATIO, 0.0, 1, folder / "cold_start")
+    if result["cal_fail"] or not result["locked"]:
+        raise spice.SimulationError(f"the model's calibration failed at N = {RATIO}: {result}")
+    return {name: result[name] for name in ("band", "m", "k", "pump")} | {"preset": float(result["preset"])}
+
+
+def model_presets(params, codes):
+    """The transistor run's band and codes, with the model's own code for the target.
+
+    The model's ring and pump offset put its lock a few codes from the transistors',
+    so each run starts where its own integral path has nothing left to do."""
+    band = codes["band"]
+    target = RATIO * REFERENCE - params["vprop_gain_hz_per_v"] * model_sv.static_vprop(params, codes["pump"])
+    if not model_sv.ring_hz(params, band, 0) <= target <= model_sv.ring_hz(params, band, 1023):
+        raise spice.SimulationError(f"the model's band {band} does not reach {target / 1e6:.2f} MHz")
+    low, high = 0.0, 1023.0
+    for _ in range(50):
+        middle = (low + high) / 2
+        low, high = (middle, high) if model_sv.ring_hz(params, band, middle) < target else (low, middle)
+    return {"ratio": RATIO, "band": band, "code": (low + high) / 2, "dsm": 0.0,
+            "pump": codes["pump"], "m": codes["m"], "k": codes["k"]}
+
+
+def step_response(errors, step_index, span):
+    """Errors from the step on, less the mean of the ten cycles before it."""
+    errors = np.asarray(errors, dtype=float)
+    if step_index < 10 or step_index + span > errors.size:
+        raise measure.MeasureError(f"a step at cycle {step_index} leaves no room for {span} cycles in {errors.size}")
+    before = errors[step_index - 10:step_index]
+    after = errors[step_index:step_index + span]
+    if not (np.all(np.isfinite(before)) and np.all(np.isfinite(after))):
+        raise measure.MeasureError("a cycle around the step has no FB edge")
+    return after - np.mean(before)
+
+
+def model_error_pct(transistor, model, step_index, step, span=WINDOW):
+    """Largest difference of the two step responses over a window after the step, as a share of the step."""
+    difference = step_response(transistor, step_index, span) - step_response(model, step_index, span)
+    return float(np.max(np.abs(difference)) / step * 100)
+
+
+def window_end(folder, first_edge):
+    """Time at which the logic ends its second lock window, from a short Icarus run of the same image."""
+    image = folder / "windows.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "loop_windows", "-o", str(image),
+                    f"-Ploop_windows.FIRST_EDGE_NS={first_edge * 1e9:.4f}", *map(str, logic_sources()), str(WINDOWS_BENCH)],
+                   check=True, capture_output=True, cwd=folder)
+    text = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True, cwd=folder).stdout
+    found = re.search(r"lock_rise_ns = ([\d.]+)", text)
+    if not found:
+        raise spice.SimulationError(f"the window run gave no lock flag: {text.strip()[-200:]}")
+    return float(found[1]) * 1e-9
+
+
+def measure_loop(waves, vdd, step_at, stop):
+    """Figures of one loop run.
+
+    The static error and the wander are taken over the cycles from the step's
+    settling to the end; locked judges the last ten reference edges of the run."""
     time = waves["time"]
     reference = measure.crossings(time, waves["v(ref)"], vdd / 2)
     feedback = measure.crossings(time, waves["v(fb)"], vdd / 2)
     output = measure.crossings(time, waves["v(clk_out)"], vdd / 2)
-    ref_times, errors = measure.phase_errors(reference, feedback, 1 / REFERENCE)
-    window_times, _ = measure.last_cycles(ref_times, errors, 11)
-    last_times, last_errors = measure.last_cycles(ref_times, errors, 10)
-    start, stop = window_times[0], window_times[-1]
-    window = output[(output >= start) & (output <= stop)]
-    flag = np.interp(stop - 1e-9, time, waves["v(lock)"]) > vdd / 2
-    return {
+    judged, last_errors = measure.judged_errors(reference, feedback, 1 / REFERENCE, 10, stop)
+    settled_from = step_at + SETTLE_AFTER_STEP / REFERENCE
+    settled_edges = reference[(reference >= settled_from) & (reference <= stop - 0.5 / REFERENCE)]
+    if settled_edges.size < 100:
+        raise measure.MeasureError(f"only {settled_edges.size} settled cycles, 100 needed")
+    _, settled_errors = measure.judged_errors(reference, feedback, 1 / REFERENCE, settled_edges.size, stop)
+    window = output[(output >= judged[0]) & (output <= judged[-1])]
+    settled_output = output[(output >= settled_edges[0]) & (output <= settled_edges[-1])]
+    flag = np.interp(stop - 1e-10, time, waves["v(lock)"]) > vdd / 2
+    code = integral_code(waves, vdd, settled_edges + 0.5 / REFERENCE)
+    half = code.size // 2
+    rms, peak = measure.wander(settled_errors)
+    figures = {
         "locked": int(measure.is_locked(last_errors, window, 1 / TARGET, flag)),
-        "static_error_ps": measure.static_error(last_errors) * 1e12,
-        "worst_error_ps": measure.worst_error(last_errors) * 1e12,
-        "spur_dbc": measure.spur_dbc(window, REFERENCE),
-        "power_mw": measure.average_power(time, waves["i(vdda)"], vdd, start, stop) * 1e3,
+        "static_error_ps": measure.static_error(settled_errors) * 1e12,
+        "static_error_signed_ps": float(np.mean(settled_errors)) * 1e12,
+        "wander_rms_ps": rms * 1e12,
+        "wander_pp_ps": peak * 1e12,
+        "settled_cycles": int(settled_edges.size),
+        "code_drift_lsb": float(np.mean(code[half:]) - np.mean(code[:half])),
+        "worst_error_ps": measure.worst_error(last_errors) * 1e12 if np.all(np.isfinite(last_errors)) else math.nan,
+        "spur_dbc": measure.spur_dbc(settled_output, REFERENCE),
+        "power_mw": measure.average_power(time, waves["i(vdda)"], vdd, settled_edges[0], settled_edges[-1]) * 1e3,
         "lock_flag": int(flag),
         "output_mhz": 1e-6 / measure.mean_period(window),
-    }, (ref_times, errors)
+    }
+    return figures
+
+
+def integral_code(waves, vdd, times):
+    return sum((np.interp(times, waves["time"], waves[f"v(code{bit})"]) > vdd / 2).astype(int) << bit for bit in range(10))
+
+
+def run_loop(corner, folder, name, codes, accumulator, edges, stop, seed):
+    run_folder = folder / name
+    run_folder.mkdir(exist_ok=True)
+    (run_folder / "reference.inc").write_text(reference_source(corner.vdd, edges, stop))
+    (run_folder / "controls.inc").write_text(logic_controls(run_folder, corner.vdd, codes, accumulator) + seed)
+    deck = spice.compose(corner, DECK, run_folder, f".param tstop={stop:g}")
+    _, cpu, points, _ = spice.run(deck, run_folder, minutes=LOOP_MINUTES)
+    return spice.read_waves(run_folder / "waves.txt"), cpu, points
+
+
+def show(figures, prefix=""):
+    for name, value in figures.items():
+        print(f"{prefix}{name} = {value:.6g}" if isinstance(value, float) else f"{prefix}{name} = {value}")
+
+
+def model_bench(corner, folder, params):
+    lock = model_sv.lock_time(params, folder / "lock_time")
+    chosen = lock["codes"]
+    design = chosen[RATIO]
+    for ratio, codes in sorted(chosen.items()):
+        for name in ("band", "m", "k", "pump", "preset"):
+            print(f"trim_n{ratio}_{name} = {codes[name]}")
+    print(f"model_assertion_failures = {lock['assertion_failures']}")
+    print(f"calibration_failed = {int(lock['cal_fail'])}")
+    if math.isfinite(lock["lock_us"]):
+        print(f"lock_worst_ratio = {lock['worst']['ratio']}")
+        print(f"lock_worst_phase = {lock['worst']['phase']:g}")
+        print(f"lock_us = {lock['lock_us']:.6g}")
+
+    margin = budget.phase_margin(params, chosen)
+    show({"design_pm_deg": margin["design_pm_deg"], "design_crossover_mhz": margin["design_crossover_hz"] / 1e6,
+          "pm_deg": margin["pm_deg"]})
+
+    found = noise.characterise(corner, folder / "noise", band=design["band"], code=design["preset"], pump_code=design["pump"])
+    random = budget.jitter(params, found, chosen)
+    Path(folder, "noise.json").write_text(json.dumps(found))
+    Path(folder, "codes.json").write_text(json.dumps({str(ratio): codes for ratio, codes in chosen.items()}))
+    for name, value in random["sources_ps"].items():
+        print(f"jitter_{name.replace(' ', '_').replace(',', '')}_ps = {value:.4g}")
+    show({"jitter_random_ps": random["jitter_random_ps"], "detector_sigma_ps": random["detector_sigma_ps"],
+          "noise_cpu_s": found["cpu_s"]})
+
+    # a loop that does not hold lock in the model gives no wander, and so no total jitter
+    try:
+        wander = model_sv.wander(params, model_presets(params, design), folder / "wander")
+    except model_sv.ModelError as error:
+        print(f"model: no wander: {error}", file=sys.stderr)
+        return
+    show({"wander_model_rms_ps": wander["rms_s"] * 1e12,
+          "jitter_ps": budget.jitter_total(random["jitter_random_ps"], wander["rms_s"] * 1e12)})
+
+
+def loop_bench(corner, folder, params, walk):
+    seed = bias_nodeset(corner, folder)
+    codes = model_codes(params, folder)
+    exact, slope, first, cost = tune(corner, folder, codes, seed, -params["bbpd_offset_s"])
+    print(f"tune_band = {codes['band']}")
+    print(f"tune_code = {exact:.3f}")
+    print(f"tune_slope_ps_per_lsb = {slope * 1e12:.4f}")
+    print(f"tune_cpu_s = {cost:.1f}")
+    for name in ("m", "k", "pump"):
+        print(f"trim_{name} = {codes[name]}")
+
+    # the step falls on the end of the second window, and two whole windows follow the step's own
+    step_at = window_end(folder, first)
+    stop = step_at + 3 * WINDOW / REFERENCE + PHASE_STEP + 1.5 / REFERENCE
+    edges = first + np.arange(int(stop * REFERENCE) + 2) / REFERENCE
+    edges = np.where(edges > step_at, edges + PHASE_STEP, edges)
+    accumulator = int(round(exact * 256))
+    runs = {"loop": accumulator}
+    if walk:
+        runs["walk"] = int(round((exact + WALK_OFFSET_LSB) * 256))
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        jobs = {name: pool.submit(run_loop, corner, folder, name, codes, value, edges, stop, seed) for name, value in runs.items()}
+        results = {name: job.result() for name, job in jobs.items()}
+
+    waves, cpu, points = results["loop"]
+    show(measure_loop(waves, corner.vdd, step_at, stop))
+    print(f"step_at_us = {step_at * 1e6:.4f}")
+    print(f"simulated_us = {stop * 1e6:.4f}")
+    print(f"time_steps = {points}")
+    print(f"cpu_s = {cpu:.1f}")
+    shutil.copy(folder / "loop" / "waves.txt", folder / "loop_waves.txt")
+    if walk:
+        walk_waves, walk_cpu, _ = results["walk"]
+        start = integral_code(walk_waves, corner.vdd, np.array([first + 0.5 / REFERENCE]))[0]
+        walked = measure_loop(walk_waves, corner.vdd, step_at, stop)
+        print(f"walk_preset_code = {exact + WALK_OFFSET_LSB:.3f}")
+        print(f"walk_first_code = {start}")
+        show({name: walked[name] for name in ("locked", "static_error_signed_ps", "code_drift_lsb", "lock_flag")}, "walk_")
+        print(f"walk_cpu_s = {walk_cpu:.1f}")
+    reference = measure.crossings(waves["time"], waves["v(ref)"], corner.vdd / 2)
+    count = int(np.count_nonzero(reference <= stop - 0.5 / REFERENCE))
+    judged, transistor = measure.judged_errors(reference, measure.crossings(waves["time"], waves["v(fb)"], corner.vdd / 2),
+                                               1 / REFERENCE, count, stop)
+    step_index = int(np.count_nonzero(judged <= step_at))
+    model = model_sv.phase_step(params, model_presets(params, codes), PHASE_STEP, PHASE_ERROR, transistor.size,
+                                folder / "phase_step", step_cycle=step_index, sigma_t=0.0)
+    model_errors = np.asarray(model["error_s"], dtype=float)[:transistor.size]
+    print(f"model_error_pct = {model_error_pct(transistor, model_errors, step_index, PHASE_STEP):.4g}")
+    Path(folder, "trajectory.json").write_text(json.dumps({"ref": judged.tolist(), "error": transistor.tolist(),
+                                                           "model": model_errors.tolist(), "step_index": step_index,
+                                                           "codes": codes, "exact": exact}))
 
 
 def main():
     corner = spice.Corner()
     folder = corner.folder
-    seed = bias_nodeset(corner, folder)
-    band, code, exact, lsb, feedback, cost = tune(corner, folder, seed)
-    accumulator = int(round(exact * 256))
-    m, k = integral_gain(lsb)
-    print(f"tune_band = {band}")
-    print(f"tune_code = {exact:.3f}")
-    print(f"dac_lsb_khz = {lsb / 1e3:.4f}")
-    print(f"tune_cpu_s = {cost[0]:.1f}")
-
-    # the first FB edge comes before any REF edge unless REF leads it, and a lone FB edge would hold DN on
-    usable = feedback[feedback - PHASE_ERROR - REF_DRIVER_DELAY > 0.1e-9]
-    first = usable[0] - PHASE_ERROR - REF_DRIVER_DELAY
-    edges = first + np.arange(int(STOP * REFERENCE) + 1) / REFERENCE
-    edges = np.where(edges >= STEP_AT, edges + PHASE_STEP, edges)
-    run_folder = folder / "loop"
-    run_folder.mkdir(exist_ok=True)
-    (run_folder / "reference.inc").write_text(reference_source(corner.vdd, edges, STOP))
-    (run_folder / "controls.inc").write_text(logic_controls(run_folder, corner.vdd, band, accumulator, m, k) + seed)
-    deck = spice.compose(corner, DECK, run_folder, f".param tstop={STOP:g}")
-    text, cpu, points, wall = spice.run(deck, run_folder, minutes=LOOP_MINUTES)
-    waves = spice.read_waves(run_folder / "waves.txt")
-    figures, _ = measure_loop(waves, corner.vdd)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"integral_m = {m}")
-    print(f"integral_k = {k}")
-    print(f"simulated_us = {STOP * 1e6:g}")
-    print(f"time_steps = {points}")
-    print(f"cpu_s = {cpu:.1f}")
-    shutil.copy(run_folder / "waves.txt", folder / "loop_waves.txt")
+    params, cpu = characterise.characterise(corner, folder)
+    print(f"characterise_cpu_s = {cpu:.1f}")
+    if "--model" in sys.argv[1:]:
+        model_bench(corner, folder, params)
+    else:
+        loop_bench(corner, folder, params, walk=corner.name == "tt")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError, subprocess.CalledProcessError, subprocess.TimeoutExpired) as error:
+    except (spice.SimulationError, measure.MeasureError, model_sv.ModelError, budget.BudgetError, noise.NoiseError,
+            subprocess.CalledProcessError, subprocess.TimeoutExpired) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

@@ -58,6 +58,42 @@ def phase_errors(ref_edges, fb_edges, period):
     return ref_edges[keep], error[keep]
 
 
+def judged_errors(ref_edges, fb_edges, period, count, stop):
+    """REF-to-FB errors of the last count reference edges of a run that ends at stop.
+
+    A reference edge is judged when its FB edge could still fall inside the run,
+    so the last edge taken lies half a period or more before stop. An edge with
+    no FB edge within half a period gives NaN, which fails every judgement."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if period <= 0 or count < 1:
+        raise MeasureError("period and count must be positive")
+    if not (np.all(np.isfinite(ref_edges)) and np.all(np.isfinite(fb_edges))):
+        raise MeasureError("edge list holds a value that is not a number")
+    candidates = ref_edges[ref_edges <= stop - period / 2]
+    if candidates.size < count:
+        raise MeasureError(f"only {candidates.size} reference edges in the run, {count} needed")
+    judged = candidates[-count:]
+    errors = np.full(count, np.nan)
+    if fb_edges.size:
+        nearest = np.clip(np.searchsorted(fb_edges, judged), 1, max(fb_edges.size - 1, 1))
+        before = fb_edges[np.minimum(nearest - 1, fb_edges.size - 1)]
+        after = fb_edges[np.minimum(nearest, fb_edges.size - 1)]
+        closest = np.where(np.abs(before - judged) <= np.abs(after - judged), before, after)
+        found = np.abs(closest - judged) < period / 2
+        errors[found] = (closest - judged)[found]
+    return judged, errors
+
+
+def wander(errors):
+    """(rms, peak-to-peak) of the errors about their mean."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise MeasureError("wander needs two or more errors, each with its FB edge")
+    deviation = errors - np.mean(errors)
+    return float(np.sqrt(np.mean(deviation ** 2))), float(np.ptp(errors))
+
+
 def last_cycles(ref_times, errors, count):
     if len(errors) < count:
         raise MeasureError(f"only {len(errors)} reference cycles with a feedback edge, {count} needed")
@@ -88,10 +124,12 @@ def mean_period(edges):
 
 
 def is_locked(errors, output_edges, target_period, flag, error_limit=100e-12, period_tolerance=1e-3):
-    """Every error within the limit, the mean output period within tolerance, and the logic's flag set."""
+    """Every error present and within the limit, the mean output period within tolerance, and the logic's flag set."""
     errors = np.asarray(errors, dtype=float)
     if errors.size == 0:
         raise MeasureError("no errors to judge")
+    if not np.all(np.isfinite(errors)):
+        return False
     within = bool(np.all(np.abs(errors) <= error_limit))
     period = mean_period(output_edges)
     on_frequency = abs(period / target_period - 1) <= period_tolerance

@@ -2,8 +2,8 @@
 
 import os
 import re
-import resource
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -38,11 +38,17 @@ def compose(corner, deck, folder, extra=""):
 
     The corner's supply and the extra lines come last, because the last .param wins."""
     lines = Path(deck).read_text().split("\n")
+    cells = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", corner.netlist.read_text()))
     body = []
     for line in lines[1:]:
         match = re.match(r"(?i)\.include\s+(\S+)", line)
-        if match and not Path(match[1]).is_absolute() and (Path(deck).parent / match[1]).exists():
-            line = f".include {(Path(deck).parent / match[1]).resolve()}"
+        if match:
+            # the deck's own copies of the cells under test and of the kit's cells give way to the corner's
+            named = Path(os.path.expandvars(match[1]))
+            if named.stem.lower() in cells or named.name == corner.cells.name:
+                continue
+            if not named.is_absolute() and (Path(deck).parent / named).exists():
+                line = f".include {(Path(deck).parent / named).resolve()}"
         if line.strip().lower() != ".end":
             body.append(line)
     text = "\n".join([lines[0], corner.header.read_text(), f".include {corner.netlist}", f".include {corner.cells}", *body,
@@ -53,19 +59,28 @@ def compose(corner, deck, folder, extra=""):
 
 
 def run(deck, folder, minutes=40):
-    """Run a deck in batch mode. Returns (log, cpu seconds, accepted time points)."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    """Run a deck in batch mode. Returns (log, CPU seconds of this run alone, accepted time points, wall seconds)."""
     started = time.monotonic()
     log = Path(folder) / (Path(deck).stem + ".log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                              timeout=minutes * 60, stdin=subprocess.DEVNULL)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = log.read_text(errors="replace")
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    if done.returncode != 0 or ERROR.search(text):
+    notes = log.with_suffix(".err")
+    # ngspice's notes go to their own file, since they can land inside a printed line
+    with open(log, "w") as out, open(notes, "w") as err:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=err,
+                                   stdin=subprocess.DEVNULL)
+        timer = threading.Timer(minutes * 60, process.kill)
+        timer.start()
+        # wait4 gives the run's own resource use, since other runs of the same script may end meanwhile
+        _, status, usage = os.wait4(process.pid, 0)
+        timed_out = not timer.is_alive()
+        timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if timed_out:
+        raise subprocess.TimeoutExpired(["ngspice", str(deck)], minutes * 60)
+    text = log.read_text(errors="replace") + "\n" + notes.read_text(errors="replace")
+    cpu = usage.ru_utime + usage.ru_stime
+    if process.returncode != 0 or ERROR.search(text):
         found = ERROR.search(text)
-        raise SimulationError(f"ngspice failed on {Path(deck).name} (exit {done.returncode}): "
+        raise SimulationError(f"ngspice failed on {Path(deck).name} (exit {process.returncode}): "
                               f"{found[0] if found else 'no message'}; see {log}")
     points = re.findall(r"Accepted timepoints\s*=\s*(\d+)", text)
     return text, cpu, int(points[-1]) if points else 0, time.monotonic() - started

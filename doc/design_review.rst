@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a failing case that was worked by hand, its severity, the fix taken into the plan, and the test or run that covers it. A second reading of the plan added findings 10 to 13. "Pending" names the later part that will cover a finding, and each pending finding has a row in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a failing case that was worked by hand, its severity, the fix taken into the plan, and the test or run that covers it. A second reading of the plan added findings 10 to 13. A finding that is not fixed has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,57 +16,57 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - At ss_hot, N = 20, with the detector gain at half its estimate, the integral shift rounded by a factor of the square root of two, the pump half a step low and the poles at 10 times crossover, the phase margin falls to 44.5 degrees.
      - serious
      - Design point at a pole and zero ratio of 9 either side of crossover (77 degrees continuous). The integral gain is (4 + m) 2^-k, set first, then the pump code that holds Kp squared over Ki. Virtual-supply and mirror poles above 30 times crossover.
-     - Pending: the model bench (``pm_deg``) with the fixed ss_hot case.
+     - The model bench (``pm_deg``) at every corner, and the budget's pytest case at ss_hot-like values with the detector gain halved and the integral gain halfway between two steps (56.6 degrees).
    * - 2
      - A band step of 0.8 of the DAC span leaves 20 % overlap before the ring's sublinear law takes it below the limit.
      - serious
      - DAC span of 1.5 band steps (a third of a span overlaps). The band bank steps by 100 uA against a 150 uA DAC span.
-     - The ``osc`` bench at every corner (``band_overlap``). The fixed-seed mismatch run of the band bank and DAC is pending.
+     - The ``osc`` bench at every corner (``band_overlap``), and the ``mismatch`` bench with 30 samples (``band_overlap_mismatch``).
    * - 3
      - The band search keeps a band that cannot reach the target, and a 64-cycle count cannot resolve the overlap.
      - serious
      - 128-cycle search counts, a preset outside codes 96 to 927 steps one band and trims again.
-     - Pending: band search in the logic and its bench cases.
+     - The logic bench's cases with the target 0.55 of a span above and below a band centre at N = 16, 18 and 20 (one retry above, none below), and the case above band 7, which raises the failure flag.
    * - 4
      - Trim counts at codes a quarter and three quarters apart over 256 cycles leave one count at 26 % of gain.
      - serious
      - Codes 32 and 991, 512-cycle counts, the pump request clamped up to 25 % beyond either end.
-     - Pending: gain trim in the logic and its bench cases.
+     - The logic bench's cases at 41 and 245 kHz an LSB, N = 16 and 20 (pump code within 10 % of ideal, no failure flag), and the Icarus unit bench's known answers for the trim arithmetic.
    * - 5
      - An exact lock count races with FB edges, so a locked loop with a period-3 early and late pattern never raises the flag.
      - serious
      - The FB count is Gray coded, read on the falling edge of the reference through two flip-flops, and lock accepts a count within one.
-     - The logic's Icarus test (period-3 pattern, lock within 256 cycles) and the ``loop`` bench's lock flag.
+     - The logic bench's period-3 case (flag 129 cycles after resume), the Icarus unit bench, and the ``loop`` bench's lock flag.
    * - 6
      - A transistor loop that acquires from cold cannot stay under 30 minutes a corner.
      - serious
-     - Resume loads band, codes, gain and the whole accumulator with its delta-sigma state. The preset code comes from the corner's own tuning runs, within two LSBs. The run is 6 us.
+     - Resume loads band, codes, gain and the whole accumulator with its delta-sigma state. The preset code comes from proportional-only runs of the loop deck at the corner, within half an LSB. The run is 6.43 us.
      - The ``loop`` bench prints its simulated time, time steps and CPU seconds.
    * - 7
      - The DAC is not monotonic at 100 kHz an LSB with small unary cells.
      - moderate
      - Unit sources of at least 20 um squared, binary LSBs split from unit cells.
-     - Pending: a fixed-seed mismatch run of the DAC.
+     - The ``mismatch`` bench with 30 samples (``dac_monotonic``). The binary MSB groups are not monotonic in every sample, so the thermometer decode of 31 unary cells is due and listed.
    * - 8
      - The delta-sigma carry at code 1023 wraps the DAC code to 0.
      - moderate
      - Accumulator and delta-sigma output clamp at 0 and 1023, and reaching a clamp is loss of lock.
-     - The logic's Icarus test with the target at code 1023.5.
+     - The logic bench's case at code 1023.5 (no fall of more than one, loss of lock 27 cycles after the clamp) and the Icarus unit bench.
    * - 9
      - The dividers were rated below the ring's reachable frequency.
      - moderate
      - Both dividers rated at 1.1 times the ring's frequency at band 7, code 1023 and the V-to-I at its output limit.
-     - The row ``divider_count`` (the ``div`` bench at 1.45 GHz, every corner).
+     - The row ``divider_count`` (the ``div`` bench at 1.1 times the ring's highest reachable frequency, every corner), and the logic bench's band-7 case with FB 0.95 of a period late when the pump turns on.
    * - 10
      - After a calibration at -40 degrees and 1.71 V with a preset near code 100, heating to 125 degrees and 1.89 V can drive the accumulator to its clamp and lose lock in a running core clock.
      - serious
-     - Pending: size the DAC span and the accepted preset window for the simulated drift over temperature and supply.
-     - Pending: a model case that locks at one extreme and drifts to the other.
+     - Not fixed. A drift of 6.2 % is more than the DAC span (about 11 % of 1 GHz) can hold from a preset anywhere in the accepted window in both directions.
+     - The logic bench's drift cases at N = 16, 18 and 20, of which N = 20 after a retried calibration clamps and loses lock (listed).
    * - 11
      - The jitter budget leaves out the bias generator, whose mirrored noise can use most of the limit.
      - serious
-     - Pending: the noise of the bias generator, the DAC and the band bank carried to the ring current in ``jitter_ps``, with its own budget line.
-     - Pending: the model bench.
+     - The noise of the bias generator, the DAC and the band bank is carried through the mirrors to the ring current in ``jitter_ps``, with its own line. It is 40.8 ps at tt, so the jitter row is missed and listed.
+     - The model bench (``jitter_ps`` and its lines by source).
    * - 12
      - No run checks the transistor divider at N = 16 or 18, so a decoding slip could lock at the wrong frequency with the lock flag set.
      - serious
@@ -75,5 +75,57 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 13
      - Acquisition can end its eightfold gain at the first reversal with the frequency still wrong, and 8 fractional bits truncate the step at a fast corner, so cold start can pass 100 us.
      - serious
-     - Pending: more fractional bits and a longer high-gain phase, with ``lock_us`` the worst of several starting phases.
-     - Pending: the sequencer and the model bench.
+     - The accumulator carries 12 fraction bits, and acquisition keeps its eightfold gain until four reversals, each within 32 cycles of the last.
+     - The model bench (``lock_us``, worst of N = 16, 18 and 20 at four start phases, with one trim retry) and the logic bench's start-phase case.
+
+A review of the first closed loop, with short simulations at tt, added findings 14 to 21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The ring's feed was no cascode where the ring runs. VBPC sat near 0.1 V, so the base cascode left saturation above an IIN of about 1.14 V at tt, and 20 mV of 10 MHz ripple on VDD gave 81 ps peak-to-peak of output time error (162 ps at ss_hot).
+     - serious
+     - Every cascode gate into IIN is biased from VDD: VBPC is a replica cascode Vsg plus about 0.3 V below VDD, decoupled to VDD. The unit sources are 4 um wide, the ring's nmos are low-threshold (IIN 1.13 to 1.14 V at band 7, code 1023), VBP reaches the source gates through two RC stages with 12 pF to VDD, the output sinks take VBN through a low-pass, and the DAC and V-to-I gates are decoupled to VDD.
+     - The ``ripple`` bench at every corner (``supply_jitter``), and the split run in the failure log.
+   * - 15
+     - The lock flag had no room after the phase step. The step at 3.5 us fell inside the third 64-cycle window and the fourth ended at 5.13 us, so the flag at 6 us depended on the step's window.
+     - serious
+     - The window ends are found from a short Icarus run of the same logic image. The step falls on the end of the second window and the run ends after the fifth, so two whole windows follow the step's window. The preset lies within half an LSB of lock.
+     - The ``loop`` bench's ``lock`` row at every corner.
+   * - 16
+     - The loop's measurement passed a loop whose feedback stops, because REF edges without an FB edge were dropped before the last ten cycles were taken.
+     - serious
+     - The last ten REF edges of the run are judged, an edge without its FB edge fails, and the lock flag is read at the end of the run.
+     - The pytest case with FB stopping a microsecond before the end.
+   * - 17
+     - The detector's offset bench drove FB from a kit inv_2 into 5 fF, a faster edge than the divider's output into about 25 fF in the loop.
+     - moderate
+     - FB comes from a running pll_div2 and pll_div, REF from the 50 Ohm source and kit inverters of the loop, and each is loaded by a PFD, 10 fF of wire and the logic pin.
+     - The ``bbpd`` bench with 30 samples (``bbpd_offset_sigma``).
+   * - 18
+     - The divider bench ran at a fixed 1.45 GHz instead of 1.1 times the ring's highest reachable frequency at each corner.
+     - moderate
+     - The bench measures the ring at band 7, code 1023 and the V-to-I's limit at the corner, then clocks both dividers at 1.1 times that frequency (1555, 1610 and 1614 MHz at tt, ss_hot and ff_cold).
+     - The ``div`` bench at every corner (``divider_count``).
+   * - 19
+     - At ss_hot in band 7 the DAC and V-to-I cascodes were out of saturation, so the integral and proportional gains dropped where the band search can put the loop.
+     - moderate
+     - Covered by the fix of finding 14.
+     - ``k_dac_b7_khz`` beside ``k_dac_b4_khz`` in the ``osc`` bench at every corner.
+   * - 20
+     - The static error was the mean of the last ten errors of a wandering trajectory, with the accumulator still walking at ss_hot.
+     - moderate
+     - The static error and the wander are taken over every cycle from 32 cycles after the step to the end (more than 100), with the code's drift over that stretch. The preset comes from proportional-only runs of the loop deck, so the run starts where the integral path has nothing left to do, and at tt a second run starts two LSBs off and walks.
+     - The ``loop`` bench (``static_error``, ``code_drift_lsb``, the ``walk_`` figures at tt).
+   * - 21
+     - Device bypass made the noiseless locked loop wander 13 to 21 ps rms and shifted the tuning runs' frequency by tens of LSBs.
+     - serious
+     - No device bypass in any deck that measures timing. The loop bench prints the wander about the mean over the settled cycles.
+     - The project row ``locked_wander`` (at most 4 ps rms) at every corner.

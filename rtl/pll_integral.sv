@@ -1,49 +1,47 @@
 `timescale 1ns/1ps
 
 module pll_integral #(
-  parameter logic [17:0] PRESET_ACC = 18'(512 << 8),
-  parameter logic [7:0]  PRESET_DSM = 8'd0
+  parameter int FRACTION = 12
 ) (
-  input  logic       ref_clk,
-  input  logic       reset_n,
-  input  logic       load,
-  input  logic       integrate,
-  input  logic       boost,
-  input  logic       early,
-  input  logic [1:0] gain_m,
-  input  logic [3:0] gain_k,
-  output logic [9:0] code,
-  output logic       clamp
+  input  logic                  ref_clk,
+  input  logic                  reset_n,
+  input  logic                  load,
+  input  logic [FRACTION+9:0]   load_accumulator,
+  input  logic [FRACTION-1:0]   load_dsm,
+  input  logic                  integrate,
+  input  logic                  boost,
+  input  logic                  early,
+  input  logic [1:0]            gain_m,
+  input  logic [3:0]            gain_k,
+  output logic [9:0]            code,
+  output logic                  clamp
 );
 
-  // The accumulator carries two guard bits below its 8 fraction bits, so the
-  // steps of k = 9 and 10 (a half and a quarter of 2^-8) are kept exactly and
-  // never truncated. A shift above 10 counts as 10.
-  localparam int GUARD = 2;
-  localparam int WIDTH = 18 + GUARD;
+  localparam int WIDTH = FRACTION + 10;
   localparam logic [WIDTH-1:0] TOP = '1;
-  localparam logic [WIDTH-1:0] PRESET = {PRESET_ACC, {GUARD{1'b0}}};
+  localparam logic [WIDTH-1:0] MIDDLE = WIDTH'(512) << FRACTION;
 
-  logic [WIDTH-1:0] accumulator;
-  logic [WIDTH-1:0] accumulator_next;
-  logic [7:0]       dsm_state;
-  logic [3:0]       shift;
-  logic [15:0]      step;
-  logic [WIDTH-1:0] raised;
-  logic [WIDTH-1:0] lowered;
-  logic             overflow;
-  logic             underflow;
-  logic             saturated;
-  logic [8:0]       dsm_sum;
-  logic [10:0]      code_sum;
-  logic [9:0]       code_next;
+  logic [WIDTH-1:0]    accumulator;
+  logic [WIDTH-1:0]    accumulator_next;
+  logic [FRACTION-1:0] dsm_state;
+  logic [3:0]          shift;
+  logic [FRACTION+2:0] step;
+  logic [WIDTH-1:0]    raised;
+  logic [WIDTH-1:0]    lowered;
+  logic                overflow;
+  logic                underflow;
+  logic                saturated;
+  logic [FRACTION:0]   dsm_sum;
+  logic [10:0]         code_sum;
+  logic [9:0]          code_next;
 
-  // step in guard units
+  // The step (4 + m) 2^-k is exact for every k up to FRACTION, and a larger
+  // shift counts as FRACTION.
   always_comb begin
-    shift = (gain_k > 4'd10) ? 4'd10 : gain_k;
+    shift = (gain_k > 4'(FRACTION)) ? 4'(FRACTION) : gain_k;
     if (boost)
       shift = (shift > 4'd3) ? shift - 4'd3 : 4'd0;
-    step = 16'({1'b1, gain_m}) << (4'd10 - shift);
+    step = (FRACTION + 3)'({1'b1, gain_m}) << (4'(FRACTION) - shift);
   end
 
   // saturating update
@@ -79,26 +77,24 @@ module pll_integral #(
   end
 
   // first-order delta-sigma on the fraction
-  assign dsm_sum   = {1'b0, dsm_state} + {1'b0, accumulator[WIDTH-11:GUARD]};
-  assign code_sum  = {1'b0, accumulator[WIDTH-1:WIDTH-10]} + {10'd0, dsm_sum[8]};
+  assign dsm_sum   = {1'b0, dsm_state} + {1'b0, accumulator[FRACTION-1:0]};
+  assign code_sum  = {1'b0, accumulator[WIDTH-1:FRACTION]} + {10'd0, dsm_sum[FRACTION]};
   assign code_next = code_sum[10] ? 10'd1023 : code_sum[9:0];
 
-  // The decision is taken on the falling edge of the reference, half a
-  // period after the detector resolves on the rising edge.
   always_ff @(negedge ref_clk or negedge reset_n) begin
     if (!reset_n) begin
-      accumulator <= PRESET;
-      dsm_state   <= PRESET_DSM;
-      code        <= PRESET_ACC[17:8];
+      accumulator <= MIDDLE;
+      dsm_state   <= '0;
+      code        <= 10'd512;
       clamp       <= 1'b0;
     end else if (load) begin
-      accumulator <= PRESET;
-      dsm_state   <= PRESET_DSM;
-      code        <= PRESET_ACC[17:8];
+      accumulator <= load_accumulator;
+      dsm_state   <= load_dsm;
+      code        <= load_accumulator[WIDTH-1:FRACTION];
       clamp       <= 1'b0;
     end else begin
       accumulator <= accumulator_next;
-      dsm_state   <= dsm_sum[7:0];
+      dsm_state   <= dsm_sum[FRACTION-1:0];
       code        <= code_next;
       clamp       <= saturated | code_sum[10];
     end

@@ -3,58 +3,21 @@
 module pll_lock #(
   parameter int WINDOW_LOG2   = 6,
   parameter int BALANCE_LIMIT = 32,
-  parameter int COUNT_WIDTH   = 8
+  parameter int COUNT_WIDTH   = 12
 ) (
-  input  logic ref_clk,
-  input  logic fb_clk,
-  input  logic reset_n,
-  input  logic enable,
-  input  logic restart,
-  input  logic early,
-  input  logic clamp,
-  output logic lock,
-  output logic loss_of_lock
+  input  logic                   ref_clk,
+  input  logic                   reset_n,
+  input  logic                   enable,
+  input  logic                   restart,
+  input  logic [COUNT_WIDTH-1:0] count_now,
+  input  logic                   early,
+  input  logic                   clamp,
+  output logic                   lock,
+  output logic                   error
 );
 
   localparam int WINDOW = 1 << WINDOW_LOG2;
   localparam int TALLY_WIDTH = WINDOW_LOG2 + 1;
-
-  // feedback edge counter
-  logic [COUNT_WIDTH-1:0] fb_binary;
-  logic [COUNT_WIDTH-1:0] fb_binary_next;
-  logic [COUNT_WIDTH-1:0] fb_gray;
-
-  assign fb_binary_next = fb_binary + 1'b1;
-
-  always_ff @(posedge fb_clk or negedge reset_n) begin
-    if (!reset_n) begin
-      fb_binary <= '0;
-      fb_gray   <= '0;
-    end else begin
-      fb_binary <= fb_binary_next;
-      fb_gray   <= fb_binary_next ^ (fb_binary_next >> 1);
-    end
-  end
-
-  // synchroniser into the reference domain
-  logic [COUNT_WIDTH-1:0] gray_meta;
-  logic [COUNT_WIDTH-1:0] gray_sync;
-  logic [COUNT_WIDTH-1:0] count_now;
-
-  always_ff @(negedge ref_clk or negedge reset_n) begin
-    if (!reset_n) begin
-      gray_meta <= '0;
-      gray_sync <= '0;
-    end else begin
-      gray_meta <= fb_gray;
-      gray_sync <= gray_meta;
-    end
-  end
-
-  always_comb begin
-    for (int i = 0; i < COUNT_WIDTH; i++)
-      count_now[i] = ^(gray_sync >> i);
-  end
 
   // window tallies
   logic [WINDOW_LOG2-1:0] phase;
@@ -113,7 +76,7 @@ module pll_lock #(
       clamp_seen    <= 1'b0;
       good_previous <= 1'b0;
       lock          <= 1'b0;
-      loss_of_lock  <= 1'b0;
+      error         <= 1'b0;
     end else if (restart || !enable) begin
       phase         <= '0;
       count_start   <= count_now;
@@ -123,10 +86,10 @@ module pll_lock #(
       clamp_seen    <= 1'b0;
       good_previous <= 1'b0;
       lock          <= 1'b0;
-      if (restart)
-        loss_of_lock <= 1'b0;
+      error         <= 1'b0;
     end else begin
       phase <= phase + 1'b1;
+      error <= clamp;
       if (phase == '1) begin
         count_start   <= count_now;
         early_tally   <= '0;
@@ -136,17 +99,15 @@ module pll_lock #(
         good_previous <= window_good && !slip;
         lock          <= window_good && !slip && good_previous;
         if (slip)
-          loss_of_lock <= 1'b1;
+          error <= 1'b1;
       end else begin
         early_tally  <= early_total;
         late_tally   <= late_total;
         unknown_seen <= unknown_total;
         clamp_seen   <= clamp_seen || clamp;
       end
-      if (clamp) begin
-        lock         <= 1'b0;
-        loss_of_lock <= 1'b1;
-      end
+      if (clamp)
+        lock <= 1'b0;
     end
   end
 

@@ -8,10 +8,10 @@ xmen_p ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24
 * the core runs on its own node PB, so the ring's gate load on VBP stays out of its slow regenerative loop
 xmp1 VBN PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
 xmp2 PC PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos unit
-xmp2c PB VBPC PC VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascoded diode holds the unit's own vds
+xmp2c PB PCAS PC VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascoded diode holds the unit's own vds
 xmn1c VBN VBNC NC VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same for the nmos unit
 xmn1 NC VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nmos unit
-xmn2 PB VBN NR VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ k = 4
+xmn2 PB VBN NR VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ k = 4
 xrs NR VSS VSS sky130_fd_pr__res_high_po w=0.69 l=27.9 $ sets 10 ua at tt
 
 * start-up
@@ -21,10 +21,12 @@ xms2 NS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.12 as=0.12 pd=1
 xms1 PB NS ENB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit the overshoot
 
 * vbp output
-* four units, so the 40 ua diode settles the ring's 2 pf of gates and the decap in about 20 ns
-xmpo VOP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpoc VBP VBPC VOP VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmno VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* four ring units at 40 ua, so each W = 4 um unit carries 10 ua at a low vdsat
+xmpo VOP VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpoc VBPD VBPC VOP VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmno VBPD VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the diode node strays from VDD by about 2 % of a 10 mhz ripple, so it reaches the ring's gates through a low-pass, 0.5 us with the 12 pf on VBP
+xrbp VBPD VBP VSS sky130_fd_pr__res_high_po w=0.69 l=85 $ 40 kohm
 
 * disable clamps
 xmoff_p VBP EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only holds a node at rest
@@ -34,17 +36,23 @@ xmoff_n VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.
 xmp3 VBNC PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy
 xmn4 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak diode puts vbnc near 1.3 v
 
-* pmos cascode bias
-* vbpc sits within 0.3 v of VSS, too low for a current sink, so a long nmos switch returns the diode current
-xmp4 VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 m=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode tracks the cascode threshold, six units so the ring cascodes cannot pump it
-xmn3 VBPC EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 m=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 3 kohm puts vbpc near 0.1 v
+* core cascode bias
+* pcas sits within 0.3 v of VSS, too low for a current sink, so a long nmos switch returns the diode current
+xmp4 PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 m=6 mult=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode tracks the cascode threshold
+xmn3 PCAS EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 m=6 mult=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 3 kohm puts pcas near 0.1 v
+
+* output cascode bias
+* a cascode Vsg plus 0.3 v below VDD, near 0.3 v at tt, so every unit source keeps 0.3 v and its cascode the rest
+xrpc VDD PCR VSS sky130_fd_pr__res_high_po w=0.69 l=64 $ 30 kohm, tracks the bias current's 1/R
+xmpc VBPC VBPC PCR VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of a ring cascode at its unit current, same body bias
+xmnpc VBPC VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink
 
 * output sinks
-xmo1 OC1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sinks
+xmo1 OC1 VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sinks
 xmo1c IB_CP VBNC OC1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo2 OC2 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo2 OC2 VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmo2c IB_DAC VBNC OC2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo3 OC3 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo3 OC3 VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmo3c IB_VI VBNC OC3 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * mid-supply reference
@@ -52,9 +60,15 @@ xrv1 VDD VREF VSS sky130_fd_pr__res_high_po w=0.69 l=85 $ 40 kohm a leg
 xrv2 VREF NV VSS sky130_fd_pr__res_high_po w=0.69 l=85
 xmvsw NV EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 % of a leg
 
+* sink gates
+* VBN moves by about 2 % of a supply ripple, so the output sinks take it through a 1.6 mhz low-pass
+xrbn VBN VBNF VSS sky130_fd_pr__res_high_po w=0.69 l=212 $ 100 kohm
+xcbnf VBNF VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pf
+
 * decoupling
-xcbp VDD VBP sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pf
-xcbpc VDD VBPC sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pf, so the 20 kohm pull-down settles vbpc in 10 ns
+xcbp1 VDD VBP sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pf each, so VBP follows VDD at 10 mhz
+xcbp2 VDD VBP sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xcbpc VDD VBPC sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pf holds vbpc to VDD against the sink's ripple
 xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pf, because the core restores this node with only a third of its gm
 xcref VREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf for the pump's return pulses
 
@@ -69,6 +83,10 @@ cw_op VOP VSS 1f
 cw_ns NS VSS 0.5f
 cw_vbp VBP VSS 3f
 cw_vbpc VBPC VSS 3f
+cw_vbpd VBPD VSS 2f
+cw_vbnf VBNF VSS 2f
+cw_pcas PCAS VSS 1f
+cw_pcr PCR VSS 1f
 cw_vbn VBN VSS 3f
 cw_vbnc VBNC VSS 3f
 cw_oc1 OC1 VSS 0.5f

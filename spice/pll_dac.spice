@@ -1,38 +1,38 @@
 .subckt pll_dac VDD VSS CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 IB_DAC VBPC IOUT
 
 * mirror master
-xmref IB_DAC IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=0.47 L=2.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=68 $ 68 fingers 0.47/2.5, a 32-finger unit carries 10 uA*32/68
+xmref IB_DAC IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=0.47 L=2.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=68 mult=68 $ 68 fingers 0.47/2.5, a 32-finger unit carries 10 uA*32/68
 
 * cascode gate
 * made here rather than taken from VBPC, because the weak-inversion cascodes need a lower gate for headroom
-xmcopy nbias IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=0.47 L=2.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=16 $ 16 fingers, half a unit
+xmcopy nbias IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=0.47 L=2.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=16 mult=16 $ 16 fingers, half a unit
 xmndio nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for matching the sink
 xmnsnk vcas nbias VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmvc vcas vcas VDD VDD sky130_fd_pr__pfet_01v8 W=0.47 L=1 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 $ holds the source drains 0.25 to 0.3 V below VDD
 
 * binary-weighted unit cells
-xmsrc9 src9 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=0.47 L=2.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=512 $ units of 32 fingers, 37.6 um2 a unit
-xmsrc8 src8 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=0.47 L=2.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=256
-xmsrc7 src7 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=0.47 L=2.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=128
-xmsrc6 src6 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=0.47 L=2.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=64
-xmsrc5 src5 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=0.47 L=2.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=32
+xmsrc9 src9 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=0.47 L=2.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=512 mult=512 $ units of 32 fingers, 37.6 um2 a unit
+xmsrc8 src8 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=0.47 L=2.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=256 mult=256
+xmsrc7 src7 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=0.47 L=2.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=128 mult=128
+xmsrc6 src6 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=0.47 L=2.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=64 mult=64
+xmsrc5 src5 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=0.47 L=2.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=32 mult=32
 
 * binary fingers of the split unit
-xmsrc4 src4 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=0.47 L=2.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=16 $ unit finger
-xmsrc3 src3 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=0.47 L=2.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=8
-xmsrc2 src2 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=0.47 L=2.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=4
-xmsrc1 src1 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=0.47 L=2.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=2
+xmsrc4 src4 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=0.47 L=2.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=16 mult=16 $ unit finger
+xmsrc3 src3 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=0.47 L=2.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=8 mult=8
+xmsrc2 src2 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=0.47 L=2.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=4 mult=4
+xmsrc1 src1 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=0.47 L=2.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=2 mult=2
 xmsrc0 src0 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 W=0.47 L=2.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
 
 * cascodes
-xmcas9 com9 vcas src9 VDD sky130_fd_pr__pfet_01v8 W=0.47 L=0.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=256 $ 16 fingers a unit, weak inversion for headroom
-xmcas8 com8 vcas src8 VDD sky130_fd_pr__pfet_01v8 W=0.47 L=0.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=128
-xmcas7 com7 vcas src7 VDD sky130_fd_pr__pfet_01v8 W=0.47 L=0.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=64
-xmcas6 com6 vcas src6 VDD sky130_fd_pr__pfet_01v8 W=0.47 L=0.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=32
-xmcas5 com5 vcas src5 VDD sky130_fd_pr__pfet_01v8 W=0.47 L=0.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=16
-xmcas4 com4 vcas src4 VDD sky130_fd_pr__pfet_01v8 W=0.47 L=0.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=8 $ the unit cascode finger
-xmcas3 com3 vcas src3 VDD sky130_fd_pr__pfet_01v8 W=0.47 L=0.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=4
-xmcas2 com2 vcas src2 VDD sky130_fd_pr__pfet_01v8 W=0.47 L=0.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=2
+xmcas9 com9 vcas src9 VDD sky130_fd_pr__pfet_01v8 W=0.47 L=0.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=256 mult=256 $ 16 fingers a unit, weak inversion for headroom
+xmcas8 com8 vcas src8 VDD sky130_fd_pr__pfet_01v8 W=0.47 L=0.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=128 mult=128
+xmcas7 com7 vcas src7 VDD sky130_fd_pr__pfet_01v8 W=0.47 L=0.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=64 mult=64
+xmcas6 com6 vcas src6 VDD sky130_fd_pr__pfet_01v8 W=0.47 L=0.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=32 mult=32
+xmcas5 com5 vcas src5 VDD sky130_fd_pr__pfet_01v8 W=0.47 L=0.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=16 mult=16
+xmcas4 com4 vcas src4 VDD sky130_fd_pr__pfet_01v8 W=0.47 L=0.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=8 mult=8 $ the unit cascode finger
+xmcas3 com3 vcas src3 VDD sky130_fd_pr__pfet_01v8 W=0.47 L=0.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=4 mult=4
+xmcas2 com2 vcas src2 VDD sky130_fd_pr__pfet_01v8 W=0.47 L=0.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m=2 mult=2
 xmcas1 com1 vcas src1 VDD sky130_fd_pr__pfet_01v8 W=0.47 L=0.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
 xmcas0 com0 vcas src0 VDD sky130_fd_pr__pfet_01v8 W=0.47 L=0.5 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 $ one finger at half current
 
@@ -80,6 +80,11 @@ xmip1 bar1 CODE1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as
 xmin1 bar1 CODE1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmip0 bar0 CODE0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmin0 bar0 CODE0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* decoupling
+* both gates must follow VDD at the ripple frequency
+xcib VDD IB_DAC sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf
+xcvc VDD vcas sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pf
 
 * wiring
 cw_ib IB_DAC VSS 20f

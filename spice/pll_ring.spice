@@ -1,21 +1,26 @@
 .subckt pll_ring VDD VSS BAND2 BAND1 BAND0 IIN VBP VBPC CK CKB
 
+* gate filter
+* the VBP route has tens of fF to VSS, so the unit gates take it through a low-pass of their own to follow VDD at 10 MHz
+xrg VBP vbpg VSS sky130_fd_pr__res_high_po w=0.69 l=42 $ 20 kOhm, 0.16 us with the gates
+xcg VDD vbpg sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF
+
 * base source
-xpbase nbase VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=45 $ 45 unit cells, 450 uA
-xcbase IIN VBPC nbase VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=45 $ unit cascode
+xpbase nbase vbpg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=45 mult=45 $ 45 unit cells of 10 uA, wide for a low vdsat
+xcbase IIN VBPC nbase VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=45 mult=45 $ unit cascode
 
 * band bank
-xpband0 nband0 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 $ 100 uA, two thirds of the dac span
-xcband0 IIN gband0 nband0 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10
-xpband1 nband1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20
-xcband1 IIN gband1 nband1 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20
-xpband2 nband2 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=40
-xcband2 IIN gband2 nband2 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=40
+xpband0 nband0 vbpg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10 $ 100 uA, two thirds of the dac span
+xcband0 IIN gband0 nband0 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10
+xpband1 nband1 vbpg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 mult=20
+xcband1 IIN gband1 nband1 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 mult=20
+xpband2 nband2 vbpg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40 mult=40
+xcband2 IIN gband2 nband2 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40 mult=40
 
 * band switches
 * a band cell is turned off by pulling its cascode gate to VDD, so VBP and
 * the flicker-critical source gates are never switched
-xsn0 gband0 BAND0 VBPC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nmos pass, VBPC sits well below VDD - Vtn
+xsn0 gband0 BAND0 VBPC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nmos pass, VBPC sits near 0.3 V
 xsp0 gband0 BAND0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static gate, minimum size
 xsn1 gband1 BAND1 VBPC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsp1 gband1 BAND1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -25,12 +30,12 @@ xsp2 gband2 BAND2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=
 * ring
 * the pmos is kept at 0.18 um because at 0.3 um its threshold holds IIN above
 * 1.25 V before the ring reaches 1 GHz
-xrn1 ring2 ring1 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 $ 2x min length for flicker
-xrp1 ring2 ring1 IIN IIN sky130_fd_pr__pfet_01v8 W=4 L=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=28 $ wide enough for IIN under 1.25 V at 1.5 mA
-xrn2 ring3 ring2 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
-xrp2 ring3 ring2 IIN IIN sky130_fd_pr__pfet_01v8 W=4 L=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=28
-xrn3 ring1 ring3 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
-xrp3 ring1 ring3 IIN IIN sky130_fd_pr__pfet_01v8 W=4 L=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=28
+xrn1 ring2 ring1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ lvt holds IIN about 50 mV lower, 2x min length for flicker
+xrp1 ring2 ring1 IIN IIN sky130_fd_pr__pfet_01v8 W=4 L=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=28 mult=28 $ wide enough for IIN under 1.25 V at 1.5 mA
+xrn2 ring3 ring2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
+xrp2 ring3 ring2 IIN IIN sky130_fd_pr__pfet_01v8 W=4 L=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=28 mult=28
+xrn3 ring1 ring3 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
+xrp3 ring1 ring3 IIN IIN sky130_fd_pr__pfet_01v8 W=4 L=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=28 mult=28
 
 * level restorer
 * ring1 and ring2 are one stage apart, so the latch on shift1 and shift2 makes
@@ -56,6 +61,7 @@ xop2 CKB shift2 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 
 * wiring
 cw_iin IIN VSS 20f
 cw_vbp VBP VSS 15f
+cw_vbpg vbpg VSS 5f
 cw_vbpc VBPC VSS 15f
 cw_nbase nbase VSS 8f
 cw_nband0 nband0 VSS 1f

@@ -8,12 +8,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 # the wrapper goes first so that its timescale reaches every module
-SOURCES = [
-    ROOT / "rtl" / "pll_logic_cosim.sv",
-    ROOT / "rtl" / "pll_logic.sv",
-    ROOT / "rtl" / "pll_integral.sv",
-    ROOT / "rtl" / "pll_lock.sv",
-]
+SOURCES = [ROOT / "rtl" / "pll_logic_cosim.sv"] + sorted(
+    path for path in (ROOT / "rtl").glob("*.sv") if path.name != "pll_logic_cosim.sv"
+)
 
 
 def run_bench(bench, tmp_path):
@@ -37,7 +34,7 @@ def test_logic_bench(tmp_path):
     assert "FAIL" not in output, output
     passed = re.search(r"^PASS checks = (\d+)$", output, re.MULTILINE)
     assert passed, output
-    assert int(passed.group(1)) >= 60, output
+    assert int(passed.group(1)) >= 190, output
 
 
 def test_cosim_image_builds(tmp_path):

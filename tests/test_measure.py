@@ -137,3 +137,49 @@ def test_power_of_a_known_current():
         measure.average_power(time, current, 1.8, 50e-9, 200e-9)
     with pytest.raises(measure.MeasureError):
         measure.average_power(time, current[:-1], 1.8, 0, 50e-9)
+
+
+def test_judged_errors_take_the_last_reference_edges():
+    reference = np.arange(40) * 20e-9 + 1e-9
+    feedback = reference + 12e-12
+    judged, errors = measure.judged_errors(reference, feedback, 20e-9, 10, stop=reference[-1] + 5e-9)
+    # the last edge lies under half a period before the end, so it is left out
+    assert judged == pytest.approx(reference[-11:-1])
+    assert errors == pytest.approx(np.full(10, 12e-12))
+    judged, errors = measure.judged_errors(reference, reference - 30e-12, 20e-9, 10, stop=reference[-1] + 15e-9)
+    assert judged == pytest.approx(reference[-10:])
+    assert errors == pytest.approx(np.full(10, -30e-12))
+
+
+def test_feedback_that_stops_early_is_not_locked():
+    reference = np.arange(300) * 20e-9 + 1e-9
+    feedback = reference[reference < 5e-6] + 5e-12
+    output = np.arange(0, 6e-6, 1e-9)
+    _, errors = measure.judged_errors(reference, feedback, 20e-9, 10, stop=6e-6)
+    assert np.all(np.isnan(errors))
+    assert not measure.is_locked(errors, output, 1e-9, True)
+    _, errors = measure.judged_errors(reference, reference + 5e-12, 20e-9, 10, stop=6e-6)
+    assert measure.is_locked(errors, output, 1e-9, True)
+
+
+def test_judged_errors_reject_short_or_garbled_runs():
+    reference = np.arange(5) * 20e-9
+    with pytest.raises(measure.MeasureError):
+        measure.judged_errors(reference, reference, 20e-9, 10, stop=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.judged_errors([math.nan] * 12, reference, 20e-9, 10, stop=1e-6)
+
+
+def test_wander_about_the_mean():
+    errors = 20e-12 + 5e-12 * np.array([1, -1] * 60)
+    rms, peak = measure.wander(errors)
+    assert rms == pytest.approx(5e-12)
+    assert peak == pytest.approx(10e-12)
+    tone = -7e-12 + 3e-12 * np.sin(2 * np.pi * np.arange(400) / 40)
+    rms, peak = measure.wander(tone)
+    assert rms == pytest.approx(3e-12 / math.sqrt(2), rel=1e-3)
+    assert peak == pytest.approx(6e-12, rel=1e-2)
+    with pytest.raises(measure.MeasureError):
+        measure.wander([1e-12])
+    with pytest.raises(measure.MeasureError):
+        measure.wander([1e-12, math.nan, 2e-12])

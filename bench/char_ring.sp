@@ -1,0 +1,116 @@
+ring at mid-code: its gain from the proportional input, the divider's delay and the feed's pole
+.include ../spice/pll_ring.spice
+.include ../spice/pll_bias.spice
+.include ../spice/pll_dac.spice
+.include ../spice/pll_vi.spice
+.include ../spice/pll_div2.spice
+.include ../spice/pll_div.spice
+.include ../spice/pll_outbuf.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param b0=0 b1=0 b2=0 dv=0
+.param c9=1 c8=0 c7=0 c6=0 c5=0 c4=0 c3=0 c2=0 c1=0 c0=0
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+xbias vdd 0 en ibcp ibdac ibvi vbp vbpc vbn vbnc vref pll_bias
+xdcp ibcp ibcp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the pump's input diode
+
+* integral code through kit drivers
+vn9 n9 0 {vdd*(1-c9)}
+vn8 n8 0 {vdd*(1-c8)}
+vn7 n7 0 {vdd*(1-c7)}
+vn6 n6 0 {vdd*(1-c6)}
+vn5 n5 0 {vdd*(1-c5)}
+vn4 n4 0 {vdd*(1-c4)}
+vn3 n3 0 {vdd*(1-c3)}
+vn2 n2 0 {vdd*(1-c2)}
+vn1 n1 0 {vdd*(1-c1)}
+vn0 n0 0 {vdd*(1-c0)}
+xd9 n9 0 0 vdd vdd code9 sky130_fd_sc_hd__inv_1
+xd8 n8 0 0 vdd vdd code8 sky130_fd_sc_hd__inv_1
+xd7 n7 0 0 vdd vdd code7 sky130_fd_sc_hd__inv_1
+xd6 n6 0 0 vdd vdd code6 sky130_fd_sc_hd__inv_1
+xd5 n5 0 0 vdd vdd code5 sky130_fd_sc_hd__inv_1
+xd4 n4 0 0 vdd vdd code4 sky130_fd_sc_hd__inv_1
+xd3 n3 0 0 vdd vdd code3 sky130_fd_sc_hd__inv_1
+xd2 n2 0 0 vdd vdd code2 sky130_fd_sc_hd__inv_1
+xd1 n1 0 0 vdd vdd code1 sky130_fd_sc_hd__inv_1
+xd0 n0 0 0 vdd vdd code0 sky130_fd_sc_hd__inv_1
+xdac vdd 0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ibdac vbpc iin pll_dac
+
+* proportional input, dv above VREF
+vprop vprop vref {dv}
+xvi vdd 0 vprop vref ibvi vbpc iin pll_vi
+
+* band code
+vnb0 nb0 0 {vdd*(1-b0)}
+vnb1 nb1 0 {vdd*(1-b1)}
+vnb2 nb2 0 {vdd*(1-b2)}
+xdb0 nb0 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_1
+xdb1 nb1 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_1
+xdb2 nb2 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_1
+
+xring vdd 0 band2 band1 band0 iin vbp vbpc ck ckb pll_ring
+
+* loads
+xdiv2 vdd 0 ck ckb en ck2 ck2b pll_div2
+xdiv vdd 0 ck2 vdd 0 en fb pll_div
+cfb fb 0 25f
+xout vdd 0 ck ckb en clkout pll_outbuf
+cload clkout 0 0.5p
+cwiin iin 0 15f
+iinject 0 iin dc 0 ac 1
+cwck ck 0 8f
+cwckb ckb 0 8f
+cwck2 ck2 0 4f
+
+.ic v(xring.ring1)=0
+
+.control
+set num_threads=1
+
+* supply impedance of the feed at the lowest band current, ring at its operating point
+alterparam c9 = 0
+reset
+ac dec 20 1e5 1e11
+let zfeed = mag(v(iin))
+let zlow = zfeed[0]
+let zcut = zlow / sqrt(2)
+meas ac supply_pole_hz when zfeed=$&zcut fall=1
+print supply_pole_hz
+destroy all
+
+* band 4 at mid-code, and its gain from VPROP
+alterparam b0 = 0
+alterparam b1 = 0
+alterparam b2 = 1
+let rest = 512
+foreach k 0 1 2 3 4 5 6 7 8 9
+  let bit = rest - 2 * floor(rest / 2)
+  let rest = floor(rest / 2)
+  alterparam c{$k} = $&bit
+end
+foreach step 0 1 2
+  if $step = 1
+    alterparam dv = 0.03
+  end
+  if $step = 2
+    alterparam dv = -0.03
+  end
+  reset
+  tran 20p 75n
+  meas tran tstart when v(ck)=0.9 rise=1 td=30n
+  meas tran tstop when v(ck)=0.9 rise=31 td=30n
+  let fhz = 30 / (tstop - tstart)
+  echo "f_dv{$step}_hz = $&fhz"
+  if $step = 0
+    meas tran tfb when v(fb)=0.9 rise=1 td=30n
+    meas tran tck when v(ck)=0.9 rise=1 td=$&tfb
+    let divider_delay_s = tfb - (tck - (tstop - tstart) / 30)
+    print divider_delay_s
+  end
+  destroy all
+end
+.endc
+.end

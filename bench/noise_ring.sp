@@ -1,0 +1,77 @@
+ring device noise at a bias point of the cycle, into ring1
+.param band=4 code=512 v1=0.5 v2=0.5 v3=0.5 viin=1.1
+.param bit0={band-2*floor(band/2)} bit1={floor(band/2)-2*floor(band/4)} bit2={floor(band/4)}
+.option sparse
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+xbias vdd 0 en ibcp ibdac ibvi vbp vbpc vbn vbnc vref pll_bias
+xdcp ibcp ibcp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the pump's input diode
+
+* integral code through kit drivers
+vc9 nc9 0 {vdd*(1-(floor(code/512)-2*floor(code/1024)))}
+vc8 nc8 0 {vdd*(1-(floor(code/256)-2*floor(code/512)))}
+vc7 nc7 0 {vdd*(1-(floor(code/128)-2*floor(code/256)))}
+vc6 nc6 0 {vdd*(1-(floor(code/64)-2*floor(code/128)))}
+vc5 nc5 0 {vdd*(1-(floor(code/32)-2*floor(code/64)))}
+vc4 nc4 0 {vdd*(1-(floor(code/16)-2*floor(code/32)))}
+vc3 nc3 0 {vdd*(1-(floor(code/8)-2*floor(code/16)))}
+vc2 nc2 0 {vdd*(1-(floor(code/4)-2*floor(code/8)))}
+vc1 nc1 0 {vdd*(1-(floor(code/2)-2*floor(code/4)))}
+vc0 nc0 0 {vdd*(1-(code-2*floor(code/2)))}
+xd9 nc9 0 0 vdd vdd c9 sky130_fd_sc_hd__inv_1
+xd8 nc8 0 0 vdd vdd c8 sky130_fd_sc_hd__inv_1
+xd7 nc7 0 0 vdd vdd c7 sky130_fd_sc_hd__inv_1
+xd6 nc6 0 0 vdd vdd c6 sky130_fd_sc_hd__inv_1
+xd5 nc5 0 0 vdd vdd c5 sky130_fd_sc_hd__inv_1
+xd4 nc4 0 0 vdd vdd c4 sky130_fd_sc_hd__inv_1
+xd3 nc3 0 0 vdd vdd c3 sky130_fd_sc_hd__inv_1
+xd2 nc2 0 0 vdd vdd c2 sky130_fd_sc_hd__inv_1
+xd1 nc1 0 0 vdd vdd c1 sky130_fd_sc_hd__inv_1
+xd0 nc0 0 0 vdd vdd c0 sky130_fd_sc_hd__inv_1
+xdac vdd 0 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 ibdac vbpc iin pll_dac
+
+* proportional path at rest
+xvi vdd 0 vref vref ibvi vbpc iin pll_vi
+
+* band code
+vb0 nb0 0 {vdd*(1-bit0)}
+vb1 nb1 0 {vdd*(1-bit1)}
+vb2 nb2 0 {vdd*(1-bit2)}
+xdb0 nb0 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_1
+xdb1 nb1 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_1
+xdb2 nb2 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_1
+
+xring vdd 0 band2 band1 band0 iin vbp vbpc ck ckb pll_ring
+
+* loads
+xdiv2 vdd 0 ck ckb en ck2 ck2b pll_div2
+cck2 ck2 0 6f $ the divider's clock input and wire
+cck2b ck2b 0 2f
+xout vdd 0 ck ckb en clkout pll_outbuf
+cload clkout 0 0.5p
+cwiin iin 0 15f
+cwck ck 0 8f
+cwckb ckb 0 8f
+
+* cycle point
+* the ring nodes and IIN are held where the free-running ring passes at one
+* phase, and the current into ring1's holder is the noise its drivers inject
+vhold1 xring.ring1 0 {v1}
+vhold2 xring.ring2 0 {v2}
+vhold3 xring.ring3 0 {v3}
+vholdiin iin 0 {viin}
+hmeter meter 0 vhold1 1
+rmeter meter 0 1meg
+* input reference that .noise requires
+vin nin 0 dc 0 ac 1
+rin nin 0 1k
+
+.control
+set num_threads=1
+set filetype=ascii
+noise v(meter) vin dec 5 1k 1g 1
+setplot noise1
+write noise.raw
+.endc
+.end

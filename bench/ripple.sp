@@ -1,0 +1,149 @@
+free-running ring at 1.0 GHz with 20 mV peak-to-peak at 10 MHz on VDD
+.include ../spice/pll_ring.spice
+.include ../spice/pll_bias.spice
+.include ../spice/pll_dac.spice
+.include ../spice/pll_vi.spice
+.include ../spice/pll_div2.spice
+.include ../spice/pll_div.spice
+.include ../spice/pll_outbuf.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param band=4 code=512 ripple=0
+.param bit0={band-2*floor(band/2)} bit1={floor(band/2)-2*floor(band/4)} bit2={floor(band/4)}
+
+* supply, a sine of 10 mV peak on the dc level
+vdd vdd 0 dc {vdd} sin({vdd} {ripple} 10meg 0 0 0)
+ven en 0 {vdd}
+xbias vdd 0 en ibcp ibdac ibvi vbp vbpc vbn vbnc vref pll_bias
+xdcp ibcp ibcp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the pump's input diode
+
+* integral code through kit drivers
+vc9 nc9 0 {vdd*(1-floor(code/512)+2*floor(code/1024))}
+vc8 nc8 0 {vdd*(1-floor(code/256)+2*floor(code/512))}
+vc7 nc7 0 {vdd*(1-floor(code/128)+2*floor(code/256))}
+vc6 nc6 0 {vdd*(1-floor(code/64)+2*floor(code/128))}
+vc5 nc5 0 {vdd*(1-floor(code/32)+2*floor(code/64))}
+vc4 nc4 0 {vdd*(1-floor(code/16)+2*floor(code/32))}
+vc3 nc3 0 {vdd*(1-floor(code/8)+2*floor(code/16))}
+vc2 nc2 0 {vdd*(1-floor(code/4)+2*floor(code/8))}
+vc1 nc1 0 {vdd*(1-floor(code/2)+2*floor(code/4))}
+vc0 nc0 0 {vdd*(1-code+2*floor(code/2))}
+xd9 nc9 0 0 vdd vdd c9 sky130_fd_sc_hd__inv_1
+xd8 nc8 0 0 vdd vdd c8 sky130_fd_sc_hd__inv_1
+xd7 nc7 0 0 vdd vdd c7 sky130_fd_sc_hd__inv_1
+xd6 nc6 0 0 vdd vdd c6 sky130_fd_sc_hd__inv_1
+xd5 nc5 0 0 vdd vdd c5 sky130_fd_sc_hd__inv_1
+xd4 nc4 0 0 vdd vdd c4 sky130_fd_sc_hd__inv_1
+xd3 nc3 0 0 vdd vdd c3 sky130_fd_sc_hd__inv_1
+xd2 nc2 0 0 vdd vdd c2 sky130_fd_sc_hd__inv_1
+xd1 nc1 0 0 vdd vdd c1 sky130_fd_sc_hd__inv_1
+xd0 nc0 0 0 vdd vdd c0 sky130_fd_sc_hd__inv_1
+xdac vdd 0 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 ibdac vbpc iin pll_dac
+
+* proportional path at rest
+xvi vdd 0 vref vref ibvi vbpc iin pll_vi
+
+* band code
+vb0 nb0 0 {vdd*(1-bit0)}
+vb1 nb1 0 {vdd*(1-bit1)}
+vb2 nb2 0 {vdd*(1-bit2)}
+xdb0 nb0 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_1
+xdb1 nb1 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_1
+xdb2 nb2 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_1
+
+xring vdd 0 band2 band1 band0 iin vbp vbpc ck ckb pll_ring
+
+* loads
+xdiv2 vdd 0 ck ckb en ck2 ck2b pll_div2
+xdiv vdd 0 ck2 vdd 0 en fb pll_div
+cfb fb 0 10f
+xout vdd 0 ck ckb en clk_out pll_outbuf
+cload clk_out 0 0.5p
+* wires between the blocks, as in the top level
+cwiin iin 0 15f
+cwvbp vbp 0 30f
+cwvbpc vbpc 0 30f
+cwibdac ibdac 0 20f
+cwibvi ibvi 0 20f
+cwibcp ibcp 0 20f
+cwvbn vbn 0 5f
+cwvbnc vbnc 0 5f
+cwvref vref 0 15f
+cwck ck 0 8f
+cwckb ckb 0 8f
+cwck2 ck2 0 4f
+
+.ic v(xring.ring1)=0
+
+.control
+set num_threads=1
+save v(ck) v(clk_out) v(iin) v(vdd) i(vdd)
+
+* band: the first whose mid code runs at 1.0 GHz or faster, or the one below if that is nearer
+* values pass between runs as variables, because each run's vectors stay in its own plot
+set chosen = 7
+set found = 0
+set fbelow = 0
+foreach b 0 1 2 3 4 5 6 7
+  if $found = 0
+    alterparam band=$b
+    reset
+    tran 20p 45n
+    meas tran tstart when v(ck)=0.9 rise=1 td=25n
+    meas tran tstop when v(ck)=0.9 rise=11 td=25n
+    let fmid = 10/(tstop-tstart)/1e6
+    echo "f_b{$b}_mid_mhz = $&fmid"
+    if fmid ge 1000
+      set chosen = $b
+      set found = 1
+      if 1000 - $fbelow lt fmid - 1000
+        let below = $b - 1
+        set chosen = $&below
+      end
+    end
+    set fbelow = $&fmid
+  end
+end
+echo "band_chosen = $chosen"
+
+* code: linear between two runs in the chosen band
+alterparam band=$chosen
+alterparam code=256
+reset
+tran 20p 45n
+meas tran tstart when v(ck)=0.9 rise=1 td=25n
+meas tran tstop when v(ck)=0.9 rise=11 td=25n
+let fcode = 10/(tstop-tstart)/1e6
+set fcode1 = $&fcode
+alterparam code=768
+reset
+tran 20p 45n
+meas tran tstart when v(ck)=0.9 rise=1 td=25n
+meas tran tstop when v(ck)=0.9 rise=11 td=25n
+let fcode = 10/(tstop-tstart)/1e6
+let codefit = floor(256 + (1000 - $fcode1)/(fcode - $fcode1)*512 + 0.5)
+if codefit lt 0
+  let codefit = 0
+end
+if codefit gt 1023
+  let codefit = 1023
+end
+set code = $&codefit
+echo "code_chosen = $code"
+
+* rippled run at 200 steps a cycle, settling first
+alterparam code=$code
+alterparam ripple=0.01
+reset
+tran 5p 660n 0 5p
+meas tran viin avg v(iin) from=150n to=650n
+let supply = -v(vdd)*i(vdd)
+meas tran psupply avg supply from=150n to=650n
+let power = psupply*1e3
+echo "v_iin_v = $&viin"
+echo "power_mw = $&power"
+set wr_singlescale
+set wr_vecnames
+wrdata ripple.txt v(clk_out)
+.endc
+.end

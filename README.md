@@ -3,6 +3,15 @@
 cordon-pll is a clock-multiplying PLL for the core clock of a many-core accelerator on SKY130 at 1.8 V. It multiplies a 50 MHz reference by N = 16, 18 or 20 to give 800 MHz, 900 MHz or 1.0 GHz with a 2 MHz loop bandwidth, and it shares its supply with the accelerator's logic. The loop is a hybrid. A tristate PFD and charge pump form a linear proportional path into a res_high_po resistor and a MIM ripple capacitor, while a sense-amplifier bang-bang detector drives a digital accumulator that takes the place of the integrating capacitor. A current-steering DAC turns the accumulator into ring current, and a gain trim holds the phase margin although the ring's gain spreads four to six times over corners.
 
 ```
+make loop
+make check
+```
+
+`make loop` sets up the Python environment and runs the main job, the closed transistor loop at the typical corner. `make check` sets up the environment, runs the tests and the whole sign-off on every configuration in `signoff/`, and prints the pending list. CI runs `make check` in a clean clone with an empty HOME.
+
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is listed in `signoff/pending`.
+
+```
  REF --+--> PFD --> pump (trim) --> R || C2 --> V-to-I --+
        |                                                 v  current sum into the ring's virtual supply
        +--> BBPD --> logic: accumulator, delta-sigma --> DAC --> ring (3 stages, 3-bit bands) --> buffer --> CLK_OUT
@@ -12,57 +21,85 @@ cordon-pll is a clock-multiplying PLL for the core clock of a many-core accelera
 
 ## Results
 
-Figures come from the schematic with junction areas and estimated wire loads, in the `signoff run signoff/pll.toml` that CI made on commit c1c8d4f, in a clean clone with an empty HOME. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built yet.
+Figures come from the whole `signoff run signoff/pll.toml` of RUN_NAME: the schematic with junction areas and estimated wire loads, and the model for the rows that the specification gives to the model. No block is drawn yet, so no figure comes from an extracted layout. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high resistance and capacitance) and ff_cold (ff, 1.89 V, -40 C, low resistance and capacitance), and figures are given in that order.
 
-| Row of the specification | Limit | Figure | Corner | From | Run |
-| --- | --- | --- | --- | --- | --- |
-| Lowest frequency (band 0, code 0) | at most 800 MHz | 602.8 / 643.5 / 609.7 MHz | tt / ss_hot / ff_cold | schematic | bench `osc` |
-| Highest frequency (band 7, code 1023) | at least 1000 MHz | 1257.0 / 1263.4 / 1313.2 MHz | tt / ss_hot / ff_cold | schematic | bench `osc` |
-| Least overlap of adjacent bands | at least 20 % of a band | 33.3 / 36.0 / 30.7 % | tt / ss_hot / ff_cold | schematic | bench `osc` |
-| Phase margin after trim | at least 50 degrees | pending | | model | the model is not built yet |
-| Random jitter, 10 kHz to 25 MHz | at most 12 ps rms (stretch 9) | pending | | model | the model is not built yet |
-| Supply-ripple jitter | at most 30 ps pk-pk (stretch 15) | pending | | schematic | the ripple bench is not built yet |
-| Reference spur after trim | at most -32 dBc | -48.1 / -42.7 / -55.3 dBc | tt / ss_hot / ff_cold | schematic | bench `loop` |
-| Static phase error of the loop | at most 50 ps | 12.6 / 20.5 / 21.4 ps | tt / ss_hot / ff_cold | schematic | bench `loop` |
-| Detector offset, one sigma over 30 mismatch samples | at most 16.67 ps | 1.67 ps | tt | schematic | bench `bbpd` |
-| Static error plus three sigma of offset | at most 50 ps | 26.4 ps | worst corner | schematic | benches `loop` and `bbpd` |
-| Cold-start lock with band search and trim | at most 100 us | pending | | model | the sequencer and model are not built yet |
-| Power at 1.0 GHz | at most 14 mW | 5.35 mW | tt | schematic | bench `loop` |
-| Lock of the transistor loop at tt | locked | locked, worst error -33 ps | tt | schematic | bench `loop` |
-| Lock of the transistor loop at every corner | locked | locked / not locked (flag low, worst error 38 ps) / locked | tt / ss_hot / ff_cold | schematic | bench `loop` |
-| Model against transistors on a phase step | at most 20 % | pending | | model and schematic | the model is not built yet |
-| Logic bench, reset test and flow | no failure, no unknown output, no negative slack | pending | | | not built yet |
-| Divider count at 1.45 GHz in, all three ratios (project row) | no error | 0 errors | tt / ss_hot / ff_cold | schematic | bench `div` |
+| Row of the specification | Limit | Figure at tt / ss_hot / ff_cold | From | Bench |
+| --- | --- | --- | --- | --- |
+| Lowest frequency (band 0, code 0) | at most 800 MHz | 636.8 / 698.0 / 638.0 MHz | schematic | `osc` |
+| Highest frequency (band 7, code 1023) | at least 1000 MHz | 1338.2 / 1389.6 / 1388.9 MHz | schematic | `osc` |
+| Least overlap of adjacent bands | at least 20 % of a band | 32.3 / 32.9 / 30.1 % | schematic | `osc` |
+| Phase margin after trim, worst of N, detector gain and one count of trim error | at least 50 degrees | 57.0 / 55.7 / 58.0 degrees | model | `model` |
+| Random jitter, 10 kHz to 25 MHz at 1.0 GHz | at most 12 ps rms (stretch 9) | 41.4 / 41.1 / 45.4 ps, unmet | model estimate | `model` |
+| Supply-ripple jitter, 20 mV peak-to-peak at 10 MHz | at most 30 ps pk-pk (stretch 15) | 21.4 / 18.1 / 22.1 ps | schematic | `ripple` |
+| Reference spur after trim | at most -32 dBc | LOOP_SPUR dBc | schematic | `loop` |
+| Static phase error of the loop, mean over the settled cycles | at most 50 ps | LOOP_STATIC ps | schematic | `loop` |
+| Detector offset, one sigma over 30 mismatch samples | at most 16.67 ps | 2.43 ps (mean offset -8.5 ps) | schematic | `bbpd` |
+| Static error plus three sigma of offset | at most 50 ps | GOAL_STATIC ps | schematic | `loop` and `bbpd` |
+| Cold-start lock with band search and trim, worst of N and four start phases, one trim retry | at most 100 us | 58.3 / 59.5 / 59.3 us | model | `model` |
+| Power at 1.0 GHz | at most 14 mW | LOOP_POWER mW | schematic | `loop` |
+| Lock of the transistor loop | locked at every corner | LOOP_LOCK | schematic | `loop` |
+| Model against transistors after a 300 ps phase step | at most 20 % | LOOP_MODEL % | model and schematic | `loop` |
+| Logic bench around the model, Verilator | no failure | 4 failures of 22 cases, unmet | model | `logic` |
+| Outputs unknown after every reset path, Icarus | none | 0 | RTL | `reset` |
+| Slack and violations of the routed logic | none negative | pending, the flow is not built | | |
 
-The loop bench tunes the ring against the integral code with the pump off, presets the code within two LSBs, and runs the loop for 6 us from resume with a 0.5 ns phase error and a 300 ps reference step at 3.5 us. Locked means that every REF-to-FB error of the last ten reference cycles lies within 100 ps, that the output's mean period over them is within 0.1 % of 1 ns, and that the logic's lock flag is set. The spur is the reference-rate sideband of the output's time-interval error over the same ten cycles.
+The project's own rows add the locked wander (at most 4 ps rms, LOOP_WANDER ps), the divider count at 1.1 times the ring's highest reachable frequency (0 errors at /16, /18 and /20 with 1555, 1610 and 1614 MHz in), and the DAC and band bank under 30 mismatch samples (band overlap at least 24.9 %, met; the DAC's worst step -1.96 LSB, so it is not monotonic in 20 of 30 samples, unmet). Every unmet row is in `signoff/pending` with its reason.
 
-The plot below is drawn by `scripts/plot_lock.py` from the typical loop run of that CI run.
+The random jitter is an estimate from ngspice's `.noise` at bias points and the ring's impulse sensitivity function, shaped by the model's loop, since ngspice's devices are silent in transient. At tt 40.8 ps of it is the bias core's flicker noise mirrored into the ring current. The model's noiseless in-band wander (0.6 to 0.8 ps rms) is added to it in `jitter_ps` and never counted as random jitter. Attempts at the jitter limit are in the failure log.
+
+The loop bench takes the band, the integral gain and the pump code that the trim chose in the model at the corner, presets the integral code from runs of the loop deck closed by its proportional path alone, and runs the whole transistor loop from resume with a 0.5 ns phase error. A 300 ps reference step falls on the end of the second 64-cycle lock window, and the run ends after the fifth, at 6.43 us. Locked means that each of the last ten REF edges has its FB edge within 100 ps, that the output's mean period over them is within 0.1 % of 1 ns, and that the logic's lock flag is set at the end of the run. The static error, the wander and the spur are taken over every cycle from 32 cycles after the step to the end. At tt a second run starts two LSBs off and shows the accumulator walking (WALK_LINE).
 
 ![Lock transient of the transistor loop at tt](doc/lock_transient.png)
 
+![Phase noise by source at tt, model estimate](doc/phase_noise.png)
+
 ## Cost of a simulation
 
-A time step of the ring with its bias and both dividers (140 transistors, bench `cost`) at 50 steps a cycle took 2.1 ms of CPU, about 15 us for each transistor, because the kit's model gives every transistor a body-resistance network and drain and source resistances. The loop has 365 transistors, so the estimate was 5.5 ms a step, or 28 minutes for the 300,000 steps of a 6 us run. In CI, with the three corners running at once, the typical run took 305,842 time steps and 2,763 s of CPU (46 minutes), and the tuning runs before it another 223 s. The slow and fast corners took 2,683 s and 3,046 s. That is over the 30 minutes that a corner may take, so the specification's two-run form is due and is listed in `signoff/pending`. The attempts to shorten the run are in the failure log.
+COST_TEXT
 
-## Running
+## Blocks
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is listed in `signoff/pending`.
+| Block | Ports | Function |
+| --- | --- | --- |
+| pll_bias | VDD VSS EN IB_CP IB_DAC IB_VI VBP VBPC VBN VBNC VREF | Constant-gm reference with start-up, three filtered 10 uA sinks, a filtered VBP, a VDD-referenced cascode gate VBPC and the mid-supply VREF |
+| pll_pfd | VDD VSS REF FB UP UPB DN DNB | Tristate PFD with a reset of about 117 ps at tt |
+| pll_cp | VDD VSS UP UPB DN DNB EN TRIM5..TRIM0 IB_CP VREF VPROP | Pump of (8 + TRIM) x 1.5625 uA into R = 12 kOhm and C2 = 0.74 pF to VREF |
+| pll_bbpd | VDD VSS REF FB EARLY | StrongARM latch on REF's rising edge and a hold latch, EARLY = 1 when FB leads |
+| pll_dac | VDD VSS CODE9..CODE0 IB_DAC VBPC IOUT | 10-bit current-steering DAC, about 0.144 uA an LSB into the ring supply, gates decoupled to VDD |
+| pll_vi | VDD VSS VPROP VREF IB_VI VBPC IOUT | Degenerated pair, 100 uA at rest and 0.68 mA/V, bounded to 0 to 207 uA at tt |
+| pll_ring | VDD VSS BAND2..BAND0 IIN VBP VBPC CK CKB | Three current-fed stages with low-threshold nmos, a 450 uA base source, a 3-bit band bank of 100 uA steps, an RC filter on the source gates and a level restorer |
+| pll_div2 | VDD VSS CK CKB EN Q QB | TSPC divide-by-2 |
+| pll_div | VDD VSS CK SEL1 SEL0 EN Q | Divide by 8, 9 or 10 (SEL = 0, 1, 2) in a five-stage TSPC Johnson counter |
+| pll_outbuf | VDD VSS CK CKB EN OUT | Tapered buffer into 0.5 pF |
 
-Set up and run the main job, the closed transistor loop at the typical corner:
+## Logic
 
-```
-make venv
-make loop
-```
+The logic `pll_logic` is synthesisable SystemVerilog for sky130_fd_sc_hd, clocked by the reference. Registers are written on the rising edge of REF, while the sequencer, the accumulator, the decision and the FB count work on its falling edge. After reset the sequencer holds the bias for 100 cycles, searches the band (three binary trials of 8 settling and 128 counting cycles at code 512), trims the gain (512-cycle counts at codes 32 and 991, then the integral gain, the pump code that holds Kp^2/Ki at 9 N fref, and the preset, with one retry a band over when the preset falls outside codes 96 to 927), acquires at eight times the integral gain until four reversals, each within 32 cycles of the last, and then tracks. The accumulator carries 10 code bits and 12 fraction bits, with a first-order delta-sigma on the fraction, and both clamp at codes 0 and 1023. Loss of lock (a count error of two or more in a 64-cycle window, or a clamp) raises its sticky flag and restarts the band search.
 
-Run the tests and the whole sign-off, as CI does:
+| Port | Direction | Width | Function |
+| --- | --- | --- | --- |
+| ref_clk | in | 1 | Reference |
+| fb_clk | in | 1 | Feedback, counted by a Gray counter in its own domain |
+| early | in | 1 | Bang-bang decision |
+| reset_n | in | 1 | Asynchronous reset, active low |
+| reg_write, reg_address, reg_write_data | in | 1, 3, 32 | Synchronous write port |
+| reg_read_data | out | 32 | Read data, combinational from reg_address |
+| code, band, pump, sel | out | 10, 3, 6, 2 | DAC code, band, pump code, divider select |
+| en_bias, en_pump, en_div, en_out | out | 1 each | Enables |
+| lock, loss_of_lock, cal_fail | out | 1 each | Lock flag, sticky loss of lock, calibration failure |
 
-```
-make test
-signoff run signoff/pll.toml
-```
+| Address | Name | Access | Reset | Fields |
+| --- | --- | --- | --- | --- |
+| 0 | control | rw | 0x05 | [0] enable, [2:1] ratio (0: N = 16, 1: 18, 2: 20), [3] restart (clears itself), [4] manual, [5] resume (clears itself) |
+| 1 | band override | rw | 4 | [2:0] band |
+| 2 | code override | rw | 0x200000 | [21:12] integer code, [11:0] fraction |
+| 3 | delta-sigma override | rw | 0 | [11:0] state |
+| 4 | pump override | rw | 26 | [5:0] pump code |
+| 5 | gain override | rw | 0x92 | [1:0] m, [7:4] k of the integral gain (4 + m) 2^-k |
+| 6 | status | ro | | [0] lock, [1] loss of lock, [2] calibration failure, [6:4] state (0 reset, 1 band search, 2 gain trim, 3 acquisition, 4 tracking, 5 failed, 6 manual) |
+| 7 | trim result | ro | 0 | [5:0] pump code, [9:8] m, [15:12] k, [18:16] band, [29:20] preset code |
 
-Each block has its own bench (`make bias pfd cp bbpd dac vi ring div outbuf osc cost`, with `CORNER=ss_hot` or `CORNER=ff_cold` for the extremes). `make loop-behav` runs the behavioural loop around the real logic, and `make plots` draws the lock transient from the last `make loop`.
+Manual holds the outputs at the overrides with the pump off and the integral path held. Resume loads every override, the whole accumulator and the delta-sigma state included, and starts tracking with the pump on. The co-simulation wrapper `pll_logic_cosim` takes one input vector (REF, FB, EARLY, RESUME, RESET_N) and gives one output vector (CODE, BAND, pump code, SEL, the four enables, LOCK and LOSS_OF_LOCK). It writes its parameters through the register port after its own power-on reset, then resume or manual, so the transistor loop starts in tracking at the codes that the trim chose in the model.
 
 ## Layout of the repository
 
@@ -70,25 +107,12 @@ Each block has its own bench (`make bias pfd cp bbpd dac vi ring div outbuf osc 
 | --- | --- |
 | `spice/` | One hand-written subcircuit a block, and `pll_top`, which only connects them |
 | `rtl/` | The loop logic in SystemVerilog and its d_cosim wrapper |
-| `bench/` | ngspice decks: one a block, the oscillator bench, the transistor loop and the behavioural loop |
-| `cordon/` | The loop bench's script and its measurements (edges, static error, spur, lock, power) |
-| `tests/` | pytest tests of the measurements and the logic's Icarus testbench |
+| `model/` | Real-number SystemVerilog models of the analog blocks around the real logic, for Verilator |
+| `bench/` | ngspice decks: one a block, the oscillator, ripple, mismatch and characterisation decks, the noise decks, the transistor loop and the behavioural loop |
+| `cordon/` | The loop and model bench script, the block characterisation, the budget, the SystemVerilog model's driver, the logic and reset benches, and the measurements |
+| `tests/` | pytest tests, the logic's Icarus testbenches, the planted faults and the cases they use |
 | `signoff/` | The configuration, the locked limits and the pending list |
-| `doc/` | The design review table, the failure log and plots |
+| `scripts/` | The plots and the corner crossings |
+| `doc/` | The design review table, the failure log, the crossings table and plots |
 
-## Blocks
-
-| Block | Ports | Function |
-| --- | --- | --- |
-| pll_bias | VDD VSS EN IB_CP IB_DAC IB_VI VBP VBPC VBN VBNC VREF | Constant-gm reference with start-up, three 10 uA sinks, cascode biases and the mid-supply VREF |
-| pll_pfd | VDD VSS REF FB UP UPB DN DNB | Tristate PFD with a reset of about 117 ps at tt |
-| pll_cp | VDD VSS UP UPB DN DNB EN TRIM5..TRIM0 IB_CP VREF VPROP | Pump of (8 + TRIM) x 1.25 uA into R = 12 kOhm and C2 = 0.74 pF to VREF |
-| pll_bbpd | VDD VSS REF FB EARLY | StrongARM latch on REF's rising edge and a hold latch; EARLY = 1 when FB leads |
-| pll_dac | VDD VSS CODE9..CODE0 IB_DAC VBPC IOUT | 10-bit current-steering DAC, about 0.146 uA an LSB into the ring supply |
-| pll_vi | VDD VSS VPROP VREF IB_VI VBPC IOUT | Degenerated pair, 100 uA at rest and 0.67 mA/V, bounded to 0 to 200 uA |
-| pll_ring | VDD VSS BAND2..BAND0 IIN VBP VBPC CK CKB | Three current-fed stages, a 450 uA base source, a 3-bit band bank of 100 uA steps and a level restorer |
-| pll_div2 | VDD VSS CK CKB EN Q QB | TSPC divide-by-2 |
-| pll_div | VDD VSS CK SEL1 SEL0 EN Q | Divide by 8, 9 or 10 (SEL = 0, 1, 2) in a five-stage TSPC Johnson counter |
-| pll_outbuf | VDD VSS CK CKB EN OUT | Tapered buffer into 0.5 pF |
-
-The logic's co-simulation wrapper `pll_logic_cosim` takes one input vector (REF, FB, EARLY, RESUME, RESET_N) and gives one output vector (CODE, BAND, TRIM, SEL, the four enables, LOCK and LOSS_OF_LOCK). Its reset values are parameters, so the loop bench presets the band, the accumulator, the trim and the integral gain that the band search and trim will set once they are built.
+Each block has its own bench (`make bias pfd cp bbpd dac vi ring div outbuf osc ripple mismatch model logic reset`, with `CORNER=ss_hot` or `CORNER=ff_cold` for the extremes). `make loop-behav` runs the behavioural loop around the real logic, `make crossings` runs the block benches at the corner crossings and writes `doc/crossings.md`, and `make plots` draws the lock transient and the phase noise from the last `make loop` and `make model`.

@@ -9,12 +9,16 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 - **A capacitor on IIN raised its voltage.** A stiffer virtual supply increases the crowbar current (1 pF added about 30 mV). Fix: no decoupling on IIN.
 - **Band overlap of 21 % at ff_cold.** A resistor-fed bench bias with a fixed injected current spread the unit current by -12 % and +18 % while the injection stayed put. Fix: the bench takes the real pll_bias and injects from unit arrays on VBP, as the DAC and V-to-I track the same bias.
 - **CK duty cycle of 57 to 62 %.** The restorer's input inverters tripped too low on the 0 to IIN swing. Fix: NMOS 1 um and PMOS 1.2 um, giving 47 to 57 % across corners.
+- **Feed out of saturation at the top of the range.** With VBPC a diode 0.1 V above VSS, the cascodes set no drain voltage on the unit sources, so at IIN = 1.25 V the base cascode was in triode at tt and the base source too at ss_hot, and the feed showed 13 kOhm into IIN at tt and 1.8 kOhm at ss_hot. Fix: VBPC set a cascode Vsg and 0.3 V below VDD, unit sources of W = 4 um for a lower Vdsat, and an lvt NMOS in the ring, which holds IIN about 50 mV lower. The osc bench now gives 1.13 to 1.14 V at band 7 and code 1023, with 0.25 to 0.32 V on the base source and 0.25 to 0.50 V on its cascode (schematic, tt, ss_hot and ff_cold).
+- **Lower IIN from lvt PMOS.** The pfet_01v8_lvt starts at L = 0.35 um, and at that length the ring ran 10 to 20 % slower for a given current, so IIN at 1.2 GHz came out no lower than with the 0.18 um pfet_01v8. With both ring devices lvt, the restorer stopped switching at ff_cold on a 0.73 to 0.9 V swing. Fix: lvt on the NMOS alone.
 
 ## pll_bias
 
 - **Core at zero current.** Two core drains were wired to a spare node, so neither diode was fed. Fix: the PMOS copy drives the VBN diode and the K = 4 NMOS drains VBP.
 - **Slow start-up.** A strong kick (L = 0.5) overshot to twice the current and crept down for over 1 us, and a weak one crept up as slowly. Fix: kick at L = 1.5 with a weak sense device.
 - **No sink can bias VBPC.** The unit PMOS needs its cascode gate near 0.1 V. Fix: a weak PMOS diode returned through a long NMOS switched by EN.
+- **Cascode gate referred to VSS.** The VBPC diode near VSS left every unit source's drain voltage to IIN, so the feed had no cascode where the ring runs. Fix: VBPC from a replica cascode under a 30 kOhm res_high_po from VDD, fed by a unit sink and decoupled to VDD. The core keeps its own low cascode gate (PCAS), so its start-up is unchanged.
+- **Outputs settle in 1.5 to 2.7 us after EN.** The low-passes on the sink gates and on VBP, which the supply rejection needs, slow the outputs: the bias bench at tt gives 1501 ns for IB_CP and 2568 ns for a unit PMOS source to come within 5 %, against 71 and 158 ns before, and 2004 and 2663 ns at ss_hot. Not fixed: the sequencer's reset phase of 100 reference cycles (2 us) is shorter than this, so the band search must wait longer or the filter resistors need a start-up bypass.
 
 ## pll_dac and pll_vi
 
@@ -30,6 +34,7 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 - **Pump at code 38 instead of 26.** The TRIM pins were wired in reversed bit order. Fix: rewired as TRIM5 to TRIM0.
 - **Pump at 102 uA and 5.4 uA with EN low.** Internal nodes named trim0 to trim5 were the same nets as the ports TRIM0 to TRIM5, because ngspice ignores case. Fix: renamed them.
 - **Up current 1.3 % below down.** The NMOS copy and the PMOS source sat at lower drain voltages than their diodes. Fix: a wider PMOS diode and a source 0.6 % wider, leaving -1.4 % at worst at ff_cold.
+- **Pump range short of the ring's gain spread.** The trim sets the pump to about 1/f_lsb, so a DAC gain spread of 41 to 245 kHz an LSB with N = 16 to 20 asks for 14 to 96 units, while the codes give 8 to 71 units and the clamp reaches 89. At 41 kHz and N = 20 calibration failed. Fix: the output mirrors take 5/4 of the trimmed current (a unit of 1.5625 uA), so the typical corner sits at code 19 and both ends of the spread fall inside the codes or the clamp.
 - **Loop run near 30 minutes.** The first pump (51 transistors) and PFD (32) dominated the cost of a time step with the DAC and dividers. Fix: the trim current is built once near VSS and mirrored, with one switch per bit, and the PFD's outputs take one inverter each, giving 30 and 24 transistors.
 
 ## pll_div2 and pll_div
@@ -37,6 +42,7 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 - **Divide-by-9 counted 8.** Charge sharing in the first flip-flop's complex gate pulled its dynamic node up while Q switched in the clock-high phase. Fix: the clock PMOS sits next to the dynamic node.
 - **Held-high outputs dipped to 1.07 V on each clock rise.** The output stage pulled down until the precharged node fell. Fix: stronger precharged-stage NMOS and a weaker output-stage NMOS, leaving a 1.31 V dip at tt.
 - **No four-flip-flop divide-by-8, 9 and 10 with single-stage gates.** An exhaustive search of next-state functions for inverting TSPC flip-flops found none with one output edge a period. Fix: a five-flip-flop Johnson counter with skip logic, at 79 transistors for both dividers.
+- **Rated below the ring's reach.** The divider bench ran at a fixed 1.45 GHz, but at band 7, code 1023 and the V-to-I at its output limit the ring reaches 1414 MHz at tt, 1463 MHz at ss_hot and 1468 MHz at ff_cold, so the rating point is 1555 to 1614 MHz. Fix: the bench measures the ring at that point first and then clocks both dividers at 1.1 times its frequency. Both count /16, /18 and /20 without error there at all three corners (schematic).
 
 ## pll_bbpd
 
@@ -44,12 +50,18 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 - **Offset moved 5 ps with the time step.** Truncation error moved the latch's balance point. Fix: trtol = 1 in the bench, which matches a 2 ps maximum step within 0.4 ps.
 - **Hysteresis of 4.4 ps.** The hold latch loads the StrongARM outputs by a state-dependent capacitance. Fix: minimum-width NAND gates, giving 1.8 ps.
 - **Offset sigma of 3.85 ps.** A narrow first FB inverter (W = 0.5 um) has about 44 mV of threshold sigma, which dominated. Fix: W = 1 um, L = 0.2 um, giving 1.67 ps.
+- **Offset taken on a faster edge than the loop's.** The 1.67 ps was measured with FB from a kit inv_2 into 5 fF, while in the loop FB comes from pll_div's 0.84/1.68 um output stage into about 25 fF. With FB from a running pll_div2 and pll_div at N = 20, REF from the 50 Ohm source and kit inverters, and both loaded by the PFD, the wire and the logic pin, 30 mismatch samples give a sigma of 2.43 ps and a mean of -8.5 ps at tt, 3.16 ps and -4.8 ps at ss_hot, and 2.01 ps and -16.5 ps at ff_cold (schematic). Fix: none in the block, which stays well inside 16.67 ps. The bench now drives and loads both inputs as the loop does.
 
 ## Logic
 
 - **Reset never applied at time zero in co-simulation.** With RESET_N high at the operating point no negedge reaches the flip-flops, so the outputs stayed unknown. Fix: the co-simulation wrapper forces its own reset pulse at time zero.
 - **d_cosim outputs are 0 at the operating point.** The model forces them there whatever the logic says. Fix: the transistor deck sets the control lines by .ic to the preset that the logic drives from the first step.
 - **Lock flag late in the behavioural loop.** Starting two LSBs off at 3/256 LSB a cycle, the integrator takes about 171 cycles to catch up, and the balance test holds the flag until then. Fix: the transistor run presets the fractional code interpolated from its tuning runs.
+- **Acquisition never ended on four reversals within 16 cycles.** In the logic bench's loop model the proportional path holds the time error within a few picoseconds, and the boosted integral then dithers with a period of about 18 cycles, so only two reversals fall in any 16 cycles. Fix: acquisition ends after four reversals, each within 32 cycles of the last.
+- **Trim arithmetic of 4400 cells.** The first trim searched the pump's square root and the preset's quotient with parallel multipliers. Fix: the root steps the odd square by adders, the preset is a restoring division, and the gain search shifts one bit a cycle, all within the trim's own wait (about 170 cycles). The logic came down to 3026 cells.
+- **Wrapper presets one cycle late.** The accumulator takes an override on the falling edge after the sequencer's, so after the wrapper's writes the code stayed at 512 until the first reference edge. Fix: the wrapper gives one more cycle of its own clock after resume or manual.
+- **Pump request out of range at the low gain end.** With PUMP_SCALE fixed by code 26 at tt (34 units at 110 kHz an LSB, N = 20), the request at 41 kHz an LSB is 71.6 units at N = 16, 82.5 at N = 18 and 89.0 at N = 20, where the clamp ends at 88.75 units, so calibration fails at N = 20. Fix: the pump's unit grew by 5/4 (see pll_pfd and pll_cp), which puts the typical corner at code 19.
+- **Pump code grew with N.** The trim's pump request was PUMP_SCALE sqrt(N (4 + m) 2^-k 959 / d), but the counted gain d is proportional to N f_lsb already, so N cancels when Kp²/Ki is held at 9 N fref and the extra factor raised the request by sqrt(N). Fix: r = PUMP_SCALE sqrt((4 + m) 2^-k 959 / d) with PUMP_SCALE = 56.38 from σ_t, fref, the V-to-I's transconductance, R and the 5/4 larger pump unit. In the logic testbench (Icarus, RTL) 41 kHz an LSB now asks for 62, 66 and 69 units at N = 16, 18 and 20 and 245 kHz an LSB for 10 to 11 units, all inside the range.
 
 ## Closed loop
 
@@ -59,5 +71,51 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 - **Tuning curve bent by a stuck bias.** ngspice's operating point fought the .ic that held each control driver's output against its input, ended true gmin stepping in a non-physical state with the bias off, and f(code) then looked bent by a factor of two. Fix: each logic output reaches its kit driver through the 20 kOhm output resistance of its register, and the .ic holds the driver's input, so the operating point converges without a fight. The bias nodes are also seeded with .nodeset from the bias block's own operating point.
 - **Lone FB edge before the first REF edge.** The divider's first edge came 0.8 ns into the run, before any REF edge, so DN stayed on for a whole period and the loop started 1.6 ns out. Fix: the first REF edge is placed 0.5 ns ahead of the first FB edge.
 
-- **Loop run over 30 minutes a corner.** The kit's transistor model carries a body-resistance network and drain and source resistances, so each of the loop's 365 transistors adds five internal nodes, and a time step costs about 15 us of CPU per transistor. At 50 steps a cycle the 6 us run took 46 minutes of CPU at tt with three corners running at once. Attempts: a slimmer pump and PFD (29 fewer transistors), two instead of five tuning runs, and KLU with bypass. A 40 ps step (25 a cycle) took 44 % fewer steps but saved only 19 % of the CPU over a 1.5 us run, because each step then took more Newton iterations, and it moved the static error from 7 to 33 ps, so the run stays at 20 ps. The two-run form of the specification is the way under 30 minutes.
+- **Loop run over 30 minutes a corner.** The kit's transistor model carries a body-resistance network and drain and source resistances, so each of the loop's 365 transistors adds five internal nodes, and a time step costs about 15 us of CPU per transistor. At 50 steps a cycle the 6 us run took 46 minutes of CPU at tt with three corners running at once. Attempts: a slimmer pump and PFD (29 fewer transistors), two instead of five tuning runs, and KLU with bypass. A 40 ps step (25 a cycle) took 44 % fewer steps but saved only 19 % of the CPU over a 1.5 us run, because each step then took more Newton iterations, and it moved the static error from 7 to 33 ps, so the run stays at 20 ps. Without device bypass, and with the three corners run side by side beside other simulations, a 5.18 us run took 1107 s of CPU at tt, 1021 s at ss_hot and 1094 s at ff_cold (about 263,000 steps each), under the 30 minutes a corner, so the transistor loop runs whole and the two-run form is not built.
 - **d_cosim halves the time step.** ngspice drops trtol to 1 when XSPICE devices are present, which doubled the time points with no gain in accuracy. Fix: xtrtol = 7 in the loop deck.
+- **Locked error wandering 13 to 21 ps rms.** The loop deck ran with device bypass, which skips device evaluations whose terminal voltages moved little. In a noiseless locked run it made the REF-to-FB error wander 17.1 ps rms at tt against 1.45 ps without it, and it moved the tuning runs' ring frequency by 0.1 to 0.3 % with jumps of about 0.3 MHz between windows, so the presets came out 10 to 30 LSBs off at ss_hot and ff_cold. Fix: bypass is off in every deck that measures timing, the loop bench prints the wander about the mean over the settled cycles, and the project row `locked_wander` holds it at 4 ps rms.
+- **Lock flag with no room after the phase step.** The 64-cycle windows ended at 1.29, 2.57, 3.85 and 5.13 us, so the step at 3.5 us fell inside the third window and the flag read at 6 us depended on the step's window. Fix: the window ends are taken from a short Icarus run of the same logic image, the step falls on the end of the second window, and the run ends one and a half cycles after the fifth, so two whole windows follow the step's window.
+- **Tuning runs measured while the bias settled.** At ss_hot the ring drifted 0.6 MHz between 50 to 120 ns and 200 to 400 ns after start. Fix: the tuning runs measure from 200 to 400 ns, and the preset comes from the two measured codes nearest the target, within half an LSB.
+- **A loop whose feedback stops could pass.** REF edges without an FB edge were dropped before the last ten cycles were taken. Fix: the last ten REF edges of the run are judged, an edge without its FB edge fails the lock, and the lock flag is read at the end of the run.
+- **Preset off by the pump's own offset.** Tuning runs with the pump off put the ring at 1.0 GHz with VPROP at VREF, but with the pump on the PFD and pump hold VPROP a few tenths of a millivolt away, so the integral path still had 2 to 4 LSBs to walk (about 35 ps of static error at first). Fix: the preset comes from runs of the loop deck closed by its proportional path alone, integral step at a thousandth of an LSB a cycle, and is interpolated to the code where the error equals the detector's offset from its own bench. The error bends with the code (-6.5 ps an LSB between codes 69 and 75 at tt, -3.9 between 63 and 69 on an earlier ring), so the interpolation uses the two codes nearest the target.
+- **Accumulator still walking at ff_cold.** With the step at the end of the first window and the run ending after the fourth (5.18 us), ff_cold stayed unlocked: the code walked 1.5 LSBs down from the preset over the run while the errors stayed within 17 ps, and the decisions were 27 to 30 early out of 32 until 4.5 us, so the balance test held the flag low. The filtered bias lines settle over microseconds once the ring runs, which the 0.6 us tuning runs do not see. Fix: the step falls on the end of the second window and the run ends after the fifth (6.43 us), which costs a quarter more time steps.
+- **Static error from ten cycles of a wandering error.** Fix: the static error and the wander are taken over every cycle from 32 cycles after the step to the end (at least 100), with the integral code's drift over that stretch printed beside them.
+
+## Budget
+
+- **Kicked ring 12 % fast.** The kick source was a PULSE with zero width, which ngspice reads as a width of tstop, so the kick current stayed on after the first kick. Fix: a width of 1 fs, leaving a 10 ps triangle.
+- **Kick steps still moving 2.6 ns after the kick.** A kick on a ring node that is high also charges IIN through the conducting PMOS, and IIN settles with the virtual-supply pole over a few nanoseconds. Fix: kicks 7.6 ns apart, each step taken over the edges from 5 ns after its kick.
+- **Ring device noise counted against ground.** The PMOS drivers take their noise current from IIN, not from VSS, so weighting them by ring1's sensitivity alone gave 4815 rad²/s of white phase diffusion at tt. Fix: IIN gets its own kicks and the PMOS drivers are weighted by the difference of the two sensitivities, giving 743 rad²/s.
+- **Attempt: random jitter 41.4 ps rms at tt against 12 ps (model estimate from schematic noise).** The bias generator's line alone is 40.8 ps (40.4 ps at ss_hot and 50.9 ps at ff_cold with the loop of tt). The flicker noise of the constant-gm core (mostly the W = 1 um, L = 1 um NMOS unit xmn1, then xmn2, xmp1 and xmp2) is mirrored about a hundredfold into the ring current, 2.2 nA/√Hz at 100 kHz, and the loop passes it near its 2 MHz crossover. The RC filters on VBP and the source gates (poles near 1 MHz) bring the first feed's 115 ps down to 41 ps but leave 100 kHz to 1 MHz. Still open: the line must drop by about 14 dB to meet 12 ps and 20 dB for the stretch, for example by a core of much larger devices or a filter pole near 10 kHz.
+- **Attempt A, bias core at 16 times the area: random jitter 18.6 ps rms at tt (model estimate from schematic noise).** This was tried on a copy of the bias and not taken into the design yet, because it misses 12 ps on its own. xmn1, xmn2, xmp1 and xmp2 and their partners xmp3, xmno, xmnpc and xmo1 to xmo3 were drawn at four times W and L (NMOS 4 um by 4 um, PMOS 8 um by 4 um). xrs was shortened from l = 27.9 to 24.95 um, because the long devices alone dropped IB_CP from 9.91 to 8.09 uA. The bias line fell from 40.9 to 17.3 ps. The core's flicker fell by the expected 12 dB, but its white noise and that of xrs and xrbn stay, so the bias feed into IIN at 100 kHz fell only from 2.49 to 0.95 nA/√Hz. The bias bench gives IB_CP within 5 % 1.87 us after EN (1.50 us before) and the unit PMOS source 2.62 us (2.57 us), but the unit source runs at 8.93 uA against 9.43 uA. The osc bench gives 628.7 MHz, 1322.6 MHz and 33.1 % overlap (636.8 MHz, 1338.2 MHz and 32.3 % before), and the ripple bench 19.3 ps (21.4 ps before at band 3 and code 764), at band 4 and code 177 because the ring runs about 1.2 % slow.
+- **Attempt B, gate-line filters near 30 kHz: random jitter 10.8 ps rms at tt (model estimate from schematic noise).** This was tried on a copy of the bias and not taken into the design yet, because the bias then settles over ten times slower than the sequencer's 2 us reset phase allows. xrbp went from 40 kOhm to 440 kOhm (l = 935 um) against the 12 pF on VBP, and xrbn from 100 kOhm to 2.4 MOhm (l = 5100 um) against the 2 pF on VBNF and its gates. The capacitors were kept. The feed noise bench counts the resistors' own thermal noise (0.13 nA/√Hz from xrbn and 0.09 nA/√Hz from xrbp into IIN at 100 kHz). The bias line fell to 8.6 ps and the feed at 100 kHz to 0.37 nA/√Hz, where xmn1's flicker and the unfiltered sinks xmo2, xmo3 and xmnpc now lead. The osc bench is unchanged at 636.8 MHz, 1338.2 MHz and 32.3 % overlap, and the ripple bench gives 21.2 ps. The bias bench, run to 50 us, puts IB_CP within 5 % 25.9 us after EN and the unit PMOS source 35.4 us after EN. The recovery after a band change goes through the same VBP filter, so it can be expected to slow by the same factor. A bypass of both resistors during start-up and band changes is needed before this can be used.
+- **Attempts A and B together: random jitter 7.9 ps rms at tt (model estimate from schematic noise).** This was tried on a copy of the bias and not taken into the design yet, for the settling reason of attempt B. The bias line is 4.1 ps, which meets the 9 ps stretch. The osc bench gives 628.7 MHz, 1322.5 MHz and 33.1 % overlap, and the ripple bench 19.4 ps. The larger gates add to the filter capacitance, so IB_CP settles within 5 % 32.7 us after EN and the unit PMOS source 39.5 us after EN.
+
+## Model
+
+- **Code wraps reported at every trim retry.** The bench reads the sequencer's state through the status register, and the DAC code follows the state by one reference cycle, so the jump from the trim's code 991 to the new preset was judged as a jump inside acquisition. Fix: the code-step and wrap assertions need three status samples in the same state.
+- **Start error 0.8 ns off its setting.** The FB edge was placed as the pump turned on, while the code loaded with the presets had not yet reached the ring and the PFD was already pumping on the old phase. Fix: the edge is placed two reference edges later, and the PFD is held off until then, so the run starts from VPROP = VREF with the set error (500.0 ps for a 0.5 ns setting).
+- **Drift ramp faster than the integral path.** The first drift case moved the ring by 60 MHz over 2000 cycles, 30 kHz a cycle against an integral step of about 1.3 kHz, so no loop could follow it. Fix: 160,000 cycles (0.4 kHz a cycle), still far faster than a thermal change. The lock flag still drops for a window now and then, because the ramp unbalances the decisions past the balance limit, so the case judges the REF-to-FB error (within 100 ps), loss of lock and the clamps, and prints the flag's drops.
+- **Target at code 1023.5 held short of the clamp.** The pump's static share (the detector's 8 ps offset moves the balance point, so UP and DN pulses differ in width) held VPROP 0.25 mV above VREF, worth about one LSB, and the accumulator settled at 1022.4. Fix: the case runs with zero detector offset and counts the pump's remaining share into the target.
+- **Missing FB edge not seen by the lock detector (listed miss).** The tristate PFD answers a missing edge by slipping a whole cycle, with the ring 74 MHz fast for about eight cycles, so the window count is exact again unless the slip straddles a window end. An edge removed 250 cycles after lock raised loss of lock 7 cycles later and the loop locked again 32.9 us after that; one removed 200 cycles after lock was never seen (bench `logic`, model).
+- **Delta-sigma steps of two LSBs in tracking (listed miss).** While the accumulator falls through an integer with the carry set, the first-order delta-sigma output moves by two (for example 465 to 463), which the assertion that the code moves by at most one a cycle counts. Seen only while the ring drifts (bench `logic`, drift cases, model).
+- **Drift of +6.2 % after a retried calibration clamps the code (listed miss).** Calibrated at -40 C and 1.71 V for 1.0 GHz, the search keeps band 3, the trim retries in band 4 and presets code 334. The ring then runs 6.2 % faster hot at 1.89 V, which needs about 530 LSBs, so the code reaches 0, loss of lock is raised and the loop calibrates again (bench `logic`, N = 20, model). This is the review's case 10.
+- **Pump out of range at 41 kHz an LSB (listed miss).** At the low end of the ring's gain spread the pump that holds the zero at a ninth of crossover is 79 units at N = 16 and 89 at N = 20, against 71 at code 63, so no code comes within 10 % of it (bench `logic`, model).
+- **Pump codes 20 % low at every gain (listed miss).** The trim's pump scale takes a pump unit of 1.5532 uA, while the pump bench gives 1.2426 uA a unit, so every pump code comes out 1.25 times too small (at tt, N = 20: code 17, 25.4 units, against 31.7). The fix is the scale in the trim arithmetic (bench `logic`, model).
+
+## Supply rejection
+
+Figures are dj_pp_ps of the ripple bench (20 mV peak-to-peak at 10 MHz on VDD, ring free-running at 1.0 GHz) on the schematic, unless another run is named.
+
+- **Attempt 1, cascoded feed alone: 36.0 ps at tt.** A run with the ripple on the feed alone gave 34.3 ps and on the restorer, buffer and dividers alone 8.6 ps, over three ripple periods. VBN moves by about 2 % of the ripple, and every sink driven from it (the VBP diode, the VBPC replica, the DAC and V-to-I references) turned that into gate ripple against VDD. An AC run with IIN held at 1.06 V gave 85 uA/V from the ring's sources at 10 MHz, 17 uA/V from the DAC and 31 uA/V from the V-to-I. Fix: the output sinks take VBN through a 100 kOhm and 2 pF low-pass, VBP gets 40 kOhm from its diode and 8 pF to VDD, VBPC 2 pF to VDD, and the DAC and V-to-I gates get their own decoupling, which brings the three to 26.5, 11 and 15 uA/V.
+- **Attempt 2, with the filtered bias: 18.3 ps at tt, 16.5 ps at ss_hot and 18.0 ps at ff_cold.** The bench then lacked the top level's wire loads between the blocks.
+- **Attempt 3, with the top level's wire loads: 25.4 ps at tt, 21.5 ps at ss_hot and 27.0 ps at ff_cold.** The 30 fF on the VBP route to VSS divides against the VBP decoupling, and an AC run put the ring's sources back at 43 uA/V. Fix: the unit gates in the ring take VBP through 20 kOhm with 4 pF to VDD of their own, which gave 23.5 uA/V.
+- **Attempt 4, with the ring's gate filter: 21.4 ps at tt, 18.1 ps at ss_hot and 22.1 ps at ff_cold.** This meets the 30 ps limit and misses the 15 ps stretch row.
+- **Attempt 5, unit sources and cascodes at W = 8 um and 25 kOhm under VBPC: 25.2 ps at ff_cold.** At half the current density the cascodes at band 7, code 1023 and 1.16 V on IIN gain headroom at ss_hot (Vds against the model's Vdsat 0.31/0.23 V on the source and 0.24/0.18 V on the cascode, against 0.32/0.32 V and 0.23/0.24 V at W = 4 um), but the sources' higher gm per current turns the remaining gate ripple into more current. Not taken: the W = 4 um units stay, and at ss_hot the base cell still gives 42 kOhm into IIN at 1.14 V, against 1.8 kOhm before.
+- **Split at tt, attempt 4's design.** A run of the split deck (ripple bench's band 3 and code 764) gave 19.9 ps with the ripple on the ring's pin, bias, DAC and V-to-I, 6.8 ps with it on the dividers and output buffer, and 4.0 ps with no ripple, where the remainder is the slow settling of the filtered bias over the window. The restorer sits on the ring's pin, so this deck counts it with the feed. A scratch copy of the ring with the restorer and output drivers on the clean supply gave 19.7 ps for the sources, bias, DAC and V-to-I alone and 8.5 ps for the restorer, dividers and buffer alone.
+- **Slow recovery after a band change.** The RC filters on VBP hold the charge that a band cell's source gate takes when it turns on. Stepping from band 3 to band 4 at tt (attempt 4's design, mid code), the ring ran 1.0 % above its final frequency of about 1052 MHz 250 to 450 ns after the step and still 0.3 % above it 1.4 us after the step. The band search's 128-cycle count sees an error of a few MHz, under a tenth of a band step.
+
+## DAC and band bank under mismatch
+
+- **Whole groups drawn as one finger.** The kit's mismatch term scales with 1/sqrt(l w mult), and ngspice's m= on a kit instance leaves mult at 1, so every m= group carries the mismatch of a single finger. In the mismatch bench (30 samples, schematic, tt) every sample then has a falling DAC step, worst -51.9 LSB and most often at 511 to 512, and the least band overlap falls to 11.5 % (5 samples under 20 %). Fix: write mult= equal to m= on every kit device that has m=. A copy of the netlists with that change (10 samples) gives worst steps of -1.96 to +0.59 LSB and overlaps of 25.0 to 34.2 %.
+- **Binary MSB groups not monotonic.** With mult= set, 6 of 10 samples still have a falling step (three at 511 to 512, one each at 255 to 256, 159 to 160 and 383 to 384), because a binary group against the 31 LSBs and all smaller groups differs by about 2 LSB sigma at the MSB. Fix: the thermometer decode of 31 unary cells, which leaves one unit of about 0.4 LSB sigma at each MSB step.
