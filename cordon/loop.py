@@ -2,9 +2,9 @@
 
 Both benches first measure the blocks at the corner. As `model` the script then
 runs the budget and the SystemVerilog model. As `loop` it takes the codes that
-the logic's trim chose in the model, measures the ring against the integral code
-with the pump off, presets the code within half an LSB, and runs the whole loop
-from resume with the logic in d_cosim."""
+the logic's trim chose in the model, presets the integral code from runs of the
+loop closed by its proportional path alone, and runs the whole loop from resume
+with the logic in d_cosim."""
 
 import json
 import math
@@ -165,7 +165,7 @@ def tune(corner, folder, codes, seed, target_error):
 
     There the integral path has nothing left to do, so the run starts in lock.
     Two codes a few LSBs apart give the error's slope, and the preset is
-    interpolated between them, within half an LSB."""
+    interpolated between them."""
     cost = [0.0]
     code = int(min(max(round(codes["preset"]), 0), 1023 - TUNE_SPAN))
     first, cpu = first_feedback(corner, folder, codes, code, seed)

@@ -40,7 +40,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 6
      - A transistor loop that acquires from cold cannot stay under 30 minutes a corner.
      - serious
-     - Resume loads band, codes, gain and the whole accumulator with its delta-sigma state. The preset code comes from proportional-only runs of the loop deck at the corner, within half an LSB. The run is 6.43 us.
+     - Resume loads band, codes, gain and the whole accumulator with its delta-sigma state. The preset code comes from proportional-only runs of the loop deck at the corner. The run is 6.46 us.
      - The ``loop`` bench prints its simulated time, time steps and CPU seconds.
    * - 7
      - The DAC is not monotonic at 100 kHz an LSB with small unary cells.
@@ -97,7 +97,7 @@ A review of the first closed loop, with short simulations at tt, added findings 
    * - 15
      - The lock flag had no room after the phase step. The step at 3.5 us fell inside the third 64-cycle window and the fourth ended at 5.13 us, so the flag at 6 us depended on the step's window.
      - serious
-     - The window ends are found from a short Icarus run of the same logic image. The step falls on the end of the second window and the run ends after the fifth, so two whole windows follow the step's window. The preset lies within half an LSB of lock.
+     - The window ends are found from a short Icarus run of the same logic image. The step falls on the end of the second window and the run ends after the fifth, so two whole windows follow the step's window. The preset comes from proportional-only runs, and the loop still walks 0.7 to 1.5 LSBs from it while the filtered bias settles (listed).
      - The ``loop`` bench's ``lock`` row at every corner.
    * - 16
      - The loop's measurement passed a loop whose feedback stops, because REF edges without an FB edge were dropped before the last ten cycles were taken.

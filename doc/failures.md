@@ -75,10 +75,10 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 - **d_cosim halves the time step.** ngspice drops trtol to 1 when XSPICE devices are present, which doubled the time points with no gain in accuracy. Fix: xtrtol = 7 in the loop deck.
 - **Locked error wandering 13 to 21 ps rms.** The loop deck ran with device bypass, which skips device evaluations whose terminal voltages moved little. In a noiseless locked run it made the REF-to-FB error wander 17.1 ps rms at tt against 1.45 ps without it, and it moved the tuning runs' ring frequency by 0.1 to 0.3 % with jumps of about 0.3 MHz between windows, so the presets came out 10 to 30 LSBs off at ss_hot and ff_cold. Fix: bypass is off in every deck that measures timing, the loop bench prints the wander about the mean over the settled cycles, and the project row `locked_wander` holds it at 4 ps rms.
 - **Lock flag with no room after the phase step.** The 64-cycle windows ended at 1.29, 2.57, 3.85 and 5.13 us, so the step at 3.5 us fell inside the third window and the flag read at 6 us depended on the step's window. Fix: the window ends are taken from a short Icarus run of the same logic image, the step falls on the end of the second window, and the run ends one and a half cycles after the fifth, so two whole windows follow the step's window.
-- **Tuning runs measured while the bias settled.** At ss_hot the ring drifted 0.6 MHz between 50 to 120 ns and 200 to 400 ns after start. Fix: the tuning runs measure from 200 to 400 ns, and the preset comes from the two measured codes nearest the target, within half an LSB.
+- **Tuning runs measured while the bias settled.** At ss_hot the ring drifted 0.6 MHz between 50 to 120 ns and 200 to 400 ns after start. Fix, in part: the preset runs measure from 500 to 600 ns. The filtered bias lines of the new feed still settle for microseconds once the ring runs, so the loop settles 1.5, 0.7 and 1.5 LSBs below the preset at tt, ss_hot and ff_cold (757.4 to 756.0 at tt) and walks there before the step. This is listed.
 - **A loop whose feedback stops could pass.** REF edges without an FB edge were dropped before the last ten cycles were taken. Fix: the last ten REF edges of the run are judged, an edge without its FB edge fails the lock, and the lock flag is read at the end of the run.
 - **Preset off by the pump's own offset.** Tuning runs with the pump off put the ring at 1.0 GHz with VPROP at VREF, but with the pump on the PFD and pump hold VPROP a few tenths of a millivolt away, so the integral path still had 2 to 4 LSBs to walk (about 35 ps of static error at first). Fix: the preset comes from runs of the loop deck closed by its proportional path alone, integral step at a thousandth of an LSB a cycle, and is interpolated to the code where the error equals the detector's offset from its own bench. The error bends with the code (-6.5 ps an LSB between codes 69 and 75 at tt, -3.9 between 63 and 69 on an earlier ring), so the interpolation uses the two codes nearest the target.
-- **Accumulator still walking at ff_cold.** With the step at the end of the first window and the run ending after the fourth (5.18 us), ff_cold stayed unlocked: the code walked 1.5 LSBs down from the preset over the run while the errors stayed within 17 ps, and the decisions were 27 to 30 early out of 32 until 4.5 us, so the balance test held the flag low. The filtered bias lines settle over microseconds once the ring runs, which the 0.6 us tuning runs do not see. Fix: the step falls on the end of the second window and the run ends after the fifth (6.43 us), which costs a quarter more time steps.
+- **Accumulator still walking at ff_cold.** With the step at the end of the first window and the run ending after the fourth (5.18 us), ff_cold stayed unlocked: the code walked 1.5 LSBs down from the preset over the run while the errors stayed within 17 ps, and the decisions were 27 to 30 early out of 32 until 4.5 us, so the balance test held the flag low. The filtered bias lines settle over microseconds once the ring runs, which the 0.6 us tuning runs do not see. Fix: the step falls on the end of the second window and the run ends after the fifth (6.46 us), which costs a quarter more time steps.
 - **Static error from ten cycles of a wandering error.** Fix: the static error and the wander are taken over every cycle from 32 cycles after the step to the end (at least 100), with the integral code's drift over that stretch printed beside them.
 
 ## Budget
