@@ -57,7 +57,7 @@ The plots below are drawn by `scripts/plot_lock.py` and `scripts/plot_noise.py` 
 
 ## Cost of a simulation
 
-The loop deck has 365 transistors, and the kit's model gives each a body-resistance network and drain and source resistances, so a time step costs about 15 us of CPU a transistor. Without device bypass, which the loop deck keeps off because it disturbed the locked timing, the 6.46 us run took 329,045 time steps and 1618 s of CPU at tt, 327,667 steps and 1470 s at ss_hot, and 336,353 steps and 1742 s at ff_cold, in the run named above, which shared the machine with a second whole sign-off (a load of about 16 on 8 cores). Before the loop each corner spends 360 to 390 s of CPU on the block characterisation and 360 to 480 s on the proportional-only preset runs, and at tt the walking run goes alongside the main run (1653 s). Every corner's loop run stays under the 30 minutes that the specification allows, so the transistor loop runs whole and the two-run form is not built. The whole sign-off takes about 300 CPU-minutes, which fits 8 cores but not the 200 CPU-minutes that a two-core machine allows, and this is listed.
+The loop deck has 365 transistors, and the kit's model gives each a body-resistance network and drain and source resistances, so a time step costs about 15 us of CPU a transistor. Without device bypass, which the loop deck keeps off because it disturbed the locked timing, the 6.46 us run took 329,045 time steps and 1618 s of CPU at tt, 327,667 steps and 1470 s at ss_hot, and 336,353 steps and 1742 s at ff_cold, in the run named above, which shared the machine with a second whole sign-off (a load of about 16 on 8 cores). In the CI run of commit 9029149 in a clean clone, with nothing else running, the same runs took 1108, 1007 and 1213 s of CPU with the same figures. Before the loop each corner spends 360 to 390 s of CPU on the block characterisation and 360 to 480 s on the proportional-only preset runs, and at tt the walking run goes alongside the main run (1653 s). Every corner's loop run stays under the 30 minutes that the specification allows, so the transistor loop runs whole and the two-run form is not built. The whole sign-off takes about 300 CPU-minutes, which fits 8 cores but not the 200 CPU-minutes that a two-core machine allows, and this is listed.
 
 ## Blocks
 
