@@ -11,7 +11,11 @@ vramp vddr 0 pwl(0 0 1u {vdd})
 ven enin 0 pulse(0 {vdd} 100n 100p 100p 10u 20u)
 xben enin 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
-xbias vddb 0 en ibcp ibdac ibvi vbp vbpc vbn vbnc vref pll_bias
+* filter bypass for the first 190 reference cycles, as the sequencer drives it
+vfast fastin 0 pulse(0 {vdd} 100n 100p 100p 3.8u 20u)
+xbfast fastin 0 0 vdd vdd fast sky130_fd_sc_hd__buf_2
+
+xbias vddb 0 en fast ibcp ibdac ibvi vbp vbpc vbn vbnc vref pll_bias
 
 * the ring's 115 unit gates on vbp
 xring vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 m=115 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -46,7 +50,8 @@ vmupl upld 0 0.8
 
 * second copy started by the supply ramp with EN tied high
 xbenr vddr 0 0 vddr vddr enr sky130_fd_sc_hd__buf_2
-xbiasr vddr 0 enr ibcpr ibdacr ibvir vbpr vbpcr vbnr vbncr vrefr pll_bias
+vfastr fastr 0 pwl(0 0 1u {vdd} 4.8u {vdd} 4.8001u 0)
+xbiasr vddr 0 enr fastr ibcpr ibdacr ibvir vbpr vbpcr vbnr vbncr vrefr pll_bias
 vmcpr dcpr ibcpr 0
 xdcpr dcpr dcpr vddr vddr sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xddacr ibdacr ibdacr vddr vddr sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -54,7 +59,7 @@ xdvir ibvir ibvir vddr vddr sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58
 
 * third copy with EN high from the start, so the transient begins at its operating point
 vddop vddo 0 {vdd}
-xbiaso vddo 0 vddo ibcpo ibdaco ibvio vbpo vbpco vbno vbnco vrefo pll_bias
+xbiaso vddo 0 vddo 0 ibcpo ibdaco ibvio vbpo vbpco vbno vbnco vrefo pll_bias
 vmcpo dcpo ibcpo 0
 xdcpo dcpo dcpo vddo vddo sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vmdaco ddaco ibdaco 0
@@ -64,7 +69,7 @@ xdvio dvio dvio vddo vddo sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 p
 
 * fourth copy with its core node forced, to count the equilibria
 vfp xbiass.pb 0 dc 0
-xbiass vdd 0 vdd ibcps ibdacs ibvis vbps vbpcs vbns vbncs vrefs pll_bias
+xbiass vdd 0 vdd 0 ibcps ibdacs ibvis vbps vbpcs vbns vbncs vrefs pll_bias
 
 .control
 set num_threads=1
@@ -75,21 +80,21 @@ let above = i(vfp) gt 0
 let steps = length(above)
 let equilibria = mean(abs(above[1,steps-1] - above[0,steps-2]))*(steps-1)
 print equilibria
-tran 0.5n 3u
+tran 0.5n 6u
 let icp = i(vmcp)*1e6
 
 * final operating point
-meas tran avg_vdd avg v(vdd) from=2.8u to=3u
-meas tran avg_cp avg icp from=2.8u to=3u
-meas tran avg_dac avg i(vmdac) from=2.8u to=3u
-meas tran avg_vi avg i(vmvi) from=2.8u to=3u
-meas tran avg_unit_p avg i(vmup) from=2.8u to=3u
-meas tran avg_unit_n avg i(vmun) from=2.8u to=3u
-meas tran avg_vref avg v(vref) from=2.8u to=3u
-meas tran avg_supply avg i(vbias) from=2.8u to=3u
-meas tran avg_ramp avg i(vmcpr) from=2.8u to=3u
-meas tran avg_unit_n_top avg i(vmunt) from=2.8u to=3u
-meas tran avg_unit_p_low avg i(vmupl) from=2.8u to=3u
+meas tran avg_vdd avg v(vdd) from=5.8u to=6u
+meas tran avg_cp avg icp from=5.8u to=6u
+meas tran avg_dac avg i(vmdac) from=5.8u to=6u
+meas tran avg_vi avg i(vmvi) from=5.8u to=6u
+meas tran avg_unit_p avg i(vmup) from=5.8u to=6u
+meas tran avg_unit_n avg i(vmun) from=5.8u to=6u
+meas tran avg_vref avg v(vref) from=5.8u to=6u
+meas tran avg_supply avg i(vbias) from=5.8u to=6u
+meas tran avg_ramp avg i(vmcpr) from=5.8u to=6u
+meas tran avg_unit_n_top avg i(vmunt) from=5.8u to=6u
+meas tran avg_unit_p_low avg i(vmupl) from=5.8u to=6u
 meas tran avg_off avg icp from=50n to=90n
 let ib_cp_ua = avg_cp
 let ib_dac_ua = avg_dac*1e6

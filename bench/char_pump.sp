@@ -7,7 +7,7 @@ pump current at each trim code, and the proportional filter
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xbias vdd 0 en ibcp ibdac ibvi vbp vbpc vbn vbnc vref pll_bias
+xbias vdd 0 en 0 ibcp ibdac ibvi vbp vbpc vbn vbnc vref pll_bias
 xdvi ibvi ibvi vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the v-to-i's input diode
 
 * static switch levels, output held at VREF

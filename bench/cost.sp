@@ -5,7 +5,7 @@ cost of a time step: ring and dividers at 50 steps a cycle
 .include ../spice/pll_div.spice
 
 vdd vdd 0 {vdd}
-xbias vdd 0 vdd ibcp ibdac ibvi vbp vbpc vbn vbnc vref pll_bias
+xbias vdd 0 vdd 0 ibcp ibdac ibvi vbp vbpc vbn vbnc vref pll_bias
 xdcp ibcp ibcp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xddac ibdac ibdac vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdvi ibvi ibvi vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

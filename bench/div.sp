@@ -18,7 +18,7 @@ feedback divider chain at 1.1 times the ring's highest frequency, divide-by-2 in
 vring vring 0 {vdd*ring_on}
 vsense vring vddring 0
 ven_ring en_ring 0 {vdd*ring_on}
-xbias vring 0 en_ring ibcp ibdac ibvi vbp vbpc vbn vbnc vref pll_bias
+xbias vring 0 en_ring 0 ibcp ibdac ibvi vbp vbpc vbn vbnc vref pll_bias
 xdcp ibcp ibcp vring vring sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the pump's input diode
 
 vcode ncode 0 0

@@ -45,7 +45,8 @@ cl_early early 0 1.8f
 
 xtop vdda 0 ref code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0 sel1 sel0
-+ en_bias en_pump en_div en_out fb early clk_out pll_top
++ en_bias bias_fast en_pump en_div en_out fb early clk_out pll_top
+vbias_fast bias_fast 0 0
 
 * clock tree root and its wire
 cload clk_out 0 0.5p

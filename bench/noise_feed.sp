@@ -5,7 +5,7 @@ current noise into the ring supply from the bias, band bank, DAC and proportiona
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xbias vdd 0 en ibcp ibdac ibvi vbp vbpc vbn vbnc vref pll_bias
+xbias vdd 0 en 0 ibcp ibdac ibvi vbp vbpc vbn vbnc vref pll_bias
 
 * integral code through kit drivers
 vc9 nc9 0 {vdd*(1-(floor(code/512)-2*floor(code/1024)))}

@@ -14,7 +14,7 @@ free-running ring at 1.0 GHz with 20 mV peak-to-peak at 10 MHz on VDD
 * supply, a sine of 10 mV peak on the dc level
 vdd vdd 0 dc {vdd} sin({vdd} {ripple} 10meg 0 0 0)
 ven en 0 {vdd}
-xbias vdd 0 en ibcp ibdac ibvi vbp vbpc vbn vbnc vref pll_bias
+xbias vdd 0 en 0 ibcp ibdac ibvi vbp vbpc vbn vbnc vref pll_bias
 xdcp ibcp ibcp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the pump's input diode
 
 * integral code through kit drivers

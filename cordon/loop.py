@@ -64,7 +64,7 @@ def reference_source(vdd, edges, stop, high=10e-9, ramp=60e-12):
 
 
 BIAS_DECK = """bias operating point
-xbias vdd 0 vdd ib_cp ib_dac ib_vi vbp vbpc vbn vbnc vref pll_bias
+xbias vdd 0 vdd 0 ib_cp ib_dac ib_vi vbp vbpc vbn vbnc vref pll_bias
 vdd vdd 0 {vdd}
 xcp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdac ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

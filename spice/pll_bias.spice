@@ -1,18 +1,21 @@
-.subckt pll_bias VDD VSS EN IB_CP IB_DAC IB_VI VBP VBPC VBN VBNC VREF
+.subckt pll_bias VDD VSS EN FAST IB_CP IB_DAC IB_VI VBP VBPC VBN VBNC VREF
 
 * enable inverter
 xmen_n ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives two gates
 xmen_p ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmfa_n FASTB FAST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives two switch gates
+xmfa_p FASTB FAST VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * constant-gm core
 * the core runs on its own node PB, so the ring's gate load on VBP stays out of its slow regenerative loop
-xmp1 VBN PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source
-xmp2 PC PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos unit
+* long devices, because their flicker noise reaches the ring current below the filters' corner
+xmp1 VBN PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit source, 16 times the area of 2/1
+xmp2 PC PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pmos unit
 xmp2c PB PCAS PC VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascoded diode holds the unit's own vds
 xmn1c VBN VBNC NC VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same for the nmos unit
-xmn1 NC VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nmos unit
-xmn2 PB VBN NR VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ k = 4
-xrs NR VSS VSS sky130_fd_pr__res_high_po w=0.69 l=27.9 $ sets 10 ua at tt
+xmn1 NC VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, the main flicker source
+xmn2 PB VBN NR VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ k = 4
+xrs NR VSS VSS sky130_fd_pr__res_high_po w=0.69 l=24.95 $ sets 10 ua at tt with the long core
 
 * start-up
 xms3 NS VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ well under 1 ua when running
@@ -24,16 +27,16 @@ xms1 PB NS ENB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.5 nf=1 ad=0.12 as=0.12 pd=
 * four ring units at 40 ua, so each W = 4 um unit carries 10 ua at a low vdsat
 xmpo VOP VBPD VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpoc VBPD VBPC VOP VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmno VBPD VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the diode node strays from VDD by about 2 % of a 10 mhz ripple, so it reaches the ring's gates through a low-pass, 0.5 us with the 12 pf on VBP
-xrbp VBPD VBP VSS sky130_fd_pr__res_high_po w=0.69 l=85 $ 40 kohm
+xmno VBPD VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long as the core, its flicker is not filtered
+* the diode node reaches the ring's gates through a 30 khz low-pass with the 12 pf on VBP, for the ripple and the core's noise
+xrbp VBPD VBP VSS sky130_fd_pr__res_high_po w=0.69 l=935 $ 440 kohm
 
 * disable clamps
 xmoff_p VBP EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only holds a node at rest
 xmoff_n VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * nmos cascode bias
-xmp3 VBNC PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy
+xmp3 VBNC PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit copy
 xmn4 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak diode puts vbnc near 1.3 v
 
 * core cascode bias
@@ -45,14 +48,14 @@ xmn3 PCAS EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 m=6 mult=6 ad=0.12 
 * a cascode Vsg plus 0.3 v below VDD, near 0.3 v at tt, so every unit source keeps 0.3 v and its cascode the rest
 xrpc VDD PCR VSS sky130_fd_pr__res_high_po w=0.69 l=64 $ 30 kohm, tracks the bias current's 1/R
 xmpc VBPC VBPC PCR VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of a ring cascode at its unit current, same body bias
-xmnpc VBPC VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink
+xmnpc VBPC VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink
 
 * output sinks
-xmo1 OC1 VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sinks
+xmo1 OC1 VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sinks, long as the core
 xmo1c IB_CP VBNC OC1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo2 OC2 VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo2 OC2 VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmo2c IB_DAC VBNC OC2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo3 OC3 VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo3 OC3 VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmo3c IB_VI VBNC OC3 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * mid-supply reference
@@ -61,9 +64,16 @@ xrv2 VREF NV VSS sky130_fd_pr__res_high_po w=0.69 l=85
 xmvsw NV EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 % of a leg
 
 * sink gates
-* VBN moves by about 2 % of a supply ripple, so the output sinks take it through a 1.6 mhz low-pass
-xrbn VBN VBNF VSS sky130_fd_pr__res_high_po w=0.69 l=212 $ 100 kohm
-xcbnf VBNF VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pf
+* the output sinks take VBN through a 30 khz low-pass, for the ripple and the core's noise
+xrbn VBN VBNF VSS sky130_fd_pr__res_high_po w=0.69 l=1445 $ 680 kohm
+xcbnf VBNF VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pf and 1 pf of sink gates
+
+* filter bypass
+* FAST shorts both filter resistors, so the outputs follow the core within a few hundred ns at start-up and after a band change
+xmfbp_n VBPD FAST VBP VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm against 12 pf, little charge on release
+xmfbp_p VBPD FASTB VBP VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfbn_n VBN FAST VBNF VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfbn_p VBN FASTB VBNF VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * decoupling
 xcbp1 VDD VBP sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pf each, so VBP follows VDD at 10 mhz
@@ -75,6 +85,8 @@ xcref VREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf for the pump's return
 * wiring
 cw_enb ENB VSS 1f
 cw_en EN VSS 1f
+cw_fast FAST VSS 1f
+cw_fastb FASTB VSS 1f
 cw_pc PC VSS 0.5f
 cw_nc NC VSS 0.5f
 cw_nr NR VSS 1f

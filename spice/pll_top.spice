@@ -1,8 +1,8 @@
 .subckt pll_top VDD VSS REF CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 + BAND2 BAND1 BAND0 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEL1 SEL0
-+ EN_BIAS EN_PUMP EN_DIV EN_OUT FB EARLY CLK_OUT
++ EN_BIAS BIAS_FAST EN_PUMP EN_DIV EN_OUT FB EARLY CLK_OUT
 
-xbias VDD VSS EN_BIAS IB_CP IB_DAC IB_VI VBP VBPC VBN VBNC VREF pll_bias
+xbias VDD VSS EN_BIAS BIAS_FAST IB_CP IB_DAC IB_VI VBP VBPC VBN VBNC VREF pll_bias
 xpfd VDD VSS REF FB UP UPB DN DNB pll_pfd
 xcp VDD VSS UP UPB DN DNB EN_PUMP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IB_CP VREF VPROP pll_cp
 xbbpd VDD VSS REF FB EARLY pll_bbpd
