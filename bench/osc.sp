@@ -75,8 +75,8 @@ foreach k 0 1
     reset
     tran 20p 70n
     meas tran tstart when v(ck)=0.9 rise=1 td=30n
-    meas tran tstop when v(ck)=0.9 rise=21 td=30n
-    let fmhz = 20/(tstop-tstart)/1e6
+    meas tran tstop when v(ck)=0.9 rise=11 td=30n
+    let fmhz = 10/(tstop-tstart)/1e6
     echo "f_b{$b}_{$tag}_mhz = $&fmhz"
     if $k = 0
       set flo = ( $flo $&fmhz )

@@ -19,6 +19,8 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 - **No sink can bias VBPC.** The unit PMOS needs its cascode gate near 0.1 V. Fix: a weak PMOS diode returned through a long NMOS switched by EN.
 - **Cascode gate referred to VSS.** The VBPC diode near VSS left every unit source's drain voltage to IIN, so the feed had no cascode where the ring runs. Fix: VBPC from a replica cascode under a 30 kOhm res_high_po from VDD, fed by a unit sink and decoupled to VDD. The core keeps its own low cascode gate (PCAS), so its start-up is unchanged.
 - **Outputs settle in 1.5 to 2.7 us after EN.** The low-passes on the sink gates and on VBP, which the supply rejection needs, slow the outputs: the bias bench at tt gives 1501 ns for IB_CP and 2568 ns for a unit PMOS source to come within 5 %, against 71 and 158 ns before, and 2004 and 2663 ns at ss_hot. Not fixed: the sequencer's reset phase of 100 reference cycles (2 us) is shorter than this, so the band search must wait longer or the filter resistors need a start-up bypass.
+- **Core loaded by the filter's charging current.** With the 30 kHz filters the sink-gate capacitor charges from VBN through 680 kOhm for tens of microseconds after EN, and that current is taken from the core's own diode, so the core's current crept up by a quarter between 1 and 8 us (bias bench at tt, FAST held low). Fix: FAST shorts both filter resistors while the bias starts.
+- **FAST released too early.** Shorted, the 7 pF of the sink-gate filter sits on VBN inside the core's regenerative loop, which then settles with a time constant of about 0.47 us. Released after 64 reference cycles, VBN was 8 mV short of its final value and IB_CP crept from 9.43 to 9.83 uA over the next 6.6 us through the filter. Fix: FAST for 190 cycles and a bias hold of 200, after which IB_CP is within 5 % 1.32 us after EN and moves by under 0.1 % when FAST drops (bias bench at tt, and a run of the same deck to 10 us).
 
 ## pll_dac and pll_vi
 
