@@ -66,7 +66,9 @@ def first(condition):
 ASSERTIONS = {"failures_code_step": "code steps over one LSB in tracking",
               "failures_band": "band changes outside search and trim",
               "failures_fb": "reference cycles in lock without exactly one FB edge",
-              "failures_code_wrap": "code wraps"}
+              "failures_code_wrap": "code wraps",
+              "failures_dac": "cycles with the DAC lines off the decode of the code",
+              "failures_bias_fast": "cycles with the bias bypass off its rule"}
 
 
 def pump_units(params, code):
@@ -166,17 +168,20 @@ def case_pattern(params, folder):
 
 
 def case_top_code(params, folder):
+    # band 7, where no band hop can take the code away from the clamp
     quiet = copy.deepcopy(params)
     quiet["bbpd_offset_s"] = 0.0
-    presets = model_sv.nominal_presets(quiet, 20)
-    band = presets["band"]
+    band = 7
+    m, k = model_sv.integral_gain(model_sv.ring_slope(quiet, band, 1019))
+    units = model_sv.ideal_pump_units(quiet, 20, band, 1019, m, k)
+    presets = {"ratio": 20, "band": band, "code": 1019.0, "dsm": 0.0, "m": m, "k": k,
+               "pump": min(max(int(round(units)) - 8, 0), 63)}
     target = 20 * params["reference_hz"]
     # the accumulator must ask for 1023.5 once the pump's static share is counted
     slope = model_sv.ring_slope(quiet, band, 1023)
     share = quiet["vprop_gain_hz_per_v"] * slope / quiet["dac_lsb_hz"] * model_sv.static_vprop(quiet, presets["pump"])
     top = model_sv.ring_hz(quiet, band, 1023) + 0.5 * slope + share
     variant = scaled(quiet, target / top)
-    presets.update(code=1019.0, dsm=0.0)
     writes = model_sv.resume_script(presets)
     resume = model_sv.FIRST_WRITE + len(writes) - 1
     run = model_sv.run(variant, folder, "top_code", writes, resume + 1500,
@@ -256,10 +261,11 @@ def case_missing_edge(params, folder):
     return problems, "; ".join(details)
 
 
-def case_drift(params, folder, ratio):
-    cold = scaled(params, 1 - DRIFT / 2)
-    factor = (1 + DRIFT / 2) / (1 - DRIFT / 2) - 1
-    outcome = model_sv.cold_start(cold, ratio, 0.0, 1, folder, name=f"drift_{ratio}", cycles=4000 + DRIFT_CYCLES + 500,
+def case_drift(params, folder, ratio, sign=1):
+    cold = scaled(params, 1 - sign * DRIFT / 2)
+    factor = (1 + sign * DRIFT / 2) / (1 - sign * DRIFT / 2) - 1
+    name = f"drift_{ratio}" if sign > 0 else f"drift_back_{ratio}"
+    outcome = model_sv.cold_start(cold, ratio, 0.0, 1, folder, name=name, cycles=4000 + DRIFT_CYCLES + 500,
                                   options={"stop_after_lock": 0, "drift": factor, "drift_delay": 200,
                                            "drift_cycles": DRIFT_CYCLES})
     trace = outcome["run"].trace
@@ -282,7 +288,8 @@ def case_drift(params, folder, ratio):
     dips = int(np.count_nonzero(np.diff(trace["lock"][after]) < 0))
     detail = (f"ring {factor * 100:+.1f} % over {DRIFT_CYCLES} cycles after lock at band "
               f"{band}, code {preset}; code {int(codes[0])} to {int(codes[-1])}, "
-              f"lowest {int(codes.min())}, worst error {np.nanmax(np.abs(errors)):.1f} ps, "
+              f"lowest {int(codes.min())}, highest {int(codes.max())}, band {int(trace['band'][-1])} at the end, "
+              f"{int(outcome['run'].results['hops'])} band hops, worst error {np.nanmax(np.abs(errors)):.1f} ps, "
               f"lock flag dropped {dips} times")
     return problems, detail
 
@@ -325,10 +332,11 @@ def cases(params, folder):
     listed += [(f"target {share:+.2f} span from a band centre, N = {ratio}", case_band_edge, (ratio, share))
                for share in (0.55, -0.55) for ratio in (16, 18, 20)]
     listed += [("period-3 decisions, zero offset", case_pattern, ()),
-               ("target at code 1023.5", case_top_code, ()),
+               ("target at code 1023.5 of band 7", case_top_code, ()),
                ("target above band 7, calibration fails", case_cal_fail, ()),
                ("missing FB edge and recovery", case_missing_edge, ())]
     listed += [(f"drift cold and 1.71 V to hot and 1.89 V, N = {ratio}", case_drift, (ratio,)) for ratio in (16, 18, 20)]
+    listed += [("drift hot and 1.89 V to cold and 1.71 V, N = 20", case_drift, (20, -1))]
     listed += [("acquisition from four start phases", case_phases, ()),
                ("band 7, FB 0.95 period late at pump on", case_band7, ())]
     return [(name, function, (params, folder) + arguments) for name, function, arguments in listed]

@@ -36,10 +36,11 @@ MAX_POINTS = 16
 FIRST_WRITE = 4
 
 TRACE_COLUMNS = ("cycle", "ref_ns", "error_ps", "fb_edges", "code", "band", "pump", "state",
-                 "lock", "loss_of_lock", "cal_fail", "en_pump", "early", "ring_mhz", "vprop_mv")
+                 "lock", "loss_of_lock", "cal_fail", "en_pump", "early", "ring_mhz", "vprop_mv", "bias_fast")
 RESULT_KEYS = ("cycles", "release_ns", "lock_cycle", "trim_result", "fraction_bits", "trim_retries",
                "failures_code_step", "failures_band", "failures_fb", "failures_code_wrap",
-               "lost_counts", "late_edges", "frequency_peak_hz", "done")
+               "failures_dac", "failures_bias_fast", "hops", "lost_counts", "late_edges",
+               "frequency_peak_hz", "done")
 SCALARS = ("vprop_gain_hz_per_v", "vi_gm_a_per_v", "vi_rest_a", "dac_lsb_a", "dac_lsb_hz")
 TAIL = ("r_ohm", "c2_f", "bbpd_offset_s", "bbpd_hysteresis_s", "pfd_reset_s",
         "mirror_pole_hz", "supply_pole_hz", "divider_delay_s")
@@ -253,8 +254,8 @@ def run(params, folder, name, writes, cycles, options=None, rtl=None):
 
 
 def assertion_failures(results):
-    return int(sum(results[key] for key in ("failures_code_step", "failures_band",
-                                            "failures_fb", "failures_code_wrap")))
+    return int(sum(results[key] for key in ("failures_code_step", "failures_band", "failures_fb",
+                                            "failures_code_wrap", "failures_dac", "failures_bias_fast")))
 
 
 def _lock_us(result):

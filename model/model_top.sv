@@ -39,10 +39,13 @@ module model_top;
   logic [31:0] reg_write_data;
   logic [31:0] reg_read_data;
   logic [9:0]  code;
+  logic [31:1] dac_unary;
+  logic [4:0]  dac_lsb;
+  logic [9:0]  dac_code;
   logic [2:0]  band;
   logic [5:0]  pump;
   logic [1:0]  sel;
-  logic        en_bias, en_pump, en_div, en_out;
+  logic        en_bias, bias_fast, en_pump, en_div, en_out;
   logic        lock, loss_of_lock, cal_fail;
   logic        up, down;
   logic        read_trim = 1'b0;
@@ -96,13 +99,16 @@ module model_top;
 
   always #(update_step) tick = !tick;
 
+  // the DAC sums its unary and binary lines
+  assign dac_code = 10'($countones(dac_unary)) * 10'd32 + 10'(dac_lsb);
+
   // blocks
   pump_filter_model pump_filter (
     .ref_clk (ref_clk), .fb_clk (fb_clk), .enable (en_pump && pump_released), .pump (pump), .tick (tick),
     .up (up), .down (down), .vprop (vprop), .charge (charge), .update (vprop_update));
 
   ring_model ring (
-    .band (band), .code (code), .enable (en_bias), .vprop (vprop), .vprop_update (vprop_update),
+    .band (band), .code (dac_code), .enable (en_bias), .vprop (vprop), .vprop_update (vprop_update),
     .scale (scale), .phase (phase), .phase_previous (phase_previous), .time_now (time_now),
     .time_previous (time_previous), .frequency (frequency), .update (ring_update));
 
@@ -132,8 +138,9 @@ module model_top;
   pll_logic logic_under_test (
     .ref_clk (ref_clk), .fb_clk (fb_clk), .early (early), .reset_n (reset_n),
     .reg_write (reg_write), .reg_address (reg_address), .reg_write_data (reg_write_data),
-    .reg_read_data (reg_read_data), .code (code), .band (band), .pump (pump), .sel (sel),
-    .en_bias (en_bias), .en_pump (en_pump), .en_div (en_div), .en_out (en_out),
+    .reg_read_data (reg_read_data), .code (code), .dac_unary (dac_unary), .dac_lsb (dac_lsb),
+    .band (band), .pump (pump), .sel (sel), .en_bias (en_bias), .bias_fast (bias_fast),
+    .en_pump (en_pump), .en_div (en_div), .en_out (en_out),
     .lock (lock), .loss_of_lock (loss_of_lock), .cal_fail (cal_fail));
 
   // reset release on a falling edge
@@ -179,6 +186,8 @@ module model_top;
   // monitor, assertions and trace
   int   trace_fd = 0;
   int   failures_code_step = 0, failures_band = 0, failures_fb = 0, failures_code_wrap = 0;
+  int   failures_dac = 0, failures_bias_fast = 0, hops = 0;
+  int   band_age = 0, state_age = 0, reset_age = 0;
   int   lock_cycle = -1, state = 0, state_previous = 0, state_before = 0, lock_previous = 0;
   int   resume_cycle = -1000, stop_cycle = -1, fail_cycle = -1;
   int   trim_retries = 0;
@@ -199,6 +208,19 @@ module model_top;
 
   function automatic logic allowed_band_state(int value);
     return value == 0 || value == 1 || value == 2 || value == 6;
+  endfunction
+
+  function automatic logic [31:1] thermometer(logic [4:0] value);
+    logic [31:1] lines;
+    for (int k = 1; k < 32; k++) lines[k] = value >= 5'(k);
+    return lines;
+  endfunction
+
+  // A hop in tracking moves the band by one and the code the other way by
+  // about the band step, both on one edge.
+  function automatic logic band_hop(int band_now, int band_before, int code_now, int code_before);
+    return (band_now == band_before - 1 && code_now - code_before > 600 && code_now - code_before < 800)
+        || (band_now == band_before + 1 && code_before - code_now > 600 && code_before - code_now < 800);
   endfunction
 
   always @(posedge ref_clk) begin
@@ -231,6 +253,7 @@ module model_top;
 
   task automatic check_cycle(int count, real error);
     logic exempt;
+    logic hop;
 
     if (reg_write && reg_address == 3'd0 && reg_write_data[5]) resume_cycle = cycle;
     if (!reg_write && reg_address == 3'd6) begin
@@ -246,34 +269,62 @@ module model_top;
       failures_fb++;
       $display("assertion: cycle %0d has %0d FB edges in lock", cycle - 1, count);
     end
+    hop = state == 4 && band_hop(band, band_previous, code, code_previous);
+    if (hop) hops++;
+
     // the code follows the state by a cycle, so a load is skipped by asking
     // for three samples in the same state
-    assert (!(state == 4 && state_previous == 4 && state_before == 4
-              && (code > code_previous + 1 || code_previous > code + 1))) else begin
+    assert (hop || !(state == 4 && state_previous == 4 && state_before == 4
+                     && (code > code_previous + 1 || code_previous > code + 1))) else begin
       failures_code_step++;
       $display("assertion: code moved from %0d to %0d in tracking at cycle %0d", code_previous, code, cycle);
     end
-    assert (band == band_previous || allowed_band_state(state) || allowed_band_state(state_previous)
+    assert (band == band_previous || hop || allowed_band_state(state) || allowed_band_state(state_previous)
             || allowed_band_state(state_before) || cycle - resume_cycle <= 4) else begin
       failures_band++;
       $display("assertion: band moved from %0d to %0d in state %0d at cycle %0d", band_previous, band, state, cycle);
     end
-    assert (!(closed_loop(state) && closed_loop(state_previous) && closed_loop(state_before)
-              && (code > code_previous + 512 || code_previous > code + 512))) else begin
+    assert (hop || !(closed_loop(state) && closed_loop(state_previous) && closed_loop(state_before)
+                     && (code > code_previous + 512 || code_previous > code + 512))) else begin
       failures_code_wrap++;
       $display("assertion: code wrapped from %0d to %0d at cycle %0d", code_previous, code, cycle);
+    end
+    assert (dac_unary == thermometer(code[9:5]) && dac_lsb == code[4:0]) else begin
+      failures_dac++;
+      $display("assertion: DAC lines %b %b against code %0d at cycle %0d", dac_unary, dac_lsb, code, cycle);
+    end
+
+    // Bias bypass: the first 64 cycles of the bias hold, and the settling
+    // cycles of every band trial, trim band and hop. The state is read through
+    // the register port, so two cycles of slack are allowed at each change.
+    band_age = (band != band_previous) ? 0 : band_age + 1;
+    state_age = (state != state_previous) ? 0 : state_age + 1;
+    reset_age = (state != 0) ? 0 : reset_age + 1;
+    assert (!bias_fast || (state == 0 && reset_age <= 66) || state_age <= 2
+            || ((state == 1 || state == 2 || state == 4) && (band_age <= 10 || state_age <= 10))) else begin
+      failures_bias_fast++;
+      $display("assertion: bias_fast high in state %0d at cycle %0d", state, cycle);
+    end
+    assert (bias_fast || !(state == 0 && en_bias && reset_age >= 2 && reset_age <= 60)) else begin
+      failures_bias_fast++;
+      $display("assertion: bias_fast low in the bias hold at cycle %0d", cycle);
+    end
+    assert (bias_fast || band_age > 6 || !(state == 1 || state == 2 || state == 4)
+            || cycle - resume_cycle <= 10) else begin
+      failures_bias_fast++;
+      $display("assertion: bias_fast low within the settling cycles of a band change at cycle %0d", cycle);
     end
     if (band != band_previous && state == 2 && state_previous == 2) trim_retries++;
 
     if (trace_fd != 0) begin
       if (count > 0)
-        $fwrite(trace_fd, "%0d %.4f %.4f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %.6f %.4f\n",
+        $fwrite(trace_fd, "%0d %.4f %.4f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %.6f %.4f %0d\n",
                 cycle - 1, ref_edge(ref_index - 1), error * 1000.0, count, code, band, pump, state,
-                lock, loss_of_lock, cal_fail, en_pump, early, frequency * 1.0e-6, vprop * 1000.0);
+                lock, loss_of_lock, cal_fail, en_pump, early, frequency * 1.0e-6, vprop * 1000.0, bias_fast);
       else
-        $fwrite(trace_fd, "%0d %.4f nan %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %.6f %.4f\n",
+        $fwrite(trace_fd, "%0d %.4f nan %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %.6f %.4f %0d\n",
                 cycle - 1, ref_edge(ref_index - 1), count, code, band, pump, state,
-                lock, loss_of_lock, cal_fail, en_pump, early, frequency * 1.0e-6, vprop * 1000.0);
+                lock, loss_of_lock, cal_fail, en_pump, early, frequency * 1.0e-6, vprop * 1000.0, bias_fast);
     end
 
     if (lock && !lock_previous && lock_cycle < 0) lock_cycle = cycle;
@@ -313,6 +364,9 @@ module model_top;
     $display("result failures_band %0d", failures_band);
     $display("result failures_fb %0d", failures_fb);
     $display("result failures_code_wrap %0d", failures_code_wrap);
+    $display("result failures_dac %0d", failures_dac);
+    $display("result failures_bias_fast %0d", failures_bias_fast);
+    $display("result hops %0d", hops);
     $display("result lost_counts %0d", lost_counts);
     $display("result late_edges %0d", late_edges);
     $display("result frequency_peak_hz %.1f", frequency_peak);

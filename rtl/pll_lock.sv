@@ -18,6 +18,7 @@ module pll_lock #(
 
   localparam int WINDOW = 1 << WINDOW_LOG2;
   localparam int TALLY_WIDTH = WINDOW_LOG2 + 1;
+  localparam int OFFSET_CYCLES = 3;
 
   // window tallies
   logic [WINDOW_LOG2-1:0] phase;
@@ -66,30 +67,68 @@ module pll_lock #(
   // although a count within one is accepted while lock is being gained.
   assign slip = (error_size >= 2) || (lock && error_size != 0);
 
+  // per-cycle count check
+  logic [COUNT_WIDTH-1:0] count_previous;
+  logic [COUNT_WIDTH-1:0] count_step;
+  logic signed [2:0]      offset;
+  logic signed [2:0]      offset_next;
+  logic [1:0]             offset_age;
+  logic                   edge_missed;
+
+  // The PFD wins a missing edge back within a few cycles, so the window count
+  // comes out exact. In lock the count must advance by one every cycle, and an
+  // offset of one is allowed for a cycle or two only, because an edge close to
+  // the sampling edge of the counter can be read a cycle late.
+  assign count_step = count_now - count_previous;
+
+  always_comb begin
+    case (count_step)
+      COUNT_WIDTH'(0): offset_next = offset - 3'sd1;
+      COUNT_WIDTH'(1): offset_next = offset;
+      COUNT_WIDTH'(2): offset_next = offset + 3'sd1;
+      default:         offset_next = 3'sd2;
+    endcase
+  end
+
+  assign edge_missed = lock && (offset_next >= 3'sd2 || offset_next <= -3'sd2 ||
+                                (offset_next != 3'sd0 && offset_age == 2'(OFFSET_CYCLES - 1)));
+
   always_ff @(negedge ref_clk or negedge reset_n) begin
     if (!reset_n) begin
-      phase         <= '0;
-      count_start   <= '0;
-      early_tally   <= '0;
-      late_tally    <= '0;
-      unknown_seen  <= 1'b0;
-      clamp_seen    <= 1'b0;
-      good_previous <= 1'b0;
-      lock          <= 1'b0;
-      error         <= 1'b0;
+      phase          <= '0;
+      count_start    <= '0;
+      early_tally    <= '0;
+      late_tally     <= '0;
+      unknown_seen   <= 1'b0;
+      clamp_seen     <= 1'b0;
+      good_previous  <= 1'b0;
+      lock           <= 1'b0;
+      error          <= 1'b0;
+      count_previous <= '0;
+      offset         <= '0;
+      offset_age     <= '0;
     end else if (restart || !enable) begin
-      phase         <= '0;
-      count_start   <= count_now;
-      early_tally   <= '0;
-      late_tally    <= '0;
-      unknown_seen  <= 1'b0;
-      clamp_seen    <= 1'b0;
-      good_previous <= 1'b0;
-      lock          <= 1'b0;
-      error         <= 1'b0;
+      phase          <= '0;
+      count_start    <= count_now;
+      early_tally    <= '0;
+      late_tally     <= '0;
+      unknown_seen   <= 1'b0;
+      clamp_seen     <= 1'b0;
+      good_previous  <= 1'b0;
+      lock           <= 1'b0;
+      error          <= 1'b0;
+      count_previous <= count_now;
+      offset         <= '0;
+      offset_age     <= '0;
     end else begin
-      phase <= phase + 1'b1;
-      error <= clamp;
+      phase          <= phase + 1'b1;
+      error          <= clamp;
+      count_previous <= count_now;
+      offset         <= lock ? offset_next : 3'sd0;
+      if (lock && offset_next != 3'sd0)
+        offset_age <= offset_age + 2'd1;
+      else
+        offset_age <= '0;
       if (phase == '1) begin
         count_start   <= count_now;
         early_tally   <= '0;
@@ -108,6 +147,10 @@ module pll_lock #(
       end
       if (clamp)
         lock <= 1'b0;
+      if (edge_missed) begin
+        error <= 1'b1;
+        lock  <= 1'b0;
+      end
     end
   end
 

@@ -10,10 +10,13 @@ module pll_logic (
   input  logic [31:0] reg_write_data,
   output logic [31:0] reg_read_data,
   output logic [9:0]  code,
+  output logic [31:1] dac_unary,
+  output logic [4:0]  dac_lsb,
   output logic [2:0]  band,
   output logic [5:0]  pump,
   output logic [1:0]  sel,
   output logic        en_bias,
+  output logic        bias_fast,
   output logic        en_pump,
   output logic        en_div,
   output logic        en_out,
@@ -24,6 +27,10 @@ module pll_logic (
 
   localparam int FRACTION = 12;
   localparam int WIDTH = FRACTION + 10;
+
+  // The band bank's 100 uA step over the DAC LSB of 0.1436 uA is 696 codes,
+  // and the characterised ring needs 686 to 703 by band and direction.
+  localparam int BAND_STEP = 695;
 
   logic                enable;
   logic [1:0]          ratio;
@@ -65,9 +72,12 @@ module pll_logic (
   logic [1:0]          gain_m;
   logic [3:0]          gain_k;
   logic                clamp;
+  logic                hop_up;
+  logic                hop_down;
 
-  assign sel  = ratio;
-  assign lock = detector_lock;
+  assign sel     = ratio;
+  assign lock    = detector_lock;
+  assign dac_lsb = code[4:0];
 
   pll_registers #(.FRACTION (FRACTION)) registers (
     .ref_clk              (ref_clk),
@@ -114,6 +124,7 @@ module pll_logic (
     .m_override           (m_override),
     .k_override           (k_override),
     .count_now            (count_now),
+    .code                 (code),
     .early                (early),
     .detector_error       (detector_error),
     .trim_start           (trim_start),
@@ -135,10 +146,13 @@ module pll_logic (
     .boost                (boost),
     .gain_m               (gain_m),
     .gain_k               (gain_k),
+    .hop_up               (hop_up),
+    .hop_down             (hop_down),
     .state                (state),
     .band                 (band),
     .pump                 (pump),
     .en_bias              (en_bias),
+    .bias_fast            (bias_fast),
     .en_pump              (en_pump),
     .en_div               (en_div),
     .en_out               (en_out),
@@ -168,7 +182,7 @@ module pll_logic (
     .pump_fail   (trim_pump_fail)
   );
 
-  pll_integral #(.FRACTION (FRACTION)) integral (
+  pll_integral #(.FRACTION (FRACTION), .BAND_STEP (BAND_STEP)) integral (
     .ref_clk          (ref_clk),
     .reset_n          (reset_n),
     .load             (load),
@@ -179,7 +193,10 @@ module pll_logic (
     .early            (early),
     .gain_m           (gain_m),
     .gain_k           (gain_k),
+    .hop_up           (hop_up),
+    .hop_down         (hop_down),
     .code             (code),
+    .dac_unary        (dac_unary),
     .clamp            (clamp)
   );
 

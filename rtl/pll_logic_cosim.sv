@@ -10,7 +10,7 @@ module pll_logic_cosim #(
   parameter logic [3:0]  PRESET_K    = 4'd9
 ) (
   input  logic [4:0]  din,
-  output logic [26:0] dout
+  output logic [63:0] dout
 );
 
   // The simulator sets every input to 0 before the processes start, so a
@@ -99,10 +99,13 @@ module pll_logic_cosim #(
     .reg_write_data (reg_write_data),
     .reg_read_data  (reg_read_data),
     .code           (dout[9:0]),
+    .dac_unary      (dout[57:27]),
+    .dac_lsb        (dout[62:58]),
     .band           (dout[12:10]),
     .pump           (dout[18:13]),
     .sel            (dout[20:19]),
     .en_bias        (dout[21]),
+    .bias_fast      (dout[63]),
     .en_pump        (dout[22]),
     .en_div         (dout[23]),
     .en_out         (dout[24]),

@@ -17,6 +17,7 @@ module pll_sequencer #(
   input  logic [1:0]          m_override,
   input  logic [3:0]          k_override,
   input  logic [11:0]         count_now,
+  input  logic [9:0]          code,
   input  logic                early,
   input  logic                detector_error,
 
@@ -42,11 +43,14 @@ module pll_sequencer #(
   output logic                boost,
   output logic [1:0]          gain_m,
   output logic [3:0]          gain_k,
+  output logic                hop_up,
+  output logic                hop_down,
 
   output logic [2:0]          state,
   output logic [2:0]          band,
   output logic [5:0]          pump,
   output logic                en_bias,
+  output logic                bias_fast,
   output logic                en_pump,
   output logic                en_div,
   output logic                en_out,
@@ -64,11 +68,14 @@ module pll_sequencer #(
                          TRACK = 3'd4, FAILED = 3'd5, MANUAL = 3'd6;
 
   localparam int RESET_CYCLES  = 100;
+  localparam int FAST_CYCLES   = 64;
   localparam int SETTLE        = 8;
   localparam int SEARCH_WINDOW = 128;
   localparam int TRIM_WINDOW   = 512;
   localparam int REVERSALS     = 4;
   localparam int REVERSAL_GAP  = 32;
+  localparam int HOP_LOW       = 32;
+  localparam int HOP_HIGH      = 991;
 
   localparam logic [WIDTH-1:0] CODE_MIDDLE = WIDTH'(512) << FRACTION;
   localparam logic [WIDTH-1:0] CODE_LOW    = WIDTH'(32) << FRACTION;
@@ -126,6 +133,9 @@ module pll_sequencer #(
       band             <= 3'd4;
       pump             <= 6'd26;
       en_bias          <= 1'b0;
+      bias_fast        <= 1'b1;
+      hop_up           <= 1'b0;
+      hop_down         <= 1'b0;
       detector_restart <= 1'b0;
       loss_of_lock     <= 1'b0;
       cal_fail         <= 1'b0;
@@ -138,6 +148,8 @@ module pll_sequencer #(
       load             <= 1'b0;
       trim_start       <= 1'b0;
       detector_restart <= 1'b0;
+      hop_up           <= 1'b0;
+      hop_down         <= 1'b0;
       timer            <= timer + 1'b1;
       early_previous   <= early;
       if (reversal) begin
@@ -157,6 +169,7 @@ module pll_sequencer #(
         load_accumulator <= CODE_MIDDLE;
         load_dsm         <= '0;
         en_bias          <= 1'b0;
+        bias_fast        <= 1'b1;
         loss_of_lock     <= 1'b0;
         cal_fail         <= 1'b0;
       end else if (resume) begin
@@ -169,6 +182,7 @@ module pll_sequencer #(
         load_accumulator <= accumulator_override;
         load_dsm         <= dsm_override;
         en_bias          <= 1'b1;
+        bias_fast        <= 1'b0;
         detector_restart <= 1'b1;
         loss_of_lock     <= 1'b0;
         cal_fail         <= 1'b0;
@@ -180,15 +194,17 @@ module pll_sequencer #(
         load_accumulator <= CODE_MIDDLE;
         load_dsm         <= '0;
         en_bias          <= 1'b1;
+        bias_fast        <= 1'b1;
         loss_of_lock     <= 1'b0;
         cal_fail         <= 1'b0;
       end else if (manual) begin
-        state   <= MANUAL;
-        band    <= band_override;
-        pump    <= pump_override;
-        gain_m  <= m_override;
-        gain_k  <= k_override;
-        en_bias <= 1'b1;
+        state     <= MANUAL;
+        band      <= band_override;
+        pump      <= pump_override;
+        gain_m    <= m_override;
+        gain_k    <= k_override;
+        en_bias   <= 1'b1;
+        bias_fast <= 1'b0;
         if (state != MANUAL || override_written) begin
           load             <= 1'b1;
           load_accumulator <= accumulator_override;
@@ -202,21 +218,27 @@ module pll_sequencer #(
             load             <= 1'b1;
             load_accumulator <= CODE_MIDDLE;
             load_dsm         <= '0;
+            if (timer == 10'(FAST_CYCLES - 1))
+              bias_fast <= 1'b0;
             if (timer >= 10'(RESET_CYCLES - 1)) begin
-              state   <= SEARCH;
-              timer   <= '0;
-              trial   <= 2'd2;
-              retried <= 1'b0;
-              band    <= 3'b100;
+              state     <= SEARCH;
+              timer     <= '0;
+              trial     <= 2'd2;
+              retried   <= 1'b0;
+              band      <= 3'b100;
+              bias_fast <= 1'b1;
             end
           end
 
           // binary search, each trial with the DAC at mid-code
           SEARCH: begin
-            if (timer == 10'(SETTLE))
+            if (timer == 10'(SETTLE)) begin
               count_start <= count_now;
+              bias_fast   <= 1'b0;
+            end
             if (timer == 10'(SETTLE + SEARCH_WINDOW)) begin
-              timer <= '0;
+              timer     <= '0;
+              bias_fast <= 1'b1;
               if (count_window > 12'(SEARCH_WINDOW))
                 band[trial] <= 1'b0;
               if (trial == 2'd0) begin
@@ -236,8 +258,10 @@ module pll_sequencer #(
           TRIM: begin
             case (trim_phase)
               2'd0, 2'd1: begin
-                if (timer == 10'(SETTLE))
+                if (timer == 10'(SETTLE)) begin
                   count_start <= count_now;
+                  bias_fast   <= 1'b0;
+                end
                 if (timer == 10'(SETTLE + TRIM_WINDOW)) begin
                   timer <= '0;
                   if (trim_phase == 2'd0) begin
@@ -267,11 +291,13 @@ module pll_sequencer #(
                     cal_fail         <= 1'b1;
                     load_accumulator <= CODE_MIDDLE;
                   end else if (trim_low) begin
-                    band    <= band - 3'd1;
-                    retried <= 1'b1;
+                    band      <= band - 3'd1;
+                    retried   <= 1'b1;
+                    bias_fast <= 1'b1;
                   end else if (trim_high) begin
-                    band    <= band + 3'd1;
-                    retried <= 1'b1;
+                    band      <= band + 3'd1;
+                    retried   <= 1'b1;
+                    bias_fast <= 1'b1;
                   end else begin
                     state            <= ACQUIRE;
                     pump             <= trim_pump;
@@ -288,12 +314,13 @@ module pll_sequencer #(
 
           ACQUIRE: begin
             if (detector_error) begin
-              state   <= SEARCH;
-              timer   <= '0;
-              trial   <= 2'd2;
-              retried <= 1'b0;
-              band    <= 3'b100;
-              load    <= 1'b1;
+              state     <= SEARCH;
+              timer     <= '0;
+              trial     <= 2'd2;
+              retried   <= 1'b0;
+              band      <= 3'b100;
+              bias_fast <= 1'b1;
+              load      <= 1'b1;
               load_accumulator <= CODE_MIDDLE;
               load_dsm         <= '0;
             end else if (reversal_count >= 3'(REVERSALS)) begin
@@ -301,6 +328,9 @@ module pll_sequencer #(
             end
           end
 
+          // A code near either end steps the band toward it, and the
+          // accumulator moves by the band step on the same edge. The code is
+          // not judged in the cycle after a load, since it is still the old one.
           TRACK: begin
             if (detector_error) begin
               loss_of_lock     <= 1'b1;
@@ -309,9 +339,21 @@ module pll_sequencer #(
               trial            <= 2'd2;
               retried          <= 1'b0;
               band             <= 3'b100;
+              bias_fast        <= 1'b1;
               load             <= 1'b1;
               load_accumulator <= CODE_MIDDLE;
               load_dsm         <= '0;
+            end else if (hop_up || hop_down) begin
+              band      <= hop_up ? band + 3'd1 : band - 3'd1;
+              timer     <= '0;
+              bias_fast <= 1'b1;
+            end else if (bias_fast) begin
+              if (timer == 10'(SETTLE))
+                bias_fast <= 1'b0;
+            end else if (!load && code <= 10'(HOP_LOW) && band != 3'd0) begin
+              hop_down <= 1'b1;
+            end else if (!load && code >= 10'(HOP_HIGH) && band != 3'd7) begin
+              hop_up <= 1'b1;
             end
           end
 
@@ -322,6 +364,7 @@ module pll_sequencer #(
             state            <= RESET;
             timer            <= '0;
             band             <= 3'd4;
+            bias_fast        <= 1'b1;
             load             <= 1'b1;
             load_accumulator <= CODE_MIDDLE;
             load_dsm         <= '0;

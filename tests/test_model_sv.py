@@ -85,7 +85,7 @@ def test_parameter_text_bad_shapes_fail():
 
 
 RESULTS = "\n".join(f"result {key} {value}" for key, value in zip(
-    model_sv.RESULT_KEYS, [1948, 90.0, 1748, 2474938906, 12, 0, 0, 0, 0, 0, 0, 0, 1.1e9, 1]))
+    model_sv.RESULT_KEYS, [1948, 90.0, 1748, 2474938906, 12, 0, 0, 0, 0, 0, 0, 0, 1, 0, 0, 1.1e9, 1]))
 
 
 def test_parse_results():
@@ -107,7 +107,7 @@ def test_parse_results_garbled_or_missing_fails():
 
 
 def trace_line(cycle, error="-2.5"):
-    return f"{cycle} {20 * cycle + 80}.0 {error} 1 595 4 26 4 1 0 0 1 0 999.9 -0.16"
+    return f"{cycle} {20 * cycle + 80}.0 {error} 1 595 4 26 4 1 0 0 1 0 999.9 -0.16 0"
 
 
 def test_parse_trace():

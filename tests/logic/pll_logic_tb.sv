@@ -93,17 +93,20 @@ module pll_logic_tb;
 
   assign early_a = garble ? 1'bx : detector_early;
 
-  logic [9:0] code_a;
-  logic [2:0] band_a;
-  logic [5:0] pump_a;
-  logic [1:0] sel_a;
-  logic       en_bias_a, en_pump_a, en_div_a, en_out_a, lock_a, loss_a, fail_a;
+  logic [9:0]  code_a;
+  logic [31:1] unary_a;
+  logic [4:0]  lsb_a;
+  logic [2:0]  band_a;
+  logic [5:0]  pump_a;
+  logic [1:0]  sel_a;
+  logic        en_bias_a, fast_a, en_pump_a, en_div_a, en_out_a, lock_a, loss_a, fail_a;
 
   pll_logic dut_a (
     .ref_clk (ref_clk), .fb_clk (fb_clk), .early (early_a), .reset_n (reset_n),
     .reg_write (reg_write[0]), .reg_address (reg_address[0]), .reg_write_data (reg_data[0]),
-    .reg_read_data (reg_read[0]), .code (code_a), .band (band_a), .pump (pump_a), .sel (sel_a),
-    .en_bias (en_bias_a), .en_pump (en_pump_a), .en_div (en_div_a), .en_out (en_out_a),
+    .reg_read_data (reg_read[0]), .code (code_a), .dac_unary (unary_a), .dac_lsb (lsb_a),
+    .band (band_a), .pump (pump_a), .sel (sel_a), .en_bias (en_bias_a), .bias_fast (fast_a),
+    .en_pump (en_pump_a), .en_div (en_div_a), .en_out (en_out_a),
     .lock (lock_a), .loss_of_lock (loss_a), .cal_fail (fail_a)
   );
 
@@ -117,11 +120,13 @@ module pll_logic_tb;
   real  model_error = 0.0;
   logic fb_loop = 1'b0;
   logic early_loop = 1'b0;
-  logic [9:0] code_l;
-  logic [2:0] band_l;
-  logic [5:0] pump_l;
-  logic [1:0] sel_l;
-  logic       en_bias_l, en_pump_l, en_div_l, en_out_l, lock_l, loss_l, fail_l;
+  logic [9:0]  code_l;
+  logic [31:1] unary_l;
+  logic [4:0]  lsb_l;
+  logic [2:0]  band_l;
+  logic [5:0]  pump_l;
+  logic [1:0]  sel_l;
+  logic        en_bias_l, fast_l, en_pump_l, en_div_l, en_out_l, lock_l, loss_l, fail_l;
 
   function automatic real ring_hz();
     real frequency;
@@ -151,8 +156,9 @@ module pll_logic_tb;
   pll_logic dut_loop (
     .ref_clk (ref_clk), .fb_clk (fb_loop), .early (early_loop), .reset_n (reset_n),
     .reg_write (reg_write[1]), .reg_address (reg_address[1]), .reg_write_data (reg_data[1]),
-    .reg_read_data (reg_read[1]), .code (code_l), .band (band_l), .pump (pump_l), .sel (sel_l),
-    .en_bias (en_bias_l), .en_pump (en_pump_l), .en_div (en_div_l), .en_out (en_out_l),
+    .reg_read_data (reg_read[1]), .code (code_l), .dac_unary (unary_l), .dac_lsb (lsb_l),
+    .band (band_l), .pump (pump_l), .sel (sel_l), .en_bias (en_bias_l), .bias_fast (fast_l),
+    .en_pump (en_pump_l), .en_div (en_div_l), .en_out (en_out_l),
     .lock (lock_l), .loss_of_lock (loss_l), .cal_fail (fail_l)
   );
 
@@ -168,16 +174,16 @@ module pll_logic_tb;
   pll_logic dut_top (
     .ref_clk (ref_clk), .fb_clk (fb_clk), .early (early_top), .reset_n (reset_n),
     .reg_write (reg_write[2]), .reg_address (reg_address[2]), .reg_write_data (reg_data[2]),
-    .reg_read_data (reg_read[2]), .code (code_top), .band (), .pump (), .sel (),
-    .en_bias (), .en_pump (), .en_div (), .en_out (),
+    .reg_read_data (reg_read[2]), .code (code_top), .dac_unary (), .dac_lsb (), .band (),
+    .pump (), .sel (), .en_bias (), .bias_fast (), .en_pump (), .en_div (), .en_out (),
     .lock (lock_top), .loss_of_lock (loss_top), .cal_fail ()
   );
 
   pll_logic dut_bottom (
     .ref_clk (ref_clk), .fb_clk (fb_clk), .early (early_bottom), .reset_n (reset_n),
     .reg_write (reg_write[3]), .reg_address (reg_address[3]), .reg_write_data (reg_data[3]),
-    .reg_read_data (reg_read[3]), .code (code_bottom), .band (), .pump (), .sel (),
-    .en_bias (), .en_pump (), .en_div (), .en_out (),
+    .reg_read_data (reg_read[3]), .code (code_bottom), .dac_unary (), .dac_lsb (), .band (),
+    .pump (), .sel (), .en_bias (), .bias_fast (), .en_pump (), .en_div (), .en_out (),
     .lock (lock_bottom), .loss_of_lock (loss_bottom), .cal_fail ()
   );
 
@@ -197,12 +203,14 @@ module pll_logic_tb;
   logic [21:0] value_step = 22'(512 << 12);
   logic [11:0] dsm_step = '0;
   logic [9:0]  code_step;
+  logic [31:1] unary_step;
   logic        clamp_step;
 
   pll_integral unit_step (
     .ref_clk (ref_clk), .reset_n (reset_n), .load (load_step), .load_accumulator (value_step),
     .load_dsm (dsm_step), .integrate (integrate_step), .boost (boost_step), .early (early_step),
-    .gain_m (m_step), .gain_k (k_step), .code (code_step), .clamp (clamp_step)
+    .gain_m (m_step), .gain_k (k_step), .hop_up (1'b0), .hop_down (1'b0), .code (code_step),
+    .dac_unary (unary_step), .clamp (clamp_step)
   );
 
   task automatic check_step(input int m, input int k, input bit boost, input bit early,
@@ -317,7 +325,7 @@ module pll_logic_tb;
 
   // co-simulation wrappers: one driven like instance 0, two with their inputs
   // set at time zero as the ngspice operating point sets them
-  logic [26:0] dout_follow, dout_held, dout_running, dout_manual, dout_clock_high;
+  logic [63:0] dout_follow, dout_held, dout_running, dout_manual, dout_clock_high;
   logic [4:0]  din_held, din_running, din_manual, din_clock_high;
   logic        resume_follow = 1'b0;
 
@@ -344,7 +352,8 @@ module pll_logic_tb;
     #0.1 din_clock_high = 5'b11001;
   end
 
-  wire [26:0] dout_reset = {1'b0, 1'b0, 4'b0000, 2'd2, 6'd26, 3'd4, 10'd512};
+  wire [63:0] dout_reset = {1'b1, 5'd0, {15'h0000, 16'hffff}, 1'b0, 1'b0, 4'b0000, 2'd2, 6'd26, 3'd4,
+                            10'd512};
 
   // unknown outputs
   bit seen_unknown = 1'b0;
@@ -366,12 +375,45 @@ module pll_logic_tb;
 
   always @(posedge ref_clk) begin
     if (reset_n === 1'b1 &&
-        dout_follow !== {wrapper_follow.logic_core.loss_of_lock, wrapper_follow.logic_core.lock,
+        dout_follow !== {wrapper_follow.logic_core.bias_fast, wrapper_follow.logic_core.dac_lsb,
+                         wrapper_follow.logic_core.dac_unary,
+                         wrapper_follow.logic_core.loss_of_lock, wrapper_follow.logic_core.lock,
                          wrapper_follow.logic_core.en_out, wrapper_follow.logic_core.en_div,
                          wrapper_follow.logic_core.en_pump, wrapper_follow.logic_core.en_bias,
                          wrapper_follow.logic_core.sel, wrapper_follow.logic_core.pump,
                          wrapper_follow.logic_core.band, wrapper_follow.logic_core.code})
       mapping_wrong = 1'b1;
+  end
+
+  // DAC lines against the code, a quarter period after every update
+  function automatic logic [31:1] thermometer(input logic [4:0] value);
+    logic [31:1] lines;
+    for (int k = 1; k < 32; k++)
+      lines[k] = value >= 5'(k);
+    return lines;
+  endfunction
+
+  bit decode_wrong = 1'b0;
+
+  always @(negedge ref_clk) begin
+    #5;
+    if (reset_n === 1'b1 &&
+        (unary_a !== thermometer(code_a[9:5]) || lsb_a !== code_a[4:0] ||
+         unary_l !== thermometer(code_l[9:5]) || lsb_l !== code_l[4:0] ||
+         unary_step !== thermometer(code_step[9:5])))
+      decode_wrong = 1'b1;
+  end
+
+  // bias bypass of the loop model in its own cold start
+  int fast_hold = 0;
+  int fast_search = 0;
+
+  always @(negedge ref_clk) begin
+    #5;
+    if (dut_loop.sequencer.state == 3'd0 && en_bias_l && fast_l)
+      fast_hold++;
+    if (dut_loop.sequencer.state == 3'd1 && fast_l)
+      fast_search++;
   end
 
   // band trials of the loop model
@@ -432,8 +474,8 @@ module pll_logic_tb;
     #1;
     check(!((^{code_a, band_a, pump_a, sel_a, en_bias_a, en_pump_a, en_div_a, en_out_a,
                 lock_a, loss_a, fail_a, dout_follow}) === 1'bx), "outputs known in reset");
-    check({loss_a, lock_a, en_out_a, en_div_a, en_pump_a, en_bias_a, sel_a, pump_a, band_a,
-           code_a} == dout_reset, "reset values");
+    check({fast_a, lsb_a, unary_a, loss_a, lock_a, en_out_a, en_div_a, en_pump_a, en_bias_a, sel_a,
+           pump_a, band_a, code_a} == dout_reset, "reset values");
     check(dut_a.integral.accumulator == 22'(512 << 12) && dut_a.integral.dsm_state == 12'd0,
           "accumulator reset");
     cycles(3);
@@ -482,6 +524,7 @@ module pll_logic_tb;
     cycles(2);
     check(band_a == 3'd6 && pump_a == 6'd42 && code_a == 10'd1023 && !en_pump_a && en_bias_a,
           "manual drives the overrides with the pump off");
+    check(!fast_a && unary_a == '1 && lsb_a == 5'd31, "manual: no bias bypass, every DAC line on");
     read_register(0, 3'd6, value);
     check(value[6:4] == 3'd6, "manual state");
     resume_with(0, 2, 300, 77 << 4, 0, 13, 1, 7);
@@ -559,15 +602,20 @@ module pll_logic_tb;
 
     // cold start of the loop model: band search, trim, acquisition and lock
     write_register(1, 3'd0, 32'hd);
+    fast_hold = 0;
+    fast_search = 0;
     wait_state(1, 200, waited);
+    check(fast_hold == 64, $sformatf("bias bypass for %0d cycles of the bias hold", fast_hold));
     trial_bands.delete();
     wait_state(2, 1000, waited);
     check(trial_bands.size() == 3 && trial_bands[0] == 4 && trial_bands[1] == 2 &&
           trial_bands[2] == 3, "band trials 4, 2, 3");
     check(band_l == 3'd3, $sformatf("band search kept band %0d", band_l));
+    check(fast_search == 27, $sformatf("bias bypass for %0d cycles of the three band trials", fast_search));
     wait_state(3, 3000, waited);
     check(dut_loop.sequencer.state == 3'd3 && band_l == 3'd3 && !fail_l,
           "trim reaches acquisition without a retry");
+    check(!fast_l, "no bias bypass in acquisition");
     read_register(1, 3'd7, value);
     check(value[9:8] == 2'd2 && value[15:12] == 4'd9 && value[18:16] == 3'd3 &&
           value[31:20] >= 12'd801 && value[31:20] <= 12'd841,
@@ -586,6 +634,7 @@ module pll_logic_tb;
       waited++;
     end
     check(lock_l && !loss_l && !fail_l, $sformatf("model locked %0d cycles into tracking", waited));
+    check(!fast_l, "no bias bypass in tracking");
     error_sum = 0.0;
     repeat (100) begin
       @(posedge fb_loop);
@@ -678,8 +727,8 @@ module pll_logic_tb;
     check(lock_l && loss_l && band_l == 3'd1, $sformatf("relocked in band %0d with the loss flag kept", band_l));
 
     // clamp at the top, target at code 1023.5, and at the bottom
-    resume_with(2, 4, 1021, 0, 0, 26, 0, 4);
-    resume_with(3, 4, 2, 0, 0, 26, 0, 4);
+    resume_with(2, 7, 1021, 0, 0, 26, 0, 4);
+    resume_with(3, 0, 2, 0, 0, 26, 0, 4);
     clamp_model = 1'b1;
     previous = code_top;
     previous_bottom = code_bottom;
@@ -776,6 +825,28 @@ module pll_logic_tb;
     cycles(1);
     check(!loss_a && dut_a.sequencer.state == 3'd0, "restart clears loss of lock and starts from reset");
 
+    // band hops near either end of the code range, none beyond bands 0 and 7
+    fb_pattern = 1'b1;
+    resume_with(0, 4, 20, 0, 0, 26, 2, 9);
+    cycles(3);
+    check(band_a == 3'd3 && code_a >= 10'd714 && code_a <= 10'd716 && fast_a,
+          $sformatf("hop down to band %0d, code %0d, with the bias bypass", band_a, code_a));
+    cycles(10);
+    check(band_a == 3'd3 && !fast_a && dut_a.sequencer.state == 3'd4,
+          "bias bypass ends after the hop's settling cycles");
+    resume_with(0, 2, 1000, 0, 0, 26, 2, 9);
+    cycles(3);
+    check(band_a == 3'd3 && code_a >= 10'd304 && code_a <= 10'd306 && fast_a,
+          $sformatf("hop up to band %0d, code %0d, with the bias bypass", band_a, code_a));
+    resume_with(0, 0, 20, 0, 0, 26, 2, 9);
+    cycles(20);
+    check(band_a == 3'd0 && code_a < 10'd32 && !fast_a, "no hop below band 0");
+    resume_with(0, 7, 1000, 0, 0, 26, 2, 9);
+    cycles(20);
+    check(band_a == 3'd7 && code_a > 10'd990 && !fast_a, "no hop above band 7");
+    fb_pattern = 1'b0;
+    fb_lag = 0.1;
+
     // the resume input of the wrapper reloads its presets
     resume_follow = 1'b1;
     #0.1;
@@ -788,6 +859,7 @@ module pll_logic_tb;
     // whole run
     check(!seen_unknown, "no unknown output after reset");
     check(!mapping_wrong, "wrapper output order");
+    check(!decode_wrong, "DAC lines follow the code");
 
     if (failures == 0)
       $display("PASS checks = %0d", checks);

@@ -36,16 +36,19 @@ module pll_reset_tb;
   logic [31:0] reg_write_data = '0;
   logic [31:0] reg_read_data;
   logic [9:0]  code;
+  logic [31:1] dac_unary;
+  logic [4:0]  dac_lsb;
   logic [2:0]  band;
   logic [5:0]  pump;
   logic [1:0]  sel;
-  logic        en_bias, en_pump, en_div, en_out, lock, loss_of_lock, cal_fail;
+  logic        en_bias, bias_fast, en_pump, en_div, en_out, lock, loss_of_lock, cal_fail;
 
   pll_logic dut (
     .ref_clk (ref_clk), .fb_clk (fb_clk), .early (early), .reset_n (reset_n),
     .reg_write (reg_write), .reg_address (reg_address), .reg_write_data (reg_write_data),
-    .reg_read_data (reg_read_data), .code (code), .band (band), .pump (pump), .sel (sel),
-    .en_bias (en_bias), .en_pump (en_pump), .en_div (en_div), .en_out (en_out),
+    .reg_read_data (reg_read_data), .code (code), .dac_unary (dac_unary), .dac_lsb (dac_lsb),
+    .band (band), .pump (pump), .sel (sel), .en_bias (en_bias), .bias_fast (bias_fast),
+    .en_pump (en_pump), .en_div (en_div), .en_out (en_out),
     .lock (lock), .loss_of_lock (loss_of_lock), .cal_fail (cal_fail)
   );
 
@@ -59,9 +62,9 @@ module pll_reset_tb;
   endtask
 
   // Every read address is visited, so the read port counts in full.
-  function automatic int unknown_bits(input logic [63:0] value);
+  function automatic int unknown_bits(input logic [95:0] value);
     int count = 0;
-    for (int i = 0; i < 64; i++)
+    for (int i = 0; i < 96; i++)
       if (value[i] === 1'bx || value[i] === 1'bz)
         count++;
     return count;
@@ -69,12 +72,12 @@ module pll_reset_tb;
 
   task automatic count_unknown(input string path, inout int total);
     int count;
-    count = unknown_bits({31'd0, code, band, pump, sel, en_bias, en_pump, en_div, en_out, lock,
-                          loss_of_lock, cal_fail});
+    count = unknown_bits({31'd0, code, dac_unary, dac_lsb, band, pump, sel, en_bias, bias_fast, en_pump,
+                          en_div, en_out, lock, loss_of_lock, cal_fail});
     for (int address = 0; address < 8; address++) begin
       @(negedge ref_clk);
       reg_address = 3'(address);
-      #1 count += unknown_bits({32'd0, reg_read_data});
+      #1 count += unknown_bits({64'd0, reg_read_data});
     end
     $display("x_outputs_%s = %0d", path, count);
     total += count;

@@ -76,7 +76,13 @@ The loop deck has 365 transistors, and the kit's model gives each a body-resista
 
 ## Logic
 
-The logic `pll_logic` is synthesisable SystemVerilog for sky130_fd_sc_hd, clocked by the reference. Registers are written on the rising edge of REF, while the sequencer, the accumulator, the decision and the FB count work on its falling edge. After reset the sequencer holds the bias for 100 cycles, searches the band (three binary trials of 8 settling and 128 counting cycles at code 512), trims the gain (512-cycle counts at codes 32 and 991, then the integral gain, the pump code that holds Kp^2/Ki at 9 N fref, and the preset, with one retry a band over when the preset falls outside codes 96 to 927), acquires at eight times the integral gain until four reversals, each within 32 cycles of the last, and then tracks. The accumulator carries 10 code bits and 12 fraction bits, with a first-order delta-sigma on the fraction, and both clamp at codes 0 and 1023. Loss of lock (a count error of two or more in a 64-cycle window, or a clamp) raises its sticky flag and restarts the band search.
+The logic `pll_logic` is synthesisable SystemVerilog for sky130_fd_sc_hd, clocked by the reference. Registers are written on the rising edge of REF, while the sequencer, the accumulator, the decision and the FB count work on its falling edge. After reset the sequencer holds the bias for 100 cycles, searches the band (three binary trials of 8 settling and 128 counting cycles at code 512), trims the gain (512-cycle counts at codes 32 and 991, then the integral gain, the pump code that holds Kp^2/Ki at 9 N fref, and the preset, with one retry a band over when the preset falls outside codes 96 to 927), acquires at eight times the integral gain until four reversals, each within 32 cycles of the last, and then tracks. The accumulator carries 10 code bits and 12 fraction bits, with a first-order delta-sigma on the fraction, and both clamp at codes 0 and 1023. The code moves by at most one LSB a cycle, because under drift the modulator's carry can fall on the cycle in which the integer part steps. The DAC lines are decoded from the next code ahead of their register, so they change on the same edge as the code.
+
+In tracking, a code of 32 or less steps the band down and a code of 991 or more steps it up, and the accumulator moves the other way by the band step on the same edge. The band step is taken as 695 codes, close to the band bank's 100 uA over the DAC's LSB of 0.1436 uA (696 codes). The characterised ring needs 686 to 703 codes, depending on the band and the direction, and the loop takes up the difference. The step is not counted during calibration, because one count in a 512-cycle window is 17 codes at N = 20, and an error of that size puts FB about 170 ps off REF after a hop. No hop is made below band 0 or above band 7, where the code clamps.
+
+The bias bypass `bias_fast` is asserted from reset through the first 64 cycles of the bias hold, and through the 9 settling cycles of every band trial, of the first trim count at each band and of every hop. It is low in acquisition, in tracking outside a hop, in manual and after resume.
+
+Loss of lock raises its sticky flag and restarts the band search. It is declared on a count error of two or more in a 64-cycle window, on a clamp, and in lock on an FB count that is off by one for three cycles running or by two at once. The last check catches a single missing FB edge, which the tristate PFD wins back within a few cycles, so the window count alone comes out exact.
 
 | Port | Direction | Width | Function |
 | --- | --- | --- | --- |
@@ -87,7 +93,10 @@ The logic `pll_logic` is synthesisable SystemVerilog for sky130_fd_sc_hd, clocke
 | reg_write, reg_address, reg_write_data | in | 1, 3, 32 | Synchronous write port |
 | reg_read_data | out | 32 | Read data, combinational from reg_address |
 | code, band, pump, sel | out | 10, 3, 6, 2 | DAC code, band, pump code, divider select |
+| dac_unary | out | 31 ([31:1]) | Thermometer of code[9:5], bit k set when code[9:5] is at least k |
+| dac_lsb | out | 5 | Binary DAC lines, code[4:0] |
 | en_bias, en_pump, en_div, en_out | out | 1 each | Enables |
+| bias_fast | out | 1 | Bypass of the bias generator's gate filters |
 | lock, loss_of_lock, cal_fail | out | 1 each | Lock flag, sticky loss of lock, calibration failure |
 
 | Address | Name | Access | Reset | Fields |
@@ -101,7 +110,7 @@ The logic `pll_logic` is synthesisable SystemVerilog for sky130_fd_sc_hd, clocke
 | 6 | status | ro | | [0] lock, [1] loss of lock, [2] calibration failure, [6:4] state (0 reset, 1 band search, 2 gain trim, 3 acquisition, 4 tracking, 5 failed, 6 manual) |
 | 7 | trim result | ro | 0 | [5:0] pump code, [9:8] m, [15:12] k, [18:16] band, [29:20] preset code |
 
-Manual holds the outputs at the overrides with the pump off and the integral path held. Resume loads every override, the whole accumulator and the delta-sigma state included, and starts tracking with the pump on. The co-simulation wrapper `pll_logic_cosim` takes one input vector (REF, FB, EARLY, RESUME, RESET_N) and gives one output vector (CODE, BAND, pump code, SEL, the four enables, LOCK and LOSS_OF_LOCK). It writes its parameters through the register port after its own power-on reset, then resume or manual, so the transistor loop starts in tracking at the codes that the trim chose in the model.
+The trim result keeps the band of the calibration, and a later hop does not change it. Manual holds the outputs at the overrides with the pump off and the integral path held. Resume loads every override, the whole accumulator and the delta-sigma state included, and starts tracking with the pump on. The co-simulation wrapper `pll_logic_cosim` takes one input vector (REF, FB, EARLY, RESUME, RESET_N) and gives one output vector of 64 bits: CODE, BAND, pump code, SEL, the four enables, LOCK and LOSS_OF_LOCK in bits 26 to 0, then the unary lines in bits 57 to 27, the binary lines in bits 62 to 58 and BIAS_FAST in bit 63. It writes its parameters through the register port after its own power-on reset, then resume or manual, so the transistor loop starts in tracking at the codes that the trim chose in the model.
 
 ## Layout of the repository
 
