@@ -262,10 +262,10 @@ def case_missing_edge(params, folder):
 
 
 def case_drift(params, folder, ratio, sign=1):
-    cold = scaled(params, 1 - sign * DRIFT / 2)
+    calibrated = scaled(params, 1 - sign * DRIFT / 2)
     factor = (1 + sign * DRIFT / 2) / (1 - sign * DRIFT / 2) - 1
     name = f"drift_{ratio}" if sign > 0 else f"drift_back_{ratio}"
-    outcome = model_sv.cold_start(cold, ratio, 0.0, 1, folder, name=name, cycles=4000 + DRIFT_CYCLES + 500,
+    outcome = model_sv.cold_start(calibrated, ratio, 0.0, 1, folder, name=name, cycles=4000 + DRIFT_CYCLES + 500,
                                   options={"stop_after_lock": 0, "drift": factor, "drift_delay": 200,
                                            "drift_cycles": DRIFT_CYCLES})
     trace = outcome["run"].trace

@@ -10,8 +10,15 @@ module pll_logic_cosim #(
   parameter logic [3:0]  PRESET_K    = 4'd9
 ) (
   input  logic [4:0]  din,
-  output logic [63:0] dout
+  output logic [26:0] dout,
+  output logic [5:0]  dout_high,
+  output logic [30:0] dout_middle
 );
+
+  // The output vector {dout_high, dout_middle, dout} is split into ports of
+  // at most 32 bits, because d_cosim's Icarus shim passes only the low 32 bits
+  // of a wider port. The shim lists the ports in this order, each from its top
+  // bit, so a deck that lists the 27 nodes of dout alone still reads them.
 
   // The simulator sets every input to 0 before the processes start, so a
   // reset held low from the operating point gives no negedge and the flops
@@ -99,13 +106,13 @@ module pll_logic_cosim #(
     .reg_write_data (reg_write_data),
     .reg_read_data  (reg_read_data),
     .code           (dout[9:0]),
-    .dac_unary      (dout[57:27]),
-    .dac_lsb        (dout[62:58]),
+    .dac_unary      (dout_middle),
+    .dac_lsb        (dout_high[4:0]),
     .band           (dout[12:10]),
     .pump           (dout[18:13]),
     .sel            (dout[20:19]),
     .en_bias        (dout[21]),
-    .bias_fast      (dout[63]),
+    .bias_fast      (dout_high[5]),
     .en_pump        (dout[22]),
     .en_div         (dout[23]),
     .en_out         (dout[24]),

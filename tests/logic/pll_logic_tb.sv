@@ -333,16 +333,23 @@ module pll_logic_tb;
     .PRESET_BAND (3'd3), .PRESET_ACC ((18'd700 << 8) | 18'd64), .PRESET_DSM (8'h40),
     .PRESET_TRIM (6'd13), .PRESET_SEL (2'd1), .PRESET_M (2'd3), .PRESET_K (4'd6)
   ) wrapper_follow (
-    .din ({reset_n, resume_follow, early_a, fb_clk, ref_clk}), .dout (dout_follow)
+    .din ({reset_n, resume_follow, early_a, fb_clk, ref_clk}), .dout (dout_follow[26:0]),
+    .dout_high (dout_follow[63:58]), .dout_middle (dout_follow[57:27])
   );
 
-  pll_logic_cosim wrapper_held (.din (din_held), .dout (dout_held));
+  pll_logic_cosim wrapper_held (
+    .din (din_held), .dout (dout_held[26:0]), .dout_high (dout_held[63:58]),
+    .dout_middle (dout_held[57:27])
+  );
   pll_logic_cosim #(.PRESET_BAND (3'd5), .PRESET_ACC ((18'd600 << 8) | 18'd128), .PRESET_TRIM (6'd30))
-    wrapper_running (.din (din_running), .dout (dout_running));
+    wrapper_running (.din (din_running), .dout (dout_running[26:0]), .dout_high (dout_running[63:58]),
+                     .dout_middle (dout_running[57:27]));
   pll_logic_cosim #(.PRESET_BAND (3'd1), .PRESET_ACC (18'd90 << 8), .PRESET_TRIM (6'd7))
-    wrapper_clock_high (.din (din_clock_high), .dout (dout_clock_high));
+    wrapper_clock_high (.din (din_clock_high), .dout (dout_clock_high[26:0]),
+                        .dout_high (dout_clock_high[63:58]), .dout_middle (dout_clock_high[57:27]));
   pll_logic_cosim #(.PRESET_BAND (3'd5), .PRESET_ACC (18'd300 << 8), .PRESET_TRIM (6'd40))
-    wrapper_manual (.din (din_manual), .dout (dout_manual));
+    wrapper_manual (.din (din_manual), .dout (dout_manual[26:0]), .dout_high (dout_manual[63:58]),
+                    .dout_middle (dout_manual[57:27]));
 
   initial begin
     din_held = 5'b00000;

@@ -110,7 +110,7 @@ Loss of lock raises its sticky flag and restarts the band search. It is declared
 | 6 | status | ro | | [0] lock, [1] loss of lock, [2] calibration failure, [6:4] state (0 reset, 1 band search, 2 gain trim, 3 acquisition, 4 tracking, 5 failed, 6 manual) |
 | 7 | trim result | ro | 0 | [5:0] pump code, [9:8] m, [15:12] k, [18:16] band, [29:20] preset code |
 
-The trim result keeps the band of the calibration, and a later hop does not change it. Manual holds the outputs at the overrides with the pump off and the integral path held. Resume loads every override, the whole accumulator and the delta-sigma state included, and starts tracking with the pump on. The co-simulation wrapper `pll_logic_cosim` takes one input vector (REF, FB, EARLY, RESUME, RESET_N) and gives one output vector of 64 bits: CODE, BAND, pump code, SEL, the four enables, LOCK and LOSS_OF_LOCK in bits 26 to 0, then the unary lines in bits 57 to 27, the binary lines in bits 62 to 58 and BIAS_FAST in bit 63. It writes its parameters through the register port after its own power-on reset, then resume or manual, so the transistor loop starts in tracking at the codes that the trim chose in the model.
+The trim result keeps the band of the calibration, and a later hop does not change it. Manual holds the outputs at the overrides with the pump off and the integral path held. Resume loads every override, the whole accumulator and the delta-sigma state included, and starts tracking with the pump on. The co-simulation wrapper `pll_logic_cosim` takes one input vector (REF, FB, EARLY, RESUME, RESET_N) and gives one output vector of 64 bits: CODE, BAND, pump code, SEL, the four enables, LOCK and LOSS_OF_LOCK in bits 26 to 0, then the unary lines in bits 57 to 27, the binary lines in bits 62 to 58 and BIAS_FAST in bit 63. The vector leaves in three ports, `dout` (bits 26 to 0), `dout_high` (63 to 58) and `dout_middle` (57 to 27), in that order, because d_cosim's Icarus shim passes only the low 32 bits of a wider port. The shim lists the ports in order, each from its top bit, so a deck that lists the 27 outputs of `dout` alone still reads them. It writes its parameters through the register port after its own power-on reset, then resume or manual, so the transistor loop starts in tracking at the codes that the trim chose in the model.
 
 ## Layout of the repository
 
