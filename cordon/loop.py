@@ -38,8 +38,15 @@ RING_KICK = "xtop.xring.ring1"
 DIVIDER_RESET = {"p1": 1, "p2": 0, "p3": 1, "p4": 1, "p5": 0}
 DECK = spice.ROOT / "bench" / "loop.sp"
 WINDOWS_BENCH = spice.ROOT / "bench" / "loop_windows.sv"
-CONTROLS = [f"code{bit}" for bit in range(9, -1, -1)] + ["band2", "band1", "band0"] + \
-    [f"trim{bit}" for bit in range(5, -1, -1)] + ["sel1", "sel0", "en_bias", "en_pump", "en_div", "en_out"]
+UNARY = [f"u{cell}" for cell in range(31, 0, -1)]
+LSB = [f"b{bit}" for bit in range(4, -1, -1)]
+CONTROLS = UNARY + LSB + ["band2", "band1", "band0"] + [f"trim{bit}" for bit in range(5, -1, -1)] + \
+    ["sel1", "sel0", "en_bias", "bias_fast", "en_pump", "en_div", "en_out"]
+RECORDED = [f"code{bit}" for bit in range(9, -1, -1)] + ["lock", "loss"]
+# the wrapper's output ports dout, dout_high and dout_middle in turn, each highest bit first, as d_cosim lists them
+LOGIC_OUTPUTS = ["loss", "lock", "en_out", "en_div", "en_pump", "en_bias", "sel1", "sel0"] + \
+    [f"trim{bit}" for bit in range(5, -1, -1)] + ["band2", "band1", "band0"] + [f"code{bit}" for bit in range(9, -1, -1)] + \
+    ["bias_fast"] + LSB + UNARY
 
 
 def logic_sources():
@@ -50,6 +57,38 @@ def logic_sources():
 
 def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+def control_levels(code, band, pump, select, enables):
+    """Levels of CONTROLS for an integral code and the other settings, as the logic drives them."""
+    unary = [1 if code >> 5 >= cell else 0 for cell in range(31, 0, -1)]
+    return unary + bits(code & 31, 5) + bits(band, 3) + bits(pump, 6) + bits(select, 2) + enables
+
+
+def logic_include():
+    """The logic in d_cosim, with bridges, the register's output resistance and a kit driver on each control."""
+    lines = ["* loop logic in co-simulation",
+             "vreset_n reset_n 0 {vdd}",
+             "vresume resume 0 {resume_level}",
+             "abridge_in [reset_n resume early fb ref] [reset_d resume_d early_d fb_d ref_d] bridge_in",
+             ".model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+             "alogic [reset_d resume_d early_d fb_d ref_d] [" + " ".join(f"{name}_d" for name in LOGIC_OUTPUTS) + "] logic_core",
+             '.model logic_core d_cosim simulation="ivlng" sim_args=["./logic.vvp"] delay=1p',
+             "",
+             "* each control leaves the logic inverted, so the kit inverter ahead of the block restores it"]
+    lines += [f"ainv_{name} {name}_d {name}_n inverter" for name in CONTROLS]
+    lines += [".model inverter d_inverter rise_delay=1p fall_delay=1p",
+              "abridge_out [" + " ".join(f"{name}_n" for name in CONTROLS) + "] [" + " ".join(f"b_{name}" for name in CONTROLS) + "] bridge_out",
+              ".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p",
+              "",
+              "* output resistance of the logic's register, which also lets .ic hold the driver inputs through the operating point"]
+    lines += [f"rout_{name} b_{name} n_{name} 20k" for name in CONTROLS]
+    lines += ["", "* control drivers"]
+    lines += [f"xd_{name} n_{name} 0 0 vddd vddd {name} sky130_fd_sc_hd__inv_1" for name in CONTROLS]
+    lines += ["", "* the code and the flags are only recorded",
+              "abridge_recorded [" + " ".join(f"{name}_d" for name in RECORDED) + "] [" + " ".join(RECORDED) + "] bridge_flag",
+              ".model bridge_flag dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p"]
+    return "\n".join(lines) + "\n"
 
 
 def reference_source(vdd, edges, stop, high=10e-9, ramp=60e-12):
@@ -109,8 +148,9 @@ def logic_controls(folder, vdd, codes, accumulator, resume=True):
                *(f"-Ppll_logic_cosim.{name}={value}" for name, value in preset.items()),
                *map(str, logic_sources())]
     subprocess.run(command, check=True, cwd=folder, capture_output=True)
-    enables = [1, 1 if resume else 0, 1, 1]
-    levels = bits(accumulator >> 8, 10) + bits(codes["band"], 3) + bits(codes["pump"], 6) + bits(SELECT[RATIO], 2) + enables
+    enables = [1, 0, 1 if resume else 0, 1, 1]
+    levels = control_levels(accumulator >> 8, codes["band"], codes["pump"], SELECT[RATIO], enables)
+    (Path(folder) / "logic.inc").write_text(logic_include())
     lines = [f".param resume_level={vdd if resume else 0:g}"]
     lines += [f".ic v(n_{name})={vdd * (1 - level):g}" for name, level in zip(CONTROLS, levels)]
     lines += [f".ic v({RING_KICK})=0", f".ic v(xtop.xpfd.ref_hold)={vdd:g} v(xtop.xpfd.fb_hold)={vdd:g}"]

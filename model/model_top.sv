@@ -294,18 +294,18 @@ module model_top;
       $display("assertion: DAC lines %b %b against code %0d at cycle %0d", dac_unary, dac_lsb, code, cycle);
     end
 
-    // Bias bypass: the first 64 cycles of the bias hold, and the settling
+    // Bias bypass: the first 190 cycles of the bias hold, and the settling
     // cycles of every band trial, trim band and hop. The state is read through
     // the register port, so two cycles of slack are allowed at each change.
     band_age = (band != band_previous) ? 0 : band_age + 1;
     state_age = (state != state_previous) ? 0 : state_age + 1;
     reset_age = (state != 0) ? 0 : reset_age + 1;
-    assert (!bias_fast || (state == 0 && reset_age <= 66) || state_age <= 2
+    assert (!bias_fast || (state == 0 && reset_age <= 192) || state_age <= 2
             || ((state == 1 || state == 2 || state == 4) && (band_age <= 10 || state_age <= 10))) else begin
       failures_bias_fast++;
       $display("assertion: bias_fast high in state %0d at cycle %0d", state, cycle);
     end
-    assert (bias_fast || !(state == 0 && en_bias && reset_age >= 2 && reset_age <= 60)) else begin
+    assert (bias_fast || !(state == 0 && en_bias && reset_age >= 2 && reset_age <= 186)) else begin
       failures_bias_fast++;
       $display("assertion: bias_fast low in the bias hold at cycle %0d", cycle);
     end

@@ -67,8 +67,8 @@ module pll_sequencer #(
   localparam logic [2:0] RESET = 3'd0, SEARCH = 3'd1, TRIM = 3'd2, ACQUIRE = 3'd3,
                          TRACK = 3'd4, FAILED = 3'd5, MANUAL = 3'd6;
 
-  localparam int RESET_CYCLES  = 100;
-  localparam int FAST_CYCLES   = 64;
+  localparam int RESET_CYCLES  = 200;
+  localparam int FAST_CYCLES   = 190;
   localparam int SETTLE        = 8;
   localparam int SEARCH_WINDOW = 128;
   localparam int TRIM_WINDOW   = 512;

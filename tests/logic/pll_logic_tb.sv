@@ -612,7 +612,7 @@ module pll_logic_tb;
     fast_hold = 0;
     fast_search = 0;
     wait_state(1, 200, waited);
-    check(fast_hold == 64, $sformatf("bias bypass for %0d cycles of the bias hold", fast_hold));
+    check(fast_hold == 190, $sformatf("bias bypass for %0d cycles of the bias hold", fast_hold));
     trial_bands.delete();
     wait_state(2, 1000, waited);
     check(trial_bands.size() == 3 && trial_bands[0] == 4 && trial_bands[1] == 2 &&

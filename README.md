@@ -63,7 +63,7 @@ The loop deck has 365 transistors, and the kit's model gives each a body-resista
 
 | Block | Ports | Function |
 | --- | --- | --- |
-| pll_bias | VDD VSS EN IB_CP IB_DAC IB_VI VBP VBPC VBN VBNC VREF | Constant-gm reference with start-up, three filtered 10 uA sinks, a filtered VBP, a VDD-referenced cascode gate VBPC and the mid-supply VREF |
+| pll_bias | VDD VSS EN FAST IB_CP IB_DAC IB_VI VBP VBPC VBN VBNC VREF | Constant-gm reference with a start-up, a core of 4 um long devices, three 10 uA sinks and VBP behind 30 kHz gate filters, a VDD-referenced cascode gate VBPC and the mid-supply VREF. FAST shorts both filter resistors. |
 | pll_pfd | VDD VSS REF FB UP UPB DN DNB | Tristate PFD with a reset of about 117 ps at tt |
 | pll_cp | VDD VSS UP UPB DN DNB EN TRIM5..TRIM0 IB_CP VREF VPROP | Pump of (8 + TRIM) x 1.5625 uA into R = 12 kOhm and C2 = 0.74 pF to VREF |
 | pll_bbpd | VDD VSS REF FB EARLY | StrongARM latch on REF's rising edge and a hold latch, EARLY = 1 when FB leads |
@@ -76,11 +76,11 @@ The loop deck has 365 transistors, and the kit's model gives each a body-resista
 
 ## Logic
 
-The logic `pll_logic` is synthesisable SystemVerilog for sky130_fd_sc_hd, clocked by the reference. Registers are written on the rising edge of REF, while the sequencer, the accumulator, the decision and the FB count work on its falling edge. After reset the sequencer holds the bias for 100 cycles, searches the band (three binary trials of 8 settling and 128 counting cycles at code 512), trims the gain (512-cycle counts at codes 32 and 991, then the integral gain, the pump code that holds Kp^2/Ki at 9 N fref, and the preset, with one retry a band over when the preset falls outside codes 96 to 927), acquires at eight times the integral gain until four reversals, each within 32 cycles of the last, and then tracks. The accumulator carries 10 code bits and 12 fraction bits, with a first-order delta-sigma on the fraction, and both clamp at codes 0 and 1023. The code moves by at most one LSB a cycle, because under drift the modulator's carry can fall on the cycle in which the integer part steps. The DAC lines are decoded from the next code ahead of their register, so they change on the same edge as the code.
+The logic `pll_logic` is synthesisable SystemVerilog for sky130_fd_sc_hd, clocked by the reference. Registers are written on the rising edge of REF, while the sequencer, the accumulator, the decision and the FB count work on its falling edge. After reset the sequencer holds the bias for 200 cycles, searches the band (three binary trials of 8 settling and 128 counting cycles at code 512), trims the gain (512-cycle counts at codes 32 and 991, then the integral gain, the pump code that holds Kp^2/Ki at 9 N fref, and the preset, with one retry a band over when the preset falls outside codes 96 to 927), acquires at eight times the integral gain until four reversals, each within 32 cycles of the last, and then tracks. The accumulator carries 10 code bits and 12 fraction bits, with a first-order delta-sigma on the fraction, and both clamp at codes 0 and 1023. The code moves by at most one LSB a cycle, because under drift the modulator's carry can fall on the cycle in which the integer part steps. The DAC lines are decoded from the next code ahead of their register, so they change on the same edge as the code.
 
 In tracking, a code of 32 or less steps the band down and a code of 991 or more steps it up, and the accumulator moves the other way by the band step on the same edge. The band step is taken as 695 codes, close to the band bank's 100 uA over the DAC's LSB of 0.1436 uA (696 codes). The characterised ring needs 686 to 703 codes, depending on the band and the direction, and the loop takes up the difference. The step is not counted during calibration, because one count in a 512-cycle window is 17 codes at N = 20, and an error of that size puts FB about 170 ps off REF after a hop. No hop is made below band 0 or above band 7, where the code clamps.
 
-The bias bypass `bias_fast` is asserted from reset through the first 64 cycles of the bias hold, and through the 9 settling cycles of every band trial, of the first trim count at each band and of every hop. It is low in acquisition, in tracking outside a hop, in manual and after resume.
+The bias bypass `bias_fast` is asserted from reset through the first 190 cycles of the bias hold, and through the 9 settling cycles of every band trial, of the first trim count at each band and of every hop. It is low in acquisition, in tracking outside a hop, in manual and after resume.
 
 Loss of lock raises its sticky flag and restarts the band search. It is declared on a count error of two or more in a 64-cycle window, on a clamp, and in lock on an FB count that is off by one for three cycles running or by two at once. The last check catches a single missing FB edge, which the tristate PFD wins back within a few cycles, so the window count alone comes out exact.
 
