@@ -2,6 +2,7 @@ ring at mid-code: its gain from the proportional input, the divider's delay and 
 .include ../spice/pll_ring.spice
 .include ../spice/pll_bias.spice
 .include ../spice/pll_dac.spice
+.include dac_code.inc
 .include ../spice/pll_vi.spice
 .include ../spice/pll_div2.spice
 .include ../spice/pll_div.spice
@@ -37,7 +38,11 @@ xd3 n3 0 0 vdd vdd code3 sky130_fd_sc_hd__inv_1
 xd2 n2 0 0 vdd vdd code2 sky130_fd_sc_hd__inv_1
 xd1 n1 0 0 vdd vdd code1 sky130_fd_sc_hd__inv_1
 xd0 n0 0 0 vdd vdd code0 sky130_fd_sc_hd__inv_1
-xdac vdd 0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ibdac vbpc iin pll_dac
+xdcode vdd 0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ u31 u30 u29 u28 u27 u26 u25 u24 u23 u22 u21 u20 u19 u18 u17 u16 u15 u14 u13 u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1
++ b4 b3 b2 b1 b0 dac_code
+xdac vdd 0 u31 u30 u29 u28 u27 u26 u25 u24 u23 u22 u21 u20 u19 u18 u17 u16 u15 u14 u13 u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1
++ b4 b3 b2 b1 b0 ibdac vbpc iin pll_dac
 
 * proportional input, dv above VREF
 vprop vprop vref {dv}

@@ -1,5 +1,6 @@
 pll_dac static transfer, output impedance and code-step glitch
 .include ../spice/pll_dac.spice
+.include dac_code.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vdd vdd 0 {vdd}
@@ -35,7 +36,11 @@ xb1 in1 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_1
 xb0 in0 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_1
 
 vmib ib ibm 0
-xdut vdd 0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ib vbpc iout pll_dac
+xdcode vdd 0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ u31 u30 u29 u28 u27 u26 u25 u24 u23 u22 u21 u20 u19 u18 u17 u16 u15 u14 u13 u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1
++ b4 b3 b2 b1 b0 dac_code
+xdut vdd 0 u31 u30 u29 u28 u27 u26 u25 u24 u23 u22 u21 u20 u19 u18 u17 u16 u15 u14 u13 u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1
++ b4 b3 b2 b1 b0 ib vbpc iout pll_dac
 
 * ring supply held by a meter source
 vout iout 0 dc 1.0
@@ -46,15 +51,15 @@ op
 let vs = v(vdd)
 set vsup = "$&vs"
 let ibref = -i(vdd)
-let vsd_unit = v(vdd) - v(xdut.src9)
+let vsd_unit = v(vdd) - v(xdut.src_u16)
 let vsd_lsb = v(vdd) - v(xdut.src0)
 let ib_ua = i(vmib)*1e6
 set ibref = "$&ib_ua"
-print ib_ua vsd_unit vsd_lsb v(ib) v(xdut.vcas) v(xdut.com9)
+print ib_ua vsd_unit vsd_lsb v(ib) v(xdut.vcas) v(xdut.com_u16)
 
 * codes in pairs after the two end points
 set n = 0
-foreach code 0 1023 0 1 1 2 3 4 7 8 15 16 31 32 63 64 127 128 255 256 511 512
+foreach code 0 1023 0 1 1 2 3 4 7 8 15 16 31 32 63 64 95 96 127 128 159 160 191 192 223 224 255 256 287 288 319 320 351 352 383 384 415 416 447 448 479 480 511 512 543 544 575 576 607 608 639 640 671 672 703 704 735 736 767 768 799 800 831 832 863 864 895 896 927 928 959 960 991 992
   let c = $code
   let b9 = $vsup*(floor(c/512) - 2*floor(c/1024))
   let b8 = $vsup*(floor(c/256) - 2*floor(c/512))
@@ -133,12 +138,15 @@ op
 let i_fs_0v8_ua = $ilow*1e6
 let i_fs_1v25_ua = i(vout)*1e6
 let rout_mohm = 0.45/(i_fs_0v8_ua - i_fs_1v25_ua)
-print v(xdut.com9) v(xdut.src9) v(xdut.vcas)
+print v(xdut.com_u16) v(xdut.src_u16) v(xdut.vcas)
 print i_fs_0v8_ua i_fs_1v25_ua rout_mohm
 
 * code step 511 -> 512 at 5 ns
+* gear for the step, because trapezoidal integration rings in the kit's internal device nodes and
+* holds the output current one to two lsbs off in alternate time steps to the end of the run
 alter vout dc = 1.0
 alter vc9 dc = 0
+option method=gear
 tran 10p 14.5n
 meas tran ifinal avg i(vout) from=13.5n to=14.5n
 let ierr = i(vout) - ifinal

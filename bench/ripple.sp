@@ -2,6 +2,7 @@ free-running ring at 1.0 GHz with 20 mV peak-to-peak at 10 MHz on VDD
 .include ../spice/pll_ring.spice
 .include ../spice/pll_bias.spice
 .include ../spice/pll_dac.spice
+.include dac_code.inc
 .include ../spice/pll_vi.spice
 .include ../spice/pll_div2.spice
 .include ../spice/pll_div.spice
@@ -38,7 +39,11 @@ xd3 nc3 0 0 vdd vdd c3 sky130_fd_sc_hd__inv_1
 xd2 nc2 0 0 vdd vdd c2 sky130_fd_sc_hd__inv_1
 xd1 nc1 0 0 vdd vdd c1 sky130_fd_sc_hd__inv_1
 xd0 nc0 0 0 vdd vdd c0 sky130_fd_sc_hd__inv_1
-xdac vdd 0 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 ibdac vbpc iin pll_dac
+xdcode vdd 0 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
++ u31 u30 u29 u28 u27 u26 u25 u24 u23 u22 u21 u20 u19 u18 u17 u16 u15 u14 u13 u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1
++ b4 b3 b2 b1 b0 dac_code
+xdac vdd 0 u31 u30 u29 u28 u27 u26 u25 u24 u23 u22 u21 u20 u19 u18 u17 u16 u15 u14 u13 u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1
++ b4 b3 b2 b1 b0 ibdac vbpc iin pll_dac
 
 * proportional path at rest
 xvi vdd 0 vref vref ibvi vbpc iin pll_vi

@@ -67,7 +67,7 @@ The loop deck has 365 transistors, and the kit's model gives each a body-resista
 | pll_pfd | VDD VSS REF FB UP UPB DN DNB | Tristate PFD with a reset of about 117 ps at tt |
 | pll_cp | VDD VSS UP UPB DN DNB EN TRIM5..TRIM0 IB_CP VREF VPROP | Pump of (8 + TRIM) x 1.5625 uA into R = 12 kOhm and C2 = 0.74 pF to VREF |
 | pll_bbpd | VDD VSS REF FB EARLY | StrongARM latch on REF's rising edge and a hold latch, EARLY = 1 when FB leads |
-| pll_dac | VDD VSS CODE9..CODE0 IB_DAC VBPC IOUT | 10-bit current-steering DAC, about 0.144 uA an LSB into the ring supply, gates decoupled to VDD |
+| pll_dac | VDD VSS U31..U1 B4..B0 IB_DAC VBPC IOUT | Segmented 10-bit current-steering DAC, about 0.144 uA an LSB into the ring supply. Uk steers a unit cell of 32 LSBs and is high when the upper five code bits reach k, B4..B0 steer binary cells of 16 to 1 LSBs, and the gates are decoupled to VDD |
 | pll_vi | VDD VSS VPROP VREF IB_VI VBPC IOUT | Degenerated pair, 100 uA at rest and 0.68 mA/V, bounded to 0 to 207 uA at tt |
 | pll_ring | VDD VSS BAND2..BAND0 IIN VBP VBPC CK CKB | Three current-fed stages with low-threshold nmos, a 450 uA base source, a 3-bit band bank of 100 uA steps, an RC filter on the source gates and a level restorer |
 | pll_div2 | VDD VSS CK CKB EN Q QB | TSPC divide-by-2 |
