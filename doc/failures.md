@@ -26,7 +26,7 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 
 - **No headroom with a resistor-derived cascode gate.** The PMOS threshold of about 1 V put the IB_DAC node near the bias sink's floor and left 0.17 V on the sources. Fix: an own cascode-gate generator, which leaves 0.26 to 0.31 V on the sources.
 - **DNL of -1.8 LSB at 511 to 512 at ff_cold.** Devices written with nf = 32 and 32 parallel fingers differ by up to 5.7 % at the ss and ff corners, and the LSB cascodes had other geometry. Fix: every source, master and cascode written as W = 0.47 um fingers with m, which brings DNL under 0.01 LSB at all three corners.
-- **Negative steps at the group boundaries under mismatch.** The five upper bits steered binary groups of 32 to 512 unit fingers, so at 255 to 256 and 511 to 512 one group took over from 255 or 511 fingers of the others, and 30 mismatch samples at tt gave a worst step of -1.96 LSB with 20 samples not monotonic. Fix: 31 unary cells of 32 fingers, each with its own source, cascode, switch pair and inverter, driven by a thermometer decode of the upper bits, beside binary cells of 16 to 1 fingers. A boundary now trades 32 fingers for 31. The kit divides a device's threshold sigma by sqrt(W L mult) while m repeats one draw, so every source and cascode is written with mult equal to m. The worst step of 30 samples is now -0.42 LSB (351 to 352), and 8 samples are still not monotonic. Not fixed: fingers of 0.94/5 um (four times the area at the same W/L, vsd and mirror ratio) give +0.29 LSB at worst over the same seeds, but the fourfold gate load on IB_DAC delays the DAC current after EN from 2.1 to 3.4 us to within 1 % (bias and DAC alone, tt), and the mismatch bench's band sweep then met a false operating point in one sample (-0.93 mA at band 4), so the larger fingers wait for the bias start-up.
+- **Negative steps at the group boundaries under mismatch.** The five upper bits steered binary groups of 32 to 512 unit fingers, so at 255 to 256 and 511 to 512 one group took over from 255 or 511 fingers of the others, and 30 mismatch samples at tt gave a worst step of -1.96 LSB with 20 samples not monotonic. Fix: 31 unary cells of 32 fingers, each with its own source, cascode, switch pair and inverter, driven by a thermometer decode of the upper bits, beside binary cells of 16 to 1 fingers. A boundary now trades 32 fingers for 31. The kit divides a device's threshold sigma by sqrt(W L mult) while m repeats one draw, so every source and cascode is written with mult equal to m. The worst step of 30 samples is now -0.42 LSB (351 to 352), and 8 samples are still not monotonic. Fix: fingers of 0.94/5 um, four times the area at the same W/L, vsd and mirror ratio. With the earlier bias they gave +0.29 LSB at worst over the same seeds, but the fourfold gate load on IB_DAC delayed the DAC current after EN from 2.1 to 3.4 us to within 1 % (bias and DAC alone, tt), and the mismatch bench's band sweep met a false operating point in one sample (-0.93 mA at band 4). With the long-core bias and its 200-cycle hold the mismatch bench at tt gives a worst step of +0.39 LSB (sample 29), every sample monotonic, and no false operating point.
 - **Code-step settling read off integration ringing.** Trapezoidal integration in the DAC bench's step run made the output current alternate by one to two LSBs between time steps to the end of the run, so the glitch and settling figures came from a numerical artefact. Fix: gear integration for the step. The binary DAC then gives -9.0 fC and 0.81 ns (against -8.8 fC and 0.72 ns before), and the segmented DAC -0.29 fC and 0.79 ns.
 - **V-to-I rest current 80 uA, not 100 uA.** Drain mismatch of the 1:4 mirror at L = 0.5 and a tail at 0.21 V against its diode at 0.69 V. Fix: a replica cascode on the diode side, a wider and longer tail, and an output device of 4.16 times.
 - **IB_VI node at 0.45 V,** below the bias sink's compliance. Fix: diode W = 8 um, which raises the node to 0.61 V.
