@@ -47,6 +47,7 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 - **Held-high outputs dipped to 1.07 V on each clock rise.** The output stage pulled down until the precharged node fell. Fix: stronger precharged-stage NMOS and a weaker output-stage NMOS, leaving a 1.31 V dip at tt.
 - **No four-flip-flop divide-by-8, 9 and 10 with single-stage gates.** An exhaustive search of next-state functions for inverting TSPC flip-flops found none with one output edge a period. Fix: a five-flip-flop Johnson counter with skip logic, at 79 transistors for both dividers.
 - **Rated below the ring's reach.** The divider bench ran at a fixed 1.45 GHz, but at band 7, code 1023 and the V-to-I at its output limit the ring reaches 1414 MHz at tt, 1463 MHz at ss_hot and 1468 MHz at ff_cold, so the rating point is 1555 to 1614 MHz. Fix: the bench measures the ring at that point first and then clocks both dividers at 1.1 times its frequency. Both count /16, /18 and /20 without error there at all three corners (schematic).
+- **Short first period after enable at ss_hot.** With the long-core bias the ring's highest frequency at ss_hot fell from 1464 to 1416 MHz, so the divider bench ran at 1558 MHz, and EN, released at 2 ns, then met the start of a CK high phase. Node a of the divide-by-2 fell before b had evaluated, and the first FB period came out about 100 ps long at /16, /18 and /20 (three count errors). Releases at 1.9, 2.1, 2.2 and 2.3 ns gave none, so the fault was a window of under 100 ps in every CK period. Fix: EN is retimed in a TSPC flop on the rising edge of CKB, so the divide-by-2 sees it change a few tens of ps into a low phase. Releases at 1.95, 1.98, 2.0, 2.02 and 2.05 ns at ss_hot now give no count error.
 
 ## pll_bbpd
 
