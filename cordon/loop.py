@@ -66,7 +66,7 @@ def control_levels(code, band, pump, select, enables):
 
 
 def logic_include():
-    """The logic in d_cosim, with bridges and the register's output resistance on each control."""
+    """The logic in d_cosim, with bridges, the register's output resistance and a kit driver on each control."""
     lines = ["* loop logic in co-simulation",
              "vreset_n reset_n 0 {vdd}",
              "vresume resume 0 {resume_level}",
@@ -75,12 +75,16 @@ def logic_include():
              "alogic [reset_d resume_d early_d fb_d ref_d] [" + " ".join(f"{name}_d" for name in LOGIC_OUTPUTS) + "] logic_core",
              '.model logic_core d_cosim simulation="ivlng" sim_args=["./logic.vvp"] delay=1p',
              "",
-             "* each control reaches its block through the output resistance of the logic's register, which",
-             "* also lets .ic hold the block's input through the operating point; a kit driver on each of the 52",
-             "* lines would add a fifth to the deck's devices",
-             "abridge_out [" + " ".join(f"{name}_d" for name in CONTROLS) + "] [" + " ".join(f"b_{name}" for name in CONTROLS) + "] bridge_out",
-             ".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p"]
-    lines += [f"rout_{name} b_{name} {name} 20k" for name in CONTROLS]
+             "* each control leaves the logic inverted, so the kit inverter ahead of the block restores it"]
+    lines += [f"ainv_{name} {name}_d {name}_n inverter" for name in CONTROLS]
+    lines += [".model inverter d_inverter rise_delay=1p fall_delay=1p",
+              "abridge_out [" + " ".join(f"{name}_n" for name in CONTROLS) + "] [" + " ".join(f"b_{name}" for name in CONTROLS) + "] bridge_out",
+              ".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p",
+              "",
+              "* output resistance of the logic's register, which also lets .ic hold the driver inputs through the operating point"]
+    lines += [f"rout_{name} b_{name} n_{name} 20k" for name in CONTROLS]
+    lines += ["", "* control drivers"]
+    lines += [f"xd_{name} n_{name} 0 0 vddd vddd {name} sky130_fd_sc_hd__inv_1" for name in CONTROLS]
     lines += ["", "* the code and the flags are only recorded",
               "abridge_recorded [" + " ".join(f"{name}_d" for name in RECORDED) + "] [" + " ".join(RECORDED) + "] bridge_flag",
               ".model bridge_flag dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p"]
@@ -133,9 +137,9 @@ def bias_nodeset(corner, folder):
 def logic_controls(folder, vdd, codes, accumulator, resume=True):
     """The logic in d_cosim with its preset, compiled with Icarus into the run folder.
 
-    d_cosim holds its outputs at 0 through the operating point, so the control
-    lines are set there by .ic to the preset that the logic drives from the
-    first step.
+    d_cosim holds its outputs at 0 through the operating point, so the inputs of
+    the control drivers are set there by .ic to the preset that the logic drives
+    from the first step.
     The ring gets a kick, and the PFD and the divider start from the state that
     their reset leaves, because the operating point can put them anywhere."""
     preset = {"PRESET_BAND": codes["band"], "PRESET_ACC": accumulator, "PRESET_DSM": 0, "PRESET_TRIM": codes["pump"],
@@ -148,7 +152,7 @@ def logic_controls(folder, vdd, codes, accumulator, resume=True):
     levels = control_levels(accumulator >> 8, codes["band"], codes["pump"], SELECT[RATIO], enables)
     (Path(folder) / "logic.inc").write_text(logic_include())
     lines = [f".param resume_level={vdd if resume else 0:g}"]
-    lines += [f".ic v({name})={vdd * level:g}" for name, level in zip(CONTROLS, levels)]
+    lines += [f".ic v(n_{name})={vdd * (1 - level):g}" for name, level in zip(CONTROLS, levels)]
     lines += [f".ic v({RING_KICK})=0", f".ic v(xtop.xpfd.ref_hold)={vdd:g} v(xtop.xpfd.fb_hold)={vdd:g}"]
     lines += [".ic " + " ".join(f"v(xtop.xdiv.{node})={vdd * level:g}" for node, level in DIVIDER_RESET.items())]
     return "\n".join(lines) + "\n"

@@ -2,7 +2,8 @@
 
 * enable retiming
 * EN arrives at any phase of CK, and a release in the first tens of ps of a high phase let a fall before b
-* had evaluated, so the first period came out short; EN is taken on the rising edge of CKB, mid low phase
+* had evaluated, which put the first period about 100 ps off; EN is taken on the rising edge of CKB, so it
+* reaches the input stage early in a low phase
 xme1 e1 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one gate of load
 xme2 ea CKB e1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xme3 ea EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -45,7 +45,7 @@ Figures come from the CI run (`.ci/run`, the whole `signoff run signoff/pll.toml
 
 The project's own rows add the locked wander (at most 4 ps rms, 0.80 and 0.91 ps at tt and ss_hot), the divider count at 1.1 times the ring's highest reachable frequency (0 errors at /16, /18 and /20 with 1540, 1558 and 1595 MHz in, in the div bench of the working tree), and the DAC and band bank under 30 mismatch samples (band overlap at least 29.6 %, the DAC's worst step +0.39 LSB, so every sample is monotonic). Every unmet row is in `signoff/pending` with its reason.
 
-The random jitter is an estimate from ngspice's `.noise` at bias points and the ring's impulse sensitivity function, shaped by the model's loop, since ngspice's devices are silent in transient. At tt its largest lines are the proportional path (4.86 ps), the band and base sources (4.43 ps) and the bias generator (4.12 ps). The bias generator's line was 40.8 ps before its core was drawn at 16 times the area and its gate lines were filtered near 30 kHz, and the filters are bypassed by FAST at start-up and after a band change so that the bias still settles within the sequencer's 200-cycle hold (IB_CP within 5 % 1.32, 2.32 and 0.45 us after EN at tt, ss_hot and ff_cold in the bias bench of the working tree). The model's noiseless in-band wander (0.61 to 0.77 ps rms) is added to it in `jitter_ps` and never counted as random jitter. Attempts at the jitter limit are in the failure log.
+The random jitter is an estimate from ngspice's `.noise` at bias points and the ring's impulse sensitivity function, shaped by the model's loop, since ngspice's devices are silent in transient. At tt its largest lines are the proportional path (4.86 ps), the band and base sources (4.43 ps) and the bias generator (4.12 ps). The bias generator's line was 40.8 ps before its core was drawn at 16 times the area and its gate lines were filtered near 30 kHz, and the filters are bypassed by FAST at start-up and after a band change so that the bias still settles within the sequencer's 200-cycle hold (IB_CP within 5 % 1.32, 2.32 and 0.45 us after EN at tt, ss_hot and ff_cold on the schematic, from `signoff sim signoff/pll.toml bias` on the netlist of commit c1aeb43, a bench that the sign-off run does not hold to a row). The model's noiseless in-band wander (0.61 to 0.77 ps rms) is added to it in `jitter_ps` and never counted as random jitter. Attempts at the jitter limit are in the failure log.
 
 The loop bench takes the band, the integral gain and the pump code that the trim chose in the model at the corner, presets the integral code from runs of the loop deck closed by its proportional path alone, and runs the whole transistor loop from resume with a 0.5 ns phase error. At tt the loop holds within half an LSB of its preset (845.43) through the run, while at ss_hot it walks from its preset of 526.18 to about 524.0 by 3.7 us and stays there, which is listed. A 300 ps reference step falls on the end of the second 64-cycle lock window, and the run ends after the fifth, at 6.46 us. Locked means that each of the last ten REF edges has its FB edge within 100 ps, that the output's mean period over them is within 0.1 % of 1 ns, and that the logic's lock flag is set at the end of the run. The static error, the wander and the spur are taken over every cycle from 32 cycles after the step to the end. At tt a second run starts two LSBs above the preset and walks down to the main run's code by 4.2 us, where it stays.
 
