@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/pll.toml
 CORNER ?= tt
 SIM = signoff sim $(CONFIG) $(1) --corner $(CORNER) --out build/sim/$(1)
-BENCHES := bias pfd cp bbpd dac vi ring div outbuf osc ripple mismatch cost model logic reset
+BENCHES := bias pfd cp bbpd dac vi ring div outbuf osc hop ripple mismatch cost model logic reset
 
 .PHONY: all venv test check signoff loop loop-behav logic-image $(BENCHES) crossings plots pending clean
 
