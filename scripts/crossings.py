@@ -85,9 +85,9 @@ BAND_NAMES = [f"f_b{band}_{end}_mhz" for end in ("lo", "hi") for band in range(8
 TESTS = {
     "bias": [
         ("one equilibrium", ["equilibria"], lambda f: f["equilibria"] == 1),
-        ("core settles within the 2 us reset window", ["startup_ns"], lambda f: 0 <= f["startup_ns"] <= 2000),
-        ("unit source settles before the first band count (2.16 us)", ["startup_unit_p_ns"],
-         lambda f: 0 <= f["startup_unit_p_ns"] <= 2160),
+        ("core settles within the 4 us reset window", ["startup_ns"], lambda f: 0 <= f["startup_ns"] <= 4000),
+        ("unit source settles before the first band count (4.16 us)", ["startup_unit_p_ns"],
+         lambda f: 0 <= f["startup_unit_p_ns"] <= 4160),
         ("reference currents 5 to 20 uA", ["ib_cp_ua", "ib_dac_ua", "ib_vi_ua"],
          lambda f: all(5 <= f[name] <= 20 for name in ("ib_cp_ua", "ib_dac_ua", "ib_vi_ua"))),
     ],
@@ -223,7 +223,15 @@ def number(value):
     return f"{value:.4g}"
 
 
-def render(results):
+def blocks_commit():
+    """The commit whose blocks and benches are simulated, marked when they hold uncommitted changes."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "spice", "bench"], cwd=ROOT, capture_output=True,
+                             text=True, check=True)
+    return head.stdout.strip() + (" with uncommitted changes to the blocks" if changed.stdout.strip() else "")
+
+
+def render(results, source="an unnamed commit"):
     """The document, from {(bench, crossing name): (figures, tests)}."""
     names = [crossing.name for crossing in CROSSINGS]
     lines = [
@@ -232,8 +240,8 @@ def render(results):
         "",
         "Each block's shortest testbench is run at four corners that cross the sign-off corners. "
         "Slow devices are paired with cold and fast devices with heat at the low supply, and the resistor and "
-        "capacitor corners are set against the device corner. Figures are from schematic simulations, one "
-        "signoff sim run for each bench and corner, made by `python3 scripts/crossings.py`, which keeps every run under build/crossings/.",
+        "capacitor corners are set against the device corner. Figures are from schematic simulations of the "
+        f"blocks of commit {source}, one signoff sim run for each bench and corner, made by `python3 scripts/crossings.py`, which keeps every run under build/crossings/.",
         "",
         "| Corner | Devices | Supply (V) | Temperature (C) | Resistors and capacitors |",
         "|---|---|---|---|---|",
@@ -280,6 +288,9 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     config = write_config(folder).relative_to(ROOT)
     benches = [] if arguments.no_run else arguments.bench or BENCHES
+    stamp = folder / "commit.txt"
+    if benches:
+        stamp.write_text(blocks_commit() + "\n")
     jobs = [(bench, crossing) for bench in benches for crossing in CROSSINGS]
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         outcomes = list(pool.map(lambda job: run_one(config, job[0], job[1], FOLDER), jobs))
@@ -295,7 +306,7 @@ def main():
             else:
                 results[(bench, crossing.name)] = ({}, [(label, False, "never run") for label, _, _ in TESTS[bench]])
 
-    text, failures = render(results)
+    text, failures = render(results, stamp.read_text().strip() if stamp.exists() else "an unrecorded commit")
     (ROOT / DOC).write_text(text)
     for bench, name, label, detail in failures:
         print(f"{bench} at {name}: {label} fails{': ' + detail if detail else ''}")

@@ -11,6 +11,7 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 - **CK duty cycle of 57 to 62 %.** The restorer's input inverters tripped too low on the 0 to IIN swing. Fix: NMOS 1 um and PMOS 1.2 um, giving 47 to 57 % across corners.
 - **Feed out of saturation at the top of the range.** With VBPC a diode 0.1 V above VSS, the cascodes set no drain voltage on the unit sources, so at IIN = 1.25 V the base cascode was in triode at tt and the base source too at ss_hot, and the feed showed 13 kOhm into IIN at tt and 1.8 kOhm at ss_hot. Fix: VBPC set a cascode Vsg and 0.3 V below VDD, unit sources of W = 4 um for a lower Vdsat, and an lvt NMOS in the ring, which holds IIN about 50 mV lower. The osc bench now gives 1.13 to 1.14 V at band 7 and code 1023, with 0.25 to 0.32 V on the base source and 0.25 to 0.50 V on its cascode (schematic, tt, ss_hot and ff_cold).
 - **Lower IIN from lvt PMOS.** The pfet_01v8_lvt starts at L = 0.35 um, and at that length the ring ran 10 to 20 % slower for a given current, so IIN at 1.2 GHz came out no lower than with the 0.18 um pfet_01v8. With both ring devices lvt, the restorer stopped switching at ff_cold on a 0.73 to 0.9 V swing. Fix: lvt on the NMOS alone.
+- **Range lost at two corner crossings (listed).** The osc bench at the crossings (crossings run on the blocks of commit 210f769, schematic) puts band 0 at code 0 at 822.7 MHz with ff devices at 1.71 V and 125 C, and at 872.4 MHz with ss devices, low resistors and capacitors, 1.71 V and 125 C, so N = 16 cannot reach 800 MHz there. The constant-gm bias scales every source with the resistor corner and with heat, and the whole curve moves with it, while the slow crossing keeps only 62 MHz above 1.0 GHz (1062 MHz with ss devices at 1.71 V and -40 C). A smaller base source would lower both ends together, so the range must widen instead, and this is left for the drawn ring, which runs slower.
 
 ## pll_bias
 
