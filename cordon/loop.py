@@ -33,6 +33,8 @@ LOOP_MINUTES = 60
 TUNE_STOP = 600e-9
 TUNE_FROM = 500e-9
 TUNE_SPAN = 6
+TUNE_CLOSE = 1.5
+TUNE_RETRIES = 3
 FIRST_EDGE_STOP = 40e-9
 RING_KICK = "xtop.xring.ring1"
 DIVIDER_RESET = {"p1": 1, "p2": 0, "p3": 1, "p4": 1, "p5": 0}
@@ -205,7 +207,8 @@ def tune(corner, folder, codes, seed, target_error):
 
     There the integral path has nothing left to do, so the run starts in lock.
     Two codes a few LSBs apart give the error's slope, and the preset is
-    interpolated between them."""
+    interpolated between them. The error bends with the code, so runs nearer the
+    preset follow until one lies within an LSB of it."""
     cost = [0.0]
     code = int(min(max(round(codes["preset"]), 0), 1023 - TUNE_SPAN))
     first, cpu = first_feedback(corner, folder, codes, code, seed)
@@ -229,8 +232,11 @@ def tune(corner, folder, codes, seed, target_error):
     error(code)
     error(code + TUNE_SPAN)
     exact, slope = interpolate()
-    # the error bends with the code, so a target outside the pair is measured once more nearby
-    if not code - 0.5 * TUNE_SPAN <= exact <= code + 1.5 * TUNE_SPAN:
+    retries = 0
+    while min(abs(value - exact) for value in measured) > TUNE_CLOSE:
+        if retries == TUNE_RETRIES:
+            raise spice.SimulationError(f"no tuning run came within {TUNE_CLOSE:g} LSB of the preset {exact:.2f}")
+        retries += 1
         error(int(min(max(round(exact), 0), 1023)))
         exact, slope = interpolate()
     return min(max(exact, 0), 1023), slope, first, cost[0]

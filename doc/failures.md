@@ -88,6 +88,7 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 - **Static error from ten cycles of a wandering error.** Fix: the static error and the wander are taken over every cycle from 32 cycles after the step to the end (at least 100), with the integral code's drift over that stretch printed beside them.
 - **Loop deck half as slow again with the segmented DAC.** The 31 unary cells brought 156 more devices into the DAC, and a kit inverter on each of the 52 control lines another 104, so the tt run took 1609 s of CPU for 329,280 time steps against 1081 s for 329,460 with the binary DAC (development runs beside other simulations). Driving the lines from the bridges through 20 kOhm alone cut the tt run to 1459 s and ff_cold to 1565 s (CI run of 09782c1), with tuning errors within 0.15 ps of the driven deck, but it left the DAC lines with the edges of an RC rather than of a kit output stage. Not taken: the kit drivers stay, and the deck's cost is carried in the pending list.
 - **Accumulator walking before the step.** With the earlier bias the tt run preset two LSBs high walked down at the full integral step past the preset run's code, and the preset run itself walked 1.4 LSBs. The sink-gate filter's charging current loaded the bias core (see pll_bias), so the core crept for microseconds once the ring ran. With the long core, the 30 kHz filters and FAST at start-up, the tt preset run holds within 0.4 LSB of its preset of 845.43 over 6.46 us, and the run preset two LSBs high walks down to the same code by 4.2 us and stays there.
+- **Preset extrapolated along a bending error at ss_hot.** The model's trim put the first pair of tuning runs at codes 545 and 551, about 20 LSBs above the lock, and the third run at 530 still lay four LSBs from the target. The preset of 526.18 was extrapolated along the 530-to-545 slope of -7.3 ps an LSB, where the curve flattens to -5.3, and the loop walked down to about 524.0 by 3.7 us (CI run of 09782c1). Fix: further runs near the preset until one lies within 1.5 LSB of it, at most three. At ss_hot the runs at 526 and 525 put the preset at 524.70, and the loop settles at about 524.0 by 1.5 us and stays there (loop bench at ss_hot on the working tree of this change, 6.46 us, locked, static error -1.58 ps). The remaining 0.7 LSB is the detector: in the loop it balances with FB 1.6 ps ahead, against 4.7 ps in its own bench, and the difference is 1.4 ps at tt and 0.8 ps at ff_cold. This is listed.
 
 ## Budget
 
