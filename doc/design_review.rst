@@ -97,7 +97,7 @@ A review of the first closed loop, with short simulations at tt, added findings 
    * - 15
      - The lock flag had no room after the phase step. The step at 3.5 us fell inside the third 64-cycle window and the fourth ended at 5.13 us, so the flag at 6 us depended on the step's window.
      - serious
-     - The window ends are found from a short Icarus run of the same logic image. The step falls on the end of the second window and the run ends after the fifth, so two whole windows follow the step's window. The preset comes from proportional-only runs, and the loop still walks 0.7 to 1.5 LSBs from it while the filtered bias settles (listed).
+     - The window ends are found from a short Icarus run of the same logic image. The step falls on the end of the second window and the run ends after the fifth, so two whole windows follow the step's window. The preset comes from proportional-only runs, continued until one lies within 1.5 LSB of it. The loop still settles up to 0.7 LSB from it at ss_hot, where the detector balances 3.1 ps away from its own bench's offset (listed).
      - The ``loop`` bench's ``lock`` row at every corner.
    * - 16
      - The loop's measurement passed a loop whose feedback stops, because REF edges without an FB edge were dropped before the last ten cycles were taken.
@@ -117,7 +117,7 @@ A review of the first closed loop, with short simulations at tt, added findings 
    * - 19
      - At ss_hot in band 7 the DAC and V-to-I cascodes were out of saturation, so the integral and proportional gains dropped where the band search can put the loop.
      - moderate
-     - Covered by the fix of finding 14.
+     - Covered by the fix of finding 14. At ss_hot with band 7, code 1023 and the V-to-I at its limit the cascodes still sit at 0.93 to 0.94 of the model's Vdsat (listed).
      - ``k_dac_b7_khz`` beside ``k_dac_b4_khz`` in the ``osc`` bench at every corner.
    * - 20
      - The static error was the mean of the last ten errors of a wandering trajectory, with the accumulator still walking at ss_hot.
