@@ -1,4 +1,4 @@
-ring at mid-code: its gain from the proportional input, the divider's delay and the feed's pole
+ring at mid-code: its gain from the proportional input, the divider's delay and the feed's pole in each band
 .include ../spice/pll_ring.spice
 .include ../spice/pll_bias.spice
 .include ../spice/pll_dac.spice
@@ -75,16 +75,23 @@ cwck2 ck2 0 4f
 .control
 set num_threads=1
 
-* supply impedance of the feed at the lowest band current, ring at its operating point
-alterparam c9 = 0
-reset
-ac dec 20 1e5 1e11
-let zfeed = mag(v(iin))
-let zlow = zfeed[0]
-let zcut = zlow / sqrt(2)
-meas ac supply_pole_hz when zfeed=$&zcut fall=1
-print supply_pole_hz
-destroy all
+* supply impedance of the feed in each band at mid-code, ring at its operating point
+foreach band 0 1 2 3 4 5 6 7
+  let rest = $band
+  foreach k 0 1 2
+    let bit = rest - 2 * floor(rest / 2)
+    let rest = floor(rest / 2)
+    alterparam b{$k} = $&bit
+  end
+  reset
+  ac dec 20 1e5 1e11
+  let zfeed = mag(v(iin))
+  let zlow = zfeed[0]
+  let zcut = zlow / sqrt(2)
+  meas ac pole when zfeed=$&zcut fall=1
+  echo "supply_pole_b{$band}_hz = $&pole"
+  destroy all
+end
 
 * band 4 at mid-code, and its gain from VPROP
 alterparam b0 = 0

@@ -70,13 +70,13 @@ ikicksupply 0 iin pulse(0 {2*qsupply/kick_width} {kick_start} {kick_width/2} {ki
 .ic v(xring.ring1)=0
 .option bypass=0
 .tran 1p {tstop} 0 {maxstep}
-.save v(ck) v(xring.ring1) v(xring.ring2) v(xring.ring3) v(iin)
+.save v(ck) v(xring.ring1) v(xring.ring2) v(xring.ring3) v(iin) v(xout.ng) v(xout.n1) v(xout.n2) v(clkout)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata isf_waves.txt v(ck) v(xring.ring1) v(xring.ring2) v(xring.ring3) v(iin)
+wrdata isf_waves.txt v(ck) v(xring.ring1) v(xring.ring2) v(xring.ring3) v(iin) v(xout.ng) v(xout.n1) v(xout.n2) v(clkout)
 .endc
 .end

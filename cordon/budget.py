@@ -26,11 +26,13 @@ FEED = ("bias generator", "DAC sources", "band and base sources", "proportional 
 REQUIRED = {
     "reference_hz": float, "vprop_gain_hz_per_v": float, "vi_gm_a_per_v": float, "dac_lsb_a": float,
     "dac_lsb_hz": float, "pump_unit_a": float, "pump_up_a": list, "pump_down_a": list, "r_ohm": float,
-    "c2_f": float, "mirror_pole_hz": float, "supply_pole_hz": float, "divider_delay_s": float,
+    "c2_f": float, "mirror_pole_hz": float, "supply_pole_hz": list, "divider_delay_s": float,
     "pfd_reset_s": float, "ring": dict,
 }
 POSITIVE = ("reference_hz", "vprop_gain_hz_per_v", "vi_gm_a_per_v", "dac_lsb_a", "dac_lsb_hz", "pump_unit_a",
-            "r_ohm", "c2_f", "mirror_pole_hz", "supply_pole_hz")
+            "r_ohm", "c2_f", "mirror_pole_hz")
+BANDS = 8
+TIMING = ("detector", "output_buffer")
 
 
 class BudgetError(ValueError):
@@ -59,6 +61,9 @@ def check_params(params):
             raise BudgetError(f"{name} must be positive, not {params[name]}")
     if params["divider_delay_s"] < 0 or params["pfd_reset_s"] < 0:
         raise BudgetError("delays must not be negative")
+    poles = [_number(value, "supply_pole_hz") for value in params["supply_pole_hz"]]
+    if len(poles) != BANDS or min(poles) <= 0:
+        raise BudgetError(f"supply_pole_hz must hold {BANDS} positive poles, one a band")
     for name in ("pump_up_a", "pump_down_a"):
         values = [_number(value, name) for value in params[name]]
         if len(values) != 64 or min(values) <= 0:
@@ -78,6 +83,19 @@ def check_params(params):
             if _number(value, "ring.frequency_hz") <= 0:
                 raise BudgetError("ring frequencies must be positive")
     return params
+
+
+def supply_pole(params, band):
+    """The ring's virtual-supply pole in Hz in a band."""
+    if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < BANDS:
+        raise BudgetError(f"band must be an integer from 0 to {BANDS - 1}, not {band!r}")
+    poles = params["supply_pole_hz"]
+    if not isinstance(poles, list) or len(poles) != BANDS:
+        raise BudgetError(f"supply_pole_hz must hold {BANDS} poles")
+    pole = _number(poles[band], f"supply_pole_hz[{band}]")
+    if pole <= 0:
+        raise BudgetError(f"supply_pole_hz[{band}] must be positive")
+    return pole
 
 
 def load_params(path):
@@ -149,7 +167,7 @@ def step_gain(m, k, steps):
 
 
 def choose_codes(params, ratio):
-    """The gain trim's rule: m, k nearest the planned integral step, then the pump code that holds Kp^2/Ki.
+    """The gain trim's rule: the band, m, k nearest the planned integral step, then the pump code that holds Kp^2/Ki.
 
     The DAC gain is taken as the trim measures it, over codes 32 to 991 of the band that holds the
     target. The pump scales as sqrt(N (4 + m) 2^-k / f_lsb) from 34 units at N = 20, 110 kHz an LSB,
@@ -164,24 +182,24 @@ def choose_codes(params, ratio):
         m, k = 0, k - 1
     m = min(max(m, 0), 3)
     units = round(PUMP_UNITS * math.sqrt(ratio / 20 * (4 + m) * 2.0 ** -k / (6 * 2.0 ** -9) * PLANNED_LSB_HZ / lsb))
-    return {"m": m, "k": k, "pump": int(min(max(units - 8, 0), 63))}
+    return {"band": band, "m": m, "k": k, "pump": int(min(max(units - 8, 0), 63))}
 
 
 def check_codes(codes):
     table = {}
     if not isinstance(codes, dict):
-        raise BudgetError("codes must map each ratio to m, k and pump")
+        raise BudgetError("codes must map each ratio to band, m, k and pump")
     for ratio in RATIOS:
         entry = codes.get(ratio, codes.get(str(ratio)))
         if not isinstance(entry, dict):
             raise BudgetError(f"no codes for N = {ratio}")
-        values = [entry.get(name) for name in ("m", "k", "pump")]
+        values = [entry.get(name) for name in ("band", "m", "k", "pump")]
         if any(isinstance(value, bool) or not isinstance(value, int) for value in values):
-            raise BudgetError(f"codes for N = {ratio} need integer m, k and pump: {entry!r}")
-        m, k, pump = values
-        if not (0 <= m <= 3 and 0 <= k <= K_MAX and 0 <= pump <= 63):
+            raise BudgetError(f"codes for N = {ratio} need integer band, m, k and pump: {entry!r}")
+        band, m, k, pump = values
+        if not (0 <= band < BANDS and 0 <= m <= 3 and 0 <= k <= K_MAX and 0 <= pump <= 63):
             raise BudgetError(f"codes for N = {ratio} out of range: {entry!r}")
-        table[ratio] = {"m": m, "k": k, "pump": pump}
+        table[ratio] = {"band": band, "m": m, "k": k, "pump": pump}
     return table
 
 
@@ -237,7 +255,7 @@ def margins(loop, low=1e3, high=1e10, points=4000):
     return min(found)
 
 
-def build_loop(params, ratio, m, k, pump, sigma_t=SIGMA_T, gain=None):
+def build_loop(params, ratio, band, m, k, pump, sigma_t=SIGMA_T, gain=None):
     """The open loop at a ratio with the given codes; gain overrides (4 + m) 2^-k."""
     reference = params["reference_hz"]
     kv, lsb = local_gains(params, ratio)
@@ -246,7 +264,7 @@ def build_loop(params, ratio, m, k, pump, sigma_t=SIGMA_T, gain=None):
     kp = kv * current * params["r_ohm"] * reference
     ki = integral_gain * lsb * reference * BANG_BANG / sigma_t
     return Loop(ratio, reference, kp, ki, 1 / (params["r_ohm"] * params["c2_f"]),
-                2 * math.pi * params["mirror_pole_hz"], 2 * math.pi * params["supply_pole_hz"],
+                2 * math.pi * params["mirror_pole_hz"], 2 * math.pi * supply_pole(params, band),
                 params["divider_delay_s"])
 
 
@@ -265,13 +283,14 @@ def phase_margin(params, codes, sigma_t=SIGMA_T, sigma_points=9):
                 for gain_error in (-1, 0, 1):
                     pump = min(max(chosen["pump"] + pump_error, 0), 63)
                     gain = step_gain(chosen["m"], chosen["k"], gain_error)
-                    loop = build_loop(params, ratio, chosen["m"], chosen["k"], pump, sigma, gain)
+                    loop = build_loop(params, ratio, chosen["band"], chosen["m"], chosen["k"], pump, sigma, gain)
                     margin, crossover = margins(loop)
                     rows.append({"ratio": ratio, "sigma_t": float(sigma), "pump": pump, "gain": gain,
                                  "pm_deg": margin, "crossover_hz": crossover})
     worst = min(rows, key=lambda row: row["pm_deg"])
     design = table[RATIOS[-1]]
-    margin, crossover = margins(build_loop(params, RATIOS[-1], design["m"], design["k"], design["pump"], sigma_t))
+    margin, crossover = margins(build_loop(params, RATIOS[-1], design["band"], design["m"], design["k"], design["pump"],
+                                           sigma_t))
     return {"pm_deg": worst["pm_deg"], "worst": worst, "design_pm_deg": margin, "design_crossover_hz": crossover,
             "cases": rows}
 
@@ -315,11 +334,11 @@ def closed_loop(loop, offsets):
     return np.abs(1 / (1 + gain)) ** 2, np.abs(gain / (1 + gain)) ** 2
 
 
-def sources(params, noise, offsets=None):
+def sources(params, noise, band, offsets=None):
     """Free-running phase noise S_phi(f) (rad^2/Hz, single-sided) of each source at the output, before the loop.
 
-    Returns {name: (spectrum, shaping)} with shaping 'high' for sources at the oscillator and
-    'low' for sources at the loop's input."""
+    Returns {name: (spectrum, shaping)} with shaping 'high' for sources at the oscillator, 'low' for
+    sources at the loop's input and 'none' for sources after it."""
     offsets = offsets_grid() if offsets is None else np.asarray(offsets)
     reference = params["reference_hz"]
     hz_per_amp = params["dac_lsb_hz"] / params["dac_lsb_a"]
@@ -334,7 +353,7 @@ def sources(params, noise, offsets=None):
     # the pump reaches VPROP only while UP and DN overlap in the PFD's reset, so its
     # white noise counts by that duty and its flicker by the duty squared
     duty = params["pfd_reset_s"] * reference
-    supply = 1 / (1 + (offsets / params["supply_pole_hz"]) ** 2)
+    supply = 1 / (1 + (offsets / supply_pole(params, band)) ** 2)
     for name in FEED:
         current = spectrum_at(noise["feed"][name], offsets)
         if name == "proportional path":
@@ -350,7 +369,21 @@ def sources(params, noise, offsets=None):
     # reference, dividers and detectors
     floor = 2 * 10 ** (noise.get("reference_floor_dbc", REFERENCE_FLOOR_DBC) / 10) * RATIOS[-1] ** 2
     found["reference, dividers and PFD"] = (np.full_like(offsets, floor), "low")
+
+    # the detector's timing noise adds to the reference at the loop's input. only the integral path
+    # carries it, so the low-pass of the whole loop overstates it a little above the zero.
+    carrier = (2 * math.pi * OUTPUT_HZ) ** 2
+    found["detector"] = (carrier * timing_at(noise["detector"], offsets), "low")
+
+    # CLK_OUT leaves the ring through the buffer, and FB is taken from the dividers before it
+    found["output buffer"] = (carrier * timing_at(noise["output_buffer"], offsets), "none")
     return found
+
+
+def timing_at(entry, offsets):
+    """A timing noise density in s^2/Hz at offsets, interpolated in log-log."""
+    level = np.log(np.maximum(np.asarray(entry["timing_s2_per_hz"], dtype=float), 1e-80))
+    return np.exp(np.interp(np.log(offsets), np.log(entry["frequency_hz"]), level))
 
 
 def spectrum_at(entry, offsets, white_weight=1.0, flicker_weight=1.0):
@@ -369,12 +402,12 @@ def jitter(params, noise, codes, sigma_t=SIGMA_T):
     check_noise(noise)
     table = check_codes(codes)
     chosen = table[RATIOS[-1]]
-    loop = build_loop(params, RATIOS[-1], chosen["m"], chosen["k"], chosen["pump"], sigma_t)
+    loop = build_loop(params, RATIOS[-1], chosen["band"], chosen["m"], chosen["k"], chosen["pump"], sigma_t)
     offsets = offsets_grid()
     high, low = closed_loop(loop, offsets)
     lines, spectra = {}, {}
-    for name, (spectrum, shaping) in sources(params, noise, offsets).items():
-        shaped = spectrum * (high if shaping == "high" else low)
+    for name, (spectrum, shaping) in sources(params, noise, chosen["band"], offsets).items():
+        shaped = spectrum * {"high": high, "low": low, "none": 1.0}[shaping]
         ssb = 10 * np.log10(np.maximum(shaped / 2, 1e-30))
         spectra[name] = ssb
         lines[name] = jitter_from_phase_noise(offsets, ssb) * 1e12
@@ -384,10 +417,10 @@ def jitter(params, noise, codes, sigma_t=SIGMA_T):
     wide = np.geomspace(1e3, params["reference_hz"] / 2, 800)
     high, low = closed_loop(loop, wide)
     variance = sum(integrate.trapezoid(spectrum * (high if shaping == "high" else low), wide)
-                   for spectrum, shaping in sources(params, noise, wide).values())
+                   for spectrum, shaping in sources(params, noise, chosen["band"], wide).values() if shaping != "none")
     detector = math.sqrt(variance) / (2 * math.pi * OUTPUT_HZ)
     return {"sources_ps": lines, "jitter_random_ps": total, "detector_sigma_ps": detector * 1e12,
-            "offsets_hz": offsets, "ssb_dbc": spectra}
+            "supply_pole_hz": supply_pole(params, chosen["band"]), "offsets_hz": offsets, "ssb_dbc": spectra}
 
 
 def check_noise(noise):
@@ -419,6 +452,23 @@ def check_noise(noise):
             raise BudgetError(f"{name} holds a negative noise density")
         if frequency[0] > 1e3 * (1 + 1e-9) or frequency[-1] < 1e8:
             raise BudgetError(f"{name} does not cover 1 kHz to 100 MHz")
+    for name in TIMING:
+        entry = noise.get(name)
+        if not isinstance(entry, dict):
+            raise BudgetError(f"the noise inputs lack {name}")
+        arrays = []
+        for key in ("frequency_hz", "timing_s2_per_hz"):
+            values = entry.get(key)
+            if not isinstance(values, list) or len(values) < 2:
+                raise BudgetError(f"{name} {key} must be a list of values")
+            arrays.append(np.asarray([_number(value, f"{name} {key}") for value in values]))
+        frequency, timing = arrays
+        if frequency.size != timing.size or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+            raise BudgetError(f"{name} needs rising frequencies and a value at each")
+        if np.any(timing < 0):
+            raise BudgetError(f"{name} holds a negative noise density")
+        if frequency[0] > 1e3 * (1 + 1e-9) or frequency[-1] < 1e8:
+            raise BudgetError(f"{name} does not cover 1 kHz to 100 MHz")
     return noise
 
 
@@ -429,7 +479,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="phase margin and random jitter from a characterisation")
     parser.add_argument("params")
     parser.add_argument("noise")
-    parser.add_argument("--codes", help="JSON of m, k and pump for N = 16, 18 and 20; the trim's rule if left out")
+    parser.add_argument("--codes", help="JSON of band, m, k and pump for N = 16, 18 and 20; the trim's rule if left out")
     parser.add_argument("--sigma-t", type=float, default=SIGMA_T)
     options = parser.parse_args(arguments)
     try:

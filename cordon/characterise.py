@@ -69,7 +69,7 @@ def assemble(corner, figures):
         "bbpd_hysteresis_s": need(bbpd, "bbpd", "hysteresis_ps")[0] * 1e-12,
         "pfd_reset_s": need(pfd, "pfd", "reset_ps")[0] * 1e-12,
         "mirror_pole_hz": pole * 1e6,
-        "supply_pole_hz": need(ring, "char_ring", "supply_pole_hz")[0],
+        "supply_pole_hz": need(ring, "char_ring", *(f"supply_pole_b{band}_hz" for band in range(8))),
         "divider_delay_s": need(ring, "char_ring", "divider_delay_s")[0],
     }
 

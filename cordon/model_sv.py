@@ -42,8 +42,8 @@ RESULT_KEYS = ("cycles", "release_ns", "lock_cycle", "trim_result", "fraction_bi
                "failures_dac", "failures_bias_fast", "hops", "lost_counts", "late_edges",
                "frequency_peak_hz", "done")
 SCALARS = ("vprop_gain_hz_per_v", "vi_gm_a_per_v", "vi_rest_a", "dac_lsb_a", "dac_lsb_hz")
-TAIL = ("r_ohm", "c2_f", "bbpd_offset_s", "bbpd_hysteresis_s", "pfd_reset_s",
-        "mirror_pole_hz", "supply_pole_hz", "divider_delay_s")
+TAIL = ("r_ohm", "c2_f", "bbpd_offset_s", "bbpd_hysteresis_s", "pfd_reset_s", "mirror_pole_hz")
+BANDS = 8
 
 
 class ModelError(RuntimeError):
@@ -91,6 +91,9 @@ def parameter_text(params):
             lines.append(name + " " + " ".join(repr(value) for value in _numbers(params[name], 64, name)))
         for name in TAIL:
             lines.append(f"{name} {_number(params[name], name)!r}")
+        poles = _numbers(params["supply_pole_hz"], BANDS, "supply_pole_hz")
+        lines.append("supply_pole_hz " + " ".join(repr(pole) for pole in poles))
+        lines.append(f"divider_delay_s {_number(params['divider_delay_s'], 'divider_delay_s')!r}")
         lines.append(f"divider_max_hz {_number(params.get('divider_max_hz', DIVIDER_MAX_HZ), 'divider_max_hz')!r}")
     except KeyError as missing:
         raise ModelError(f"parameter {missing.args[0]} missing") from None
@@ -98,9 +101,11 @@ def parameter_text(params):
         raise ModelError("ring codes must increase")
     if low >= high:
         raise ModelError("vprop_range_v must run from low to high")
-    for name in ("r_ohm", "c2_f", "mirror_pole_hz", "supply_pole_hz", "divider_delay_s", "reference_hz"):
+    for name in ("r_ohm", "c2_f", "mirror_pole_hz", "divider_delay_s", "reference_hz"):
         if float(params[name]) <= 0:
             raise ModelError(f"parameter {name} must be positive")
+    if min(poles) <= 0:
+        raise ModelError("parameter supply_pole_hz must be positive in every band")
     lines.append("end")
     return "\n".join(lines) + "\n"
 

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from cordon import measure, spice
+from cordon.characterise import printed
 
 BENCH = spice.ROOT / "bench"
 KICK_CHARGE = 2e-15
@@ -37,6 +38,16 @@ FEED_GROUPS = {
 # the ring's own stages and restorer reach the supply holder too, and the bench's
 # kit drivers stand in for the logic
 FEED_IGNORED = (rf"xring\.{STAGE}", r"xd\w*\.")
+
+# output buffer stages on the way to a rising CLK_OUT: (input, output, edge of the output, devices)
+BUFFER_STAGES = (
+    ("v(ck)", "v(xout.ng)", "fall", "xmg_"),
+    ("v(xout.ng)", "v(xout.n1)", "rise", "xm1_"),
+    ("v(xout.n1)", "v(xout.n2)", "fall", "xm2_"),
+    ("v(xout.n2)", "v(clkout)", "rise", "xm3_"),
+)
+SLEW_SPAN = (0.4, 0.6)
+REFERENCE_HZ = 50e6
 
 
 class NoiseError(RuntimeError):
@@ -209,6 +220,91 @@ def feed_noise(frequency, devices):
     return groups
 
 
+def edge_slew(time, value, vdd, edge, before):
+    """(time, slew in V/s) of the last edge of the given direction through mid-supply before a time.
+
+    The slew is taken between 40 % and 60 % of the supply."""
+    middle = measure.crossings(time, value, vdd / 2, edge)
+    middle = middle[middle < before]
+    if middle.size == 0:
+        raise NoiseError(f"no {edge} edge before {before * 1e9:.3f} ns")
+    at = middle[-1]
+    levels = [measure.crossings(time, value, share * vdd, edge) for share in SLEW_SPAN]
+    near = [level[np.argmin(np.abs(level - at))] for level in levels if level.size]
+    if len(near) != 2 or abs(near[1] - near[0]) <= 0 or max(abs(near[0] - at), abs(near[1] - at)) > 1e-9:
+        raise NoiseError(f"the {edge} edge at {at * 1e9:.3f} ns has no clean 40 to 60 % span")
+    return at, (SLEW_SPAN[1] - SLEW_SPAN[0]) * vdd / abs(near[1] - near[0])
+
+
+def buffer_slews(reference, vdd):
+    """[(input slew, output slew)] of each buffer stage on the last settled rising edge of CLK_OUT."""
+    time = reference["time"]
+    rising = measure.crossings(time, reference["v(clkout)"], vdd / 2, "rise")
+    if rising.size < 3:
+        raise NoiseError("too few CLK_OUT edges in the reference run")
+    after = rising[-2] + 1e-15
+    found = []
+    for node, edge in [(stage[1], stage[2]) for stage in reversed(BUFFER_STAGES)] + [("v(ck)", "rise")]:
+        after, slew = edge_slew(time, reference[node], vdd, edge, after)
+        found.append(slew)
+    found.reverse()
+    return [(found[index], found[index + 1]) for index in range(len(BUFFER_STAGES))]
+
+
+def stage_spectra(path, prefix):
+    """(frequency, flicker and white output noise of the devices under prefix, squared gain) of a .noise run."""
+    vectors = read_raw(path)
+    for name in ("frequency", "onoise_spectrum", "inoise_spectrum"):
+        if name not in vectors:
+            raise NoiseError(f"{path} has no {name}")
+    devices = {device: pair for device, pair in device_spectra(vectors).items() if device.startswith(prefix)}
+    if not devices:
+        raise NoiseError(f"{path} holds no device under {prefix}")
+    flicker = sum(pair[0] for pair in devices.values())
+    white = sum(pair[1] for pair in devices.values())
+    gain = (vectors["onoise_spectrum"] / np.maximum(vectors["inoise_spectrum"], 1e-300)) ** 2
+    if np.any(gain <= 0) or not np.all(np.isfinite(gain)):
+        raise NoiseError(f"{path} gives no gain from the held input")
+    return vectors["frequency"], flicker, white, gain
+
+
+def buffer_noise(folder, slews, clock_hz):
+    """Timing noise density in s^2/Hz that the output buffer adds to CLK_OUT.
+
+    Flicker is referred to each stage's input and moves its threshold, so it counts against the input's
+    slew. The white noise at each output, integrated over the sweep, over the output's slew is a timing
+    error per edge that folds evenly into the band up to half the clock."""
+    total = None
+    for index, ((input_slew, output_slew), stage) in enumerate(zip(slews, BUFFER_STAGES), start=1):
+        frequency, flicker, white, gain = stage_spectra(Path(folder) / f"noise_{index}.raw", f"x{index}.{stage[3]}")
+        per_edge = integrate_trapezoid(white, frequency) / output_slew ** 2
+        density = flicker / gain / input_slew ** 2 + 2 * per_edge / clock_hz
+        total = density if total is None else total + density
+    return {"frequency_hz": frequency.tolist(), "timing_s2_per_hz": total.tolist()}
+
+
+def detector_noise(folder, printed):
+    """Timing noise density in s^2/Hz of the bang-bang detector at the loop's input.
+
+    The input pair's noise is referred to the held input, with both inputs where the complementary
+    FB phases cross. Its white part over the window (noise bandwidth 1 / 2T) is a timing error per
+    decision against the spread's slew and folds evenly into the band up to half the reference;
+    flicker moves the threshold and counts directly."""
+    slew, window = printed["bbpd_slew_v_per_s"], printed["bbpd_window_s"]
+    if not (math.isfinite(slew) and math.isfinite(window)) or slew <= 0 or window <= 0:
+        raise NoiseError("the detector bench gave no slew or window")
+    frequency, flicker, white, gain = stage_spectra(Path(folder) / "noise.raw", "xnoise.xmin")
+    white_level = float(np.interp(math.log(WHITE_AT), np.log(frequency), white / gain))
+    per_decision = white_level / (2 * window) / slew ** 2
+    density = flicker / gain / slew ** 2 + 2 * per_decision / REFERENCE_HZ
+    return {"frequency_hz": frequency.tolist(), "timing_s2_per_hz": density.tolist(),
+            "sigma_s": math.sqrt(per_decision), "slew_v_per_s": slew, "window_s": window}
+
+
+def integrate_trapezoid(values, frequency):
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(frequency)) / 2)
+
+
 def _run(corner, deck, folder, extra):
     folder.mkdir(parents=True, exist_ok=True)
     spice.run(spice.compose(corner, deck, folder, extra), folder, minutes=20)
@@ -248,6 +344,8 @@ def characterise(corner, folder, band=4, code=512, pump_code=26):
         for state, pump in (("idle", 0), ("on", 1)):
             jobs.append(pool.submit(_run, corner, BENCH / "noise_feed.sp", folder / f"feed_{state}",
                                     f"{settings}\n.param viin={iin:.6g} pump_on={pump} trim={pump_code}"))
+        jobs.append(pool.submit(_run, corner, BENCH / "noise_outbuf.sp", folder / "outbuf", ""))
+        jobs.append(pool.submit(_run, corner, BENCH / "noise_bbpd.sp", folder / "bbpd", ""))
         for job in jobs:
             job.result()
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -269,6 +367,8 @@ def collect(folder, vdd):
                                 [_noise_vectors(folder / f"ring_{index:02d}") for index in range(grid.size)])
     idle = feed_noise(*_noise_vectors(folder / "feed_idle")[:2])
     on = feed_noise(*_noise_vectors(folder / "feed_on")[:2])
+    detector = detector_noise(folder / "bbpd", printed((folder / "bbpd" / "noise_bbpd.log").read_text(errors="replace")))
+    buffer = buffer_noise(folder / "outbuf", buffer_slews(reference, vdd), 1 / period)
     pump = dict(idle["proportional path"])
     for key in ("white_a2_per_hz", "flicker_a2_per_hz"):
         pump[key] = np.maximum(np.subtract(on["proportional path"][key], idle["proportional path"][key]), 0).tolist()
@@ -281,6 +381,8 @@ def collect(folder, vdd):
         "ring_flicker_rad2_per_s_at_1hz": flicker,
         "feed": idle,
         "pump_on": pump,
+        "detector": detector,
+        "output_buffer": buffer,
     }
 
 

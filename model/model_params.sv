@@ -23,7 +23,7 @@ package model_params;
   real bbpd_hysteresis_s;
   real pfd_reset_s;
   real mirror_pole_hz;
-  real supply_pole_hz;
+  real supply_pole_hz [8];
   real divider_delay_s;
   real divider_max_hz;
 
@@ -93,7 +93,7 @@ package model_params;
     expect_name(fd, "mirror_pole_hz");
     mirror_pole_hz = next_value(fd, "mirror_pole_hz");
     expect_name(fd, "supply_pole_hz");
-    supply_pole_hz = next_value(fd, "supply_pole_hz");
+    foreach (supply_pole_hz[band]) supply_pole_hz[band] = next_value(fd, "supply_pole_hz");
     expect_name(fd, "divider_delay_s");
     divider_delay_s = next_value(fd, "divider_delay_s");
     expect_name(fd, "divider_max_hz");

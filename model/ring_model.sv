@@ -76,7 +76,7 @@ module ring_model (
     update = 0;
   end
 
-  // V-to-I mirror pole, then the virtual-supply pole on the total frequency
+  // V-to-I mirror pole, then the virtual-supply pole of the band in use on the total frequency
   always @(vprop_update or band or code or enable or scale) begin
     real now;
     real h;
@@ -94,7 +94,7 @@ module ring_model (
                        1.0e9 / (2.0 * 3.141592653589793 * mirror_pole_hz), vi_area);
       target = target_hz(vi_current);
       frequency = lag(frequency, target_last, target, h,
-                      1.0e9 / (2.0 * 3.141592653589793 * supply_pole_hz), cycles);
+                      1.0e9 / (2.0 * 3.141592653589793 * supply_pole_hz[band_held]), cycles);
       phase_previous = phase;
       time_previous = time_last;
       phase = phase + cycles * 1.0e-9;

@@ -31,10 +31,15 @@ def spectrum(white, flicker=0.0):
             "flicker_a2_per_hz": (flicker / frequency).tolist()}
 
 
+def timing(level):
+    frequency = np.geomspace(1e3, 1e9, 31)
+    return {"frequency_hz": frequency.tolist(), "timing_s2_per_hz": [level] * 31}
+
+
 def flat_noise(level=1e-22):
     feed = {name: spectrum(level) for name in budget.FEED}
     return {"ring_white_rad2_per_s": 1e4, "ring_flicker_rad2_per_s_at_1hz": 0.0, "feed": feed,
-            "pump_on": spectrum(0.0)}
+            "pump_on": spectrum(0.0), "detector": timing(1e-34), "output_buffer": timing(1e-34)}
 
 
 # phase margin
@@ -63,7 +68,7 @@ def test_delay_costs_its_phase():
 
 def test_design_point(params):
     codes = {ratio: budget.choose_codes(params, ratio) for ratio in budget.RATIOS}
-    assert codes[20] == {"m": 2, "k": 9, "pump": 26}
+    assert codes[20] == {"band": 4, "m": 2, "k": 9, "pump": 26}
     found = budget.phase_margin(params, codes)
     assert found["design_crossover_hz"] == pytest.approx(2e6, rel=0.05)
     assert 64 < found["design_pm_deg"] < 72
@@ -86,7 +91,7 @@ def ss_hot_like(params):
     hot["r_ohm"] *= 1.2
     hot["c2_f"] *= 1.1
     hot["mirror_pole_hz"] = 60e6
-    hot["supply_pole_hz"] = 60e6
+    hot["supply_pole_hz"] = [60e6] * 8
     hot["divider_delay_s"] = 0.6e-9
     # a ring gain whose planned integral step lies halfway between the gains 4 and 5 times 2^-9
     lsb = budget.INTEGRAL_STEP_HZ / (4.5 * 2.0 ** -9)
@@ -102,7 +107,7 @@ def ss_hot_like(params):
 def test_fixed_ss_hot_case(params):
     hot = ss_hot_like(params)
     chosen = budget.choose_codes(hot, 20)
-    loop = budget.build_loop(hot, 20, chosen["m"], chosen["k"], chosen["pump"], budget.SIGMA_T / 2)
+    loop = budget.build_loop(hot, 20, chosen["band"], chosen["m"], chosen["k"], chosen["pump"], budget.SIGMA_T / 2)
     margin, _ = budget.margins(loop)
     assert margin >= 50
 
@@ -188,6 +193,10 @@ def test_garbled_file(tmp_path):
     lambda p: p.pop("r_ohm"),
     lambda p: p.update(c2_f="0.74p"),
     lambda p: p.update(supply_pole_hz=float("nan")),
+    lambda p: p.update(supply_pole_hz=80e6),
+    lambda p: p["supply_pole_hz"].pop(),
+    lambda p: p["supply_pole_hz"].__setitem__(3, "79M"),
+    lambda p: p["supply_pole_hz"].__setitem__(5, 0.0),
     lambda p: p.update(pump_up_a=p["pump_up_a"][:63]),
     lambda p: p["ring"]["frequency_hz"].pop(),
     lambda p: p.update(mirror_pole_hz=-1.0),
@@ -207,7 +216,11 @@ def test_garbled_codes(params):
     with pytest.raises(budget.BudgetError):
         budget.phase_margin(params, {ratio: {"m": 5, "k": 9, "pump": 20} for ratio in budget.RATIOS})
     with pytest.raises(budget.BudgetError):
-        budget.phase_margin(params, {ratio: {"m": 2, "k": 9, "pump": 20.5} for ratio in budget.RATIOS})
+        budget.phase_margin(params, {ratio: {"band": 4, "m": 2, "k": 9, "pump": 20.5} for ratio in budget.RATIOS})
+    with pytest.raises(budget.BudgetError, match="band"):
+        budget.phase_margin(params, {ratio: {"m": 2, "k": 9, "pump": 20} for ratio in budget.RATIOS})
+    with pytest.raises(budget.BudgetError, match="out of range"):
+        budget.phase_margin(params, {ratio: {"band": 8, "m": 2, "k": 9, "pump": 20} for ratio in budget.RATIOS})
 
 
 def test_garbled_noise(params):
@@ -233,10 +246,74 @@ def test_feed_line_from_its_spectrum(params):
     noise_inputs["ring_white_rad2_per_s"] = 0.0
     noise_inputs["feed"]["bias generator"] = spectrum(0.0, 1e-13)
     offsets = np.array([1e4, 1e5, 1e6])
-    found = budget.sources(params, noise_inputs, offsets)["bias generator"][0]
+    found = budget.sources(params, noise_inputs, 4, offsets)["bias generator"][0]
     hz_per_amp = params["dac_lsb_hz"] / params["dac_lsb_a"]
-    supply = 1 / (1 + (offsets / params["supply_pole_hz"]) ** 2)
+    supply = 1 / (1 + (offsets / 80e6) ** 2)
     assert found == pytest.approx(hz_per_amp ** 2 * 1e-13 / offsets ** 3 * supply, rel=1e-6)
+
+
+# supply pole by band
+
+def test_supply_pole_of_each_band(params):
+    assert budget.supply_pole(params, 0) == 74e6
+    assert budget.supply_pole(params, 7) == 86e6
+    loop = budget.build_loop(params, 20, 7, 2, 9, 26)
+    assert loop.plant.den[0][0][0] * 2 * math.pi * 86e6 == pytest.approx(20 * 50e6, rel=1e-9)
+    # a lower pole in the band in use costs phase at the crossover
+    assert budget.margins(budget.build_loop(params, 20, 0, 2, 9, 26))[0] < budget.margins(loop)[0]
+
+
+@pytest.mark.parametrize("band", [-1, 8, 4.0, True, None])
+def test_wrong_band_fails(params, band):
+    with pytest.raises(budget.BudgetError, match="band"):
+        budget.supply_pole(params, band)
+    with pytest.raises(budget.BudgetError):
+        budget.build_loop(params, 20, band, 2, 9, 26)
+
+
+def test_feed_shaping_follows_band(params):
+    noise_inputs = flat_noise()
+    offsets = np.array([86e6])
+    low = budget.sources(params, noise_inputs, 0, offsets)["DAC sources"][0][0]
+    high = budget.sources(params, noise_inputs, 7, offsets)["DAC sources"][0][0]
+    assert high / low == pytest.approx((1 + (86 / 74) ** 2) / 2, rel=1e-6)
+
+
+# detector and output buffer
+
+def test_timing_lines(params):
+    codes = {ratio: budget.choose_codes(params, ratio) for ratio in budget.RATIOS}
+    quiet = flat_noise()
+    quiet["detector"] = timing(0.0)
+    quiet["output_buffer"] = timing(0.0)
+    base = budget.jitter(params, quiet, codes)
+    noisy = dict(quiet, output_buffer=timing(2e-34))
+    found = budget.jitter(params, noisy, codes)
+    # white timing noise outside the loop: 2e-34 s^2/Hz over 25 MHz less 10 kHz
+    expected = math.sqrt(2e-34 * (25e6 - 10e3)) * 1e12
+    assert found["sources_ps"]["output buffer"] == pytest.approx(expected, rel=1e-3)
+    assert found["jitter_random_ps"] == pytest.approx(math.hypot(base["jitter_random_ps"], expected), rel=1e-3)
+    assert found["detector_sigma_ps"] == pytest.approx(base["detector_sigma_ps"], rel=1e-9)
+    # the detector sits at the loop's input, so the loop passes it in band and removes it beyond
+    inside = budget.jitter(params, dict(quiet, detector=timing(2e-34)), codes)["sources_ps"]["detector"]
+    assert 0.2 * expected < inside < expected
+
+
+def test_garbled_timing_noise(params):
+    codes = {ratio: budget.choose_codes(params, ratio) for ratio in budget.RATIOS}
+    for name in budget.TIMING:
+        broken = flat_noise()
+        del broken[name]
+        with pytest.raises(budget.BudgetError, match=name):
+            budget.jitter(params, broken, codes)
+        broken = flat_noise()
+        broken[name]["timing_s2_per_hz"][3] = -1e-34
+        with pytest.raises(budget.BudgetError):
+            budget.jitter(params, broken, codes)
+        broken = flat_noise()
+        broken[name]["timing_s2_per_hz"] = broken[name]["timing_s2_per_hz"][:30]
+        with pytest.raises(budget.BudgetError):
+            budget.jitter(params, broken, codes)
 
 
 # noise benches' post-processing

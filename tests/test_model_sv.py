@@ -27,7 +27,7 @@ def small_params():
         "bbpd_hysteresis_s": 5e-13,
         "pfd_reset_s": 1.17e-10,
         "mirror_pole_hz": 1.5e8,
-        "supply_pole_hz": 1.2e8,
+        "supply_pole_hz": [1.2e8 + 1e7 * band for band in range(8)],
         "divider_delay_s": 3e-10,
     }
 
@@ -44,7 +44,8 @@ def test_parameter_text_known_file():
     assert lines[16].split()[0] == "pump_up_a" and len(lines[16].split()) == 65
     assert float(lines[16].split()[1]) == 1e-05 and float(lines[16].split()[64]) == 8.875e-05
     assert lines[18:] == ["r_ohm 12000.0", "c2_f 7.4e-13", "bbpd_offset_s 2e-12", "bbpd_hysteresis_s 5e-13",
-                          "pfd_reset_s 1.17e-10", "mirror_pole_hz 150000000.0", "supply_pole_hz 120000000.0",
+                          "pfd_reset_s 1.17e-10", "mirror_pole_hz 150000000.0",
+                          "supply_pole_hz " + " ".join(f"{120e6 + 10e6 * band!r}" for band in range(8)),
                           "divider_delay_s 3e-10", "divider_max_hz 1450000000.0", "end"]
 
 
@@ -81,6 +82,14 @@ def test_parameter_text_bad_shapes_fail():
     params = small_params()
     params["c2_f"] = "big"
     with pytest.raises(ModelError):
+        model_sv.parameter_text(params)
+
+
+@pytest.mark.parametrize("poles", [[1.2e8] * 7, 1.2e8, [1.2e8] * 7 + ["fast"], [1.2e8] * 7 + [0.0]])
+def test_parameter_text_bad_supply_poles_fail(poles):
+    params = small_params()
+    params["supply_pole_hz"] = poles
+    with pytest.raises(ModelError, match="supply_pole_hz"):
         model_sv.parameter_text(params)
 
 
@@ -229,3 +238,12 @@ def test_phase_step_decays_at_the_proportional_rate(model_folder):
     expected = 1 - gain * current * params["r_ohm"] / (20 * params["reference_hz"])
     offsets = errors[200:206] - static
     assert np.median(offsets[1:] / offsets[:-1]) == pytest.approx(expected, abs=0.03)
+
+
+@pytest.mark.parametrize("poles", ["1.2e8 " * 7, "1.2e8 " * 7 + "fast"])
+def test_model_rejects_short_or_garbled_supply_poles(model_folder, monkeypatch, poles):
+    text = model_sv.parameter_text(small_params())
+    lines = [f"supply_pole_hz {poles}" if line.startswith("supply_pole_hz") else line for line in text.splitlines()]
+    monkeypatch.setattr(model_sv, "parameter_text", lambda params: "\n".join(lines) + "\n")
+    with pytest.raises(ModelError, match="supply_pole_hz"):
+        model_sv.run(small_params(), model_folder, "short_poles", [], 10)

@@ -1,0 +1,73 @@
+output buffer noise by stage, each with its input held where its output crosses mid-supply
+.include ../spice/pll_outbuf.spice
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+
+* gate on CK
+vhold1 ck1 0 dc 0 ac 1
+x1 vdd 0 ck1 0 en out1 pll_outbuf
+cload1 out1 0 0.5p
+
+* later stages, each instance held at the input of one
+x2 vdd 0 0 0 en out2 pll_outbuf
+vhold2 x2.ng 0 dc 0 ac 1
+cload2 out2 0 0.5p
+x3 vdd 0 0 0 en out3 pll_outbuf
+vhold3 x3.n1 0 dc 0 ac 1
+cload3 out3 0 0.5p
+x4 vdd 0 0 0 en out4 pll_outbuf
+vhold4 x4.n2 0 dc 0 ac 1
+cload4 out4 0 0.5p
+
+.control
+set num_threads=1
+set filetype=ascii
+op
+let top = v(vdd)
+let half = top / 2
+set top = "$&top"
+set half = "$&half"
+destroy all
+
+* trip points
+dc vhold1 0 $top 1m
+meas dc trip when v(x1.ng)=$half fall=1
+set trip1 = "$&trip"
+destroy all
+dc vhold2 0 $top 1m
+meas dc trip when v(x2.n1)=$half fall=1
+set trip2 = "$&trip"
+destroy all
+dc vhold3 0 $top 1m
+meas dc trip when v(x3.n2)=$half fall=1
+set trip3 = "$&trip"
+destroy all
+dc vhold4 0 $top 1m
+meas dc trip when v(out4)=$half fall=1
+set trip4 = "$&trip"
+destroy all
+echo "outbuf_trip_v = $trip1 $trip2 $trip3 $trip4"
+alter vhold1 dc = $trip1
+alter vhold2 dc = $trip2
+alter vhold3 dc = $trip3
+alter vhold4 dc = $trip4
+
+* noise at each stage output
+noise v(x1.ng) vhold1 dec 10 1k 100g 1
+setplot noise1
+write noise_1.raw
+destroy all
+noise v(x2.n1) vhold2 dec 10 1k 100g 1
+setplot noise1
+write noise_2.raw
+destroy all
+noise v(x3.n2) vhold3 dec 10 1k 100g 1
+setplot noise1
+write noise_3.raw
+destroy all
+noise v(out4) vhold4 dec 10 1k 100g 1
+setplot noise1
+write noise_4.raw
+.endc
+.end
