@@ -366,6 +366,7 @@ def model_bench(corner, folder, params):
     margin = budget.phase_margin(params, chosen)
     show({"design_pm_deg": margin["design_pm_deg"], "design_crossover_mhz": margin["design_crossover_hz"] / 1e6,
           "pm_deg": margin["pm_deg"]})
+    show({f"supply_pole_b{band}_mhz": budget.supply_pole(params, band) / 1e6 for band in range(budget.BANDS)})
 
     found = noise.characterise(corner, folder / "noise", band=design["band"], code=design["preset"], pump_code=design["pump"])
     random = budget.jitter(params, found, chosen)
@@ -374,7 +375,7 @@ def model_bench(corner, folder, params):
     for name, value in random["sources_ps"].items():
         print(f"jitter_{name.replace(' ', '_').replace(',', '')}_ps = {value:.4g}")
     show({"jitter_random_ps": random["jitter_random_ps"], "detector_sigma_ps": random["detector_sigma_ps"],
-          "noise_cpu_s": found["cpu_s"]})
+          "detector_decision_sigma_ps": found["detector"]["sigma_s"] * 1e12, "noise_cpu_s": found["cpu_s"]})
 
     # a loop that does not hold lock in the model gives no wander, and so no total jitter
     try:

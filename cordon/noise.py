@@ -283,14 +283,14 @@ def buffer_noise(folder, slews, clock_hz):
     return {"frequency_hz": frequency.tolist(), "timing_s2_per_hz": total.tolist()}
 
 
-def detector_noise(folder, printed):
+def detector_noise(folder, figures):
     """Timing noise density in s^2/Hz of the bang-bang detector at the loop's input.
 
-    The input pair's noise is referred to the held input, with both inputs where the complementary
-    FB phases cross. Its white part over the window (noise bandwidth 1 / 2T) is a timing error per
-    decision against the spread's slew and folds evenly into the band up to half the reference;
-    flicker moves the threshold and counts directly."""
-    slew, window = printed["bbpd_slew_v_per_s"], printed["bbpd_window_s"]
+    The input pair's noise is referred to its held input. Its white part over the evaluation window
+    (a noise bandwidth of 1 / 2T) against the slew of FBD less FBB is a timing error per decision,
+    which folds evenly into the band up to half the reference. Flicker moves the threshold and
+    counts directly."""
+    slew, window = (figures.get(name, math.nan) for name in ("bbpd_slew_v_per_s", "bbpd_window_s"))
     if not (math.isfinite(slew) and math.isfinite(window)) or slew <= 0 or window <= 0:
         raise NoiseError("the detector bench gave no slew or window")
     frequency, flicker, white, gain = stage_spectra(Path(folder) / "noise.raw", "xnoise.xmin")

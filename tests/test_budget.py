@@ -1,6 +1,7 @@
 import copy
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -384,3 +385,66 @@ def test_operating_point(params):
     assert band == 1 and code == pytest.approx(739.27, abs=0.01)
     with pytest.raises(budget.BudgetError):
         budget.operating_point(params, 2e9)
+
+
+def trapezoid_wave(time, delay, slope, falling, vdd=1.8, period=1e-9):
+    phase = (time - delay) % period
+    level = np.where(phase < period / 2, np.clip(phase * slope, 0, vdd), np.clip(vdd - (phase - period / 2) * slope, 0, vdd))
+    return vdd - level if falling else level
+
+
+def test_buffer_slews_of_known_edges():
+    time = np.arange(0, 10e-9, 1e-12)
+    waves = {"time": time, "v(ck)": trapezoid_wave(time, 0, 2e10, False)}
+    for index, (_, node, edge, _) in enumerate(noise.BUFFER_STAGES, start=1):
+        waves[node] = trapezoid_wave(time, 50e-12 * index, (2 + index) * 1e10, edge == "fall")
+    slews = noise.buffer_slews(waves, 1.8)
+    assert np.ravel(slews) == pytest.approx([2e10, 3e10, 3e10, 4e10, 4e10, 5e10, 5e10, 6e10], rel=1e-6)
+    del waves["v(clkout)"]
+    with pytest.raises(KeyError):
+        noise.buffer_slews(waves, 1.8)
+
+
+def write_noise_raw(path, frequency, devices, gain):
+    """An ASCII rawfile with flat per-device flicker and white output densities and a flat gain."""
+    names = ["frequency", "inoise_spectrum"]
+    columns = [frequency, None]
+    total = np.zeros(len(frequency))
+    for device, (flicker, white) in devices.items():
+        names += [f"onoise.m.{device}.msky130_fd_pr__nfet_01v8.1overf", f"onoise.m.{device}.msky130_fd_pr__nfet_01v8.id"]
+        columns += [np.full(len(frequency), math.sqrt(flicker)), np.full(len(frequency), math.sqrt(white))]
+        total += flicker + white
+    names.append("onoise_spectrum")
+    columns.append(np.sqrt(total))
+    columns[1] = np.sqrt(total) / gain
+    lines = ["Title: t", "Date: d", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(frequency)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(len(frequency)):
+        lines.append(f" {point}\t{float(columns[0][point])!r}")
+        lines += [f"\t{float(column[point])!r}" for column in columns[1:]]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def test_buffer_noise_known_answer(tmp_path):
+    frequency = np.array([1e3, 1e6, 1e9, 1e11])
+    for index, stage in enumerate(noise.BUFFER_STAGES, start=1):
+        devices = {f"x{index}.{stage[3]}n": (4e-14, 1e-18), f"x{index + 1}.{stage[3]}n": (1.0, 1.0)}
+        write_noise_raw(tmp_path / f"noise_{index}.raw", frequency, devices, 10.0)
+    found = noise.buffer_noise(tmp_path, [(2e10, 4e10)] * 4, 1e9)
+    # flicker over the gain squared and the input slew, white over the sweep and the output slew, by four stages
+    per_edge = 1e-18 * (1e11 - 1e3) / 4e10 ** 2
+    assert found["timing_s2_per_hz"] == pytest.approx([4 * (4e-14 / 100 / 2e10 ** 2 + 2 * per_edge / 1e9)] * 4, rel=1e-6)
+
+
+def test_detector_noise_known_answer(tmp_path):
+    frequency = np.array([1e3, 1e6, 1e9])
+    write_noise_raw(tmp_path / "noise.raw", frequency,
+                    {"xnoise.xmin1": (0.0, 2e-15), "xnoise.xmin2": (0.0, 2e-15), "xnoise.xmnx1": (1.0, 1.0)}, 1e-2)
+    found = noise.detector_noise(tmp_path, {"bbpd_slew_v_per_s": 6e10, "bbpd_window_s": 40e-12})
+    # 4e-11 V^2/Hz at the input over 1 / 80 ps is 0.5 mV, or 8.33 fs against 60 mV/ps
+    assert found["sigma_s"] == pytest.approx(math.sqrt(4e-11 / 80e-12) / 6e10, rel=1e-6)
+    assert found["timing_s2_per_hz"][0] == pytest.approx(2 * found["sigma_s"] ** 2 / 50e6, rel=1e-6)
+    with pytest.raises(noise.NoiseError):
+        noise.detector_noise(tmp_path, {"bbpd_slew_v_per_s": 6e10})
