@@ -1,3 +1,4 @@
+import math
 import numpy as np
 import pytest
 
@@ -247,3 +248,22 @@ def test_model_rejects_short_or_garbled_supply_poles(model_folder, monkeypatch, 
     monkeypatch.setattr(model_sv, "parameter_text", lambda params: "\n".join(lines) + "\n")
     with pytest.raises(ModelError, match="supply_pole_hz"):
         model_sv.run(small_params(), model_folder, "short_poles", [], 10)
+
+
+def test_ring_lags_by_the_supply_pole_of_its_band(model_folder):
+    params = small_params()
+    params["supply_pole_hz"] = [1e9] * 8
+    params["supply_pole_hz"][5] = 2e6
+    decay = math.exp(-2 * math.pi * 2e6 / params["reference_hz"])
+    settled = {}
+    for band in (4, 5):
+        writes = [(4, 1, band), (4, 10, 300 * 65536), (4, 0, model_sv.control_word(20, manual=True)),
+                  (200, 10, 700 * 65536)]
+        trace = model_sv.run(params, model_folder, f"supply_pole_{band}", writes, 260, {"sigma_t": 0.0}).trace
+        frequency = trace["ring_mhz"][(trace["cycle"] >= 202) & (trace["cycle"] <= 210)]
+        gap = trace["ring_mhz"][trace["cycle"] == 259][0] - frequency
+        settled[band] = gap
+        if band == 5:
+            assert gap[1:] / gap[:-1] == pytest.approx([decay] * 8, rel=1e-4)
+    # the other bands' 1 GHz pole settles within a reference cycle
+    assert np.max(np.abs(settled[4])) < 1e-6
