@@ -1,7 +1,6 @@
 detector input pair noise in evaluation, with the edge and the window it is judged over
 .include ../spice/pll_bbpd.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param vx=0.9
 
 vdd vdd 0 {vdd}
 
@@ -24,10 +23,12 @@ vwinp xwin.fbd 0 dc {vdd}
 vwinn xwin.fbb 0 dc 0
 
 * input pair with the tail on and the latch outputs held at their precharge level
+* the pair is held at mid-supply, not at the crossing, where it barely conducts. the balance
+* is struck by the charge each side draws while the inputs pass through mid-supply.
 * the meter reads the difference of the two drain currents
 xnoise vdd 0 vdd 0 early_n pll_bbpd
-vfbd xnoise.fbd 0 dc {vx} ac 1
-vfbb xnoise.fbb 0 dc {vx}
+vfbd xnoise.fbd 0 dc {vdd/2} ac 1
+vfbb xnoise.fbb 0 dc {vdd/2}
 vholdp xnoise.outp 0 {vdd}
 vholdn xnoise.outn 0 {vdd}
 hmeter meter 0 poly(2) vholdp vholdn 0 1 -1
@@ -71,10 +72,6 @@ let window = t_window - t_ref
 echo "bbpd_window_s = $&window"
 destroy all
 
-* the pair is held at mid-supply, not at the crossing, where it barely conducts. the balance
-* is struck by the charge each side draws while the inputs pass through mid-supply.
-alter vfbd dc = $half
-alter vfbb dc = $half
 noise v(meter) vfbd dec 10 1k 10g 1
 setplot noise1
 write noise.raw
