@@ -1,3 +1,4 @@
+import math
 import numpy as np
 import pytest
 
@@ -27,7 +28,7 @@ def small_params():
         "bbpd_hysteresis_s": 5e-13,
         "pfd_reset_s": 1.17e-10,
         "mirror_pole_hz": 1.5e8,
-        "supply_pole_hz": 1.2e8,
+        "supply_pole_hz": [1.2e8 + 1e7 * band for band in range(8)],
         "divider_delay_s": 3e-10,
     }
 
@@ -44,7 +45,8 @@ def test_parameter_text_known_file():
     assert lines[16].split()[0] == "pump_up_a" and len(lines[16].split()) == 65
     assert float(lines[16].split()[1]) == 1e-05 and float(lines[16].split()[64]) == 8.875e-05
     assert lines[18:] == ["r_ohm 12000.0", "c2_f 7.4e-13", "bbpd_offset_s 2e-12", "bbpd_hysteresis_s 5e-13",
-                          "pfd_reset_s 1.17e-10", "mirror_pole_hz 150000000.0", "supply_pole_hz 120000000.0",
+                          "pfd_reset_s 1.17e-10", "mirror_pole_hz 150000000.0",
+                          "supply_pole_hz " + " ".join(f"{120e6 + 10e6 * band!r}" for band in range(8)),
                           "divider_delay_s 3e-10", "divider_max_hz 1450000000.0", "end"]
 
 
@@ -81,6 +83,14 @@ def test_parameter_text_bad_shapes_fail():
     params = small_params()
     params["c2_f"] = "big"
     with pytest.raises(ModelError):
+        model_sv.parameter_text(params)
+
+
+@pytest.mark.parametrize("poles", [[1.2e8] * 7, 1.2e8, [1.2e8] * 7 + ["fast"], [1.2e8] * 7 + [0.0]])
+def test_parameter_text_bad_supply_poles_fail(poles):
+    params = small_params()
+    params["supply_pole_hz"] = poles
+    with pytest.raises(ModelError, match="supply_pole_hz"):
         model_sv.parameter_text(params)
 
 
@@ -229,3 +239,31 @@ def test_phase_step_decays_at_the_proportional_rate(model_folder):
     expected = 1 - gain * current * params["r_ohm"] / (20 * params["reference_hz"])
     offsets = errors[200:206] - static
     assert np.median(offsets[1:] / offsets[:-1]) == pytest.approx(expected, abs=0.03)
+
+
+@pytest.mark.parametrize("poles", ["1.2e8 " * 7, "1.2e8 " * 7 + "fast"])
+def test_model_rejects_short_or_garbled_supply_poles(model_folder, monkeypatch, poles):
+    text = model_sv.parameter_text(small_params())
+    lines = [f"supply_pole_hz {poles}" if line.startswith("supply_pole_hz") else line for line in text.splitlines()]
+    monkeypatch.setattr(model_sv, "parameter_text", lambda params: "\n".join(lines) + "\n")
+    with pytest.raises(ModelError, match="supply_pole_hz"):
+        model_sv.run(small_params(), model_folder, "short_poles", [], 10)
+
+
+def test_ring_lags_by_the_supply_pole_of_its_band(model_folder):
+    params = small_params()
+    params["supply_pole_hz"] = [1e9] * 8
+    params["supply_pole_hz"][5] = 2e6
+    decay = math.exp(-2 * math.pi * 2e6 / params["reference_hz"])
+    settled = {}
+    for band in (4, 5):
+        writes = [(4, 1, band), (4, 10, 300 * 65536), (4, 0, model_sv.control_word(20, manual=True)),
+                  (200, 10, 700 * 65536)]
+        trace = model_sv.run(params, model_folder, f"supply_pole_{band}", writes, 260, {"sigma_t": 0.0}).trace
+        frequency = trace["ring_mhz"][(trace["cycle"] >= 202) & (trace["cycle"] <= 210)]
+        gap = trace["ring_mhz"][trace["cycle"] == 259][0] - frequency
+        settled[band] = gap
+        if band == 5:
+            assert gap[1:] / gap[:-1] == pytest.approx([decay] * 8, rel=1e-4)
+    # the other bands' 1 GHz pole settles within a reference cycle
+    assert np.max(np.abs(settled[4])) < 1e-6
