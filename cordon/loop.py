@@ -67,8 +67,20 @@ def control_levels(code, band, pump, select, enables):
     return unary + bits(code & 31, 5) + bits(band, 3) + bits(pump, 6) + bits(select, 2) + enables
 
 
-def logic_include():
-    """The logic in d_cosim, with bridges, the register's output resistance and a kit driver on each control."""
+def switching_controls(code, reach=16):
+    """Controls that can change while the integral code stays within reach LSBs of code: the binary
+    lines and the thermometer lines of the groups that the span touches."""
+    low, high = max(code - reach, 0), min(code + reach, 1023)
+    levels = [control_levels(value, 0, 0, 0, [0] * 5) for value in (low, high)]
+    unary = {name for name, first, last in zip(CONTROLS, *levels) if name in UNARY and first != last}
+    return [name for name in CONTROLS if name in LSB or name in unary]
+
+
+def logic_include(code):
+    """The logic in d_cosim, with bridges, the register's output resistance and a kit driver on each
+    control that can switch in the run."""
+    driven = switching_controls(code)
+    held = [name for name in CONTROLS if name not in driven]
     lines = ["* loop logic in co-simulation",
              "vreset_n reset_n 0 {vdd}",
              "vresume resume 0 {resume_level}",
@@ -77,16 +89,21 @@ def logic_include():
              "alogic [reset_d resume_d early_d fb_d ref_d] [" + " ".join(f"{name}_d" for name in LOGIC_OUTPUTS) + "] logic_core",
              '.model logic_core d_cosim simulation="ivlng" sim_args=["./logic.vvp"] delay=1p',
              "",
-             "* each control leaves the logic inverted, so the kit inverter ahead of the block restores it"]
-    lines += [f"ainv_{name} {name}_d {name}_n inverter" for name in CONTROLS]
+             "* A control that can switch leaves the logic inverted, so the kit inverter ahead of the block",
+             "* restores it. One that holds still through the run reaches its block through the register's",
+             "* output resistance alone, because a kit driver on each of the 52 lines adds a fifth to the",
+             "* deck's devices and took the loop past 30 minutes of CPU a corner."]
+    lines += [f"ainv_{name} {name}_d {name}_n inverter" for name in driven]
     lines += [".model inverter d_inverter rise_delay=1p fall_delay=1p",
-              "abridge_out [" + " ".join(f"{name}_n" for name in CONTROLS) + "] [" + " ".join(f"b_{name}" for name in CONTROLS) + "] bridge_out",
+              "abridge_out [" + " ".join([f"{name}_n" for name in driven] + [f"{name}_d" for name in held]) + "] [" +
+              " ".join(f"b_{name}" for name in driven + held) + "] bridge_out",
               ".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p",
               "",
-              "* output resistance of the logic's register, which also lets .ic hold the driver inputs through the operating point"]
-    lines += [f"rout_{name} b_{name} n_{name} 20k" for name in CONTROLS]
+              "* output resistance of the logic's register, which also lets .ic hold the lines through the operating point"]
+    lines += [f"rout_{name} b_{name} n_{name} 20k" for name in driven]
+    lines += [f"rout_{name} b_{name} {name} 20k" for name in held]
     lines += ["", "* control drivers"]
-    lines += [f"xd_{name} n_{name} 0 0 vddd vddd {name} sky130_fd_sc_hd__inv_1" for name in CONTROLS]
+    lines += [f"xd_{name} n_{name} 0 0 vddd vddd {name} sky130_fd_sc_hd__inv_1" for name in driven]
     lines += ["", "* the code and the flags are only recorded",
               "abridge_recorded [" + " ".join(f"{name}_d" for name in RECORDED) + "] [" + " ".join(RECORDED) + "] bridge_flag",
               ".model bridge_flag dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p"]
@@ -140,8 +157,8 @@ def logic_controls(folder, vdd, codes, accumulator, resume=True):
     """The logic in d_cosim with its preset, compiled with Icarus into the run folder.
 
     d_cosim holds its outputs at 0 through the operating point, so the inputs of
-    the control drivers are set there by .ic to the preset that the logic drives
-    from the first step.
+    the control drivers, and the lines that have none, are set there by .ic to the
+    preset that the logic drives from the first step.
     The ring gets a kick, and the PFD and the divider start from the state that
     their reset leaves, because the operating point can put them anywhere."""
     preset = {"PRESET_BAND": codes["band"], "PRESET_ACC": accumulator, "PRESET_DSM": 0, "PRESET_TRIM": codes["pump"],
@@ -152,9 +169,11 @@ def logic_controls(folder, vdd, codes, accumulator, resume=True):
     subprocess.run(command, check=True, cwd=folder, capture_output=True)
     enables = [1, 0, 1 if resume else 0, 1, 1]
     levels = control_levels(accumulator >> 8, codes["band"], codes["pump"], SELECT[RATIO], enables)
-    (Path(folder) / "logic.inc").write_text(logic_include())
+    (Path(folder) / "logic.inc").write_text(logic_include(accumulator >> 8))
+    driven = switching_controls(accumulator >> 8)
     lines = [f".param resume_level={vdd if resume else 0:g}"]
-    lines += [f".ic v(n_{name})={vdd * (1 - level):g}" for name, level in zip(CONTROLS, levels)]
+    lines += [f".ic v(n_{name})={vdd * (1 - level):g}" if name in driven else f".ic v({name})={vdd * level:g}"
+              for name, level in zip(CONTROLS, levels)]
     lines += [f".ic v({RING_KICK})=0", f".ic v(xtop.xpfd.ref_hold)={vdd:g} v(xtop.xpfd.fb_hold)={vdd:g}"]
     lines += [".ic " + " ".join(f"v(xtop.xdiv.{node})={vdd * level:g}" for node, level in DIVIDER_RESET.items())]
     return "\n".join(lines) + "\n"

@@ -32,8 +32,46 @@ def test_logic_outputs_follow_the_wrapper_ports():
     assert loop.LOGIC_OUTPUTS[33] == "u31" and loop.LOGIC_OUTPUTS[-1] == "u1"
 
 
-def test_logic_include_drives_every_control():
-    text = loop.logic_include()
+def test_switching_controls_near_a_group_boundary():
+    # 845 = 26 * 32 + 13: the span 829 to 861 crosses into group 26 only
+    assert loop.switching_controls(845) == ["u26", "b4", "b3", "b2", "b1", "b0"]
+    # 524 = 16 * 32 + 12: 508 to 540 crosses into group 16
+    assert loop.switching_controls(524) == ["u16", "b4", "b3", "b2", "b1", "b0"]
+    # 560 = 17 * 32 + 16: 544 to 576 reaches group 18 at 576
+    assert loop.switching_controls(560) == ["u18", "b4", "b3", "b2", "b1", "b0"]
+    # 560 is in group 17, whose line is high from 544 to 576, so u17 holds still
+    assert "u17" not in loop.switching_controls(560)
+    assert loop.switching_controls(8) == ["b4", "b3", "b2", "b1", "b0"]
+    assert loop.switching_controls(1020) == ["b4", "b3", "b2", "b1", "b0"]
+
+
+def test_logic_include_drives_the_switching_controls_and_ties_the_rest():
+    text = loop.logic_include(845)
+    driven = loop.switching_controls(845)
     for name in loop.CONTROLS:
-        assert f"xd_{name} n_{name} " in text
-        assert f"rout_{name} b_{name} n_{name} 20k" in text
+        if name in driven:
+            assert f"xd_{name} n_{name} 0 0 vddd vddd {name} sky130_fd_sc_hd__inv_1" in text
+            assert f"rout_{name} b_{name} n_{name} 20k" in text
+            assert f"ainv_{name} {name}_d {name}_n inverter" in text
+        else:
+            assert f"xd_{name} " not in text
+            assert f"rout_{name} b_{name} {name} 20k" in text
+            assert f"ainv_{name} " not in text
+    bridge = next(line for line in text.splitlines() if line.startswith("abridge_out"))
+    inputs, outputs = re.findall(r"\[([^\]]*)\]", bridge)
+    assert len(inputs.split()) == len(outputs.split()) == len(loop.CONTROLS)
+    for source, target in zip(inputs.split(), outputs.split()):
+        name = target[2:]
+        assert source == (f"{name}_n" if name in driven else f"{name}_d")
+
+
+def test_initial_levels_follow_the_driver_or_the_line(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop.subprocess, "run", lambda *args, **kwargs: None)
+    codes = {"band": 3, "pump": 17, "m": 2, "k": 9}
+    text = loop.logic_controls(tmp_path, 1.8, codes, 845 << 8)
+    # band 3 holds band1 high with no driver; b4 of 845 (01101 in the low bits) is low behind an inverter
+    assert ".ic v(band1)=1.8" in text and ".ic v(band2)=0" in text
+    assert ".ic v(n_b4)=1.8" in text and ".ic v(n_b0)=0" in text
+    # u26 switches and is high at 845, u27 holds low
+    assert ".ic v(n_u26)=0" in text and ".ic v(u27)=0" in text
+    assert (tmp_path / "logic.inc").exists()

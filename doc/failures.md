@@ -86,7 +86,7 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 - **Preset off by the pump's own offset.** Tuning runs with the pump off put the ring at 1.0 GHz with VPROP at VREF, but with the pump on the PFD and pump hold VPROP a few tenths of a millivolt away, so the integral path still had 2 to 4 LSBs to walk (about 35 ps of static error at first). Fix: the preset comes from runs of the loop deck closed by its proportional path alone, integral step at a thousandth of an LSB a cycle, and is interpolated to the code where the error equals the detector's offset from its own bench. The error bends with the code (-6.5 ps an LSB between codes 69 and 75 at tt, -3.9 between 63 and 69 on an earlier ring), so the interpolation uses the two codes nearest the target.
 - **Accumulator still walking at ff_cold.** With the step at the end of the first window and the run ending after the fourth (5.18 us), ff_cold stayed unlocked: the code walked 1.5 LSBs down from the preset over the run while the errors stayed within 17 ps, and the decisions were 27 to 30 early out of 32 until 4.5 us, so the balance test held the flag low. The filtered bias lines settle over microseconds once the ring runs, which the 0.6 us tuning runs do not see. Fix: the step falls on the end of the second window and the run ends after the fifth (6.46 us), which costs a quarter more time steps.
 - **Static error from ten cycles of a wandering error.** Fix: the static error and the wander are taken over every cycle from 32 cycles after the step to the end (at least 100), with the integral code's drift over that stretch printed beside them.
-- **Loop deck half as slow again with the segmented DAC.** The 31 unary cells brought 156 more devices into the DAC, and a kit inverter on each of the 52 control lines another 104, so the tt run took 1609 s of CPU for 329,280 time steps against 1081 s for 329,460 with the binary DAC (development runs beside other simulations). Driving the lines from the bridges through 20 kOhm alone cut the tt run to 1459 s and ff_cold to 1565 s (CI run of 09782c1), with tuning errors within 0.15 ps of the driven deck, but it left the DAC lines with the edges of an RC rather than of a kit output stage. Not taken: the kit drivers stay, and the deck's cost is carried in the pending list.
+- **Loop deck half as slow again with the segmented DAC.** The 31 unary cells brought 156 more devices into the DAC, and a kit inverter on each of the 52 control lines another 104, so the tt run took 1609 s of CPU for 329,280 time steps against 1081 s for 329,460 with the binary DAC (development runs beside other simulations). Driving the lines from the bridges through 20 kOhm alone cut the tt run to 1459 s and ff_cold to 1565 s (CI run of 09782c1), with tuning errors within 0.15 ps of the driven deck, but it left the DAC lines with the edges of an RC rather than of a kit output stage. That variant was not taken at first, but with a kit driver on every line the tt run took 1957 s of CPU and the walking run 1853 s in the CI run of commit d60e8ff, past the 30 minutes a corner that the plan allows. Fix: only the lines that can switch in a run keep their kit drivers, the five binary lines and the thermometer line of the group within 16 LSBs of the preset, and the lines that hold still reach their blocks through the 20 kOhm alone. A 40 ns run at tt and code 861 put the ring's period 0.13 ps from the all-driven deck's.
 - **Accumulator walking before the step.** With the earlier bias the tt run preset two LSBs high walked down at the full integral step past the preset run's code, and the preset run itself walked 1.4 LSBs. The sink-gate filter's charging current loaded the bias core (see pll_bias), so the core crept for microseconds once the ring ran. With the long core, the 30 kHz filters and FAST at start-up, the tt preset run holds within 0.4 LSB of its preset of 845.43 over 6.46 us, and the run preset two LSBs high walks down to the same code by 4.2 us and stays there.
 - **Preset extrapolated along a bending error at ss_hot.** The model's trim put the first pair of tuning runs at codes 545 and 551, about 20 LSBs above the lock, and the third run at 530 still lay four LSBs from the target. The preset of 526.18 was extrapolated along the 530-to-545 slope of -7.3 ps an LSB, where the curve flattens to -5.3, and the loop walked down to about 524.0 by 3.7 us (CI run of 09782c1). Fix: further runs near the preset until one lies within 1.5 LSB of it, at most three. At ss_hot the runs at 526 and 525 put the preset at 524.70, and the loop settles at about 524.0 by 1.5 us and stays there (loop bench at ss_hot on the working tree of this change, 6.46 us, locked, static error -1.58 ps). The remaining 0.7 LSB is the detector: in the loop it balances with FB 1.6 ps ahead, against 4.7 ps in its own bench, and the difference is 1.4 ps at tt and 0.8 ps at ff_cold. This is listed.
 
