@@ -21,33 +21,33 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator,
 
 ## Results
 
-Figures come from the CI run (`.ci/run`, the whole `signoff run signoff/pll.toml`) of commit 09782c1 in a clean clone with an empty HOME. That run's ff_cold loop and its planted faults had not finished when this table was written, so the loop rows give tt and ss_hot only. They come from the schematic with junction areas and estimated wire loads, or from the model for the rows that the specification gives to the model. No block is drawn yet, so no figure comes from an extracted layout. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high resistance and capacitance) and ff_cold (ff, 1.89 V, -40 C, low resistance and capacitance), and figures are given in that order.
+Figures come from two CI runs (`.ci/run`, the whole `signoff run signoff/pll.toml`) in clean clones with an empty HOME. The transistor loop's rows come from the run of commit 3cb4c04, and every other row from the run of commit d60e8ff, whose blocks, benches and model are the same. They come from the schematic with junction areas and estimated wire loads, or from the model for the rows that the specification gives to the model. No block is drawn yet, so no figure comes from an extracted layout. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high resistance and capacitance) and ff_cold (ff, 1.89 V, -40 C, low resistance and capacitance), and figures are given in that order.
 
 | Row of the specification | Limit | Figure at tt / ss_hot / ff_cold | From | Bench |
 | --- | --- | --- | --- | --- |
 | Lowest frequency (band 0, code 0) | at most 800 MHz | 628.7 / 672.0 / 628.0 MHz | schematic | `osc` |
 | Highest frequency (band 7, code 1023) | at least 1000 MHz | 1323.6 / 1343.6 / 1367.4 MHz | schematic | `osc` |
 | Least overlap of adjacent bands | at least 20 % of a band | 34.0 / 34.2 / 33.2 % | schematic | `osc` |
-| Phase margin after trim, worst of N, detector gain and one count of trim error | at least 50 degrees | 56.8 / 56.2 / 57.5 degrees | model | `model` |
-| Random jitter, 10 kHz to 25 MHz at 1.0 GHz | at most 12 ps rms (stretch 9) | 7.94 / 8.72 / 7.69 ps | model estimate | `model` |
+| Phase margin after trim, worst of N, detector gain and one count of trim error | at least 50 degrees | 56.7 / 56.1 / 57.4 degrees | model | `model` |
+| Random jitter, 10 kHz to 25 MHz at 1.0 GHz | at most 12 ps rms (stretch 9) | 7.95 / 8.73 / 7.70 ps | model estimate | `model` |
 | Supply-ripple jitter, 20 mV peak-to-peak at 10 MHz | at most 30 ps pk-pk (stretch 15) | 19.3 / 18.8 / 21.6 ps | schematic | `ripple` |
-| Reference spur after trim | at most -32 dBc | -47.0 / -45.7 dBc at tt and ss_hot | schematic | `loop` |
-| Static phase error of the loop, mean over the settled cycles | at most 50 ps | 6.7 / 1.3 ps (FB leads) at tt and ss_hot | schematic | `loop` |
+| Reference spur after trim | at most -32 dBc | -46.9 / -45.7 / -49.5 dBc | schematic | `loop` |
+| Static phase error of the loop, mean over the settled cycles | at most 50 ps | 6.7 / 0.9 / 15.4 ps (FB leads) | schematic | `loop` |
 | Detector offset, one sigma over 30 mismatch samples | at most 16.67 ps | 2.44 ps (mean offset -8.4 ps) | schematic | `bbpd` |
-| Static error plus three sigma of offset | at most 50 ps | 14.1 ps at tt and 8.6 ps at ss_hot | schematic | `loop` and `bbpd` |
+| Static error plus three sigma of offset | at most 50 ps | 14.1 / 8.2 / 22.7 ps | schematic | `loop` and `bbpd` |
 | Cold-start lock with band search and trim, worst of N and four start phases, one trim retry | at most 100 us | 60.3 / 61.3 / 58.9 us | model | `model` |
 | Power at 1.0 GHz | at most 14 mW | 5.19 mW at tt | schematic | `loop` |
-| Lock of the transistor loop | locked at every corner | locked / locked at tt and ss_hot, worst error of the last ten cycles -6.9 / 1.6 ps | schematic | `loop` |
-| Model against transistors after a 300 ps phase step | at most 20 % | 8.7 / 10.4 % at tt and ss_hot | model and schematic | `loop` |
+| Lock of the transistor loop | locked at every corner | locked / locked / locked, worst error of the last ten cycles -7.8 / -1.2 / -16.8 ps | schematic | `loop` |
+| Model against transistors after a 300 ps phase step | at most 20 % | 9.0 / 10.4 / 9.7 % | model and schematic | `loop` |
 | Logic bench around the model, Verilator | no failure | 0 failures of 23 cases | model | `logic` |
 | Outputs unknown after every reset path, Icarus | none | 0 | RTL | `reset` |
 | Slack and violations of the routed logic | none negative | pending, the flow is not built | | |
 
-The project's own rows add the locked wander (at most 4 ps rms, 0.80 and 0.91 ps at tt and ss_hot), the divider count at 1.1 times the ring's highest reachable frequency (0 errors at /16, /18 and /20 with 1540, 1558 and 1595 MHz in, in the div bench of the working tree), and the DAC and band bank under 30 mismatch samples (band overlap at least 29.6 %, the DAC's worst step +0.39 LSB, so every sample is monotonic). Every unmet row is in `signoff/pending` with its reason.
+The project's own rows add the locked wander (at most 4 ps rms, 0.73 / 0.84 / 0.96 ps), the divider count at 1.1 times the ring's highest reachable frequency (0 errors at /16, /18 and /20 at every corner), the DAC and band bank under 30 mismatch samples (band overlap at least 29.6 %, the DAC's worst step +0.39 LSB, so every sample is monotonic), and the band hop (at most 17 LSBs, 3.4 / 11.6 / 6.9 LSBs). The supply-ripple stretch of 15 ps is missed at every corner. Every unmet row is in `signoff/pending` with its reason.
 
-The random jitter is an estimate from ngspice's `.noise` at bias points and the ring's impulse sensitivity function, shaped by the model's loop, since ngspice's devices are silent in transient. At tt its largest lines are the proportional path (4.86 ps), the band and base sources (4.43 ps) and the bias generator (4.12 ps). The bias generator's line was 40.8 ps before its core was drawn at 16 times the area and its gate lines were filtered near 30 kHz, and the filters are bypassed by FAST at start-up and after a band change so that the bias still settles within the sequencer's 200-cycle hold (IB_CP within 5 % 1.32, 2.32 and 0.45 us after EN at tt, ss_hot and ff_cold on the schematic, from `signoff sim signoff/pll.toml bias` on the netlist of commit c1aeb43, a bench that the sign-off run does not hold to a row). The model's noiseless in-band wander (0.61 to 0.77 ps rms) is added to it in `jitter_ps` and never counted as random jitter. Attempts at the jitter limit are in the failure log.
+The random jitter is an estimate from ngspice's `.noise` at bias points and the ring's impulse sensitivity function, shaped by the model's loop, since ngspice's devices are silent in transient. At tt its largest lines are the proportional path (4.86 ps), the band and base sources (4.43 ps) and the bias generator (4.12 ps). The sense-amplifier detector (0.008 ps) and the output buffer (0.029 ps) have lines of their own, and the feed's noise reaches the ring through the virtual-supply pole of the band in use, which the characterisation measures in every band at mid-code (340 to 413 MHz at tt, 294 to 374 MHz at ss_hot and 452 to 482 MHz at ff_cold). The bias generator's line was 40.8 ps before its core was drawn at 16 times the area and its gate lines were filtered near 30 kHz, and the filters are bypassed by FAST at start-up and after a band change so that the bias still settles within the sequencer's 200-cycle hold (IB_CP within 5 % 1.32, 2.32 and 0.45 us after EN at tt, ss_hot and ff_cold on the schematic, from `signoff sim signoff/pll.toml bias` on the netlist of commit c1aeb43, a bench that the sign-off run does not hold to a row, and within 2.3 us at the four corner crossings in `doc/crossings.md`). The model's noiseless in-band wander (0.61 to 0.77 ps rms) is added to it in `jitter_ps` and never counted as random jitter. Attempts at the jitter limit are in the failure log.
 
-The loop bench takes the band, the integral gain and the pump code that the trim chose in the model at the corner, presets the integral code from runs of the loop deck closed by its proportional path alone, and runs the whole transistor loop from resume with a 0.5 ns phase error. At tt the loop holds within half an LSB of its preset (845.43) through the run, while at ss_hot it walks from its preset of 526.18 to about 524.0 by 3.7 us and stays there, which is listed. A 300 ps reference step falls on the end of the second 64-cycle lock window, and the run ends after the fifth, at 6.46 us. Locked means that each of the last ten REF edges has its FB edge within 100 ps, that the output's mean period over them is within 0.1 % of 1 ns, and that the logic's lock flag is set at the end of the run. The static error, the wander and the spur are taken over every cycle from 32 cycles after the step to the end. At tt a second run starts two LSBs above the preset and walks down to the main run's code by 4.2 us, where it stays.
+The loop bench takes the band, the integral gain and the pump code that the trim chose in the model at the corner, presets the integral code from runs of the loop deck closed by its proportional path alone, and runs the whole transistor loop from resume with a 0.5 ns phase error. The tuning runs continue near the preset until one lies within 1.5 LSB of it. At tt the loop holds within 0.4 LSB of its preset (845.44) through the run, while at ss_hot and ff_cold it settles about 0.8 LSB below its presets of 524.78 and 697.78 within 2 us and stays there, which is listed. A 300 ps reference step falls on the end of the second 64-cycle lock window, and the run ends after the fifth, at 6.46 us. Locked means that each of the last ten REF edges has its FB edge within 100 ps, that the output's mean period over them is within 0.1 % of 1 ns, and that the logic's lock flag is set at the end of the run. The static error, the wander and the spur are taken over every cycle from 32 cycles after the step to the end. At tt a second run starts two LSBs above the preset and walks down to the main run's code, where it is judged locked (static error -7.2 ps, code drift -0.16 LSB over the settled cycles).
 
 The plots below are drawn by `scripts/plot_lock.py` and `scripts/plot_noise.py` (`make plots`) from the tt loop and model runs of the sign-off run of commit f94c628, before the bias, DAC and divider changes, and are not redrawn yet.
 
@@ -57,7 +57,7 @@ The plots below are drawn by `scripts/plot_lock.py` and `scripts/plot_noise.py` 
 
 ## Cost of a simulation
 
-The loop deck has 484 transistors in its blocks, and the kit's model gives each a body-resistance network and drain and source resistances. The segmented DAC brought 156 of them, so the control lines reach the blocks through the register's output resistance without kit drivers. Without device bypass, which the loop deck keeps off because it disturbed the locked timing, the 6.46 us run took 328,930 time steps and 1459 s of CPU at tt and 328,005 steps and 1352 s at ss_hot in the CI run named above, and the walking run at tt took 1439 s beside the main run. The ff_cold run had passed 1430 s of CPU and was still running when this was written, so whether every corner stays under the 30 minutes that the specification allows is not shown yet. The whole sign-off takes over 300 CPU-minutes, which fits 8 cores but not the 200 CPU-minutes that a two-core machine allows, and this is listed.
+The loop deck has 484 transistors in its blocks, and the kit's model gives each a body-resistance network and drain and source resistances. The logic drives the 52 control lines through bridges and a 20 kOhm register output resistance. The five binary DAC lines and the thermometer line of the group within 16 LSBs of the preset, the lines that can switch in a run, go through kit inverters as in the product, and the lines that hold still reach their blocks through the resistance alone, because a kit driver on every line took the loop past 30 minutes a corner (1957, 1813 and 2227 s of CPU at tt, ss_hot and ff_cold in the CI run of commit d60e8ff). Without device bypass, which the loop deck keeps off because it disturbed the locked timing, the 6.46 us run took 329,379 time steps and 1439 s of CPU at tt, 328,042 steps and 1272 s at ss_hot and 336,222 steps and 1548 s at ff_cold in the CI run of commit 3cb4c04, and the walking run at tt took 1423 s beside the main run. Every corner therefore stays under the 30 minutes that the specification allows, and the two-run form is not built. The CI run of commit d60e8ff took 121 minutes on 8 cores and 530 CPU-minutes, its last 50 minutes beside the run of commit 3cb4c04 and beside two layout runs, and the quiet CI run of commit 09782c1 took 78 minutes and 435 CPU-minutes. That fits 8 cores but not the 200 CPU-minutes that a two-core machine allows, and this is listed.
 
 ## Blocks
 
