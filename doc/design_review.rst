@@ -97,7 +97,7 @@ A review of the first closed loop, with short simulations at tt, added findings 
    * - 15
      - The lock flag had no room after the phase step. The step at 3.5 us fell inside the third 64-cycle window and the fourth ended at 5.13 us, so the flag at 6 us depended on the step's window.
      - serious
-     - The window ends are found from a short Icarus run of the same logic image. The step falls on the end of the second window and the run ends after the fifth, so two whole windows follow the step's window. The preset comes from proportional-only runs, continued until one lies within 1.5 LSB of it. The loop still settles up to 0.7 LSB from it at ss_hot, where the detector balances 3.1 ps away from its own bench's offset (listed).
+     - The window ends are found from a short Icarus run of the same logic image. The step falls on the end of the second window and the run ends after the fifth, so two whole windows follow the step's window. The preset comes from proportional-only runs, continued until one lies within 1.5 LSB of it. The loop still settles about 0.8 LSB from it at ss_hot and ff_cold, where the detector balances up to 3.1 ps away from its own bench's offset (listed).
      - The ``loop`` bench's ``lock`` row at every corner.
    * - 16
      - The loop's measurement passed a loop whose feedback stops, because REF edges without an FB edge were dropped before the last ten cycles were taken.
