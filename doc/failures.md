@@ -112,7 +112,7 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 - **Drift of +6.2 % after a retried calibration clamps the code (listed miss).** Calibrated at -40 C and 1.71 V for 1.0 GHz, the search keeps band 3, the trim retries in band 4 and presets code 334. The ring then runs 6.2 % faster hot at 1.89 V, which needs about 530 LSBs, so the code reaches 0, loss of lock is raised and the loop calibrates again (bench `logic`, N = 20, model). This is the review's case 10.
 - **Pump out of range at 41 kHz an LSB (listed miss).** At the low end of the ring's gain spread the pump that holds the zero at a ninth of crossover is 79 units at N = 16 and 89 at N = 20, against 71 at code 63, so no code comes within 10 % of it (bench `logic`, model).
 - **Pump codes 20 % low at every gain (listed miss).** The trim's pump scale takes a pump unit of 1.5532 uA, while the pump bench gives 1.2426 uA a unit, so every pump code comes out 1.25 times too small (at tt, N = 20: code 17, 25.4 units, against 31.7). The fix is the scale in the trim arithmetic (bench `logic`, model).
-- **Model bench timed out at ff_cold.** With its noise runs for the detector and the output buffer the bench took 22 minutes at ff_cold in the CI run of commit d60e8ff, and in the run of commit 3cb4c04, which shared the machine with the end of that run and with two layout runs, it passed its 30-minute time-out, so phase_margin, jitter and lock_time had no ff_cold value there. Fix: a 60-minute time-out, as the loop bench has its own.
+- **Model bench timed out at ff_cold.** With its noise runs for the detector and the output buffer the bench took 22 minutes at ff_cold in the CI run of commit d60e8ff, and in the run of commit 3cb4c04, which shared the machine with the end of that run and with two layout runs, it passed its 30-minute time-out, so phase_margin, jitter and lock_time had no ff_cold value there, and the planted fault that phase_margin judges could not be judged. Fix: a 60-minute time-out, as the loop bench has its own.
 
 ## Supply rejection
 
