@@ -227,7 +227,7 @@ def tune(corner, folder, codes, seed, target_error):
     There the integral path has nothing left to do, so the run starts in lock.
     Two codes a few LSBs apart give the error's slope, and the preset is
     interpolated between them. The error bends with the code, so runs nearer the
-    preset follow until one lies within an LSB of it."""
+    preset follow until one lies within TUNE_CLOSE LSBs of it."""
     cost = [0.0]
     code = int(min(max(round(codes["preset"]), 0), 1023 - TUNE_SPAN))
     first, cpu = first_feedback(corner, folder, codes, code, seed)

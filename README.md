@@ -78,7 +78,7 @@ The loop deck has 484 transistors in its blocks, and the kit's model gives each 
 
 The logic `pll_logic` is synthesisable SystemVerilog for sky130_fd_sc_hd, clocked by the reference. Registers are written on the rising edge of REF, while the sequencer, the accumulator, the decision and the FB count work on its falling edge. After reset the sequencer holds the bias for 200 cycles, searches the band (three binary trials of 8 settling and 128 counting cycles at code 512), trims the gain (512-cycle counts at codes 32 and 991, then the integral gain, the pump code that holds Kp^2/Ki at 9 N fref, and the preset, with one retry a band over when the preset falls outside codes 96 to 927), acquires at eight times the integral gain until four reversals, each within 32 cycles of the last, and then tracks. The accumulator carries 10 code bits and 12 fraction bits, with a first-order delta-sigma on the fraction, and both clamp at codes 0 and 1023. The code moves by at most one LSB a cycle, because under drift the modulator's carry can fall on the cycle in which the integer part steps. The DAC lines are decoded from the next code ahead of their register, so they change on the same edge as the code.
 
-In tracking, a code of 32 or less steps the band down and a code of 991 or more steps it up, and the accumulator moves the other way by the band step on the same edge. The band step is taken as 695 codes, close to the band bank's 100 uA over the DAC's LSB. The hop bench (`hop`) holds IIN at 0.95, 1.05 and 1.15 V and compares the feed's current on both sides of every hop, and gives a band unit of 691.6 to 692.3 LSBs at tt, 683.4 to 685.6 at ss_hot and 701.3 to 701.9 at ff_cold on the schematic, because the band cells and the DAC's sources are mirrored from different branches of the bias in different geometries. A hop therefore leaves at most 11.6 LSBs (about 1.4 MHz at ss_hot) for the integral path to take up. The step is not counted during calibration, because one count in a 512-cycle window is 17 codes at N = 20, and an error of that size puts FB about 170 ps off REF after a hop. No hop is made below band 0 or above band 7, where the code clamps.
+In tracking, a code of 32 or less steps the band down and a code of 991 or more steps it up, and the accumulator moves the other way by the band step on the same edge. The band step is taken as 695 codes, close to the band bank's 100 uA over the DAC's LSB. The hop bench (`hop`) holds IIN at 0.95, 1.05 and 1.15 V and compares the feed's current on both sides of every hop, and gives a band unit of 691.6 to 692.3 LSBs at tt, 683.4 to 685.6 at ss_hot and 701.3 to 701.9 at ff_cold on the schematic (CI run of commit d60e8ff), because the band cells and the DAC's sources are mirrored from different branches of the bias in different geometries. A hop therefore leaves at most 11.6 LSBs (about 1.4 MHz at ss_hot) for the integral path to take up. The step is not counted during calibration, because one count in a 512-cycle window is 17 codes at N = 20, and an error of that size puts FB about 170 ps off REF after a hop. No hop is made below band 0 or above band 7, where the code clamps.
 
 The bias bypass `bias_fast` is asserted from reset through the first 190 cycles of the bias hold, and through the 9 settling cycles of every band trial, of the first trim count at each band and of every hop. It is low in acquisition, in tracking outside a hop, in manual and after resume.
 
