@@ -13,6 +13,8 @@ BENCHES = ["osc", "char_ring", "char_pump", "vi", "dac", "pfd", "bbpd"]
 PRINTED = re.compile(r"(?m)^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 VPROP_STEP = 0.03
 TRIM_CODES = 64
+# against a hung run, a few times each bench's measured CPU seconds
+CPU_S = {"osc": 1200, "char_ring": 1200, "char_pump": 1200, "vi": 1200, "dac": 1200, "pfd": 1200, "bbpd": 1200}
 
 
 def printed(text):
@@ -20,11 +22,11 @@ def printed(text):
     return {name: float(value) for name, value in PRINTED.findall(text)}
 
 
-def run_bench(corner, folder, name, minutes=20):
+def run_bench(corner, folder, name):
     run_folder = Path(folder) / "blocks" / name
     run_folder.mkdir(parents=True, exist_ok=True)
     deck = spice.compose(corner, spice.ROOT / "bench" / f"{name}.sp", run_folder)
-    text, cpu, _, _ = spice.run(deck, run_folder, minutes=minutes)
+    text, cpu, _, _ = spice.run(deck, run_folder, cpu_seconds=CPU_S[name])
     return printed(text), cpu
 
 

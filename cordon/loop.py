@@ -29,7 +29,8 @@ REF_DRIVER_DELAY = 70e-12
 PHASE_STEP = 300e-12
 SETTLE_AFTER_STEP = 32
 WALK_OFFSET_LSB = 2.0
-LOOP_MINUTES = 60
+LOOP_CPU_S = 5400
+TUNE_CPU_S = 900
 TUNE_STOP = 600e-9
 TUNE_FROM = 500e-9
 TUNE_SPAN = 6
@@ -144,7 +145,7 @@ def bias_nodeset(corner, folder):
     run_folder.mkdir(exist_ok=True)
     (run_folder / "bias_op.sp").write_text(BIAS_DECK)
     deck = spice.compose(corner, run_folder / "bias_op.sp", run_folder)
-    text, _, _, _ = spice.run(deck, run_folder, minutes=2)
+    text, _, _, _ = spice.run(deck, run_folder, cpu_seconds=120)
     found = dict(re.findall(r"(?m)^\s*(?:v\()?([\w.]+?)\)?\s*=\s*(-?[\d.]+e[-+]\d+)\s*$", text))
     wanted = {name: value for name, value in found.items()
               if name.startswith("xbias.") or name in ("vbp", "vbpc", "vbn", "vbnc", "vref")}
@@ -186,7 +187,7 @@ def first_feedback(corner, folder, codes, code, seed):
     (run_folder / "controls.inc").write_text(logic_controls(run_folder, corner.vdd, codes, code << 8, resume=False) + seed)
     (run_folder / "reference.inc").write_text("vref_source ref_source 0 0\n")
     deck = spice.compose(corner, DECK, run_folder, f".param tstop={FIRST_EDGE_STOP:g}")
-    _, cpu, _, _ = spice.run(deck, run_folder, minutes=5)
+    _, cpu, _, _ = spice.run(deck, run_folder, cpu_seconds=300)
     waves = spice.read_waves(run_folder / "waves.txt")
     feedback = measure.crossings(waves["time"], waves["v(fb)"], corner.vdd / 2)
     # a lone FB edge before the first REF edge would hold DN on, so REF leads the first usable one
@@ -208,7 +209,7 @@ def proportional_run(corner, folder, codes, code, seed, first):
     (run_folder / "reference.inc").write_text(reference_source(corner.vdd, edges, TUNE_STOP))
     (run_folder / "controls.inc").write_text(logic_controls(run_folder, corner.vdd, held, code << 8) + seed)
     deck = spice.compose(corner, DECK, run_folder, f".param tstop={TUNE_STOP:g}")
-    _, cpu, points, _ = spice.run(deck, run_folder, minutes=15)
+    _, cpu, points, _ = spice.run(deck, run_folder, cpu_seconds=TUNE_CPU_S)
     waves = spice.read_waves(run_folder / "waves.txt")
     reference = measure.crossings(waves["time"], waves["v(ref)"], corner.vdd / 2)
     feedback = measure.crossings(waves["time"], waves["v(fb)"], corner.vdd / 2)
@@ -365,7 +366,7 @@ def run_loop(corner, folder, name, codes, accumulator, edges, stop, seed):
     (run_folder / "reference.inc").write_text(reference_source(corner.vdd, edges, stop))
     (run_folder / "controls.inc").write_text(logic_controls(run_folder, corner.vdd, codes, accumulator) + seed)
     deck = spice.compose(corner, DECK, run_folder, f".param tstop={stop:g}")
-    _, cpu, points, _ = spice.run(deck, run_folder, minutes=LOOP_MINUTES)
+    _, cpu, points, _ = spice.run(deck, run_folder, cpu_seconds=LOOP_CPU_S)
     return spice.read_waves(run_folder / "waves.txt"), cpu, points
 
 
@@ -480,6 +481,6 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, measure.MeasureError, model_sv.ModelError, budget.BudgetError, noise.NoiseError,
-            subprocess.CalledProcessError, subprocess.TimeoutExpired) as error:
+            subprocess.CalledProcessError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from cordon import spice
+
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model"
 RTL = ROOT / "rtl"
@@ -32,6 +34,9 @@ FAILED = 5
 # the dividers' rating when a file gives none (1.1 times the fastest ring)
 DIVIDER_MAX_HZ = 1.45e9
 SIGMA_T = 3e-12
+# a run takes seconds to a few minutes of CPU; the limit only stops a hung one
+RUN_CPU_S = 1200
+BUILD_CPU_S = 1800
 MAX_POINTS = 16
 FIRST_WRITE = 4
 
@@ -140,7 +145,7 @@ def build(folder, rtl=None):
                    "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY",
                    "--top-module", "model_top", "-Mdir", str(folder / "obj"), "-o", BINARY]
         command += [str(path) for path in sources]
-        done = subprocess.run(command, capture_output=True, text=True)
+        done = subprocess.run(command, capture_output=True, text=True, preexec_fn=spice.cpu_limit(BUILD_CPU_S))
         (folder / "build.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0 or not binary.exists():
             tail = "\n".join((done.stdout + done.stderr).splitlines()[-20:])
@@ -243,11 +248,10 @@ def run(params, folder, name, writes, cycles, options=None, rtl=None):
                  f"+trace={trace}", f"+cycles={int(cycles)}"]
     for key, value in (options or {}).items():
         arguments.append(f"+{key}={value}")
-    # the run is bounded by its cycle count; the time-out only catches a hung process
-    try:
-        done = subprocess.run(arguments, capture_output=True, text=True, timeout=600)
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"model run {name} hung") from None
+    # the run is bounded by its cycle count, and by CPU seconds against a hang
+    done = subprocess.run(arguments, capture_output=True, text=True, preexec_fn=spice.cpu_limit(RUN_CPU_S))
+    if spice.past_cpu_limit(done.returncode):
+        raise ModelError(f"model run {name} ran past its limit of {RUN_CPU_S} CPU seconds")
     log = done.stdout + done.stderr
     (work / "run.log").write_text(log)
     if done.returncode != 0:

@@ -27,6 +27,8 @@ STAGES = 3
 WHITE_AT = 1e6
 FLICKER_SPAN = (1e3, 1e5)
 SIMULATIONS = 2
+# a hung run is stopped at a few times the longest measured run
+CPU_S = 1200
 
 STAGE = r"x[rlko][np]\d$"
 FEED_GROUPS = {
@@ -307,7 +309,7 @@ def integrate_trapezoid(values, frequency):
 
 def _run(corner, deck, folder, extra):
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run(spice.compose(corner, deck, folder, extra), folder, minutes=20)
+    spice.run(spice.compose(corner, deck, folder, extra), folder, cpu_seconds=CPU_S)
 
 
 def _noise_vectors(folder):

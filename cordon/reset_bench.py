@@ -10,6 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from cordon import spice
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tests" / "logic" / "pll_reset_tb.sv"
 WRAPPER = "pll_logic_cosim.sv"
@@ -52,10 +54,12 @@ def run(folder):
     image = folder / "pll_reset_tb.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-s", "pll_reset_tb", "-o", str(image),
                             *map(str, sources()), str(BENCH)],
-                           capture_output=True, text=True, timeout=120)
+                           capture_output=True, text=True, preexec_fn=spice.cpu_limit(120))
     if build.returncode != 0:
         raise ResetBenchError("Icarus build failed:\n" + build.stdout + build.stderr)
-    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
+    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, preexec_fn=spice.cpu_limit(300))
+    if spice.past_cpu_limit(done.returncode):
+        raise ResetBenchError("the reset bench ran past its limit of 300 CPU seconds")
     (folder / "pll_reset_tb.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise ResetBenchError("the reset bench stopped with an error:\n" + done.stdout + done.stderr)
@@ -73,6 +77,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ResetBenchError, subprocess.TimeoutExpired, OSError) as error:
+    except (ResetBenchError, OSError) as error:
         print(f"reset: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,8 +2,9 @@
 
 import os
 import re
+import resource
+import signal
 import subprocess
-import threading
 import time
 from pathlib import Path
 
@@ -58,26 +59,41 @@ def compose(corner, deck, folder, extra=""):
     return path
 
 
-def run(deck, folder, minutes=40):
-    """Run a deck in batch mode. Returns (log, CPU seconds of this run alone, accepted time points, wall seconds)."""
+def cpu_limit(seconds):
+    """A preexec function that bounds a child's CPU time, so a hung run ends whatever the machine's load."""
+    seconds = int(seconds)
+    if seconds <= 0:
+        raise ValueError("a CPU limit must be positive")
+
+    def apply():
+        resource.setrlimit(resource.RLIMIT_CPU, (seconds, seconds + 10))
+
+    return apply
+
+
+def past_cpu_limit(returncode):
+    """True when a child ended on its CPU limit (SIGXCPU at the soft limit, SIGKILL at the hard one)."""
+    return returncode in (-signal.SIGXCPU, -signal.SIGKILL)
+
+
+def run(deck, folder, cpu_seconds):
+    """Run a deck in batch mode, bounded by its simulated time and, against a hang, by CPU seconds.
+
+    Returns (log, CPU seconds of this run alone, accepted time points, wall seconds)."""
     started = time.monotonic()
     log = Path(folder) / (Path(deck).stem + ".log")
     notes = log.with_suffix(".err")
     # ngspice's notes go to their own file, since they can land inside a printed line
     with open(log, "w") as out, open(notes, "w") as err:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=err,
-                                   stdin=subprocess.DEVNULL)
-        timer = threading.Timer(minutes * 60, process.kill)
-        timer.start()
+                                   stdin=subprocess.DEVNULL, preexec_fn=cpu_limit(cpu_seconds))
         # wait4 gives the run's own resource use, since other runs of the same script may end meanwhile
         _, status, usage = os.wait4(process.pid, 0)
-        timed_out = not timer.is_alive()
-        timer.cancel()
         process.returncode = os.waitstatus_to_exitcode(status)
-    if timed_out:
-        raise subprocess.TimeoutExpired(["ngspice", str(deck)], minutes * 60)
-    text = log.read_text(errors="replace") + "\n" + notes.read_text(errors="replace")
     cpu = usage.ru_utime + usage.ru_stime
+    if past_cpu_limit(process.returncode):
+        raise SimulationError(f"ngspice ran past its limit of {int(cpu_seconds)} CPU seconds on {Path(deck).name}; see {log}")
+    text = log.read_text(errors="replace") + "\n" + notes.read_text(errors="replace")
     if process.returncode != 0 or ERROR.search(text):
         found = ERROR.search(text)
         raise SimulationError(f"ngspice failed on {Path(deck).name} (exit {process.returncode}): "
