@@ -9,25 +9,22 @@ ring at mid-code: its gain from the proportional input, the divider's delay and 
 .include ../spice/pll_outbuf.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param b0=0 b1=0 b2=0 dv=0
-.param c9=1 c8=0 c7=0 c6=0 c5=0 c4=0 c3=0 c2=0 c1=0 c0=0
-
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 xbias vdd 0 en 0 ibcp ibdac ibvi vbp vbpc vbn vbnc vref pll_bias
 xdcp ibcp ibcp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the pump's input diode
 
 * integral code through kit drivers
-vn9 n9 0 {vdd*(1-c9)}
-vn8 n8 0 {vdd*(1-c8)}
-vn7 n7 0 {vdd*(1-c7)}
-vn6 n6 0 {vdd*(1-c6)}
-vn5 n5 0 {vdd*(1-c5)}
-vn4 n4 0 {vdd*(1-c4)}
-vn3 n3 0 {vdd*(1-c3)}
-vn2 n2 0 {vdd*(1-c2)}
-vn1 n1 0 {vdd*(1-c1)}
-vn0 n0 0 {vdd*(1-c0)}
+vn9 n9 0 0
+vn8 n8 0 {vdd}
+vn7 n7 0 {vdd}
+vn6 n6 0 {vdd}
+vn5 n5 0 {vdd}
+vn4 n4 0 {vdd}
+vn3 n3 0 {vdd}
+vn2 n2 0 {vdd}
+vn1 n1 0 {vdd}
+vn0 n0 0 {vdd}
 xd9 n9 0 0 vdd vdd code9 sky130_fd_sc_hd__inv_1
 xd8 n8 0 0 vdd vdd code8 sky130_fd_sc_hd__inv_1
 xd7 n7 0 0 vdd vdd code7 sky130_fd_sc_hd__inv_1
@@ -45,13 +42,13 @@ xdac vdd 0 u31 u30 u29 u28 u27 u26 u25 u24 u23 u22 u21 u20 u19 u18 u17 u16 u15 u
 + b4 b3 b2 b1 b0 ibdac vbpc iin pll_dac
 
 * proportional input, dv above VREF
-vprop vprop vref {dv}
+vprop vprop vref 0
 xvi vdd 0 vprop vref ibvi vbpc iin pll_vi
 
 * band code
-vnb0 nb0 0 {vdd*(1-b0)}
-vnb1 nb1 0 {vdd*(1-b1)}
-vnb2 nb2 0 {vdd*(1-b2)}
+vnb0 nb0 0 {vdd}
+vnb1 nb1 0 {vdd}
+vnb2 nb2 0 {vdd}
 xdb0 nb0 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_1
 xdb1 nb1 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_1
 xdb2 nb2 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_1
@@ -74,16 +71,18 @@ cwck2 ck2 0 4f
 
 .control
 set num_threads=1
+let supply = @vdd[dc]
+
+* the lines are set by alter, since alterparam needs a reset that reloads the kit for each run
 
 * supply impedance of the feed in each band at mid-code, ring at its operating point
 foreach band 0 1 2 3 4 5 6 7
   let rest = $band
   foreach k 0 1 2
-    let bit = rest - 2 * floor(rest / 2)
+    let level = supply * (1 - (rest - 2 * floor(rest / 2)))
+    alter vnb{$k} dc = $&level
     let rest = floor(rest / 2)
-    alterparam b{$k} = $&bit
   end
-  reset
   ac dec 20 1e5 1e11
   let zfeed = mag(v(iin))
   let zlow = zfeed[0]
@@ -94,30 +93,24 @@ foreach band 0 1 2 3 4 5 6 7
 end
 
 * band 4 at mid-code, and its gain from VPROP
-alterparam b0 = 0
-alterparam b1 = 0
-alterparam b2 = 1
-let rest = 512
-foreach k 0 1 2 3 4 5 6 7 8 9
-  let bit = rest - 2 * floor(rest / 2)
-  let rest = floor(rest / 2)
-  alterparam c{$k} = $&bit
-end
+* the ring settles within 10 ns of its start, so 30 periods after that give its frequency
+alter vnb0 dc = $&supply
+alter vnb1 dc = $&supply
+alter vnb2 dc = 0
 foreach step 0 1 2
   if $step = 1
-    alterparam dv = 0.03
+    alter vprop dc = 0.03
   end
   if $step = 2
-    alterparam dv = -0.03
+    alter vprop dc = -0.03
   end
-  reset
-  tran 20p 75n
-  meas tran tstart when v(ck)=0.9 rise=1 td=30n
-  meas tran tstop when v(ck)=0.9 rise=31 td=30n
+  tran 20p 45n
+  meas tran tstart when v(ck)=0.9 rise=1 td=10n
+  meas tran tstop when v(ck)=0.9 rise=31 td=10n
   let fhz = 30 / (tstop - tstart)
   echo "f_dv{$step}_hz = $&fhz"
   if $step = 0
-    meas tran tfb when v(fb)=0.9 rise=1 td=30n
+    meas tran tfb when v(fb)=0.9 rise=1 td=10n
     meas tran tck when v(ck)=0.9 rise=1 td=$&tfb
     let divider_delay_s = tfb - (tck - (tstop - tstart) / 30)
     print divider_delay_s

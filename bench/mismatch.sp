@@ -83,7 +83,7 @@ let vt = v_supply/2
 set vt = "$&vt"
 
 * free-running points of the ring over the whole range, band and code
-* 15 periods from 25 ns fit in the run down to 340 MHz, which mismatch can reach at band 0
+* the ring settles within 10 ns of its start, and 8 periods from there fit in the run down to 310 MHz
 compose point_band values 0 2 4 7
 compose point_code values 0 0 512 1023
 let point_f = vector(4)*0
@@ -94,11 +94,11 @@ while p lt 4
   alter vband dc = $&level
   let level = point_code[p] + 0.25
   alter vcode dc = $&level
-  tran 20p 70n
-  meas tran tstart when v(ck)=$vt rise=1 td=25n
-  meas tran tstop when v(ck)=$vt rise=16 td=25n
-  meas tran iin_avg avg v(iin) from=25n to=70n
-  let f_run = 15/(tstop - tstart)/1e6
+  tran 20p 36n
+  meas tran tstart when v(ck)=$vt rise=1 td=10n
+  meas tran tstop when v(ck)=$vt rise=9 td=10n
+  meas tran iin_avg avg v(iin) from=10n to=36n
+  let f_run = 8/(tstop - tstart)/1e6
   set f_run = "$&f_run"
   set iin_run = "$&iin_avg"
   setplot const

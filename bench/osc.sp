@@ -9,8 +9,6 @@ oscillator range over bands and integral codes
 .include ../spice/pll_outbuf.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param band=0 code=0
-.param bit0={band-2*floor(band/2)} bit1={floor(band/2)-2*floor(band/4)} bit2={floor(band/4)}
 
 vdd vdd 0 {vdd}
 vsense vdd vddring 0
@@ -19,7 +17,7 @@ xbias vdd 0 en 0 ibcp ibdac ibvi vbp vbpc vbn vbnc vref pll_bias
 xdcp ibcp ibcp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the pump's input diode
 
 * integral code, all bits at 0 or all at 1, through kit drivers
-vcode ncode 0 {vdd*(1-code)}
+vcode ncode 0 {vdd}
 xd9 ncode 0 0 vdd vdd c9 sky130_fd_sc_hd__inv_1
 xd8 ncode 0 0 vdd vdd c8 sky130_fd_sc_hd__inv_1
 xd7 ncode 0 0 vdd vdd c7 sky130_fd_sc_hd__inv_1
@@ -40,9 +38,9 @@ xdac vdd 0 u31 u30 u29 u28 u27 u26 u25 u24 u23 u22 u21 u20 u19 u18 u17 u16 u15 u
 xvi vdd 0 vref vref ibvi vbpc iin pll_vi
 
 * band code
-vb0 nb0 0 {vdd*(1-bit0)}
-vb1 nb1 0 {vdd*(1-bit1)}
-vb2 nb2 0 {vdd*(1-bit2)}
+vb0 nb0 0 {vdd}
+vb1 nb1 0 {vdd}
+vb2 nb2 0 {vdd}
 xdb0 nb0 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_1
 xdb1 nb1 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_1
 xdb2 nb2 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_1
@@ -66,21 +64,29 @@ cwck2 ck2 0 4f
 set num_threads=1
 set flo = ( )
 set fhi = ( )
+let supply = @vdd[dc]
 
 * band sweep at both ends of the integral code
+* the lines are set by alter, since alterparam needs a reset that reloads the kit for each run,
+* and the ring settles within 10 ns of its start, so ten periods after that give its frequency
 foreach k 0 1
-  alterparam code=$k
+  let level = supply * (1 - $k)
+  alter vcode dc = $&level
   if $k = 0
     set tag = lo
   else
     set tag = hi
   end
   foreach b 0 1 2 3 4 5 6 7
-    alterparam band=$b
-    reset
-    tran 20p 70n
-    meas tran tstart when v(ck)=0.9 rise=1 td=30n
-    meas tran tstop when v(ck)=0.9 rise=11 td=30n
+    let rest = $b
+    foreach bit 0 1 2
+      let level = supply * (1 - (rest - 2 * floor(rest / 2)))
+      alter vb{$bit} dc = $&level
+      let rest = floor(rest / 2)
+    end
+    tran 20p 32n
+    meas tran tstart when v(ck)=0.9 rise=1 td=10n
+    meas tran tstop when v(ck)=0.9 rise=11 td=10n
     let fmhz = 10/(tstop-tstart)/1e6
     echo "f_b{$b}_{$tag}_mhz = $&fmhz"
     if $k = 0
@@ -92,9 +98,9 @@ foreach k 0 1
 end
 
 * top point, band 7 and code 1023
-meas tran viinmax avg v(iin) from=30n to=70n
-meas tran vnbase avg v(xring.nbase) from=30n to=70n
-meas tran vsupply avg v(vdd) from=30n to=70n
+meas tran viinmax avg v(iin) from=10n to=32n
+meas tran vnbase avg v(xring.nbase) from=10n to=32n
+meas tran vsupply avg v(vdd) from=10n to=32n
 let vsrc = vsupply - vnbase
 let vcas = vnbase - viinmax
 echo "v_iin_max = $&viinmax"

@@ -9,26 +9,24 @@ free-running ring at 1.0 GHz with 20 mV peak-to-peak at 10 MHz on VDD
 .include ../spice/pll_outbuf.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param band=4 code=512 ripple=0
-.param bit0={band-2*floor(band/2)} bit1={floor(band/2)-2*floor(band/4)} bit2={floor(band/4)}
 
 * supply, a sine of 10 mV peak on the dc level
-vdd vdd 0 dc {vdd} sin({vdd} {ripple} 10meg 0 0 0)
+vdd vdd 0 dc {vdd} sin({vdd} 0 10meg 0 0 0)
 ven en 0 {vdd}
 xbias vdd 0 en 0 ibcp ibdac ibvi vbp vbpc vbn vbnc vref pll_bias
 xdcp ibcp ibcp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the pump's input diode
 
 * integral code through kit drivers
-vc9 nc9 0 {vdd*(1-floor(code/512)+2*floor(code/1024))}
-vc8 nc8 0 {vdd*(1-floor(code/256)+2*floor(code/512))}
-vc7 nc7 0 {vdd*(1-floor(code/128)+2*floor(code/256))}
-vc6 nc6 0 {vdd*(1-floor(code/64)+2*floor(code/128))}
-vc5 nc5 0 {vdd*(1-floor(code/32)+2*floor(code/64))}
-vc4 nc4 0 {vdd*(1-floor(code/16)+2*floor(code/32))}
-vc3 nc3 0 {vdd*(1-floor(code/8)+2*floor(code/16))}
-vc2 nc2 0 {vdd*(1-floor(code/4)+2*floor(code/8))}
-vc1 nc1 0 {vdd*(1-floor(code/2)+2*floor(code/4))}
-vc0 nc0 0 {vdd*(1-code+2*floor(code/2))}
+vc9 nc9 0 {vdd}
+vc8 nc8 0 {vdd}
+vc7 nc7 0 {vdd}
+vc6 nc6 0 {vdd}
+vc5 nc5 0 {vdd}
+vc4 nc4 0 {vdd}
+vc3 nc3 0 {vdd}
+vc2 nc2 0 {vdd}
+vc1 nc1 0 {vdd}
+vc0 nc0 0 {vdd}
 xd9 nc9 0 0 vdd vdd c9 sky130_fd_sc_hd__inv_1
 xd8 nc8 0 0 vdd vdd c8 sky130_fd_sc_hd__inv_1
 xd7 nc7 0 0 vdd vdd c7 sky130_fd_sc_hd__inv_1
@@ -49,9 +47,9 @@ xdac vdd 0 u31 u30 u29 u28 u27 u26 u25 u24 u23 u22 u21 u20 u19 u18 u17 u16 u15 u
 xvi vdd 0 vref vref ibvi vbpc iin pll_vi
 
 * band code
-vb0 nb0 0 {vdd*(1-bit0)}
-vb1 nb1 0 {vdd*(1-bit1)}
-vb2 nb2 0 {vdd*(1-bit2)}
+vb0 nb0 0 {vdd}
+vb1 nb1 0 {vdd}
+vb2 nb2 0 {vdd}
 xdb0 nb0 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_1
 xdb1 nb1 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_1
 xdb2 nb2 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_1
@@ -83,19 +81,28 @@ cwck2 ck2 0 4f
 .control
 set num_threads=1
 save v(ck) v(clk_out) v(iin) v(vdd) i(vdd)
+let supply = @vdd[dc]
+
+* the lines are set by alter, since alterparam needs a reset that reloads the kit for each run,
+* and the ring settles within 10 ns of its start, so ten periods after that give its frequency
 
 * band: the first whose mid code runs at 1.0 GHz or faster, or the one below if that is nearer
 * values pass between runs as variables, because each run's vectors stay in its own plot
+alter vc9 dc = 0
 set chosen = 7
 set found = 0
 set fbelow = 0
 foreach b 0 1 2 3 4 5 6 7
   if $found = 0
-    alterparam band=$b
-    reset
-    tran 20p 45n
-    meas tran tstart when v(ck)=0.9 rise=1 td=25n
-    meas tran tstop when v(ck)=0.9 rise=11 td=25n
+    let rest = $b
+    foreach bit 0 1 2
+      let level = supply * (1 - (rest - 2 * floor(rest / 2)))
+      alter vb{$bit} dc = $&level
+      let rest = floor(rest / 2)
+    end
+    tran 20p 30n
+    meas tran tstart when v(ck)=0.9 rise=1 td=10n
+    meas tran tstop when v(ck)=0.9 rise=11 td=10n
     let fmid = 10/(tstop-tstart)/1e6
     echo "f_b{$b}_mid_mhz = $&fmid"
     if fmid ge 1000
@@ -112,19 +119,24 @@ end
 echo "band_chosen = $chosen"
 
 * code: linear between two runs in the chosen band
-alterparam band=$chosen
-alterparam code=256
-reset
-tran 20p 45n
-meas tran tstart when v(ck)=0.9 rise=1 td=25n
-meas tran tstop when v(ck)=0.9 rise=11 td=25n
+let rest = $chosen
+foreach bit 0 1 2
+  let level = supply * (1 - (rest - 2 * floor(rest / 2)))
+  alter vb{$bit} dc = $&level
+  let rest = floor(rest / 2)
+end
+alter vc9 dc = $&supply
+alter vc8 dc = 0
+tran 20p 30n
+meas tran tstart when v(ck)=0.9 rise=1 td=10n
+meas tran tstop when v(ck)=0.9 rise=11 td=10n
 let fcode = 10/(tstop-tstart)/1e6
 set fcode1 = $&fcode
-alterparam code=768
-reset
-tran 20p 45n
-meas tran tstart when v(ck)=0.9 rise=1 td=25n
-meas tran tstop when v(ck)=0.9 rise=11 td=25n
+alter vc9 dc = 0
+alter vc8 dc = 0
+tran 20p 30n
+meas tran tstart when v(ck)=0.9 rise=1 td=10n
+meas tran tstop when v(ck)=0.9 rise=11 td=10n
 let fcode = 10/(tstop-tstart)/1e6
 let codefit = floor(256 + (1000 - $fcode1)/(fcode - $fcode1)*512 + 0.5)
 if codefit lt 0
@@ -135,15 +147,19 @@ if codefit gt 1023
 end
 set code = $&codefit
 echo "code_chosen = $code"
+let rest = codefit
+foreach bit 0 1 2 3 4 5 6 7 8 9
+  let level = supply * (1 - (rest - 2 * floor(rest / 2)))
+  alter vc{$bit} dc = $&level
+  let rest = floor(rest / 2)
+end
 
 * rippled run at 200 steps a cycle, settling first
-alterparam code=$code
-alterparam ripple=0.01
-reset
-tran 5p 660n 0 5p
-meas tran viin avg v(iin) from=150n to=650n
-let supply = -v(vdd)*i(vdd)
-meas tran psupply avg supply from=150n to=650n
+alter @vdd[sin] = [ $&supply 0.01 10meg 0 0 0 ]
+tran 5p 265n 0 5p
+meas tran viin avg v(iin) from=50n to=250n
+let supply_power = -v(vdd)*i(vdd)
+meas tran psupply avg supply_power from=50n to=250n
 let power = psupply*1e3
 echo "v_iin_v = $&viin"
 echo "power_mw = $&power"

@@ -18,9 +18,9 @@ KICK_CHARGE = 2e-15
 KICK_WIDTH = 10e-12
 KICK_START = 30e-9
 KICK_SPACING = 7.618e-9
-KICKS = 32
+KICKS = 16
 SUPPLY_CHARGE = 4e-15
-SUPPLY_KICKS = 16
+SUPPLY_KICKS = 12
 SETTLE = 5e-9
 PHASE_POINTS = 24
 STAGES = 3
@@ -309,7 +309,8 @@ def integrate_trapezoid(values, frequency):
 
 def _run(corner, deck, folder, extra):
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run(spice.compose(corner, deck, folder, extra), folder, cpu_seconds=CPU_S)
+    _, cpu, points, _ = spice.run(spice.compose(corner, deck, folder, extra), folder, cpu_seconds=CPU_S)
+    print(f"noise: {folder.name} {cpu:.1f} s of CPU, {points} time points", file=sys.stderr)
 
 
 def _noise_vectors(folder):

@@ -12,8 +12,8 @@ import numpy as np
 from cordon import measure, spice
 
 RIPPLE = 10e6
-PERIODS = 5
-SETTLE = 150e-9
+PERIODS = 2
+SETTLE = 50e-9
 WAVES = {"dj_pp_ps": "ripple.txt"}
 
 

@@ -56,7 +56,7 @@ def test_no_ripple_gives_no_error():
 
 def test_run_too_short_fails():
     with pytest.raises(measure.MeasureError):
-        ripple.jitter_pp(rippled_edges(count=400))
+        ripple.jitter_pp(rippled_edges(count=int(ripple.PERIODS / ripple.RIPPLE / PERIOD) - 20))
     with pytest.raises(measure.MeasureError):
         ripple.jitter_pp([1e-9, 2e-9])
 
