@@ -10,22 +10,48 @@ xpbase nbase vbpg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 p
 xcbase IIN VBPC nbase VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=45 mult=45 $ unit cascode
 
 * band bank
+* each band's current is steered below a cascode that never switches, as in the dac, so its source
+* stays in saturation and neither VBPC nor vbpg sees a switched gate
 xpband0 nband0 vbpg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10 $ 100 uA, two thirds of the dac span
-xcband0 IIN gband0 nband0 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10
+xcband0 com0 VBPC nband0 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10 $ unit cascode, as the base
+xsi0 IIN swi0 com0 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10 $ lvt at its shortest, so com sits near IIN and leaves the cascode 0.25 V at ss_hot
+xsd0 VSS swd0 com0 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10 $ equal to the ring switch, so com moves little between the two
 xpband1 nband1 vbpg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 mult=20
-xcband1 IIN gband1 nband1 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 mult=20
+xcband1 com1 VBPC nband1 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 mult=20
+xsi1 IIN swi1 com1 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 mult=20
+xsd1 VSS swd1 com1 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 mult=20
 xpband2 nband2 vbpg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40 mult=40
-xcband2 IIN gband2 nband2 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40 mult=40
+xcband2 com2 VBPC nband2 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40 mult=40
+xsi2 IIN swi2 com2 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40 mult=40
+xsd2 VSS swd2 com2 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40 mult=40
 
-* band switches
-* a band cell is turned off by pulling its cascode gate to VDD, so VBP and
-* the flicker-critical source gates are never switched
-xsn0 gband0 BAND0 VBPC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nmos pass, VBPC sits near 0.3 V
-xsp0 gband0 BAND0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static gate, minimum size
-xsn1 gband1 BAND1 VBPC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsp1 gband1 BAND1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsn2 gband2 BAND2 VBPC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsp2 gband2 BAND2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* switch drivers
+* a switch gate falls at once but rises only through a pmos held by the other gate of its pair, so the
+* outgoing switch opens after the incoming one conducts and com never floats
+xib0 bandb0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, complement of the band line
+xipb0 bandb0 BAND0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xni0 swi0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ closes the switch within about a ns
+xpi0 swi0 BAND0 hi0 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, opens it slowly
+xli0 hi0 swd0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ interlock, on once the dump switch is closed
+xnd0 swd0 bandb0 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd0 swd0 bandb0 hd0 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xld0 hd0 swi0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xib1 bandb1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xipb1 bandb1 BAND1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xni1 swi1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpi1 swi1 BAND1 hi1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xli1 hi1 swd1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnd1 swd1 bandb1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd1 swd1 bandb1 hd1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xld1 hd1 swi1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xib2 bandb2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xipb2 bandb2 BAND2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xni2 swi2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpi2 swi2 BAND2 hi2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xli2 hi2 swd2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnd2 swd2 bandb2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd2 swd2 bandb2 hd2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xld2 hd2 swi2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ring
 * the pmos is kept at 0.18 um because at 0.3 um its threshold holds IIN above
@@ -67,9 +93,24 @@ cw_nbase nbase VSS 8f
 cw_nband0 nband0 VSS 1f
 cw_nband1 nband1 VSS 3f
 cw_nband2 nband2 VSS 6f
-cw_gband0 gband0 VSS 1f
-cw_gband1 gband1 VSS 2f
-cw_gband2 gband2 VSS 4f
+cw_com0 com0 VSS 2f
+cw_com1 com1 VSS 3f
+cw_com2 com2 VSS 6f
+cw_swi0 swi0 VSS 1f
+cw_swd0 swd0 VSS 1f
+cw_swi1 swi1 VSS 2f
+cw_swd1 swd1 VSS 2f
+cw_swi2 swi2 VSS 4f
+cw_swd2 swd2 VSS 4f
+cw_bandb0 bandb0 VSS 1f
+cw_hi0 hi0 VSS 0.5f
+cw_hd0 hd0 VSS 0.5f
+cw_bandb1 bandb1 VSS 1f
+cw_hi1 hi1 VSS 0.5f
+cw_hd1 hd1 VSS 0.5f
+cw_bandb2 bandb2 VSS 1f
+cw_hi2 hi2 VSS 0.5f
+cw_hd2 hd2 VSS 0.5f
 cw_ring1 ring1 VSS 6f
 cw_ring2 ring2 VSS 6f
 cw_ring3 ring3 VSS 6f

@@ -69,7 +69,7 @@ The loop deck has 484 transistors in its blocks, and the kit's model gives each 
 | pll_bbpd | VDD VSS REF FB EARLY | StrongARM latch on REF's rising edge and a hold latch, EARLY = 1 when FB leads |
 | pll_dac | VDD VSS U31..U1 B4..B0 IB_DAC VBPC IOUT | Segmented 10-bit current-steering DAC, about 0.144 uA an LSB into the ring supply. Uk steers a unit cell of 32 LSBs and is high when the upper five code bits reach k, B4..B0 steer binary cells of 16 to 1 LSBs, and the gates are decoupled to VDD |
 | pll_vi | VDD VSS VPROP VREF IB_VI VBPC IOUT | Degenerated pair, 100 uA at rest and 0.68 mA/V, bounded to 0 to 207 uA at tt |
-| pll_ring | VDD VSS BAND2..BAND0 IIN VBP VBPC CK CKB | Three current-fed stages with low-threshold nmos, a 450 uA base source, a 3-bit band bank of 100 uA steps, an RC filter on the source gates and a level restorer |
+| pll_ring | VDD VSS BAND2..BAND0 IIN VBP VBPC CK CKB | Three current-fed stages with low-threshold nmos, a 450 uA base source, a 3-bit band bank of 100 uA steps whose cells are steered between IIN and a dump to VSS by make-before-break cascode pairs, an RC filter on the source gates and a level restorer |
 | pll_div2 | VDD VSS CK CKB EN Q QB | TSPC divide-by-2, EN retimed on the rising edge of CKB |
 | pll_div | VDD VSS CK SEL1 SEL0 EN Q | Divide by 8, 9 or 10 (SEL = 0, 1, 2) in a five-stage TSPC Johnson counter |
 | pll_outbuf | VDD VSS CK CKB EN OUT | Tapered buffer into 0.5 pF |
