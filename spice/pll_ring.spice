@@ -14,7 +14,7 @@ xcbase IIN VBPC nbase VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16
 * stays in saturation and neither VBPC nor vbpg sees a switched gate
 xpband0 nband0 vbpg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10 $ 100 uA, two thirds of the dac span
 xcband0 com0 VBPC nband0 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10 $ unit cascode, as the base
-xsi0 IIN swi0 com0 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10 $ lvt at its shortest, so com sits near IIN and leaves the cascode 0.25 V at ss_hot
+xsi0 IIN swi0 com0 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10 $ lvt at its shortest, wide because at 2 um its drop under the cascode cost 3 LSBs of band unit at ss_hot
 xsd0 VSS swd0 com0 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10 $ equal to the ring switch, so com moves little between the two
 xpband1 nband1 vbpg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 mult=20
 xcband1 com1 VBPC nband1 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 mult=20
