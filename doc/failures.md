@@ -12,6 +12,12 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 - **Feed out of saturation at the top of the range.** With VBPC a diode 0.1 V above VSS, the cascodes set no drain voltage on the unit sources, so at IIN = 1.25 V the base cascode was in triode at tt and the base source too at ss_hot, and the feed showed 13 kOhm into IIN at tt and 1.8 kOhm at ss_hot. Fix: VBPC set a cascode Vsg and 0.3 V below VDD, unit sources of W = 4 um for a lower Vdsat, and an lvt NMOS in the ring, which holds IIN about 50 mV lower. The osc bench now gives 1.13 to 1.14 V at band 7 and code 1023, with 0.25 to 0.32 V on the base source and 0.25 to 0.50 V on its cascode (schematic, tt, ss_hot and ff_cold).
 - **Lower IIN from lvt PMOS.** The pfet_01v8_lvt starts at L = 0.35 um, and at that length the ring ran 10 to 20 % slower for a given current, so IIN at 1.2 GHz came out no lower than with the 0.18 um pfet_01v8. With both ring devices lvt, the restorer stopped switching at ff_cold on a 0.73 to 0.9 V swing. Fix: lvt on the NMOS alone.
 - **Range lost at two corner crossings (listed).** The osc bench at the crossings (crossings run on the blocks of commit 210f769, schematic) puts band 0 at code 0 at 822.7 MHz with ff devices at 1.71 V and 125 C, and at 872.4 MHz with ss devices, low resistors and capacitors, 1.71 V and 125 C, so N = 16 cannot reach 800 MHz there. The constant-gm bias scales every source with the resistor corner and with heat, and the whole curve moves with it, while the slow crossing keeps only 62 MHz above 1.0 GHz (1062 MHz with ss devices at 1.71 V and -40 C). A smaller base source would lower both ends together, so the range must widen instead, and this is left for the drawn ring, which runs slower.
+- **A band hop kicked every source.** A band cell was turned off by pulling its cascode gate to VDD, so its source swung between saturation and triode, and the cascode that turned on took its gate charge from VBPC. A free-running transient at tt (the ring with the bias, DAC and V-to-I as the ripple testbench builds them, band and code lines through kit inverters, band 3 and code 991 to band 4 and code 296 on one edge with FAST high for 180 ns, schematic of commit d147e01, 1566 s of CPU) put VBPC up by 131 mV at the hop. FAST connects VBP to the bias's VBPD, whose cascode sits on VBPC, so VBP fell 7.0 mV, and vbpg was 4.9 mV low when FAST released. The ring then ran 15.5 MHz (1.5 %) above its 1016.7 MHz before the hop from 0.4 us after it and was still 13.5 MHz high at 1.35 us.
+- **Attempt 1, each band source between two switched cascodes.** A second cascode in each cell led to a dump at VSS, and the gates of the pair were switched between VBPC and VDD through an interlock. The sources stayed in saturation, but every cell that switched now put a cascode's gate charge into VBPC. The same transient (1642 s of CPU) put VBPC up by 203 mV and VBP down by 19.7 mV during FAST and left vbpg 11.0 mV low, and the ring ran 39.7 MHz (3.9 %) high from 0.4 us and 35.3 MHz high at 1.3 us. The oscillator testbench was unchanged at tt (628.7 to 1323.8 MHz, overlap 34.0 %). Not taken.
+- **Fix, steering below a fixed cascode.** Each band cascode now stays on VBPC, and the cell's current is steered below it by a pair of lvt pmos switches, one to IIN and one to VSS, as in the DAC. Their gates swing from rail to rail, driven from the band line and a complement made in the ring. A switch gate falls at once, but a rising gate waits through an interlock pmos for the other gate of its pair to fall, so the incoming switch conducts before the outgoing one opens. With switches of W = 2 um (an uncommitted first sizing) the same transient (897 s of CPU) moved vbpg by at most 0.09 mV, VBPC by 0.6 mV and VBP by 0.12 mV. The ring was within 0.04 MHz of its static frequency at band 4 and code 296 (1017.48 MHz from a 0.5 us run without the hop) 10 to 20 ns after the hop and within 0.4 MHz (about 3 LSBs) up to 0.5 us after it, and the current from VDD was 3.203 mA before and 3.205 mA after. At W = 2 um the on switch's drop took headroom from the cascode at ss_hot, and the hop testbench gave 14.5 LSBs there (680.5 LSBs a band unit at IIN = 1.15 V), against 11.6 before. The switches are therefore W = 4 um, which gives 3.6 / 12.7 / 6.8 LSBs at tt / ss_hot / ff_cold (signoff sim hop on commit 2962aa0). The oscillator testbench on the same commit gives 628.8 / 671.9 / 628.3 MHz at the bottom, 1325.0 / 1343.5 / 1369.2 MHz at the top and an overlap of 32.9 / 33.7 / 32.1 %.
+- **Power of the dump.** The band cells that are off now draw their current from VDD into VSS. At band 3, the band in use at 1.0 GHz at tt, the same transient drew 0.40 mA more from VDD than the old ring (3.203 against 2.802 mA), which adds 0.72 mW to the loop's 5.19 mW. At band 0 the dump is 0.70 mA (1.26 mW).
+- **Supply ripple worse with the steered cells (open).** The ripple testbench on commit 248097f (signoff sim ripple, schematic) gives 24.2 / 21.4 / 25.0 ps at tt / ss_hot / ff_cold, against 19.3 / 18.8 / 21.6 ps before, inside the 30 ps limit. An AC run with IIN held at 1.059 V (band 3, code 835, tt) gives 53.1 uA/V from VDD into IIN at 10 MHz against 44.0 uA/V for the old ring. With no junction areas on the switches it gives 47.8 uA/V, and with their bodies on com 49.0 uA/V, so most of the rise is the switches' and com nodes' junctions to the VDD well, which the on switches hang on IIN, and the rest is the off switches' gate overlap to VDD. Not yet fixed.
+- **Range at the corner crossings unchanged.** The crossings run on commit 248097f gives band 0 at code 0 at 822.6 MHz at ff_hot_low and 872.4 MHz at ss_rc_low, and 1063 MHz at band 7, code 1023 at ss_cold, as before. No change to the ring alone was simulated to widen it.
 
 ## pll_bias
 
