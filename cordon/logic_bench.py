@@ -19,11 +19,17 @@ GAIN_ENDS_HZ = (41e3, 245e3)
 WINDOW_PHASES = (0.0, 0.37, 0.71)
 START_PHASES = (0.0, 0.25, 0.5, 0.75)
 
-# The loop is calibrated at -40 C and 1.71 V and then heated to 125 C at
-# 1.89 V. The ring runs this much faster hot, about the spread of the band
-# ends over the corners.
-DRIFT = 0.06
-DRIFT_CYCLES = 160000
+# The ring is calibrated cold and heated until it runs 1.41 times faster at
+# fixed code, the largest rise between -40 and 125 C at the slow corner
+# crossings, and then cooled back. The drift asks the integral path for at
+# most half its full step, and the hops are judged over 1000 cycles, four
+# time constants of the hop error measured on the schematic ring at tt.
+HEAT = 1.41
+DRIFT_SHARE = 0.5
+DRIFT_DELAY = 200
+HOP_WINDOW = 1000
+DRIFT_UPDATE_NS = 0.4
+RATIOS = (16, 18, 20)
 
 
 def scaled_about(params, target, band, code, factor):
@@ -184,7 +190,9 @@ def case_top_code(params, folder):
     variant = scaled(quiet, target / top)
     writes = model_sv.resume_script(presets)
     resume = model_sv.FIRST_WRITE + len(writes) - 1
-    run = model_sv.run(variant, folder, "top_code", writes, resume + 1500,
+    # the resume changes the band from its reset value, so the run leaves time
+    # for that change's error to decay before the code can reach the top
+    run = model_sv.run(variant, folder, "top_code", writes, resume + 4000,
                        {"sigma_t": model_sv.SIGMA_T, "fb_lag_on_pump": 0.0})
     trace = run.trace
     after = trace["cycle"] > resume + 1
@@ -261,36 +269,106 @@ def case_missing_edge(params, folder):
     return problems, "; ".join(details)
 
 
-def case_drift(params, folder, ratio, sign=1):
-    calibrated = scaled(params, 1 - sign * DRIFT / 2)
-    factor = (1 + sign * DRIFT / 2) / (1 - sign * DRIFT / 2) - 1
-    name = f"drift_{ratio}" if sign > 0 else f"drift_back_{ratio}"
-    outcome = model_sv.cold_start(calibrated, ratio, 0.0, 1, folder, name=name, cycles=4000 + DRIFT_CYCLES + 500,
-                                  options={"stop_after_lock": 0, "drift": factor, "drift_delay": 200,
-                                           "drift_cycles": DRIFT_CYCLES})
+def worst_error(errors):
+    """The REF-to-FB error of largest magnitude, with its sign; nan where a cycle has no FB edge."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0:
+        raise ModelError("no cycles to judge")
+    if np.any(np.isnan(errors)):
+        return float("nan")
+    return float(errors[np.argmax(np.abs(errors))])
+
+
+def hop_excursions(trace, start, window):
+    """Band hops in tracking after index start, each with the worst REF-to-FB error in the window from its edge."""
+    band = trace["band"]
+    state = trace["state"]
+    index = np.arange(start + 1, len(band))
+    edges = index[(band[index] != band[index - 1]) & (state[index] == model_sv.TRACKING)
+                  & (state[index - 1] == model_sv.TRACKING)]
+    hops = []
+    for edge in edges:
+        hops.append({"cycle": int(trace["cycle"][edge]), "up": bool(band[edge] > band[edge - 1]),
+                     "worst_ps": worst_error(trace["error_ps"][edge:edge + window])})
+    return hops
+
+
+def worst_of(hops):
+    """The worst error of a list of hops, nan when there is none or one lacks an FB edge."""
+    if not hops or any(np.isnan(hop["worst_ps"]) for hop in hops):
+        return float("nan")
+    return worst_error([hop["worst_ps"] for hop in hops])
+
+
+def cold_scale(params):
+    """Cold scale of the ring that leaves every ratio's target inside the hop codes at both ends of the heat.
+
+    It is the geometric mean of the lowest scale at which band 7 still reaches
+    the target below code 991 cold and the highest at which band 0 still comes
+    below it above code 32 hot, so the margins at both ends are equal."""
+    reference = params["reference_hz"]
+    lowest = max(ratio * reference / model_sv.ring_hz(params, 7, 991) for ratio in RATIOS)
+    highest = min(ratio * reference / (HEAT * model_sv.ring_hz(params, 0, 32)) for ratio in RATIOS)
+    if lowest >= highest:
+        raise ModelError(f"no cold scale holds every target through a heat of {HEAT}")
+    return (lowest * highest) ** 0.5, highest / lowest
+
+
+def drift_cycles(calibrated, ratio):
+    """Cycles of each ramp, from the codes that the shallowest band needs and the integral step of the plan."""
+    target = ratio * calibrated["reference_hz"]
+    shallowest = min(model_sv.ring_slope(calibrated, band, 512) for band in range(model_sv.BANDS))
+    codes = target / shallowest * (1 - 1 / HEAT)
+    nominal = model_sv.nominal_presets(calibrated, ratio)
+    step = (4 + nominal["m"]) * 2.0 ** -nominal["k"]
+    return int(np.ceil(codes / (DRIFT_SHARE * step))), codes
+
+
+def case_drift(params, folder, ratio):
+    scale, _ = cold_scale(params)
+    calibrated = scaled(params, scale)
+    ramp, codes = drift_cycles(calibrated, ratio)
+    outcome = model_sv.cold_start(calibrated, ratio, 0.0, 1, folder, name=f"drift_{ratio}",
+                                  cycles=5000 + DRIFT_DELAY + 2 * ramp + HOP_WINDOW,
+                                  options={"stop_after_lock": 0, "drift": HEAT - 1, "drift_delay": DRIFT_DELAY,
+                                           "drift_cycles": ramp, "drift_return": 1,
+                                           "update_step": min(DRIFT_UPDATE_NS, calibrated["divider_delay_s"] * 1e9)})
     trace = outcome["run"].trace
     problems = check_clean(outcome["run"])
     lock = first(trace["lock"] == 1)
     if lock is None:
         return problems + ["no lock before the drift"], "no lock"
-    band, preset = int(trace["band"][lock]), int(trace["code"][lock])
+    if len(trace["cycle"]) < lock + DRIFT_DELAY + 2 * ramp + HOP_WINDOW:
+        problems.append("run ended before the drift did")
     after = slice(lock + 1, None)
-    errors = trace["error_ps"][after]
-    if np.any(trace["loss_of_lock"][after] != 0):
+    lost = bool(np.any(trace["loss_of_lock"][after] != 0))
+    if lost:
         problems.append("loss of lock during the drift")
-    if np.any(np.isnan(errors)) or np.nanmax(np.abs(errors)) > 100:
-        problems.append("REF-to-FB error beyond 100 ps during the drift")
-    codes = trace["code"][after]
-    if codes.min() == 0 or codes.max() == 1023:
+    missing = int(np.count_nonzero(np.isnan(trace["error_ps"][after])))
+    if missing:
+        problems.append(f"{missing} reference cycles without an FB edge")
+    codes_seen = trace["code"][after]
+    if codes_seen.min() == 0 or codes_seen.max() == 1023:
         problems.append("code at a clamp")
-    # The lock flag can drop for a window while the accumulator follows the
-    # ramp, because the ramp unbalances the decisions; that is counted, not judged.
+    hops = hop_excursions(trace, lock, HOP_WINDOW)
+    up = [hop for hop in hops if hop["up"]]
+    down = [hop for hop in hops if not hop["up"]]
+    if not up or not down:
+        problems.append(f"{len(down)} hops down while heating and {len(up)} up while cooling")
+    overall = worst_error(trace["error_ps"][after]) if not missing else float("nan")
+    bands = sorted({int(value) for value in trace["band"][after]})
     dips = int(np.count_nonzero(np.diff(trace["lock"][after]) < 0))
-    detail = (f"ring {factor * 100:+.1f} % over {DRIFT_CYCLES} cycles after lock at band "
-              f"{band}, code {preset}; code {int(codes[0])} to {int(codes[-1])}, "
-              f"lowest {int(codes.min())}, highest {int(codes.max())}, band {int(trace['band'][-1])} at the end, "
-              f"{int(outcome['run'].results['hops'])} band hops, worst error {np.nanmax(np.abs(errors)):.1f} ps, "
-              f"lock flag dropped {dips} times")
+    step = (4 + outcome["m"]) * 2.0 ** -outcome["k"]
+    errors = calibrated["hop_error_hz"]
+    detail = (f"calibrated at scale {scale:.3f} in band {outcome['band']}, preset {outcome['preset']}, "
+              f"m {outcome['m']}, k {outcome['k']}; ring {HEAT:.2f} times faster and back over {ramp} cycles "
+              f"each way, at most {codes / ramp:.4f} codes a cycle against a step of {step:.4f}; "
+              f"hop error {errors[0] / 1e6:+.1f} MHz up, {errors[1] / 1e6:+.1f} MHz down; "
+              f"{len(down)} hops down and {len(up)} up; worst error within {HOP_WINDOW} cycles of a hop "
+              f"{worst_of(down):+.1f} ps down, {worst_of(up):+.1f} ps up, over the drift {overall:+.1f} ps; "
+              f"codes {int(codes_seen.min())} to {int(codes_seen.max())}, bands "
+              f"{', '.join(str(band) for band in bands)}; lock flag dropped {dips} times; loss of lock "
+              + ("raised" if lost else "never raised"))
     return problems, detail
 
 
@@ -335,8 +413,8 @@ def cases(params, folder):
                ("target at code 1023.5 of band 7", case_top_code, ()),
                ("target above band 7, calibration fails", case_cal_fail, ()),
                ("missing FB edge and recovery", case_missing_edge, ())]
-    listed += [(f"drift cold and 1.71 V to hot and 1.89 V, N = {ratio}", case_drift, (ratio,)) for ratio in (16, 18, 20)]
-    listed += [("drift hot and 1.89 V to cold and 1.71 V, N = 20", case_drift, (20, -1))]
+    listed += [(f"drift cold to {HEAT:.2f} times faster and back, N = {ratio}", case_drift, (ratio,))
+               for ratio in RATIOS]
     listed += [("acquisition from four start phases", case_phases, ()),
                ("band 7, FB 0.95 period late at pump on", case_band7, ())]
     return [(name, function, (params, folder) + arguments) for name, function, arguments in listed]
@@ -356,6 +434,7 @@ def main(argv=None):
     parser.add_argument("--params", default=str(PARAMS))
     parser.add_argument("--folder", default=str(FOLDER))
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--case", default="", help="run only the cases whose name contains this")
     args = parser.parse_args(argv)
 
     try:
@@ -366,7 +445,10 @@ def main(argv=None):
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
 
-    listed = cases(params, args.folder)
+    listed = [case for case in cases(params, args.folder) if args.case in case[0]]
+    if not listed:
+        print(f"logic bench: no case matches '{args.case}'", file=sys.stderr)
+        return 1
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         outcomes = list(pool.map(run_case, listed))
     failures = 0

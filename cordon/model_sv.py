@@ -2,6 +2,7 @@
 
 import fcntl
 import hashlib
+import io
 import math
 import shutil
 import subprocess
@@ -100,6 +101,10 @@ def parameter_text(params):
         lines.append("supply_pole_hz " + " ".join(repr(pole) for pole in poles))
         lines.append(f"divider_delay_s {_number(params['divider_delay_s'], 'divider_delay_s')!r}")
         lines.append(f"divider_max_hz {_number(params.get('divider_max_hz', DIVIDER_MAX_HZ), 'divider_max_hz')!r}")
+        hop_errors = _numbers(params["hop_error_hz"], 2, "hop_error_hz")
+        hop_taus = _numbers(params["hop_tau_s"], 2, "hop_tau_s")
+        lines.append("hop_error_hz " + " ".join(repr(value) for value in hop_errors))
+        lines.append("hop_tau_s " + " ".join(repr(value) for value in hop_taus))
     except KeyError as missing:
         raise ModelError(f"parameter {missing.args[0]} missing") from None
     if any(later <= earlier for earlier, later in zip(codes, codes[1:])):
@@ -111,6 +116,8 @@ def parameter_text(params):
             raise ModelError(f"parameter {name} must be positive")
     if min(poles) <= 0:
         raise ModelError("parameter supply_pole_hz must be positive in every band")
+    if min(hop_taus) <= 0:
+        raise ModelError("parameter hop_tau_s must be positive up and down")
     lines.append("end")
     return "\n".join(lines) + "\n"
 
@@ -176,18 +183,16 @@ def parse_results(text):
 
 def parse_trace(text):
     """The per-cycle trace as a dictionary of arrays, one entry a reference cycle."""
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if len(fields) != len(TRACE_COLUMNS):
-            raise ModelError(f"trace line {number} has {len(fields)} fields")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ModelError(f"trace line {number} is garbled") from None
-    if not rows:
+    if not text.strip():
         raise ModelError("empty trace")
-    table = np.array(rows)
+    try:
+        table = np.loadtxt(io.StringIO(text), comments=None, ndmin=2)
+    except ValueError as error:
+        if "columns" in str(error):
+            raise ModelError(f"trace lines differ in their number of fields: {error}") from None
+        raise ModelError(f"trace is garbled: {error}") from None
+    if table.shape[1] != len(TRACE_COLUMNS):
+        raise ModelError(f"trace lines have {table.shape[1]} fields")
     if np.any(np.diff(table[:, 0]) != 1):
         raise ModelError("trace cycles are not consecutive")
     return {name: table[:, index] for index, name in enumerate(TRACE_COLUMNS)}

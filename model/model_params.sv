@@ -26,6 +26,8 @@ package model_params;
   real supply_pole_hz [8];
   real divider_delay_s;
   real divider_max_hz;
+  real hop_error_hz [2];
+  real hop_tau_s [2];
 
   // every line of the file starts with the name of its quantity, in this
   // order, so a file from another writer fails here and not in the loop
@@ -98,6 +100,13 @@ package model_params;
     divider_delay_s = next_value(fd, "divider_delay_s");
     expect_name(fd, "divider_max_hz");
     divider_max_hz = next_value(fd, "divider_max_hz");
+    expect_name(fd, "hop_error_hz");
+    foreach (hop_error_hz[i]) hop_error_hz[i] = next_value(fd, "hop_error_hz");
+    expect_name(fd, "hop_tau_s");
+    foreach (hop_tau_s[i]) begin
+      hop_tau_s[i] = next_value(fd, "hop_tau_s");
+      if (!(hop_tau_s[i] > 0.0)) $fatal(1, "parameter file: hop_tau_s must be positive");
+    end
     expect_name(fd, "end");
     $fclose(fd);
   endfunction

@@ -18,6 +18,7 @@ module model_top;
   int    swallow_delay = -1;
   int    drift_delay = -1;
   int    drift_cycles = 1;
+  int    drift_return = 0;
   real   sigma_t = 3.0e-12;
   real   ref_step = 0.0;
   real   start_phase = 0.0;
@@ -75,6 +76,7 @@ module model_top;
     void'($value$plusargs("drift=%e", drift));
     void'($value$plusargs("drift_delay=%d", drift_delay));
     void'($value$plusargs("drift_cycles=%d", drift_cycles));
+    void'($value$plusargs("drift_return=%d", drift_return));
     realign_on_pump = $value$plusargs("fb_lag_on_pump=%e", fb_lag_on_pump);
     void'($value$plusargs("update_step=%e", update_step));
     period = 1.0e9 / reference_hz;
@@ -201,6 +203,17 @@ module model_top;
     trace_fd = $fopen(trace_path, "w");
     if (trace_fd == 0) $fatal(1, "trace file %s cannot be opened", trace_path);
   end
+
+  // The ring's period at fixed code falls linearly until the ring runs
+  // 1 + drift times faster, and with drift_return rises back the same way,
+  // so the code that holds the target moves at a steady rate.
+  function automatic real drift_scale(real cycles);
+    real progress;
+    progress = cycles / real'(drift_cycles);
+    if (drift_return != 0 && progress > 1.0) progress = 2.0 - progress;
+    progress = (progress < 0.0) ? 0.0 : (progress > 1.0) ? 1.0 : progress;
+    return 1.0 / (1.0 - progress * drift / (1.0 + drift));
+  endfunction
 
   function automatic logic closed_loop(int value);
     return value == 3 || value == 4;
@@ -332,8 +345,7 @@ module model_top;
     if (lock_cycle >= 0 && swallow_delay >= 0 && cycle == lock_cycle + swallow_delay) swallow_cycle = cycle;
     if (cycle == swallow_cycle) swallow_requests++;
     if (lock_cycle >= 0 && drift_delay >= 0 && cycle == lock_cycle + drift_delay) drift_start = cycle;
-    if (drift_start >= 0.0)
-      scale = 1.0 + drift * ((cycle - drift_start >= drift_cycles) ? 1.0 : (cycle - drift_start) / real'(drift_cycles));
+    if (drift_start >= 0.0) scale = drift_scale(cycle - drift_start);
 
     code_previous = code;
     band_previous = band;

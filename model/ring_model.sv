@@ -2,6 +2,8 @@
 
 // Ring with its band bank, DAC and V-to-I. The output is the ring's phase in
 // cycles, integrated at every update of VPROP and every change of band or code.
+// A band change leaves an error on the frequency, held until the bias bypass
+// ends and then decaying, which adds to the settled frequency.
 module ring_model (
   input  logic [2:0] band,
   input  logic [9:0] code,
@@ -22,8 +24,17 @@ module ring_model (
   real vi_current;
   real vi_target_last;
   real target_last;
+  real lagged_hz;
   logic [2:0] band_held;
   logic [9:0] code_held;
+
+  // band changes still decaying, newest overwriting the oldest
+  localparam int HOPS = 8;
+  localparam real BYPASS_CYCLES = 9.0;
+  real hop_edge [HOPS];
+  real hop_error [HOPS];
+  real hop_tau [HOPS];
+  int  hop_next;
 
   // CLK_OUT frequency at VPROP = VREF, piecewise linear in code
   function automatic int segment(logic [9:0] value);
@@ -61,6 +72,41 @@ module ring_model (
     return scale * (table_hz(band_held, code_held) + gain_hz_per_a(band_held, code_held) * current);
   endfunction
 
+  // error left by the band changes at time t, in Hz
+  function automatic real hop_hz(real t);
+    real sum;
+    real release_time;
+    sum = 0.0;
+    for (int i = 0; i < HOPS; i++) begin
+      release_time = hop_edge[i] + BYPASS_CYCLES * 1.0e9 / reference_hz;
+      if (hop_tau[i] > 0.0 && t >= hop_edge[i])
+        sum += hop_error[i] * ((t < release_time) ? 1.0 : $exp(-(t - release_time) / hop_tau[i]));
+    end
+    return sum;
+  endfunction
+
+  // its integral from t0 to t1, in Hz ns
+  function automatic real hop_area(real t0, real t1);
+    real sum;
+    real release_time;
+    real start;
+    sum = 0.0;
+    for (int i = 0; i < HOPS; i++) begin
+      release_time = hop_edge[i] + BYPASS_CYCLES * 1.0e9 / reference_hz;
+      start = (t0 > hop_edge[i]) ? t0 : hop_edge[i];
+      if (hop_tau[i] > 0.0 && t1 > start) begin
+        if (start < release_time)
+          sum += hop_error[i] * (((t1 < release_time) ? t1 : release_time) - start);
+        if (t1 > release_time) begin
+          start = (start > release_time) ? start : release_time;
+          sum += hop_error[i] * hop_tau[i] * ($exp(-(start - release_time) / hop_tau[i])
+                                            - $exp(-(t1 - release_time) / hop_tau[i]));
+        end
+      end
+    end
+    return sum;
+  endfunction
+
   initial begin
     phase = 0.0;
     phase_previous = 0.0;
@@ -68,12 +114,19 @@ module ring_model (
     time_previous = 0.0;
     time_last = 0.0;
     frequency = 0.0;
+    lagged_hz = 0.0;
     vi_current = 0.0;
     vi_target_last = 0.0;
     target_last = 0.0;
     band_held = 3'd4;
     code_held = 10'd512;
     update = 0;
+    hop_next = 0;
+    for (int i = 0; i < HOPS; i++) begin
+      hop_edge[i] = 0.0;
+      hop_error[i] = 0.0;
+      hop_tau[i] = 0.0;
+    end
   end
 
   // V-to-I mirror pole, then the virtual-supply pole of the band in use on the total frequency
@@ -93,13 +146,26 @@ module ring_model (
       vi_current = lag(vi_current, vi_target_last, vi_target, h,
                        1.0e9 / (2.0 * 3.141592653589793 * mirror_pole_hz), vi_area);
       target = target_hz(vi_current);
-      frequency = lag(frequency, target_last, target, h,
+      lagged_hz = lag(lagged_hz, target_last, target, h,
                       1.0e9 / (2.0 * 3.141592653589793 * supply_pole_hz[band_held]), cycles);
+      if (enable) cycles += hop_area(time_last, now);
       phase_previous = phase;
       time_previous = time_last;
       phase = phase + cycles * 1.0e-9;
       time_now = now;
     end
+
+    // a band change starts its error on this edge
+    if (enable && band != band_held) begin
+      hop_edge[hop_next] = now;
+      hop_error[hop_next] = (band > band_held) ? hop_error_hz[0] : hop_error_hz[1];
+      hop_tau[hop_next] = ((band > band_held) ? hop_tau_s[0] : hop_tau_s[1]) * 1.0e9;
+      hop_next = (hop_next + 1) % HOPS;
+    end
+    if (!enable)
+      for (int i = 0; i < HOPS; i++) hop_tau[i] = 0.0;
+    frequency = lagged_hz + (enable ? hop_hz(now) : 0.0);
+
     time_last = now;
     vi_target_last = vi_target;
     band_held = band;

@@ -30,6 +30,8 @@ def small_params():
         "mirror_pole_hz": 1.5e8,
         "supply_pole_hz": [1.2e8 + 1e7 * band for band in range(8)],
         "divider_delay_s": 3e-10,
+        "hop_error_hz": [0.0, 0.0],
+        "hop_tau_s": [5e-6, 5e-6],
     }
 
 
@@ -47,10 +49,12 @@ def test_parameter_text_known_file():
     assert lines[18:] == ["r_ohm 12000.0", "c2_f 7.4e-13", "bbpd_offset_s 2e-12", "bbpd_hysteresis_s 5e-13",
                           "pfd_reset_s 1.17e-10", "mirror_pole_hz 150000000.0",
                           "supply_pole_hz " + " ".join(f"{120e6 + 10e6 * band!r}" for band in range(8)),
-                          "divider_delay_s 3e-10", "divider_max_hz 1450000000.0", "end"]
+                          "divider_delay_s 3e-10", "divider_max_hz 1450000000.0",
+                          "hop_error_hz 0.0 0.0", "hop_tau_s 5e-06 5e-06", "end"]
 
 
-@pytest.mark.parametrize("key", ["r_ohm", "pump_down_a", "ring", "divider_delay_s", "vprop_range_v"])
+@pytest.mark.parametrize("key", ["r_ohm", "pump_down_a", "ring", "divider_delay_s", "vprop_range_v",
+                                 "hop_error_hz", "hop_tau_s"])
 def test_parameter_text_missing_key_fails(key):
     params = small_params()
     del params[key]
@@ -92,6 +96,26 @@ def test_parameter_text_bad_supply_poles_fail(poles):
     params["supply_pole_hz"] = poles
     with pytest.raises(ModelError, match="supply_pole_hz"):
         model_sv.parameter_text(params)
+
+
+@pytest.mark.parametrize("key, values", [
+    ("hop_error_hz", [15.4e6, math.nan]), ("hop_error_hz", [math.inf, 0.0]), ("hop_error_hz", [15.4e6]),
+    ("hop_error_hz", 15.4e6), ("hop_error_hz", ["fast", 0.0]), ("hop_tau_s", [5e-6, math.nan]),
+    ("hop_tau_s", [5e-6, 5e-6, 5e-6]), ("hop_tau_s", [0.0, 5e-6]), ("hop_tau_s", [5e-6, -5e-6]),
+])
+def test_parameter_text_bad_hop_figures_fail(key, values):
+    params = small_params()
+    params[key] = values
+    with pytest.raises(ModelError, match=key):
+        model_sv.parameter_text(params)
+
+
+def test_parameter_text_hop_figures_in_order():
+    params = small_params()
+    params["hop_error_hz"] = [15.4e6, -7e6]
+    params["hop_tau_s"] = [5e-6, 2e-6]
+    lines = model_sv.parameter_text(params).splitlines()
+    assert lines[-3:] == ["hop_error_hz 15400000.0 -7000000.0", "hop_tau_s 5e-06 2e-06", "end"]
 
 
 RESULTS = "\n".join(f"result {key} {value}" for key, value in zip(
@@ -267,3 +291,86 @@ def test_ring_lags_by_the_supply_pole_of_its_band(model_folder):
             assert gap[1:] / gap[:-1] == pytest.approx([decay] * 8, rel=1e-4)
     # the other bands' 1 GHz pole settles within a reference cycle
     assert np.max(np.abs(settled[4])) < 1e-6
+
+
+@pytest.mark.parametrize("line", ["hop_tau_s 5e-06 0", "hop_tau_s 5e-06", None])
+def test_model_rejects_bad_hop_lines(model_folder, monkeypatch, line):
+    text = model_sv.parameter_text(small_params())
+    lines = [line if entry.startswith("hop_tau_s") else entry for entry in text.splitlines()]
+    lines = [entry for entry in lines if entry is not None]
+    monkeypatch.setattr(model_sv, "parameter_text", lambda params: "\n".join(lines) + "\n")
+    with pytest.raises(ModelError, match="hop_tau_s|end"):
+        model_sv.run(small_params(), model_folder, "bad_hop_line", [], 10)
+
+
+HOP_UP = (20e6, 1e-6)
+HOP_DOWN = (-8e6, 0.6e-6)
+HOP_CODE = 213
+BYPASS_NS = 180.0
+
+
+def hop_error_at(times_ns, hops):
+    """Error left by the hops (edge in ns, error in Hz, tau in s) at the given times."""
+    times_ns = np.asarray(times_ns, dtype=float)
+    total = np.zeros_like(times_ns)
+    for edge, error, tau in hops:
+        release = edge + BYPASS_NS
+        held = (times_ns >= edge) & (times_ns < release)
+        later = times_ns >= release
+        total[held] += error
+        total[later] += error * np.exp(-(times_ns[later] - release) * 1e-9 / tau)
+    return total
+
+
+@pytest.fixture(scope="module")
+def hop_run(model_folder):
+    params = small_params()
+    params["hop_error_hz"] = [HOP_UP[0], HOP_DOWN[0]]
+    params["hop_tau_s"] = [HOP_UP[1], HOP_DOWN[1]]
+    writes = [(4, 1, 4), (4, 10, HOP_CODE * 65536), (4, 0, model_sv.control_word(20, manual=True)),
+              (100, 1, 5), (400, 1, 4)]
+    trace = model_sv.run(params, model_folder, "hop_error", writes, 520, {"sigma_t": 0.0}).trace
+    period_ns = 1e9 / params["reference_hz"]
+    # A row's band and frequency are sampled a quarter period after the REF
+    # edge that follows ref_ns, and a written band reaches the ring on the
+    # falling edge after its write.
+    sampled = trace["ref_ns"] + 1.25 * period_ns
+    up = int(np.flatnonzero(trace["band"] == 5)[0])
+    down = up + int(np.flatnonzero(trace["band"][up:] == 4)[0])
+    hops = [(trace["ref_ns"][up] + period_ns / 2, *HOP_UP), (trace["ref_ns"][down] + period_ns / 2, *HOP_DOWN)]
+    base = {band: model_sv.ring_hz(params, band, HOP_CODE) for band in (4, 5)}
+    return trace, sampled, hops, base, up, down
+
+
+def test_hop_error_held_then_decaying(hop_run):
+    trace, sampled, hops, base, up, down = hop_run
+    settled = np.where(trace["band"] == 5, base[5], base[4])
+    error = trace["ring_mhz"] * 1e6 - settled
+    expected = hop_error_at(sampled, hops)
+    assert np.all(np.abs(error[50:up]) < 2.0)
+    # held through the nine bypass cycles, then decaying; the first sample
+    # still carries a few hertz of the supply pole's step
+    assert error[up:up + 9] == pytest.approx([HOP_UP[0]] * 9, abs=50.0)
+    assert error[down:down + 9] == pytest.approx(list(expected[down:down + 9]), abs=50.0)
+    assert error[down:down + 9] == pytest.approx([HOP_DOWN[0]] * 9, abs=0.1e6)
+    assert error[up + 9:] == pytest.approx(list(expected[up + 9:]), rel=1e-4, abs=2.0)
+    assert error[up + 59] == pytest.approx(HOP_UP[0] * math.exp(-(50 * 20 + 15) / 1000), rel=1e-4)
+    assert error[down + 40] < 0
+
+
+@pytest.mark.parametrize("direction, delay_ns", [("up", 1000.0), ("up", 2000.0), ("down", 500.0)])
+def test_hop_error_in_the_phase_a_window_later(hop_run, direction, delay_ns):
+    trace, sampled, hops, base, up, down = hop_run
+    edge = hops[0][0] if direction == "up" else hops[1][0]
+    band = 5 if direction == "up" else 4
+    # FB edges over a 100 ns window from delay_ns after the bypass ends
+    fb_ns = trace["ref_ns"] + trace["error_ps"] * 1e-3
+    first = int(np.flatnonzero(fb_ns >= edge + BYPASS_NS + delay_ns)[0])
+    last = first + 5
+    assert np.all(trace["fb_edges"][first:last + 1] == 1)
+    assert np.all(trace["band"][first:last + 1] == band)
+    measured = 20 * (last - first) / ((fb_ns[last] - fb_ns[first]) * 1e-9) - base[band]
+    grid = np.linspace(fb_ns[first], fb_ns[last], 20001)
+    expected = float(np.mean(hop_error_at(grid, hops)))
+    assert abs(expected) > 1e6
+    assert measured == pytest.approx(expected, rel=0.01)
