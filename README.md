@@ -39,7 +39,7 @@ Figures come from two CI runs (`.ci/run`, the whole `signoff run signoff/pll.tom
 | Power at 1.0 GHz | at most 14 mW | 5.19 mW at tt | schematic | `loop` |
 | Lock of the transistor loop | locked at every corner | locked / locked / locked, worst error of the last ten cycles -7.8 / -1.2 / -16.8 ps | schematic | `loop` |
 | Model against transistors after a 300 ps phase step | at most 20 % | 9.0 / 10.4 / 9.7 % | model and schematic | `loop` |
-| Logic bench around the model, Verilator | no failure | 0 failures of 23 cases | model | `logic` |
+| Logic bench around the model, Verilator | no failure | 1 failure of 22 cases with the placeholder hop error (`signoff sim` at commit a600b77), 0 without it | model | `logic` |
 | Outputs unknown after every reset path, Icarus | none | 0 | RTL | `reset` |
 | Slack and violations of the routed logic | none negative | pending, the flow is not built | | |
 
@@ -111,6 +111,27 @@ Loss of lock raises its sticky flag and restarts the band search. It is declared
 | 7 | trim result | ro | 0 | [5:0] pump code, [9:8] m, [15:12] k, [18:16] band, [29:20] preset code |
 
 The trim result keeps the band of the calibration, and a later hop does not change it. Manual holds the outputs at the overrides with the pump off and the integral path held. Resume loads every override, the whole accumulator and the delta-sigma state included, and starts tracking with the pump on. The co-simulation wrapper `pll_logic_cosim` takes one input vector (REF, FB, EARLY, RESUME, RESET_N) and gives one output vector of 64 bits: CODE, BAND, pump code, SEL, the four enables, LOCK and LOSS_OF_LOCK in bits 26 to 0, then the unary lines in bits 57 to 27, the binary lines in bits 62 to 58 and BIAS_FAST in bit 63. The vector leaves in three ports, `dout` (bits 26 to 0), `dout_high` (63 to 58) and `dout_middle` (57 to 27), in that order, because d_cosim's Icarus shim passes only the low 32 bits of a wider port. The shim lists the ports in order, each from its top bit, so a deck that lists the 27 outputs of `dout` alone still reads them. It writes its parameters through the register port after its own power-on reset, then resume or manual, so the transistor loop starts in tracking at the codes that the trim chose in the model.
+
+### Logic bench
+
+The logic bench (`logic`) runs the logic under Verilator, closed around the real-number models of the analog blocks in `model/` with the tt characterisation in `tests/cases/params_tt.json`, and checks its assertions in every case. Its 22 cases cover the cold start at each N, the ring's gain at both ends of its spread, targets near a band's centre, forced decisions, the top code, a calibration that cannot succeed, a missing FB edge, the drift, four start phases and a late FB edge in band 7.
+
+The model's ring carries the error that a band change leaves on its frequency. From the edge that changes the band it adds `hop_error_hz` (upward, downward) to the frequency, holds it through the 9 cycles (180 ns) of the bias bypass, and then lets it decay with `hop_tau_s`. This applies to every band change while the bias is enabled, so the band search, the trim's retry and a resume see it as well as the hops in tracking. The figures in the tt file, +15.4 MHz both ways and 5 us, are placeholders. They are the overshoot of the free-running schematic ring at tt given in the design review ("Review of the calibrated loop"), and they stand until the transient hop bench gives each corner's figures.
+
+The drift case calibrates the ring cold, heats it until it runs 1.41 times faster at fixed code, the largest rise between -40 and 125 C at the slow corner crossings, and cools it back, at N = 16, 18 and 20. The band frequencies, the DAC's LSB and the proportional gain are scaled together. The cold scale, 0.814 of the tt ring, is the geometric mean of the lowest scale at which band 7 still reaches 1.0 GHz below code 991 cold and the highest at which band 0 still comes down to 800 MHz above code 32 hot, which leaves a margin of 8.7 % at each end. The ring's period at fixed code moves linearly in time, so the code that holds the target moves at a steady rate. Each ramp is long enough that this rate in the shallowest band is half the integral step of the plan, 0.0068 codes a cycle against 0.0137 at m = 3 and k = 9, which gives 389,471, 438,155 and 486,839 cycles each way at N = 16, 18 and 20 (7.8 to 9.7 ms). The case updates the model every 0.4 ns instead of 0.05 ns to stay within its CPU time, which left a 20,000-cycle cold start at N = 20 unchanged in its lock cycle and its mean error over the last 5000 cycles (-8.11 ps) and moved the error's spread about that mean from 0.68 to 0.69 ps rms.
+
+The case misses on loss of lock, a reference cycle without its FB edge, a code at a clamp, an assertion, or a drift without hops in both directions. It prints the hops, the worst REF-to-FB error within 1000 cycles (four time constants of the placeholder) of a hop and over the whole drift, and the codes and bands reached. The ramps unbalance the decisions past the lock detector's balance limit, so the lock flag drops and rises again during them. The drops are counted but not judged. The table gives the case with the placeholder error, from `signoff sim signoff/pll.toml logic --corner tt` at commit a600b77, and with the error set to zero, from the same bench at the same commit on a copy of the tt file (model, Verilator). A negative error means that FB leads REF.
+
+| N | Hop error | Cold band, preset, m, k | Hops down, up | Worst within 1000 cycles of a hop, down / up | Worst over the drift | Bands | Lock flag drops | Loss of lock |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 16 | +15.4 MHz | 3, 580, 3, 9 | 3, 3 | -1166.4 / -1247.6 ps | -1247.6 ps | 0 to 3 | 1610 | never |
+| 18 | +15.4 MHz | 5, 216, 0, 8 | 4, 3 | -1124.8 / -1052.9 ps | -1124.8 ps | 1 to 5 | 1163 | never |
+| 20 | +15.4 MHz | 6, 622, 0, 8 | 4, 4 | -1031.8 / -1036.1 ps | -1036.1 ps | 2 to 6 | 1678 | never |
+| 16 | zero | 3, 623, 3, 9 | 3, 3 | +66.9 / +28.4 ps | +66.9 ps | 0 to 3 | 1628 | never |
+| 18 | zero | 5, 281, 3, 9 | 4, 3 | +44.8 / +27.4 ps | +44.8 ps | 1 to 5 | 2197 | never |
+| 20 | zero | 6, 693, 3, 9 | 4, 4 | +25.8 / +46.2 ps | +46.2 ps | 2 to 6 | 2589 | never |
+
+With the placeholder error the loop never loses lock through the drift, but after each hop the proportional path holds the fast ring with FB 0.73 to 1.25 ns ahead of REF, the most where the ring is coldest and its gain lowest, against -12 to +67 ps without the error. The error also reaches the calibration, because the band search and the trim change the band before the trim's first count. At N = 18 and 20 the trim then chooses m = 0 and k = 8 where it chooses m = 3 and k = 9 without the error. With the ring's gain at 41 kHz an LSB and N = 20, it chooses m = 1 and k = 7 where it chooses m = 0 and k = 7, and the pump that this integral gain needs (79.5 units) lies above the pump's top code (71.4 units), so that case misses. The cold starts lock after 42.0 to 67.7 us, against 36.8 to 39.5 us without the error. The whole bench took 324 CPU seconds (200 s on 8 cores) with the placeholder and 362 CPU seconds without it, each with its Verilator build.
 
 ## Layout of the repository
 
