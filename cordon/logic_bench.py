@@ -28,6 +28,8 @@ HEAT = 1.41
 DRIFT_SHARE = 0.5
 DRIFT_DELAY = 200
 HOP_WINDOW = 1000
+# The drift runs update the model every 0.4 ns instead of 0.05 ns to keep the
+# bench within its CPU time. The divider's delay bounds the step from above.
 DRIFT_UPDATE_NS = 0.4
 RATIOS = (16, 18, 20)
 
