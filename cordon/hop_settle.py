@@ -122,14 +122,25 @@ def setting(data):
     return band, code
 
 
-def gate_excursion(data, hop, span=SPAN):
-    """Largest move of the source gate line from its level before the hop, with its sign."""
+def gate_excursion(data, hop, release, span=SPAN, window=WINDOW):
+    """Largest move of the source gate line's window mean from release to hop + span, against the window before the hop.
+
+    Window means leave out the few-ns spike that the switching edges couple onto the line."""
     time = data["time"]
-    before = (time >= hop - WINDOW) & (time < hop)
-    after = (time >= hop) & (time <= hop + span)
-    if not np.any(before) or not np.any(after):
-        raise measure.MeasureError("no gate-line samples around the hop")
-    moves = data[GATE][after] - np.mean(data[GATE][before])
+    gate = data[GATE]
+    before = (time >= hop - window) & (time < hop)
+    if not np.any(before):
+        raise measure.MeasureError("no gate-line samples before the hop")
+    level = np.mean(gate[before])
+    moves = []
+    for start in release + window * np.arange(int(np.floor((hop + span - release) / window + 1e-9))):
+        inside = (time >= start) & (time < start + window)
+        if not np.any(inside):
+            raise measure.MeasureError(f"no gate-line samples between {start * 1e9:.1f} and {(start + window) * 1e9:.1f} ns")
+        moves.append(np.mean(gate[inside]) - level)
+    if not moves:
+        raise measure.MeasureError("the bypass outlasts the settling span")
+    moves = np.array(moves)
     return float(moves[np.argmax(np.abs(moves))])
 
 
@@ -172,7 +183,7 @@ def figures(folder):
             f"hop_{direction}_static_mhz": static[direction] / 1e6,
             f"hop_{direction}_lsb_hz": lsb[direction],
             f"hop_{direction}_release_ns": (release - hop) * 1e9,
-            f"hop_{direction}_vbpg_mv": gate_excursion(hops[direction], hop) * 1e3,
+            f"hop_{direction}_vbpg_mv": gate_excursion(hops[direction], hop, release) * 1e3,
         })
     result["hop_settle_lsb"] = worst
     return result

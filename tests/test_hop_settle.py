@@ -47,7 +47,9 @@ def hop_run(origin, static, error, tau, gate_step=-5e-3):
     phase = origin * np.minimum(time, HOP) + static * after + error * tau * (1 - np.exp(-after / tau))
     rise = np.clip((time - HOP) / EDGE, 0, 1)
     fall = np.clip((time - HOP - BYPASS) / EDGE, 0, 1)
-    gate = 0.53 + gate_step * (time >= HOP) * np.exp(-after / 1e-6)
+    # a spike at the hop's edge, which the window means must leave out
+    spike = 20e-3 * ((time >= HOP) & (time < HOP + 2e-9))
+    gate = 0.53 + spike + gate_step * (time >= HOP) * np.exp(-after / 1e-6)
     return {"time": time, "v(ck)": sine_clock(phase), "v(fast)": VDD * (rise - fall), "v(xring.vbpg)": gate}
 
 
@@ -146,7 +148,8 @@ def test_figures_pick_the_worse_direction(tmp_path, up_lsbs, down_lsbs, worse):
     assert values["hop_up_tau_s"] == pytest.approx(2e-6, rel=0.02)
     assert values["hop_down_tau_s"] == pytest.approx(0.8e-6, rel=0.02)
     assert values["hop_settle_lsb"] == values[f"hop_{worse}_settle_lsb"]
-    assert values["hop_up_vbpg_mv"] == pytest.approx(-5, rel=0.01)
+    release = BYPASS + EDGE / 2
+    assert values["hop_up_vbpg_mv"] == pytest.approx(window_error(-5, 1e-6, release, release + hop_settle.WINDOW), rel=0.01)
 
 
 def test_main_prints_the_figures(tmp_path, capsys):
