@@ -7,7 +7,7 @@ CORNER ?= tt
 SIM = signoff sim $(CONFIG) $(1) --corner $(CORNER) --out build/sim/$(1)
 BENCHES := bias pfd cp bbpd dac vi ring div outbuf osc hop ripple mismatch cost model logic reset
 
-.PHONY: all venv test check signoff loop loop-behav logic-image $(BENCHES) crossings plots pending clean
+.PHONY: all venv test check signoff loop loop-behav logic-image $(BENCHES) hop-settle crossings plots pending clean
 
 all: test
 
@@ -43,6 +43,9 @@ logic-image: build/pll_logic_cosim.vvp
 
 loop-behav: build/pll_logic_cosim.vvp
 	ngspice -b bench/loop_behav.sp
+
+hop-settle: venv
+	signoff sim signoff/sweeps/hop_settle.toml hop_settle --corner $(CORNER) --out build/sim/hop_settle_$(CORNER)
 
 crossings: venv
 	$(PY) scripts/crossings.py

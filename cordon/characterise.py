@@ -73,6 +73,10 @@ def assemble(corner, figures):
         "mirror_pole_hz": pole * 1e6,
         "supply_pole_hz": need(ring, "char_ring", *(f"supply_pole_b{band}_hz" for band in range(8))),
         "divider_delay_s": need(ring, "char_ring", "divider_delay_s")[0],
+        # The transient hop bench costs about two CPU hours a corner, so a corner's model carries no hop
+        # residue. The steered band cells leave 0.2 to 0.3 MHz at tt, which the logic bench's case file carries.
+        "hop_error_hz": [0.0, 0.0],
+        "hop_tau_s": [1e-6, 1e-6],
     }
 
 
