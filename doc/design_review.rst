@@ -60,13 +60,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 10
      - After a calibration at -40 degrees and 1.71 V with a preset near code 100, heating to 125 degrees and 1.89 V can drive the accumulator to its clamp and lose lock in a running core clock.
      - serious
-     - Not fixed. A drift of 6.2 % is more than the DAC span (about 11 % of 1 GHz) can hold from a preset anywhere in the accepted window in both directions.
-     - The logic bench's drift cases at N = 16, 18 and 20, of which N = 20 after a retried calibration clamps and loses lock (listed).
+     - In tracking, a code of 991 or more steps the band up and a code of 32 or less steps it down, while the accumulator moves 695 codes the other way on the same edge, with the bias bypass for the hop's 9 cycles. The band cells steer their current between IIN and a dump, so a hop leaves the sources' gate line where it was (finding 22).
+     - The logic bench's drift case at N = 16, 18 and 20: the ring calibrated at 0.814 of tt, heated 1.41 times and cooled back, 6 to 8 hops, no loss of lock, worst REF-to-FB error within 1000 cycles of a hop 51.1 ps (model, with the steered cells' hop error at tt).
    * - 11
      - The jitter budget leaves out the bias generator, whose mirrored noise can use most of the limit.
      - serious
-     - The noise of the bias generator, the DAC and the band bank is carried through the mirrors to the ring current in ``jitter_ps``, with its own line. It is 40.8 ps at tt, so the jitter row is missed and listed.
-     - The model bench (``jitter_ps`` and its lines by source).
+     - The noise of the bias generator, the DAC and the band bank is carried through the mirrors to the ring current in ``jitter_ps``, with its own line. The bias core is drawn at 16 times the area with 4 um devices and its gate lines are filtered near 30 kHz, which brought its line from 40.8 ps to 4.12 ps at tt.
+     - The model bench (``jitter_ps`` and its lines by source) at every corner.
    * - 12
      - No run checks the transistor divider at N = 16 or 18, so a decoding slip could lock at the wrong frequency with the lock flag set.
      - serious
@@ -129,3 +129,46 @@ A review of the first closed loop, with short simulations at tt, added findings 
      - serious
      - No device bypass in any deck that measures timing. The loop bench prints the wander about the mean over the settled cycles.
      - The project row ``locked_wander`` (at most 4 ps rms) at every corner.
+
+A review of the calibrated loop, with short simulations at tt and a clean-clone CI run, added findings 22 to 29. Findings 28 (a known-answer check of the ring's noise) and 29 (the transistors' own trim against the model's) are listed in ``signoff/pending`` and have no row here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - A band hop in tracking kicked every ring source. Band cells switched by their cascode gates put charge on VBPC and, through FAST, on the sources' gate line, and the free-running ring at tt ran 15.5 MHz (1.5 %) fast for microseconds after the hop.
+     - serious
+     - Each band cascode stays on VBPC and the cell's current is steered below it by a pair of lvt pmos switches, to IIN or to a dump at VSS, make-before-break. The model's ring carries the error that a hop leaves.
+     - The transient hop testbench (``make hop-settle``, outside CI because a corner costs about two CPU hours): at tt the steered ring stays within 3.2 LSBs up and 2.4 LSBs down over the 2.5 us that the run reached, against 146.6 LSBs before (listed until every corner has its full run). The ``hop`` bench (``band_hop``) at every corner, and the logic bench's drift case.
+   * - 23
+     - The budget linearises the detector at a time error of 3 ps while its own estimate at the detector is about 8 ps, so the integral path suppresses less low-frequency noise than designed, and the self-consistent jitter is about 9.2 to 9.6 ps.
+     - moderate
+     - Not fixed yet (listed).
+     - None yet.
+   * - 24
+     - The jitter budget takes the DAC's LSB current from the DAC bench's poly-resistor reference, not from ``pll_bias``, which is 0.78 to 1.25 times the true figure over the corners.
+     - moderate
+     - Not fixed yet (listed).
+     - None yet.
+   * - 25
+     - The comparison of model and transistors after a phase step cannot see the integral path.
+     - moderate
+     - Not fixed yet (listed). The walking run at tt is in place for a frequency-offset comparison.
+     - None yet.
+   * - 26
+     - Supply-ripple jitter is taken on the free-running ring, while the locked loop's sensitivity at 10 MHz is about 1.2.
+     - moderate
+     - Not fixed yet (listed).
+     - None yet.
+   * - 27
+     - Wall-clock limits inside the benches failed CI on a loaded machine, and the whole CI took 435 to 530 CPU minutes against 240 on a two-core machine.
+     - serious
+     - Every ngspice, Verilator and Icarus run is bounded by its simulated time or cycle count and by CPU seconds (RLIMIT_CPU) against a hang, and each bench's ``minutes`` is the only wall guard. The benches set their lines without reloading the kit, read free-running rings from 10 ns, take the ripple tone over two periods and use 16 and 12 kicks for the impulse sensitivity. The CI still exceeds 240 CPU minutes (listed).
+     - The pytest cases of the CPU limit, and the quiet clean-clone CI named in the README's cost section.
+

@@ -21,29 +21,31 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator,
 
 ## Results
 
-Figures come from two CI runs (`.ci/run`, the whole `signoff run signoff/pll.toml`) in clean clones with an empty HOME. The transistor loop's rows come from the run of commit 3cb4c04, and every other row from the run of commit d60e8ff, whose blocks, benches and model are the same. They come from the schematic with junction areas and estimated wire loads, or from the model for the rows that the specification gives to the model. No block is drawn yet, so no figure comes from an extracted layout. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high resistance and capacitance) and ff_cold (ff, 1.89 V, -40 C, low resistance and capacitance), and figures are given in that order.
+The band cells are steered since commit 2962aa0. The oscillator, ripple and model rows come from a clean-clone CI run of commit 2f70c7e (`.ci/run` with an empty HOME, nothing else running), which had not finished its transistor loops, mismatch and detector samples when these figures were taken. The loop's rows and the mismatch and detector rows still come from the CI runs of commits 3cb4c04 and d60e8ff, on the band cells as they were before, and are marked so. Figures come from the schematic with junction areas and estimated wire loads, or from the model for the rows that the specification gives to the model. No block is drawn yet, so no figure comes from an extracted layout. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high resistance and capacitance) and ff_cold (ff, 1.89 V, -40 C, low resistance and capacitance), and figures are given in that order.
 
 | Row of the specification | Limit | Figure at tt / ss_hot / ff_cold | From | Bench |
 | --- | --- | --- | --- | --- |
-| Lowest frequency (band 0, code 0) | at most 800 MHz | 628.7 / 672.0 / 628.0 MHz | schematic | `osc` |
-| Highest frequency (band 7, code 1023) | at least 1000 MHz | 1323.6 / 1343.6 / 1367.4 MHz | schematic | `osc` |
-| Least overlap of adjacent bands | at least 20 % of a band | 34.0 / 34.2 / 33.2 % | schematic | `osc` |
-| Phase margin after trim, worst of N, detector gain and one count of trim error | at least 50 degrees | 56.7 / 56.1 / 57.4 degrees | model | `model` |
-| Random jitter, 10 kHz to 25 MHz at 1.0 GHz | at most 12 ps rms (stretch 9) | 7.95 / 8.73 / 7.70 ps | model estimate | `model` |
-| Supply-ripple jitter, 20 mV peak-to-peak at 10 MHz | at most 30 ps pk-pk (stretch 15) | 19.3 / 18.8 / 21.6 ps | schematic | `ripple` |
-| Reference spur after trim | at most -32 dBc | -46.9 / -45.7 / -49.5 dBc | schematic | `loop` |
-| Static phase error of the loop, mean over the settled cycles | at most 50 ps | 6.7 / 0.9 / 15.4 ps (FB leads) | schematic | `loop` |
-| Detector offset, one sigma over 30 mismatch samples | at most 16.67 ps | 2.44 ps (mean offset -8.4 ps) | schematic | `bbpd` |
-| Static error plus three sigma of offset | at most 50 ps | 14.1 / 8.2 / 22.7 ps | schematic | `loop` and `bbpd` |
-| Cold-start lock with band search and trim, worst of N and four start phases, one trim retry | at most 100 us | 60.3 / 61.3 / 58.9 us | model | `model` |
-| Power at 1.0 GHz | at most 14 mW | 5.19 mW at tt | schematic | `loop` |
-| Lock of the transistor loop | locked at every corner | locked / locked / locked, worst error of the last ten cycles -7.8 / -1.2 / -16.8 ps | schematic | `loop` |
-| Model against transistors after a 300 ps phase step | at most 20 % | 9.0 / 10.4 / 9.7 % | model and schematic | `loop` |
-| Logic bench around the model, Verilator | no failure | 1 failure of 22 cases with the placeholder hop error (`signoff sim` at commit a600b77), 0 without it | model | `logic` |
+| Lowest frequency (band 0, code 0) | at most 800 MHz | 628.8 / 671.9 / 628.3 MHz | schematic | `osc` |
+| Highest frequency (band 7, code 1023) | at least 1000 MHz | 1324.9 / 1343.2 / 1369.2 MHz | schematic | `osc` |
+| Least overlap of adjacent bands | at least 20 % of a band | 32.3 / 33.7 / 32.1 % | schematic | `osc` |
+| Phase margin after trim, worst of N, detector gain and one count of trim error | at least 50 degrees | 56.9 / 56.1 / 58.3 degrees | model | `model` |
+| Random jitter, 10 kHz to 25 MHz at 1.0 GHz | at most 12 ps rms (stretch 9) | 7.72 / 8.73 ps, ff_cold not finished in the run | model estimate | `model` |
+| Supply-ripple jitter, 20 mV peak-to-peak at 10 MHz | at most 30 ps pk-pk (stretch 15) | 24.9 / 24.1 ps, ff_cold 25.0 ps over five ripple periods (commit 248097f) | schematic | `ripple` |
+| Reference spur after trim | at most -32 dBc | -46.9 / -45.7 / -49.5 dBc (before the steered cells) | schematic | `loop` |
+| Static phase error of the loop, mean over the settled cycles | at most 50 ps | 6.7 / 0.9 / 15.4 ps, FB leads (before the steered cells) | schematic | `loop` |
+| Detector offset, one sigma over 30 mismatch samples | at most 16.67 ps | 2.44 ps, mean offset -8.4 ps (commit d60e8ff) | schematic | `bbpd` |
+| Static error plus three sigma of offset | at most 50 ps | 14.1 / 8.2 / 22.7 ps (before the steered cells) | schematic | `loop` and `bbpd` |
+| Cold-start lock with band search and trim, worst of N and four start phases, one trim retry | at most 100 us | 61.6 / 62.6 / 60.3 us | model | `model` |
+| Power at 1.0 GHz | at most 14 mW | 5.19 mW at tt before the steered cells; their dump adds 0.4 to 0.7 mA (the ripple bench's blocks draw 5.70 mW at tt) | schematic | `loop` |
+| Lock of the transistor loop | locked at every corner | locked / locked / locked, worst error of the last ten cycles -7.8 / -1.2 / -16.8 ps (before the steered cells) | schematic | `loop` |
+| Model against transistors after a 300 ps phase step | at most 20 % | 9.0 / 10.4 / 9.7 % (before the steered cells) | model and schematic | `loop` |
+| Logic bench around the model, Verilator | no failure | 0 failures of 22 cases | model | `logic` |
 | Outputs unknown after every reset path, Icarus | none | 0 | RTL | `reset` |
 | Slack and violations of the routed logic | none negative | pending, the flow is not built | | |
 
-The project's own rows add the locked wander (at most 4 ps rms, 0.73 / 0.84 / 0.96 ps), the divider count at 1.1 times the ring's highest reachable frequency (0 errors at /16, /18 and /20 at every corner), the DAC and band bank under 30 mismatch samples (band overlap at least 29.6 %, the DAC's worst step +0.39 LSB, so every sample is monotonic), and the band hop (at most 17 LSBs, 3.4 / 11.6 / 6.9 LSBs). The supply-ripple stretch of 15 ps is missed at every corner. Every unmet row is in `signoff/pending` with its reason.
+The project's own rows add the locked wander (at most 4 ps rms, 0.73 / 0.84 / 0.96 ps before the steered cells), the divider count at 1.1 times the ring's highest reachable frequency (0 errors at /16, /18 and /20 at every corner), the DAC and band bank under 30 mismatch samples (band overlap at least 29.6 %, the DAC's worst step +0.39 LSB, so every sample is monotonic, commit d60e8ff), and the band hop from operating points (at most 17 LSBs, 3.6 / 12.7 / 6.8 LSBs on commit 2962aa0). The supply-ripple stretch of 15 ps is missed at every corner. Every unmet row is in `signoff/pending` with its reason.
+
+The ripple figure is now taken over two ripple periods after 50 ns of settling, where it was five periods after 150 ns. With the steered cells the ring's supply pole at mid-code lies at 262 to 269 MHz at tt and 232 to 241 MHz at ss_hot, against 340 to 413 MHz and 294 to 374 MHz before, because the switches' junctions hang on IIN. The phase margin still holds, since the pole stays over a hundred times crossover.
 
 The random jitter is an estimate from ngspice's `.noise` at bias points and the ring's impulse sensitivity function, shaped by the model's loop, since ngspice's devices are silent in transient. At tt its largest lines are the proportional path (4.86 ps), the band and base sources (4.43 ps) and the bias generator (4.12 ps). The sense-amplifier detector (0.008 ps) and the output buffer (0.029 ps) have lines of their own, and the feed's noise reaches the ring through the virtual-supply pole of the band in use, which the characterisation measures in every band at mid-code (340 to 413 MHz at tt, 294 to 374 MHz at ss_hot and 452 to 482 MHz at ff_cold). The bias generator's line was 40.8 ps before its core was drawn at 16 times the area and its gate lines were filtered near 30 kHz, and the filters are bypassed by FAST at start-up and after a band change so that the bias still settles within the sequencer's 200-cycle hold (IB_CP within 5 % 1.32, 2.32 and 0.45 us after EN at tt, ss_hot and ff_cold on the schematic, from `signoff sim signoff/pll.toml bias` on the netlist of commit c1aeb43, a bench that the sign-off run does not hold to a row, and within 2.3 us at the four corner crossings in `doc/crossings.md`). The model's noiseless in-band wander (0.61 to 0.77 ps rms) is added to it in `jitter_ps` and never counted as random jitter. Attempts at the jitter limit are in the failure log.
 
@@ -57,7 +59,7 @@ The plots below are drawn by `scripts/plot_lock.py` and `scripts/plot_noise.py` 
 
 ## Cost of a simulation
 
-The loop deck has 484 transistors in its blocks, and the kit's model gives each a body-resistance network and drain and source resistances. The logic drives the 52 control lines through bridges and a 20 kOhm register output resistance. The five binary DAC lines and the thermometer line of the group within 16 LSBs of the preset, the lines that can switch in a run, go through kit inverters as in the product, and the lines that hold still reach their blocks through the resistance alone, because a kit driver on every line took the loop past 30 minutes a corner (1957, 1813 and 2227 s of CPU at tt, ss_hot and ff_cold in the CI run of commit d60e8ff). Without device bypass, which the loop deck keeps off because it disturbed the locked timing, the 6.46 us run took 329,379 time steps and 1439 s of CPU at tt, 328,042 steps and 1272 s at ss_hot and 336,222 steps and 1548 s at ff_cold in the CI run of commit 3cb4c04, and the walking run at tt took 1423 s beside the main run. Every corner therefore stays under the 30 minutes that the specification allows, and the two-run form is not built. The CI run of commit d60e8ff took 121 minutes on 8 cores and 530 CPU-minutes, its last 50 minutes beside the run of commit 3cb4c04 and beside two layout runs, and the quiet CI run of commit 09782c1 took 78 minutes and 435 CPU-minutes. That fits 8 cores but not the 200 CPU-minutes that a two-core machine allows, and this is listed.
+The loop deck has 484 transistors in its blocks, and the kit's model gives each a body-resistance network and drain and source resistances. The logic drives the 52 control lines through bridges and a 20 kOhm register output resistance. The five binary DAC lines and the thermometer line of the group within 16 LSBs of the preset, the lines that can switch in a run, go through kit inverters as in the product, and the lines that hold still reach their blocks through the resistance alone, because a kit driver on every line took the loop past 30 minutes a corner (1957, 1813 and 2227 s of CPU at tt, ss_hot and ff_cold in the CI run of commit d60e8ff). Without device bypass, which the loop deck keeps off because it disturbed the locked timing, the 6.46 us run took 329,379 time steps and 1439 s of CPU at tt, 328,042 steps and 1272 s at ss_hot and 336,222 steps and 1548 s at ff_cold in the CI run of commit 3cb4c04, and the walking run at tt took 1423 s beside the main run. Every corner therefore stays under the 30 minutes that the specification allows, and the two-run form is not built. The CI run of commit d60e8ff took 121 minutes on 8 cores and 530 CPU-minutes, and the quiet CI run of commit 09782c1 78 minutes and 435 CPU-minutes, against the 240 CPU-minutes that a two-core machine's 120 minutes hold. Every run is now bounded by its simulated time and by CPU seconds against a hang, with no wall-clock kill inside a bench, and the benches set their lines without reloading the kit, read free-running rings from 10 ns, take the ripple tone over two periods and use fewer impulse-sensitivity kicks (the failure log gives the measured costs). The quiet clean-clone CI of commit 2f70c7e had finished the oscillator, ripple and model benches at tt and ss_hot after 40 minutes, with the transistor loops, the model at ff_cold and the 30-sample benches still running, so its total is not known here. The whole CI still exceeds 240 CPU-minutes, and this is listed. The transient hop testbench costs about 6800 CPU seconds a corner and runs outside CI.
 
 ## Blocks
 
@@ -69,7 +71,7 @@ The loop deck has 484 transistors in its blocks, and the kit's model gives each 
 | pll_bbpd | VDD VSS REF FB EARLY | StrongARM latch on REF's rising edge and a hold latch, EARLY = 1 when FB leads |
 | pll_dac | VDD VSS U31..U1 B4..B0 IB_DAC VBPC IOUT | Segmented 10-bit current-steering DAC, about 0.144 uA an LSB into the ring supply. Uk steers a unit cell of 32 LSBs and is high when the upper five code bits reach k, B4..B0 steer binary cells of 16 to 1 LSBs, and the gates are decoupled to VDD |
 | pll_vi | VDD VSS VPROP VREF IB_VI VBPC IOUT | Degenerated pair, 100 uA at rest and 0.68 mA/V, bounded to 0 to 207 uA at tt |
-| pll_ring | VDD VSS BAND2..BAND0 IIN VBP VBPC CK CKB | Three current-fed stages with low-threshold nmos, a 450 uA base source, a 3-bit band bank of 100 uA steps whose cells are steered between IIN and a dump to VSS by make-before-break cascode pairs, an RC filter on the source gates and a level restorer |
+| pll_ring | VDD VSS BAND2..BAND0 IIN VBP VBPC CK CKB | Three current-fed stages with low-threshold nmos, a 450 uA base source, a 3-bit band bank of 100 uA steps whose cells keep their cascodes on VBPC and steer their current between IIN and a dump to VSS through make-before-break switch pairs, an RC filter on the source gates and a level restorer |
 | pll_div2 | VDD VSS CK CKB EN Q QB | TSPC divide-by-2, EN retimed on the rising edge of CKB |
 | pll_div | VDD VSS CK SEL1 SEL0 EN Q | Divide by 8, 9 or 10 (SEL = 0, 1, 2) in a five-stage TSPC Johnson counter |
 | pll_outbuf | VDD VSS CK CKB EN OUT | Tapered buffer into 0.5 pF |
@@ -79,6 +81,8 @@ The loop deck has 484 transistors in its blocks, and the kit's model gives each 
 The logic `pll_logic` is synthesisable SystemVerilog for sky130_fd_sc_hd, clocked by the reference. Registers are written on the rising edge of REF, while the sequencer, the accumulator, the decision and the FB count work on its falling edge. After reset the sequencer holds the bias for 200 cycles, searches the band (three binary trials of 8 settling and 128 counting cycles at code 512), trims the gain (512-cycle counts at codes 32 and 991, then the integral gain, the pump code that holds Kp^2/Ki at 9 N fref, and the preset, with one retry a band over when the preset falls outside codes 96 to 927), acquires at eight times the integral gain until four reversals, each within 32 cycles of the last, and then tracks. The accumulator carries 10 code bits and 12 fraction bits, with a first-order delta-sigma on the fraction, and both clamp at codes 0 and 1023. The code moves by at most one LSB a cycle, because under drift the modulator's carry can fall on the cycle in which the integer part steps. The DAC lines are decoded from the next code ahead of their register, so they change on the same edge as the code.
 
 In tracking, a code of 32 or less steps the band down and a code of 991 or more steps it up, and the accumulator moves the other way by the band step on the same edge. The band step is taken as 695 codes, close to the band bank's 100 uA over the DAC's LSB. The hop bench (`hop`) holds IIN at 0.95, 1.05 and 1.15 V and compares the feed's current on both sides of every hop, and gives a band unit of 691.6 to 692.3 LSBs at tt, 683.4 to 685.6 at ss_hot and 701.3 to 701.9 at ff_cold on the schematic (CI run of commit d60e8ff), because the band cells and the DAC's sources are mirrored from different branches of the bias in different geometries. A hop therefore leaves at most 11.6 LSBs (about 1.4 MHz at ss_hot) for the integral path to take up. The step is not counted during calibration, because one count in a 512-cycle window is 17 codes at N = 20, and an error of that size puts FB about 170 ps off REF after a hop. No hop is made below band 0 or above band 7, where the code clamps.
+
+A band cell's current is steered below its fixed cascode, to IIN or to a dump at VSS, so a hop leaves the sources' shared gate line where it was. The transient hop testbench (`make hop-settle`, with `CORNER=ss_hot` or `CORNER=ff_cold`) runs the free-running ring with the bias, the DAC, the V-to-I and the loop's loads, band, code and FAST lines through kit inverters, and makes the hop as the logic makes it at the band boundary nearest 1.0 GHz, up from band b and code 991 and down from band b + 1 and code 32. It prints `hop_settle_lsb`, the largest frequency error over 100 ns windows from FAST's release to 5 us after the hop, in the DAC's LSBs at that band, against the ring's settled frequency at the hop's destination. At tt the cells as they were gave 146.6 LSBs up and 45.0 LSBs down (+15.8 MHz in the first window, decaying over 6.9 us), and the steered cells stay within 3.2 LSBs up and 2.4 LSBs down over the 2.5 us after the hop that the runs reached (schematic, commits d147e01 and 2962aa0). A corner costs about 6800 CPU seconds, so the testbench runs outside CI, and its row stays listed until every corner has its full run.
 
 The bias bypass `bias_fast` is asserted from reset through the first 190 cycles of the bias hold, and through the 9 settling cycles of every band trial, of the first trim count at each band and of every hop. It is low in acquisition, in tracking outside a hop, in manual and after resume.
 
@@ -116,22 +120,22 @@ The trim result keeps the band of the calibration, and a later hop does not chan
 
 The logic bench (`logic`) runs the logic under Verilator, closed around the real-number models of the analog blocks in `model/` with the tt characterisation in `tests/cases/params_tt.json`, and checks its assertions in every case. Its 22 cases cover the cold start at each N, the ring's gain at both ends of its spread, targets near a band's centre, forced decisions, the top code, a calibration that cannot succeed, a missing FB edge, the drift, four start phases and a late FB edge in band 7.
 
-The model's ring carries the error that a band change leaves on its frequency. From the edge that changes the band it adds `hop_error_hz` (upward, downward) to the frequency, holds it through the 9 cycles (180 ns) of the bias bypass, and then lets it decay with `hop_tau_s`. This applies to every band change while the bias is enabled, so the band search, the trim's retry and a resume see it as well as the hops in tracking. The figures in the tt file, +15.4 MHz both ways and 5 us, are placeholders. They are the overshoot of the free-running schematic ring at tt given in the design review ("Review of the calibrated loop"), and they stand until the transient hop bench gives each corner's figures.
+The model's ring carries the error that a band change leaves on its frequency. From the edge that changes the band it adds `hop_error_hz` (upward, downward) to the frequency, holds it through the 9 cycles (180 ns) of the bias bypass, and then lets it decay with `hop_tau_s`. This applies to every band change while the bias is enabled, so the band search, the trim's retry and a resume see it as well as the hops in tracking. The tt file carries the steered band cells' figures at tt, +0.28 MHz up and +0.22 MHz down with time constants of 7.4 and 6.3 us, from the transient hop testbench on the schematic of commit 2962aa0 (runs stopped 2.5 us after the hop, so the time constants are fitted over that span). A corner's characterisation for the model bench sets no hop error, because that testbench costs about two CPU hours a corner (listed).
 
 The drift case calibrates the ring cold, heats it until it runs 1.41 times faster at fixed code, the largest rise between -40 and 125 C at the slow corner crossings, and cools it back, at N = 16, 18 and 20. The band frequencies, the DAC's LSB and the proportional gain are scaled together. The cold scale, 0.814 of the tt ring, is the geometric mean of the lowest scale at which band 7 still reaches 1.0 GHz below code 991 cold and the highest at which band 0 still comes down to 800 MHz above code 32 hot, which leaves a margin of 8.7 % at each end. The ring's period at fixed code moves linearly in time, so the code that holds the target moves at a steady rate. Each ramp is long enough that this rate in the shallowest band is half the integral step of the plan, 0.0068 codes a cycle against 0.0137 at m = 3 and k = 9, which gives 389,471, 438,155 and 486,839 cycles each way at N = 16, 18 and 20 (7.8 to 9.7 ms). The case updates the model every 0.4 ns instead of 0.05 ns to stay within its CPU time, which left a 20,000-cycle cold start at N = 20 unchanged in its lock cycle and its mean error over the last 5000 cycles (-8.11 ps) and moved the error's spread about that mean from 0.68 to 0.69 ps rms.
 
-The case misses on loss of lock, a reference cycle without its FB edge, a code at a clamp, an assertion, or a drift without hops in both directions. It prints the hops, the worst REF-to-FB error within 1000 cycles (four time constants of the placeholder) of a hop and over the whole drift, and the codes and bands reached. The ramps unbalance the decisions past the lock detector's balance limit, so the lock flag drops and rises again during them. The drops are counted but not judged. The table gives the case with the placeholder error, from `signoff sim signoff/pll.toml logic --corner tt` at commit a600b77, and with the error set to zero, from the same bench at the same commit on a copy of the tt file (model, Verilator). A negative error means that FB leads REF.
+The case misses on loss of lock, a reference cycle without its FB edge, a code at a clamp, an assertion, or a drift without hops in both directions. It prints the hops, the worst REF-to-FB error within 1000 cycles of a hop and over the whole drift, and the codes and bands reached. The ramps unbalance the decisions past the lock detector's balance limit, so the lock flag drops and rises again during them. The drops are counted but not judged. The table gives the case with the steered cells' hop error, from `signoff sim signoff/pll.toml logic --corner tt` on the tree of commit 2f70c7e, and with the unsteered cells' overshoot from the design review (+15.4 MHz both ways, 5 us), from the same bench at commit a600b77 (model, Verilator). A negative error means that FB leads REF.
 
-| N | Hop error | Cold band, preset, m, k | Hops down, up | Worst within 1000 cycles of a hop, down / up | Worst over the drift | Bands | Lock flag drops | Loss of lock |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 16 | +15.4 MHz | 3, 580, 3, 9 | 3, 3 | -1166.4 / -1247.6 ps | -1247.6 ps | 0 to 3 | 1610 | never |
-| 18 | +15.4 MHz | 5, 216, 0, 8 | 4, 3 | -1124.8 / -1052.9 ps | -1124.8 ps | 1 to 5 | 1163 | never |
-| 20 | +15.4 MHz | 6, 622, 0, 8 | 4, 4 | -1031.8 / -1036.1 ps | -1036.1 ps | 2 to 6 | 1678 | never |
-| 16 | zero | 3, 623, 3, 9 | 3, 3 | +66.9 / +28.4 ps | +66.9 ps | 0 to 3 | 1628 | never |
-| 18 | zero | 5, 281, 3, 9 | 4, 3 | +44.8 / +27.4 ps | +44.8 ps | 1 to 5 | 2197 | never |
-| 20 | zero | 6, 693, 3, 9 | 4, 4 | +25.8 / +46.2 ps | +46.2 ps | 2 to 6 | 2589 | never |
+| N | Hop error | Cold band, preset, m, k | Hops down, up | Worst within 1000 cycles of a hop, down / up | Bands | Lock flag drops | Loss of lock |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 16 | steered | 3, 614, 3, 9 | 3, 3 | +51.1 / -16.9 ps | 0 to 3 | 1643 | never |
+| 18 | steered | 5, 281, 3, 9 | 4, 3 | +30.3 / -9.1 ps | 1 to 5 | 2172 | never |
+| 20 | steered | 6, 686, 3, 9 | 4, 4 | -23.9 / +23.3 ps | 2 to 6 | 2588 | never |
+| 16 | unsteered | 3, 580, 3, 9 | 3, 3 | -1166.4 / -1247.6 ps | 0 to 3 | 1610 | never |
+| 18 | unsteered | 5, 216, 0, 8 | 4, 3 | -1124.8 / -1052.9 ps | 1 to 5 | 1163 | never |
+| 20 | unsteered | 6, 622, 0, 8 | 4, 4 | -1031.8 / -1036.1 ps | 2 to 6 | 1678 | never |
 
-With the placeholder error the loop never loses lock through the drift, but after each hop the proportional path holds the fast ring with FB 0.73 to 1.25 ns ahead of REF, the most where the ring is coldest and its gain lowest, against -12 to +67 ps without the error. The error also reaches the calibration, because the band search and the trim change the band before the trim's first count. At N = 18 and 20 the trim then chooses m = 0 and k = 8 where it chooses m = 3 and k = 9 without the error. With the ring's gain at 41 kHz an LSB and N = 20, it chooses m = 1 and k = 7 where it chooses m = 0 and k = 7, and the pump that this integral gain needs (79.5 units) lies above the pump's top code (71.4 units), so that case misses. The cold starts lock after 42.0 to 67.7 us, against 36.8 to 39.5 us without the error. The whole bench took 324 CPU seconds (200 s on 8 cores) with the placeholder and 362 CPU seconds without it, each with its Verilator build.
+With the unsteered cells' error the loop never loses lock through the drift, but after each hop the proportional path holds the fast ring with FB 0.73 to 1.25 ns ahead of REF. That error also reaches the calibration, because the band search and the trim change the band before the trim's first count: the trim chooses m = 0 and k = 8 at N = 18 and 20, and with the ring's gain at 41 kHz an LSB and N = 20 the pump that its integral gain needs lies above the pump's top code, so that case misses. With the steered cells' error the bench has no failure in 22 cases, and the whole bench took about 5 CPU minutes with its Verilator build.
 
 ## Layout of the repository
 
@@ -143,8 +147,8 @@ With the placeholder error the loop never loses lock through the drift, but afte
 | `bench/` | ngspice decks: one a block, the oscillator, ripple, mismatch and characterisation decks, the noise decks, the transistor loop and the behavioural loop |
 | `cordon/` | The loop and model bench script, the block characterisation, the budget, the SystemVerilog model's driver, the logic and reset benches, and the measurements |
 | `tests/` | pytest tests, the logic's Icarus testbenches, the planted faults and the cases they use |
-| `signoff/` | The configuration, the locked limits and the pending list |
+| `signoff/` | The configuration, the locked limits, the pending list, and in `sweeps/` the configuration of the transient hop testbench, which CI does not run |
 | `scripts/` | The plots and the corner crossings |
 | `doc/` | The design review table, the failure log, the crossings table and plots |
 
-Each block has its own bench (`make bias pfd cp bbpd dac vi ring div outbuf osc hop ripple mismatch model logic reset`, with `CORNER=ss_hot` or `CORNER=ff_cold` for the extremes). `make loop-behav` runs the behavioural loop around the real logic, `make crossings` runs the block benches at the corner crossings and writes `doc/crossings.md`, and `make plots` draws the lock transient and the phase noise from the last `make loop` and `make model`.
+Each block has its own bench (`make bias pfd cp bbpd dac vi ring div outbuf osc hop ripple mismatch model logic reset`, with `CORNER=ss_hot` or `CORNER=ff_cold` for the extremes). `make hop-settle` runs the transient hop testbench, `make loop-behav` runs the behavioural loop around the real logic, `make crossings` runs the block benches at the corner crossings and writes `doc/crossings.md`, and `make plots` draws the lock transient and the phase noise from the last `make loop` and `make model`.

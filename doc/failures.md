@@ -17,6 +17,7 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 - **Fix, steering below a fixed cascode.** Each band cascode now stays on VBPC, and the cell's current is steered below it by a pair of lvt pmos switches, one to IIN and one to VSS, as in the DAC. Their gates swing from rail to rail, driven from the band line and a complement made in the ring. A switch gate falls at once, but a rising gate waits through an interlock pmos for the other gate of its pair to fall, so the incoming switch conducts before the outgoing one opens. With switches of W = 2 um (an uncommitted first sizing) the same transient (897 s of CPU) moved vbpg by at most 0.09 mV, VBPC by 0.6 mV and VBP by 0.12 mV. The ring was within 0.04 MHz of its static frequency at band 4 and code 296 (1017.48 MHz from a 0.5 us run without the hop) 10 to 20 ns after the hop and within 0.4 MHz (about 3 LSBs) up to 0.5 us after it, and the current from VDD was 3.203 mA before and 3.205 mA after. At W = 2 um the on switch's drop took headroom from the cascode at ss_hot, and the hop testbench gave 14.5 LSBs there (680.5 LSBs a band unit at IIN = 1.15 V), against 11.6 before. The switches are therefore W = 4 um, which gives 3.6 / 12.7 / 6.8 LSBs at tt / ss_hot / ff_cold (signoff sim hop on commit 2962aa0). The oscillator testbench on the same commit gives 628.8 / 671.9 / 628.3 MHz at the bottom, 1325.0 / 1343.5 / 1369.2 MHz at the top and an overlap of 32.9 / 33.7 / 32.1 %.
 - **Power of the dump.** The band cells that are off now draw their current from VDD into VSS. At band 3, the band in use at 1.0 GHz at tt, the same transient drew 0.40 mA more from VDD than the old ring (3.203 against 2.802 mA), which adds 0.72 mW to the loop's 5.19 mW. At band 0 the dump is 0.70 mA (1.26 mW).
 - **Supply ripple worse with the steered cells (open).** The ripple testbench on commit 248097f (signoff sim ripple, schematic) gives 24.2 / 21.4 / 25.0 ps at tt / ss_hot / ff_cold, against 19.3 / 18.8 / 21.6 ps before, inside the 30 ps limit. An AC run with IIN held at 1.059 V (band 3, code 835, tt) gives 53.1 uA/V from VDD into IIN at 10 MHz against 44.0 uA/V for the old ring. With no junction areas on the switches it gives 47.8 uA/V, and with their bodies on com 49.0 uA/V, so most of the rise is the switches' and com nodes' junctions to the VDD well, which the on switches hang on IIN, and the rest is the off switches' gate overlap to VDD. Not yet fixed.
+- **Static hop larger in frequency than in current (open).** The hop testbench holds IIN at fixed voltages and compares the feed's currents, and gives 3.4 to 3.6 LSBs at tt. The transient hop testbench's settled runs on either side of the 3 to 4 boundary at tt disagree by more: on the ring of commit d147e01 the ring ran at 1016.70 MHz at band 3 and code 991 and 1014.59 MHz at band 4 and code 296 (17.7 LSBs), and at 982.93 MHz at band 4 and code 32 against 985.23 MHz at band 3 and code 727 (19.3 LSBs), so the band unit in frequency is about 676 LSBs. On the steered ring a free-running run at band 3 and code 991 gave 1019.36 MHz against 1017.48 MHz at band 4 and code 296 (about 16 LSBs at 118 kHz an LSB). The ring's own draw moves IIN between the two settings, which the fixed-IIN testbench leaves out. The `band_hop` row therefore understates the step that the integral path must take up after a hop. Not yet resolved.
 - **Range at the corner crossings unchanged.** The crossings run on commit 248097f gives band 0 at code 0 at 822.6 MHz at ff_hot_low and 872.4 MHz at ss_rc_low, and 1063 MHz at band 7, code 1023 at ss_cold, as before. No change to the ring alone was simulated to widen it.
 
 ## pll_bias
@@ -111,7 +112,8 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 
 - **Code wraps reported at every trim retry.** The bench reads the sequencer's state through the status register, and the DAC code follows the state by one reference cycle, so the jump from the trim's code 991 to the new preset was judged as a jump inside acquisition. Fix: the code-step and wrap assertions need three status samples in the same state.
 - **Start error 0.8 ns off its setting.** The FB edge was placed as the pump turned on, while the code loaded with the presets had not yet reached the ring and the PFD was already pumping on the old phase. Fix: the edge is placed two reference edges later, and the PFD is held off until then, so the run starts from VPROP = VREF with the set error (500.0 ps for a 0.5 ns setting).
-- **Drift ramp faster than the integral path.** The first drift case moved the ring by 60 MHz over 2000 cycles, 30 kHz a cycle against an integral step of about 1.3 kHz, so no loop could follow it. Fix: 160,000 cycles (0.4 kHz a cycle), still far faster than a thermal change. The lock flag still drops for a window now and then, because the ramp unbalances the decisions past the balance limit, so the case judges the REF-to-FB error (within 100 ps), loss of lock and the clamps, and prints the flag's drops.
+- **Drift ramp faster than the integral path.** The first drift case moved the ring by 60 MHz over 2000 cycles, 30 kHz a cycle against an integral step of about 1.3 kHz, so no loop could follow it. A later case drifted 6 % over 160,000 cycles. Fix: the drift case now heats the ring 1.41 times, the largest rise at fixed code between -40 and 125 C at the corner crossings, and back, over 389,471 to 486,839 cycles each way (N = 16 to 20), which asks at most 0.0068 codes a cycle of an integral step of 0.0137. The lock flag still drops for a window now and then while the ramp unbalances the decisions, so the case judges loss of lock, missing FB edges and the clamps, and prints the flag's drops.
+- **The hop kick against the drift and the trim.** With the unsteered band cells' hop error in the model (+15.4 MHz decaying over 5 us, from the free-running transient at tt), the drift case held lock at N = 16, 18 and 20, but FB ran 0.73 to 1.25 ns ahead of REF after each hop. The same kick on the band changes of the search and the trim moved the trim's choice (m 0, k 8 instead of m 3, k 9 at N = 18 and 20), stretched cold starts from 36.8 to 39.5 us to 42.0 to 67.7 us, and in the case with 41 kHz an LSB at N = 20 asked for a pump current above the top pump code, a calibration failure (logic bench at commit a600b77, model). With the steered cells' error (+0.28 MHz up, +0.22 MHz down) the bench has no failure and the worst error within 1000 cycles of a hop is 51.1 ps (logic bench on commit 2f70c7e, model).
 - **Target at code 1023.5 held short of the clamp.** The pump's static share (the detector's 8 ps offset moves the balance point, so UP and DN pulses differ in width) held VPROP 0.25 mV above VREF, worth about one LSB, and the accumulator settled at 1022.4. Fix: the case runs with zero detector offset and counts the pump's remaining share into the target.
 - **Missing FB edge not seen by the lock detector (listed miss).** The tristate PFD answers a missing edge by slipping a whole cycle, with the ring 74 MHz fast for about eight cycles, so the window count is exact again unless the slip straddles a window end. An edge removed 250 cycles after lock raised loss of lock 7 cycles later and the loop locked again 32.9 us after that; one removed 200 cycles after lock was never seen (bench `logic`, model).
 - **Delta-sigma steps of two LSBs in tracking (listed miss).** While the accumulator falls through an integer with the carry set, the first-order delta-sigma output moves by two (for example 465 to 463), which the assertion that the code moves by at most one a cycle counts. Seen only while the ring drifts (bench `logic`, drift cases, model).
@@ -136,3 +138,9 @@ Figures are dj_pp_ps of the ripple bench (20 mV peak-to-peak at 10 MHz on VDD, r
 
 - **Whole groups drawn as one finger.** The kit's mismatch term scales with 1/sqrt(l w mult), and ngspice's m= on a kit instance leaves mult at 1, so every m= group carries the mismatch of a single finger. In the mismatch bench (30 samples, schematic, tt) every sample then has a falling DAC step, worst -51.9 LSB and most often at 511 to 512, and the least band overlap falls to 11.5 % (5 samples under 20 %). Fix: write mult= equal to m= on every kit device that has m=. A copy of the netlists with that change (10 samples) gives worst steps of -1.96 to +0.59 LSB and overlaps of 25.0 to 34.2 %.
 - **Binary MSB groups not monotonic.** With mult= set, 6 of 10 samples still have a falling step (three at 511 to 512, one each at 255 to 256, 159 to 160 and 383 to 384), because a binary group against the 31 LSBs and all smaller groups differs by about 2 LSB sigma at the MSB. Fix: the thermometer decode of 31 unary cells, which leaves one unit of about 0.4 LSB sigma at each MSB step.
+
+## Cost of the checks
+
+- **Transient hop testbench too slow for CI.** The free-running ring with the bias, DAC, V-to-I and the loop's loads costs about 11.6 ms of CPU a time point at about 4.2 Newton iterations, so the two hops of 5.3 us each at 50 steps a cycle take about 3050 s of CPU each, and a corner about 6800 s at tt (a 1 us trial at ss_hot suggests 9000 s). Three corners would add 5 to 6 CPU hours to a CI of 240 CPU minutes. Not fixed: the testbench runs outside CI as `make hop-settle`, and its row is listed.
+- **CI over 240 CPU minutes, attempt 1.** The quiet CI of commit 09782c1 took 435 CPU minutes. Measured at tt on a loaded machine, the model bench spent 1270 s in characterisation (osc 811 s, bbpd 137 s, char_ring 185 s) and 1560 s of its noise runs in the three impulse-sensitivity transients (643, 661 and 253 s), against about 3 s for each of the 24 ring noise points. The ripple testbench took over 1500 s at tt, and one mismatch sample 386 s. Each alterparam with a reset reloaded the kit's models (about 6 s of CPU a reset on the ring decks, 192 resets in the pump characterisation). Changes: lines set by alter without a reset, free-running rings read from 10 ns instead of 25 to 30 ns (the ring settles within 10 ns of its start, and its frequency over 10 to 150 ns moves by 0.05 MHz), the ripple tone over two ripple periods after 50 ns, 16 ring and 12 supply kicks instead of 32 and 16, and 8 periods in the mismatch testbench's ring runs. The characterisation's frequencies moved by at most 0.08 MHz and the pump currents not at all (tt). The result is in the README's cost section.
+
