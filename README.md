@@ -21,7 +21,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator,
 
 ## Results
 
-The band cells are steered since commit 2962aa0. The oscillator, ripple and model rows come from a clean-clone CI run of commit 2f70c7e (`.ci/run` with an empty HOME, nothing else running), which had not finished its transistor loops, mismatch and detector samples when these figures were taken. The loop's rows and the mismatch and detector rows still come from the CI runs of commits 3cb4c04 and d60e8ff, on the band cells as they were before, and are marked so. Figures come from the schematic with junction areas and estimated wire loads, or from the model for the rows that the specification gives to the model. No block is drawn yet, so no figure comes from an extracted layout. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high resistance and capacitance) and ff_cold (ff, 1.89 V, -40 C, low resistance and capacitance), and figures are given in that order.
+The band cells are steered since commit 2962aa0. The oscillator, ripple and model rows come from a clean-clone CI run of commit 2f70c7e (`.ci/run` with an empty HOME, nothing else running), which had not finished its transistor loops, mismatch and detector samples after 50 minutes, when these figures were taken. The loop's rows and the mismatch and detector rows still come from the CI runs of commits 3cb4c04 and d60e8ff, on the band cells as they were before, and are marked so. Figures come from the schematic with junction areas and estimated wire loads, or from the model for the rows that the specification gives to the model. No block is drawn yet, so no figure comes from an extracted layout. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high resistance and capacitance) and ff_cold (ff, 1.89 V, -40 C, low resistance and capacitance), and figures are given in that order.
 
 | Row of the specification | Limit | Figure at tt / ss_hot / ff_cold | From | Bench |
 | --- | --- | --- | --- | --- |
@@ -29,8 +29,8 @@ The band cells are steered since commit 2962aa0. The oscillator, ripple and mode
 | Highest frequency (band 7, code 1023) | at least 1000 MHz | 1324.9 / 1343.2 / 1369.2 MHz | schematic | `osc` |
 | Least overlap of adjacent bands | at least 20 % of a band | 32.3 / 33.7 / 32.1 % | schematic | `osc` |
 | Phase margin after trim, worst of N, detector gain and one count of trim error | at least 50 degrees | 56.9 / 56.1 / 58.3 degrees | model | `model` |
-| Random jitter, 10 kHz to 25 MHz at 1.0 GHz | at most 12 ps rms (stretch 9) | 7.72 / 8.73 ps, ff_cold not finished in the run | model estimate | `model` |
-| Supply-ripple jitter, 20 mV peak-to-peak at 10 MHz | at most 30 ps pk-pk (stretch 15) | 24.9 / 24.1 ps, ff_cold 25.0 ps over five ripple periods (commit 248097f) | schematic | `ripple` |
+| Random jitter, 10 kHz to 25 MHz at 1.0 GHz | at most 12 ps rms (stretch 9) | 7.72 / 8.73 / 7.39 ps | model estimate | `model` |
+| Supply-ripple jitter, 20 mV peak-to-peak at 10 MHz | at most 30 ps pk-pk (stretch 15) | 24.9 / 24.1 / 25.9 ps | schematic | `ripple` |
 | Reference spur after trim | at most -32 dBc | -46.9 / -45.7 / -49.5 dBc (before the steered cells) | schematic | `loop` |
 | Static phase error of the loop, mean over the settled cycles | at most 50 ps | 6.7 / 0.9 / 15.4 ps, FB leads (before the steered cells) | schematic | `loop` |
 | Detector offset, one sigma over 30 mismatch samples | at most 16.67 ps | 2.44 ps, mean offset -8.4 ps (commit d60e8ff) | schematic | `bbpd` |
@@ -59,7 +59,7 @@ The plots below are drawn by `scripts/plot_lock.py` and `scripts/plot_noise.py` 
 
 ## Cost of a simulation
 
-The loop deck has 484 transistors in its blocks, and the kit's model gives each a body-resistance network and drain and source resistances. The logic drives the 52 control lines through bridges and a 20 kOhm register output resistance. The five binary DAC lines and the thermometer line of the group within 16 LSBs of the preset, the lines that can switch in a run, go through kit inverters as in the product, and the lines that hold still reach their blocks through the resistance alone, because a kit driver on every line took the loop past 30 minutes a corner (1957, 1813 and 2227 s of CPU at tt, ss_hot and ff_cold in the CI run of commit d60e8ff). Without device bypass, which the loop deck keeps off because it disturbed the locked timing, the 6.46 us run took 329,379 time steps and 1439 s of CPU at tt, 328,042 steps and 1272 s at ss_hot and 336,222 steps and 1548 s at ff_cold in the CI run of commit 3cb4c04, and the walking run at tt took 1423 s beside the main run. Every corner therefore stays under the 30 minutes that the specification allows, and the two-run form is not built. The CI run of commit d60e8ff took 121 minutes on 8 cores and 530 CPU-minutes, and the quiet CI run of commit 09782c1 78 minutes and 435 CPU-minutes, against the 240 CPU-minutes that a two-core machine's 120 minutes hold. Every run is now bounded by its simulated time and by CPU seconds against a hang, with no wall-clock kill inside a bench, and the benches set their lines without reloading the kit, read free-running rings from 10 ns, take the ripple tone over two periods and use fewer impulse-sensitivity kicks (the failure log gives the measured costs). The quiet clean-clone CI of commit 2f70c7e had finished the oscillator, ripple and model benches at tt and ss_hot after 40 minutes, with the transistor loops, the model at ff_cold and the 30-sample benches still running, so its total is not known here. The whole CI still exceeds 240 CPU-minutes, and this is listed. The transient hop testbench costs about 6800 CPU seconds a corner and runs outside CI.
+The loop deck has 484 transistors in its blocks, and the kit's model gives each a body-resistance network and drain and source resistances. The logic drives the 52 control lines through bridges and a 20 kOhm register output resistance. The five binary DAC lines and the thermometer line of the group within 16 LSBs of the preset, the lines that can switch in a run, go through kit inverters as in the product, and the lines that hold still reach their blocks through the resistance alone, because a kit driver on every line took the loop past 30 minutes a corner (1957, 1813 and 2227 s of CPU at tt, ss_hot and ff_cold in the CI run of commit d60e8ff). Without device bypass, which the loop deck keeps off because it disturbed the locked timing, the 6.46 us run took 329,379 time steps and 1439 s of CPU at tt, 328,042 steps and 1272 s at ss_hot and 336,222 steps and 1548 s at ff_cold in the CI run of commit 3cb4c04, and the walking run at tt took 1423 s beside the main run. Every corner therefore stays under the 30 minutes that the specification allows, and the two-run form is not built. The CI run of commit d60e8ff took 121 minutes on 8 cores and 530 CPU-minutes, and the quiet CI run of commit 09782c1 78 minutes and 435 CPU-minutes, against the 240 CPU-minutes that a two-core machine's 120 minutes hold. Every run is now bounded by its simulated time and by CPU seconds against a hang, with no wall-clock kill inside a bench, and the benches set their lines without reloading the kit, read free-running rings from 10 ns, take the ripple tone over two periods and use fewer impulse-sensitivity kicks (the failure log gives the measured costs). The quiet clean-clone CI of commit 2f70c7e had finished the oscillator, ripple and model benches at every corner and the tt loop's tuning runs (preset 828.70, 887 CPU seconds) after 50 minutes, with the transistor loops and the 30-sample benches still running, so its total is not known here. The whole CI still exceeds 240 CPU-minutes, and this is listed. The transient hop testbench costs about 6800 CPU seconds a corner and runs outside CI.
 
 ## Blocks
 
