@@ -4,6 +4,8 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/pll.toml
 CORNER ?= tt
+# one store of block runs for the whole check, planted-fault copies included
+export CORDON_MEMO ?= $(CURDIR)/build/memo
 SIM = signoff sim $(CONFIG) $(1) --corner $(CORNER) --out build/sim/$(1)
 BENCHES := bias pfd cp bbpd dac vi ring div outbuf osc hop ripple mismatch cost model logic reset
 

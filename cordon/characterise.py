@@ -26,7 +26,7 @@ def run_bench(corner, folder, name):
     run_folder = Path(folder) / "blocks" / name
     run_folder.mkdir(parents=True, exist_ok=True)
     deck = spice.compose(corner, spice.ROOT / "bench" / f"{name}.sp", run_folder)
-    text, cpu, _, _ = spice.run(deck, run_folder, cpu_seconds=CPU_S[name])
+    text, cpu, _, _ = spice.run(deck, run_folder, cpu_seconds=CPU_S[name], memo=True)
     return printed(text), cpu
 
 

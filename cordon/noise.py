@@ -309,7 +309,7 @@ def integrate_trapezoid(values, frequency):
 
 def _run(corner, deck, folder, extra):
     folder.mkdir(parents=True, exist_ok=True)
-    _, cpu, points, _ = spice.run(spice.compose(corner, deck, folder, extra), folder, cpu_seconds=CPU_S)
+    _, cpu, points, _ = spice.run(spice.compose(corner, deck, folder, extra), folder, cpu_seconds=CPU_S, memo=True)
     print(f"noise: {folder.name} {cpu:.1f} s of CPU, {points} time points", file=sys.stderr)
 
 

@@ -1,10 +1,15 @@
 """Running ngspice decks inside a signoff command bench."""
 
+import fcntl
+import hashlib
+import json
 import os
 import re
 import resource
+import shutil
 import signal
 import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -76,10 +81,124 @@ def past_cpu_limit(returncode):
     return returncode in (-signal.SIGXCPU, -signal.SIGKILL)
 
 
-def run(deck, folder, cpu_seconds):
+def logical_lines(text):
+    """Lines of a netlist with continuations joined and comments dropped."""
+    lines = []
+    for line in text.split("\n"):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def expand(path, kit, seen=()):
+    """A deck's logical lines with every include outside the kit replaced by its lines.
+
+    A kit include stays a line, with the file's size and time, since the kit is fixed on a machine."""
+    path = Path(path)
+    if path in seen:
+        raise SimulationError(f"{path} includes itself")
+    lines = []
+    for line in logical_lines(path.read_text(errors="replace")):
+        match = re.match(r"(?i)\.include\s+(\S+)", line)
+        if not match:
+            lines.append(line)
+            continue
+        named = Path(os.path.expandvars(match[1].strip("'\"")))
+        if not named.is_absolute():
+            named = path.parent / named
+        if not named.exists():
+            raise SimulationError(f"{path.name} includes {named}, which does not exist")
+        if kit in named.resolve().parents:
+            status = named.stat()
+            lines.append(f".include {named} {status.st_size} {int(status.st_mtime)}")
+        else:
+            lines.extend(expand(named, kit, (*seen, path)))
+    return lines
+
+
+def memo_key(deck):
+    """Digest of what a deck simulates: its own lines, and of the subcircuits only those that it reaches.
+
+    A change to a cell that the deck does not instantiate leaves the key alone."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve()
+    top, cells, inside = [], {}, None
+    for line in expand(deck, kit):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower()
+            cells[inside] = [line]
+        elif words[0].lower() == ".ends":
+            cells[inside].append(line)
+            inside = None
+        elif inside:
+            cells[inside].append(line)
+        else:
+            top.append(line)
+    reached, waiting = set(), [top]
+    while waiting:
+        for line in waiting.pop():
+            for word in line.lower().split():
+                if word in cells and word not in reached:
+                    reached.add(word)
+                    waiting.append(cells[word][1:])
+    simulator = shutil.which("ngspice")
+    status = os.stat(simulator) if simulator else None
+    digest = hashlib.sha256()
+    digest.update(f"{simulator} {status.st_size if status else 0} {int(status.st_mtime) if status else 0}\n".encode())
+    for line in top + [text for name in sorted(reached) for text in cells[name]]:
+        digest.update(line.encode() + b"\n")
+    return digest.hexdigest()
+
+
+def memo_folder():
+    return Path(os.environ.get("CORDON_MEMO", ROOT / "build" / "memo"))
+
+
+def run(deck, folder, cpu_seconds, memo=False):
     """Run a deck in batch mode, bounded by its simulated time and, against a hang, by CPU seconds.
 
+    With memo, a deck whose key was simulated before has its run folder restored from that run, at no CPU.
     Returns (log, CPU seconds of this run alone, accepted time points, wall seconds)."""
+    if not memo:
+        return simulate(deck, folder, cpu_seconds)
+    key = memo_key(deck)
+    store = memo_folder()
+    store.mkdir(parents=True, exist_ok=True)
+    with open(store / f"{key}.lock", "w") as lock:
+        # a second run of the same deck waits here for the first and then takes its folder
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        kept = store / key
+        if (kept / "memo.json").exists():
+            started = time.monotonic()
+            for item in kept.iterdir():
+                if item.name != "memo.json" and item.name != Path(deck).name:
+                    shutil.copy2(item, Path(folder) / item.name)
+            points = json.loads((kept / "memo.json").read_text())["points"]
+            log = Path(folder) / (Path(deck).stem + ".log")
+            text = log.read_text(errors="replace") + "\n" + log.with_suffix(".err").read_text(errors="replace")
+            print(f"spice: {Path(deck).name} in {Path(folder).name} taken from the same deck run before ({key[:12]})",
+                  file=sys.stderr)
+            return text, 0.0, points, time.monotonic() - started
+        before = {item.name: item.stat().st_mtime_ns for item in Path(folder).iterdir()}
+        text, cpu, points, wall = simulate(deck, folder, cpu_seconds)
+        partial = store / f"{key}.partial"
+        shutil.rmtree(partial, ignore_errors=True)
+        partial.mkdir()
+        for item in Path(folder).iterdir():
+            if item.is_file() and before.get(item.name) != item.stat().st_mtime_ns:
+                shutil.copy2(item, partial / item.name)
+        (partial / "memo.json").write_text(json.dumps({"deck": Path(deck).name, "cpu_s": cpu, "points": points}))
+        shutil.rmtree(kept, ignore_errors=True)
+        os.replace(partial, kept)
+        return text, cpu, points, wall
+
+
+def simulate(deck, folder, cpu_seconds):
     started = time.monotonic()
     log = Path(folder) / (Path(deck).stem + ".log")
     notes = log.with_suffix(".err")
