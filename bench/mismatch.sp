@@ -16,8 +16,19 @@ xbias vdd 0 en 0 ibcp ibdac ibvi vbp vbpc vbn vbnc vref pll_bias
 xdcp ibcp ibcp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the pump's input diode
 
 * integral code and band through kit drivers, each driver input at the inverse of its bit
-* of the level on code_level or band_level, so that one dc sweep steps every code
-vcode code_level 0 0.25
+* of the level on code_level or band_level
+* code_pick adds the codes on both sides of every group change and of every binary lsb change,
+* so that one dc sweep over code_pick steps through all of them
+vcode code_set 0 0.25
+vpick code_pick 0 0
+bcode code_level 0 v = v(code_set) + pwl(v(code_pick),
++ 0,0, 1,1, 2,2, 3,3, 4,4, 5,7, 6,8, 7,15, 8,16, 9,31, 10,32, 11,63, 12,64, 13,95, 14,96,
++ 15,127, 16,128, 17,159, 18,160, 19,191, 20,192, 21,223, 22,224, 23,255, 24,256, 25,287,
++ 26,288, 27,319, 28,320, 29,351, 30,352, 31,383, 32,384, 33,415, 34,416, 35,447, 36,448,
++ 37,479, 38,480, 39,511, 40,512, 41,543, 42,544, 43,575, 44,576, 45,607, 46,608, 47,639,
++ 48,640, 49,671, 50,672, 51,703, 52,704, 53,735, 54,736, 55,767, 56,768, 57,799, 58,800,
++ 59,831, 60,832, 61,863, 62,864, 63,895, 64,896, 65,927, 66,928, 67,959, 68,960, 69,991,
++ 70,992, 71,1023)
 vband band_level 0 0.25
 bc9 n9 0 v={vdd}*(1 - floor(v(code_level)/512) + 2*floor(v(code_level)/1024))
 bc8 n8 0 v={vdd}*(1 - floor(v(code_level)/256) + 2*floor(v(code_level)/512))
@@ -75,15 +86,20 @@ vhold iin_hold 0 1.1
 
 .ic v(xring.ring1)=0
 .csparam v_supply = {vdd}
+.option klu
 
 .control
 set num_threads=1
+* an operating point of this circuit can need a few hundred newton iterations, and the raised
+* limit lets it converge so rather than through far slower gmin stepping
+option itl1=400
 set vs = "$&v_supply"
 let vt = v_supply/2
 set vt = "$&vt"
 
 * free-running points of the ring over the whole range, band and code
-* the ring settles within 10 ns of its start, and 8 periods from there fit in the run down to 310 MHz
+* the ring settles within 10 ns of its start, and 8 periods from there fit in the run down to 500 MHz,
+* so a slower point fails its measure and voids the run
 compose point_band values 0 2 4 7
 compose point_code values 0 0 512 1023
 let point_f = vector(4)*0
@@ -94,10 +110,10 @@ while p lt 4
   alter vband dc = $&level
   let level = point_code[p] + 0.25
   alter vcode dc = $&level
-  tran 20p 36n
+  tran 20p 26n
   meas tran tstart when v(ck)=$vt rise=1 td=10n
   meas tran tstop when v(ck)=$vt rise=9 td=10n
-  meas tran iin_avg avg v(iin) from=10n to=36n
+  meas tran iin_avg avg v(iin) from=10n to=26n
   let f_run = 8/(tstop - tstart)/1e6
   set f_run = "$&f_run"
   set iin_run = "$&iin_avg"
@@ -119,22 +135,14 @@ option reltol=1e-5 abstol=1e-13
 optran 1 1 1 10p 5n 0
 
 * dac codes on both sides of every group change and of every binary lsb change, at band 0
+* in the kit's hspice mode every point of a dc sweep is solved from the start, as a separate op is,
+* so the sweep gives the same currents
 alter vband dc = 0.25
-compose codes values 0 1 2 3 4 7 8 15 16 31 32 63 64 95 96 127 128 159 160 191 192 223 224 255 256 287 288 319 320 351 352 383 384 415 416 447 448 479 480 511 512 543 544 575 576 607 608 639 640 671 672 703 704 735 736 767 768 799 800 831 832 863 864 895 896 927 928 959 960 991 992 1023
+alter vcode dc = 0.25
+dc vpick 0 71 1
+let codes = floor(v(code_level))
+let i_code = i(vmdac)
 let n_codes = length(codes)
-let i_code = vector(n_codes)*0
-let c = 0
-while c lt n_codes
-  let level = codes[c] + 0.25
-  alter vcode dc = $&level
-  op
-  let i_out = i(vmdac)
-  set i_out = "$&i_out"
-  setplot const
-  destroy all
-  let i_code[c] = $i_out
-  let c = c + 1
-end
 
 * steps between adjacent codes as a share of the end-point lsb
 let lsb = (i_code[n_codes - 1] - i_code[0])/1023
@@ -164,22 +172,17 @@ let i_span = i_code[n_codes - 1] - i_code[0]
 let dac_lsb_ua = lsb*1e6
 let dac_span_ua = i_span*1e6
 print dac_worst_step_lsb dac_worst_group_step_lsb dac_worst_code dac_lsb_ua dac_span_ua
+set i_half = "$&i_half"
+set i_span = "$&i_span"
+setplot const
+destroy all
+let i_half = $i_half
+let i_span = $i_span
 
 * every band at code 0
-alter vcode dc = 0.25
-let i_band = vector(8)*0
-let band = 0
-while band lt 8
-  let level = band + 0.25
-  alter vband dc = $&level
-  op
-  let i_total = i(vhold)
-  set i_total = "$&i_total"
-  setplot const
-  destroy all
-  let i_band[band] = $i_total
-  let band = band + 1
-end
+alter vpick dc = 0
+dc vband 0.25 7.25 1
+let i_band = i(vhold)
 let i_band = i_band - i_band[0]
 
 * switched current of each free-running point
