@@ -7,7 +7,7 @@ CORNER ?= tt
 SIM = signoff sim $(CONFIG) $(1) --corner $(CORNER) --out build/sim/$(1)
 BENCHES := bias pfd cp bbpd dac vi ring div outbuf osc hop ripple mismatch cost model logic reset
 
-.PHONY: all venv test check signoff loop loop-behav logic-image $(BENCHES) hop-settle crossings plots pending clean
+.PHONY: all venv test check signoff loop loop-full loop-behav logic-image $(BENCHES) hop-settle crossings plots pending clean
 
 all: test
 
@@ -47,13 +47,16 @@ loop-behav: build/pll_logic_cosim.vvp
 hop-settle: venv
 	signoff sim signoff/sweeps/hop_settle.toml hop_settle --corner $(CORNER) --out build/sim/hop_settle_$(CORNER)
 
+loop-full: venv
+	signoff sim signoff/sweeps/loop_full.toml loop_full --corner $(CORNER) --out build/sim/loop_full_$(CORNER)
+
 crossings: venv
 	$(PY) scripts/crossings.py
 
 MODEL_RUN = build/sim/model/spec/model/tt
 
 plots: venv
-	$(PY) scripts/plot_lock.py build/sim/loop doc/lock_transient.png
+	$(PY) scripts/plot_lock.py build/sim/loop_full_tt doc/lock_transient.png
 	$(PY) scripts/plot_noise.py $(MODEL_RUN)/params.json $(MODEL_RUN)/noise.json doc/phase_noise.png --codes $(MODEL_RUN)/codes.json
 
 signoff: venv

@@ -1,10 +1,13 @@
-"""The closed transistor loop at one corner, run as signoff's command benches `model` and `loop`.
+"""The closed loop at one corner, run as signoff's command benches `model`, `loop` and `loop_full`.
 
-Both benches first measure the blocks at the corner. As `model` the script then
-runs the budget and the SystemVerilog model. As `loop` it takes the codes that
-the logic's trim chose in the model, presets the integral code from runs of the
-loop closed by its proportional path alone, and runs the whole loop from resume
-with the logic in d_cosim."""
+Every bench first measures the blocks at the corner. As `model` the script then
+runs the budget and the SystemVerilog model. As `loop` it makes two runs from
+resume at the codes that the logic's trim chose in the model: the settling run,
+with the oscillator and dividers behavioural and fitted to the block benches,
+and ten reference cycles of the whole transistor loop started in lock, which
+show the count and the sign of the correction. As `loop_full` (--full) it
+presets the integral code from runs of the loop closed by its proportional path
+alone, and runs the whole transistor loop through the same settling."""
 
 import json
 import math
@@ -17,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cordon import budget, characterise, measure, model_sv, noise, spice
+from cordon import budget, characterise, measure, model_sv, noise, oscillator, spice
 
 REFERENCE = 50e6
 RATIO = 20
@@ -37,6 +40,30 @@ TUNE_SPAN = 6
 TUNE_CLOSE = 1.5
 TUNE_RETRIES = 3
 FIRST_EDGE_STOP = 40e-9
+SETTLE_DECK = spice.ROOT / "bench" / "loop_settle.sp"
+SETTLE_CPU_S = 1800
+SETTLE_CONTROLS = ["band2", "band1", "band0"] + [f"trim{bit}" for bit in range(5, -1, -1)] + \
+    ["en_bias", "bias_fast", "en_pump"] + [f"code{bit}" for bit in range(9, -1, -1)]
+SETTLE_FIRST_FB = 1e-9
+# FB's delay behind the phase in the settling deck, through its edge and the output inverter, at tt
+SETTLE_FB_DELAY = 107e-12
+# FB lags that the pump's own run steps through, from the detector's balance, as REF's source sets them
+# REF's driver is slower than REF_DRIVER_DELAY, so the lags at the pins fall some 70 ps short at tt,
+# and the steps reach well past the balance on both sides at every corner.
+PUMP_ERRORS = [40e-12] * 2 + [step * 20e-12 for step in range(-2, 11)]
+PUMP_START = 2
+PUMP_SPAN = 30e-12
+# REF's corners hold the settling deck's time step to a few picoseconds about REF's rising edges,
+# over a window wide in the cycles that start the run and follow the step, narrow in the rest
+SETTLE_GRID_STEP = 20e-12
+SETTLE_WIDE = (-0.6e-9, 1.0e-9)
+SETTLE_NARROW = (-0.15e-9, 0.35e-9)
+SETTLE_WIDE_CYCLES = 16
+SETTLE_QUIET = 0.1e-9
+CHECK_CYCLES = 10
+CHECK_FLIP = 6
+CHECK_STEP = 0.5e-9
+CHECK_CPU_S = 900
 RING_KICK = "xtop.xring.ring1"
 DIVIDER_RESET = {"p1": 1, "p2": 0, "p3": 1, "p4": 1, "p5": 0}
 DECK = spice.ROOT / "bench" / "loop.sp"
@@ -111,15 +138,40 @@ def logic_include(code):
     return "\n".join(lines) + "\n"
 
 
-def reference_source(vdd, edges, stop, high=10e-9, ramp=60e-12):
-    """REF as a piecewise-linear source with the given rising edges (50 % crossings)."""
+def reference_source(vdd, edges, stop, high=10e-9, ramp=60e-12, corners=()):
+    """REF as a piecewise-linear source with the given rising edges (50 % crossings).
+
+    corners adds corners at those times where the level stays as it is. Each corner is a
+    breakpoint, after which ngspice takes a tenth of the way to the next, so a run of them
+    holds the time step short where they lie."""
     points = [(0.0, 0.0)]
     for edge in edges:
         for time, level in ((edge - ramp / 2, 0), (edge + ramp / 2, vdd), (edge + high - ramp / 2, vdd), (edge + high + ramp / 2, 0)):
             if time > points[-1][0] and time < stop:
                 points.append((time, level))
-    text = " ".join(f"{time:.6e} {level:g}" for time, level in points)
-    return f"vref_source ref_source_in 0 pwl({text})\nrref_source ref_source_in ref_source 50\n"
+    extra = np.asarray(corners, dtype=float)
+    if extra.size:
+        times, levels = np.array(points).T
+        extra = extra[(extra > 0) & (extra < stop)]
+        extra = extra[np.min(np.abs(extra[:, None] - times[None, :]), axis=1) > 1e-12]
+        merged = np.unique(np.concatenate((times, extra)))
+        points = list(zip(merged, np.interp(merged, times, levels)))
+    pairs = [f"{time:.6e} {level:g}" for time, level in points]
+    lines = ["vref_source ref_source_in 0 pwl(" + " ".join(pairs[:8])]
+    lines += ["+ " + " ".join(pairs[start:start + 8]) for start in range(8, len(pairs), 8)]
+    return "\n".join(lines) + ")\nrref_source ref_source_in ref_source 50\n"
+
+
+def step_corners(edges, wide):
+    """Times every SETTLE_GRID_STEP about REF's rising edges for reference_source: over SETTLE_WIDE
+    about the edges picked by `wide`, where FB can lie far from REF, and over SETTLE_NARROW about
+    the others, where it lies within a few tens of picoseconds.
+
+    None falls in the first SETTLE_QUIET, because the logic loads its preset over the first
+    20 ps, and a step that ngspice rejects there takes d_cosim back in time, which it cannot do."""
+    found = [edge + np.arange(*(SETTLE_WIDE if far else SETTLE_NARROW), SETTLE_GRID_STEP) for edge, far in zip(edges, wide)]
+    found = np.concatenate(found) if found else np.array([])
+    return found[found >= SETTLE_QUIET]
 
 
 BIAS_DECK = """bias operating point
@@ -136,38 +188,48 @@ print all
 """
 
 
-def bias_nodeset(corner, folder):
-    """.nodeset lines from the bias block's own operating point.
-
-    In the whole deck ngspice's operating point can settle on a half-started bias
-    core that takes hundreds of nanoseconds to leave, so its nodes are seeded."""
+def bias_point(corner, folder):
+    """Node voltages of the bias block's own operating point, with its outputs into diodes."""
     run_folder = folder / "bias_op"
     run_folder.mkdir(exist_ok=True)
     (run_folder / "bias_op.sp").write_text(BIAS_DECK)
     deck = spice.compose(corner, run_folder / "bias_op.sp", run_folder)
-    text, _, _, _ = spice.run(deck, run_folder, cpu_seconds=120)
+    text, cpu, _, _ = spice.run(deck, run_folder, cpu_seconds=120)
     found = dict(re.findall(r"(?m)^\s*(?:v\()?([\w.]+?)\)?\s*=\s*(-?[\d.]+e[-+]\d+)\s*$", text))
-    wanted = {name: value for name, value in found.items()
+    wanted = {name: float(value) for name, value in found.items()
               if name.startswith("xbias.") or name in ("vbp", "vbpc", "vbn", "vbnc", "vref")}
     if len(wanted) < 5:
         raise spice.SimulationError(f"the bias operating point printed {len(wanted)} nodes; see {run_folder}")
-    return ".nodeset " + " ".join(f"v(xtop.{name})={float(value):.5g}" for name, value in sorted(wanted.items())) + "\n"
+    return wanted, cpu
 
 
-def logic_controls(folder, vdd, codes, accumulator, resume=True):
-    """The logic in d_cosim with its preset, compiled with Icarus into the run folder.
+def bias_nodeset(point, prefix="xtop."):
+    """.nodeset line that seeds the bias nodes of a loop deck.
 
-    d_cosim holds its outputs at 0 through the operating point, so the inputs of
-    the control drivers, and the lines that have none, are set there by .ic to the
-    preset that the logic drives from the first step.
-    The ring gets a kick, and the PFD and the divider start from the state that
-    their reset leaves, because the operating point can put them anywhere."""
+    In the whole deck ngspice's operating point can settle on a half-started bias
+    core that takes hundreds of nanoseconds to leave, so its nodes are seeded."""
+    return ".nodeset " + " ".join(f"v({prefix}{name})={value:.5g}" for name, value in sorted(point.items())) + "\n"
+
+
+def compile_logic(folder, codes, accumulator):
+    """The logic with its preset, compiled with Icarus into the run folder for d_cosim."""
     preset = {"PRESET_BAND": codes["band"], "PRESET_ACC": accumulator, "PRESET_DSM": 0, "PRESET_TRIM": codes["pump"],
               "PRESET_SEL": SELECT[RATIO], "PRESET_M": codes["m"], "PRESET_K": codes["k"]}
     command = ["iverilog", "-g2012", "-s", "pll_logic_cosim", "-o", "logic.vvp",
                *(f"-Ppll_logic_cosim.{name}={value}" for name, value in preset.items()),
                *map(str, logic_sources())]
     subprocess.run(command, check=True, cwd=folder, capture_output=True)
+
+
+def logic_controls(folder, vdd, codes, accumulator, resume=True):
+    """The logic in d_cosim with its preset, and the levels of its lines through the operating point.
+
+    d_cosim holds its outputs at 0 through the operating point, so the inputs of
+    the control drivers, and the lines that have none, are set there by .ic to the
+    preset that the logic drives from the first step.
+    The ring gets a kick, and the PFD and the divider start from the state that
+    their reset leaves, because the operating point can put them anywhere."""
+    compile_logic(folder, codes, accumulator)
     enables = [1, 0, 1 if resume else 0, 1, 1]
     levels = control_levels(accumulator >> 8, codes["band"], codes["pump"], SELECT[RATIO], enables)
     (Path(folder) / "logic.inc").write_text(logic_include(accumulator >> 8))
@@ -318,15 +380,17 @@ def window_end(folder, first_edge):
     return float(found[1]) * 1e-9
 
 
-def measure_loop(waves, vdd, step_at, stop):
+def measure_loop(waves, vdd, step_at, stop, output=None):
     """Figures of one loop run.
 
     The static error and the wander are taken over the cycles from the step's
-    settling to the end; locked judges the last ten reference edges of the run."""
+    settling to the end; locked judges the last ten reference edges of the run.
+    CLK_OUT's edges are read from its waveform unless they are given."""
     time = waves["time"]
     reference = measure.crossings(time, waves["v(ref)"], vdd / 2)
     feedback = measure.crossings(time, waves["v(fb)"], vdd / 2)
-    output = measure.crossings(time, waves["v(clk_out)"], vdd / 2)
+    if output is None:
+        output = measure.crossings(time, waves["v(clk_out)"], vdd / 2)
     judged, last_errors = measure.judged_errors(reference, feedback, 1 / REFERENCE, 10, stop)
     settled_from = step_at + SETTLE_AFTER_STEP / REFERENCE
     settled_edges = reference[(reference >= settled_from) & (reference <= stop - 0.5 / REFERENCE)]
@@ -349,10 +413,11 @@ def measure_loop(waves, vdd, step_at, stop):
         "code_drift_lsb": float(np.mean(code[half:]) - np.mean(code[:half])),
         "worst_error_ps": measure.worst_error(last_errors) * 1e12 if np.all(np.isfinite(last_errors)) else math.nan,
         "spur_dbc": measure.spur_dbc(settled_output, REFERENCE),
-        "power_mw": measure.average_power(time, waves["i(vdda)"], vdd, settled_edges[0], settled_edges[-1]) * 1e3,
         "lock_flag": int(flag),
         "output_mhz": 1e-6 / measure.mean_period(window),
     }
+    if "i(vdda)" in waves:
+        figures["power_mw"] = measure.average_power(time, waves["i(vdda)"], vdd, settled_edges[0], settled_edges[-1]) * 1e3
     return figures
 
 
@@ -360,14 +425,193 @@ def integral_code(waves, vdd, times):
     return sum((np.interp(times, waves["time"], waves[f"v(code{bit})"]) > vdd / 2).astype(int) << bit for bit in range(10))
 
 
-def run_loop(corner, folder, name, codes, accumulator, edges, stop, seed):
+def run_loop(corner, folder, name, codes, accumulator, edges, stop, seed, cpu_seconds=LOOP_CPU_S):
     run_folder = folder / name
     run_folder.mkdir(exist_ok=True)
     (run_folder / "reference.inc").write_text(reference_source(corner.vdd, edges, stop))
     (run_folder / "controls.inc").write_text(logic_controls(run_folder, corner.vdd, codes, accumulator) + seed)
     deck = spice.compose(corner, DECK, run_folder, f".param tstop={stop:g}")
-    _, cpu, points, _ = spice.run(deck, run_folder, cpu_seconds=LOOP_CPU_S)
+    _, cpu, points, _ = spice.run(deck, run_folder, cpu_seconds=cpu_seconds)
     return spice.read_waves(run_folder / "waves.txt"), cpu, points
+
+
+def model_comparison(params, codes, waves, vdd, step_at, stop, model_folder):
+    """model_error_pct of a run against the model's response to the same step, with both error lists."""
+    reference = measure.crossings(waves["time"], waves["v(ref)"], vdd / 2)
+    count = int(np.count_nonzero(reference <= stop - 0.5 / REFERENCE))
+    judged, errors = measure.judged_errors(reference, measure.crossings(waves["time"], waves["v(fb)"], vdd / 2),
+                                           1 / REFERENCE, count, stop)
+    step_index = int(np.count_nonzero(judged <= step_at))
+    model = model_sv.phase_step(params, model_presets(params, codes), PHASE_STEP, PHASE_ERROR, errors.size,
+                                model_folder, step_cycle=step_index, sigma_t=0.0)
+    model_errors = np.asarray(model["error_s"], dtype=float)[:errors.size]
+    trajectory = {"ref": judged.tolist(), "error": errors.tolist(), "model": model_errors.tolist(), "step_index": step_index}
+    return model_error_pct(errors, model_errors, step_index, PHASE_STEP), trajectory
+
+
+def settle_controls(folder, vdd, codes, accumulator):
+    """The logic in d_cosim for the settling deck, and the levels of its lines through the operating point.
+
+    The lines reach the blocks and the oscillator through the register's output
+    resistance. The band and code lines carry 5 fF, so that the reset values that
+    the logic passes through while it loads its preset in the first picoseconds
+    hardly reach the oscillator."""
+    compile_logic(folder, codes, accumulator)
+    levels = dict(zip(CONTROLS, control_levels(accumulator >> 8, codes["band"], codes["pump"], SELECT[RATIO], [1, 0, 1, 1, 1])))
+    levels.update(zip(RECORDED, bits(accumulator >> 8, 10)))
+    lines = ["* loop logic in co-simulation",
+             "vreset_n reset_n 0 {vdd}",
+             "vresume resume 0 {resume_level}",
+             "abridge_in [reset_n resume early fb ref] [reset_d resume_d early_d fb_d ref_d] bridge_in",
+             ".model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+             "alogic [reset_d resume_d early_d fb_d ref_d] [" + " ".join(f"{name}_d" for name in LOGIC_OUTPUTS) + "] logic_core",
+             '.model logic_core d_cosim simulation="ivlng" sim_args=["./logic.vvp"] delay=1p',
+             "",
+             "* lines of the blocks and the oscillator",
+             "abridge_out [" + " ".join(f"{name}_d" for name in SETTLE_CONTROLS) + "] [" +
+             " ".join(f"b_{name}" for name in SETTLE_CONTROLS) + "] bridge_out",
+             ".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p"]
+    lines += [f"rout_{name} b_{name} {name} 20k" for name in SETTLE_CONTROLS]
+    lines += [f"cline_{name} {name} 0 5f" for name in SETTLE_CONTROLS if name.startswith(("band", "code"))]
+    lines += ["", "* the flags are only recorded",
+              "abridge_recorded [lock_d loss_d] [lock loss] bridge_flag",
+              ".model bridge_flag dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p"]
+    (Path(folder) / "logic.inc").write_text("\n".join(lines) + "\n")
+    controls = [f".param resume_level={vdd:g}"]
+    controls += [f".ic v({name})={vdd * levels[name]:g}" for name in SETTLE_CONTROLS]
+    controls += [f".ic v(xpfd.ref_hold)={vdd:g} v(xpfd.fb_hold)={vdd:g}"]
+    return "\n".join(controls) + "\n"
+
+
+def run_settle_deck(corner, folder, params, codes, accumulator, edges, stop, point, wide, extra=""):
+    folder.mkdir(exist_ok=True)
+    (folder / "reference.inc").write_text(reference_source(corner.vdd, edges, stop, corners=step_corners(edges, wide)))
+    (folder / "controls.inc").write_text(settle_controls(folder, corner.vdd, codes, accumulator) +
+                                         bias_nodeset(point, prefix=""))
+    (folder / "oscillator.inc").write_text(oscillator.deck_parameters(params, codes["band"], TARGET, RATIO,
+                                                                      SETTLE_FIRST_FB - SETTLE_FB_DELAY))
+    deck = spice.compose(corner, SETTLE_DECK, folder, f".param tstop={stop:g}\n{extra}")
+    _, cpu, points, _ = spice.run(deck, folder, cpu_seconds=SETTLE_CPU_S)
+    return spice.read_waves(folder / "waves.txt"), cpu, points
+
+
+def pump_run(corner, folder, params, codes, point):
+    """VPROP - VREF that the transistor PFD and pump hold with FB leading REF by the detector's offset.
+
+    The settling deck runs with its oscillator held at the target, so FB keeps the lead that REF's
+    edges give it. After a start, the lead steps across the offset, each cycle's net charge into the
+    filter is read from VPROP, and the line through the cycles within PUMP_SPAN of the offset is read
+    there. The pump's gain bends some 40 ps from the offset, so the line is kept local."""
+    run_folder = folder / "pump"
+    target = -params["bbpd_offset_s"]
+    accumulator = int(round(oscillator.preset_code(params, codes["band"], 0.0, TARGET) * 256))
+    feedback = SETTLE_FIRST_FB + np.arange(len(PUMP_ERRORS)) / REFERENCE
+    edges = feedback - (target + np.asarray(PUMP_ERRORS)) - REF_DRIVER_DELAY
+    stop = feedback[-1] + 0.5 / REFERENCE + 1e-9
+    waves, cpu, _ = run_settle_deck(corner, run_folder, params, codes, accumulator, edges, stop, point,
+                                    np.ones(edges.size, dtype=bool), ".param loop_closed=0")
+
+    time = waves["time"]
+    reference = measure.crossings(time, waves["v(ref)"], corner.vdd / 2)
+    judged, errors = measure.judged_errors(reference, measure.crossings(time, waves["v(fb)"], corner.vdd / 2),
+                                           1 / REFERENCE, len(PUMP_ERRORS), stop)
+    vprop = waves["v(vprop)"] - waves["v(vref)"]
+    near = [index for index in range(PUMP_START, judged.size) if abs(errors[index] - target) <= PUMP_SPAN]
+    if len(near) < 3:
+        raise measure.MeasureError(f"{len(near)} cycles of the pump's run fall within {PUMP_SPAN * 1e12:g} ps of its offset")
+    charges = [measure.net_charge(time, vprop, params["r_ohm"], params["c2_f"], judged[index] - 0.5 / REFERENCE,
+                                  judged[index] + 0.5 / REFERENCE) for index in near]
+    charge, gain = measure.line_at(errors[near], charges, target)
+    level = charge * REFERENCE * params["r_ohm"]
+    figures = {"pump_static_mv": level * 1e3, "pump_gain_ua": gain * 1e6, "pump_balance_ps": (target - charge / gain) * 1e12,
+               "pump_cpu_s": cpu}
+    return level, figures
+
+
+def settle_run(corner, folder, params, codes, point):
+    """The settling run: transistor bias, PFD, pump, detector and reference driver, the logic in
+    d_cosim, and the behavioural oscillator and dividers, from resume at the oscillator's own preset,
+    with VPROP at the level that the pump's own run gives."""
+    level, figures = pump_run(corner, folder, params, codes, point)
+    code = oscillator.preset_code(params, codes["band"], level, TARGET)
+    accumulator = int(round(code * 256))
+
+    # the step falls on the end of the second window, and two whole windows follow the step's own
+    run_folder = folder / "settle"
+    run_folder.mkdir(exist_ok=True)
+    first = SETTLE_FIRST_FB - PHASE_ERROR - REF_DRIVER_DELAY
+    step_at = window_end(run_folder, first)
+    stop = step_at + 3 * WINDOW / REFERENCE + PHASE_STEP + 1.5 / REFERENCE
+    edges = first + np.arange(int(stop * REFERENCE) + 2) / REFERENCE
+    edges = np.where(edges > step_at, edges + PHASE_STEP, edges)
+    after = np.cumsum(edges > step_at)
+    wide = (np.arange(edges.size) < SETTLE_WIDE_CYCLES) | ((after > 0) & (after <= SETTLE_WIDE_CYCLES))
+    waves, cpu, points = run_settle_deck(corner, run_folder, params, codes, accumulator, edges, stop, point, wide)
+
+    # CLK_OUT's edges are where the oscillator's phase passes whole cycles
+    time = waves["time"]
+    output = measure.phase_edges(time, TARGET * (time - SETTLE_FIRST_FB + SETTLE_FB_DELAY) + waves["v(excess)"])
+    figures |= measure_loop(waves, corner.vdd, step_at, stop, output)
+    figures["model_error_pct"], trajectory = model_comparison(params, codes, waves, corner.vdd, step_at, stop,
+                                                              folder / "cold_start")
+    figures |= {"preset_code": code, "step_at_us": step_at * 1e6, "simulated_us": stop * 1e6, "time_steps": points,
+                "cpu_s": cpu + figures["pump_cpu_s"]}
+    Path(folder, "trajectory.json").write_text(json.dumps(trajectory | {"codes": codes, "exact": code}))
+    return figures
+
+
+def measure_check(waves, vdd, params, stop):
+    """Figures of the transistor run: FB and CLK_OUT counts, the pump's correction either way, and power.
+
+    The first reference cycle is the run's start, so power is taken over the ten that follow."""
+    time = waves["time"]
+    reference = measure.crossings(time, waves["v(ref)"], vdd / 2)
+    feedback = measure.crossings(time, waves["v(fb)"], vdd / 2)
+    output = measure.crossings(time, waves["v(clk_out)"], vdd / 2)
+    judged, errors = measure.judged_errors(reference, feedback, 1 / REFERENCE, CHECK_CYCLES + 2, stop)
+    found = np.isfinite(errors)
+    counts = measure.clock_counts(judged[found] + errors[found], output) if np.count_nonzero(found) > 1 else np.array([])
+    count_errors = int(np.count_nonzero(~found) + np.count_nonzero(counts != RATIO) + max(CHECK_CYCLES + 1 - counts.size, 0))
+
+    # net charge of each half, from one half-period before its first edge
+    vprop = waves["v(xtop.vprop)"] - waves["v(xtop.vref)"]
+    flip = judged[CHECK_FLIP] - 0.5 / REFERENCE
+    start = max(judged[0] - 0.5 / REFERENCE, time[0])
+    charges = [measure.net_charge(time, vprop, params["r_ohm"], params["c2_f"], start, flip),
+               measure.net_charge(time, vprop, params["r_ohm"], params["c2_f"], flip, stop)]
+    halves = [errors[:CHECK_FLIP], errors[CHECK_FLIP:]]
+    sign_errors = sum(not measure.corrects(half, charge) for half, charge in zip(halves, charges))
+    sign_errors += int(not halves[0][0] > 0) + int(not halves[1][0] < 0)
+    return {
+        "count_errors": count_errors,
+        "fb_cycles": int(counts.size),
+        "clock_cycles_min": int(np.min(counts)) if counts.size else 0,
+        "clock_cycles_max": int(np.max(counts)) if counts.size else 0,
+        "sign_errors": int(sign_errors),
+        "lag_first_error_ps": float(halves[0][0]) * 1e12,
+        "lag_last_error_ps": float(halves[0][-1]) * 1e12,
+        "lag_charge_fc": charges[0] * 1e15,
+        "lead_first_error_ps": float(halves[1][0]) * 1e12,
+        "lead_last_error_ps": float(halves[1][-1]) * 1e12,
+        "lead_charge_fc": charges[1] * 1e15,
+        "power_mw": measure.average_power(time, waves["i(vdda)"], vdd, judged[1], judged[-1]) * 1e3,
+    }
+
+
+def transistor_run(corner, folder, params, codes, point):
+    """Ten reference cycles of the whole transistor loop after a start cycle, from resume in lock at the
+    model's preset, with FB lagging for the first half of the run and leading for the second."""
+    code = model_presets(params, codes)["code"]
+    accumulator = int(round(code * 256))
+    seed = bias_nodeset(point)
+    first, first_cpu = first_feedback(corner, folder, codes, accumulator >> 8, seed)
+    edges = first + np.arange(CHECK_CYCLES + 2) / REFERENCE
+    edges = np.where(np.arange(edges.size) >= CHECK_FLIP, edges + CHECK_STEP, edges)
+    stop = edges[-1] + 0.5 / REFERENCE + 1e-9
+    waves, cpu, points = run_loop(corner, folder, "transistor", codes, accumulator, edges, stop, seed, CHECK_CPU_S)
+    figures = measure_check(waves, corner.vdd, params, stop)
+    figures |= {"preset_code": code, "simulated_us": stop * 1e6, "time_steps": points, "cpu_s": cpu + first_cpu}
+    return figures
 
 
 def show(figures, prefix=""):
@@ -413,8 +657,9 @@ def model_bench(corner, folder, params):
           "jitter_ps": budget.jitter_total(random["jitter_random_ps"], wander["rms_s"] * 1e12)})
 
 
-def loop_bench(corner, folder, params, walk):
-    seed = bias_nodeset(corner, folder)
+def full_bench(corner, folder, params, walk):
+    point, _ = bias_point(corner, folder)
+    seed = bias_nodeset(point)
     codes = model_codes(params, folder)
     exact, slope, first, cost = tune(corner, folder, codes, seed, -params["bbpd_offset_s"])
     print(f"tune_band = {codes['band']}")
@@ -452,18 +697,32 @@ def loop_bench(corner, folder, params, walk):
         print(f"walk_first_code = {start}")
         show({name: walked[name] for name in ("locked", "static_error_signed_ps", "code_drift_lsb", "lock_flag")}, "walk_")
         print(f"walk_cpu_s = {walk_cpu:.1f}")
-    reference = measure.crossings(waves["time"], waves["v(ref)"], corner.vdd / 2)
-    count = int(np.count_nonzero(reference <= stop - 0.5 / REFERENCE))
-    judged, transistor = measure.judged_errors(reference, measure.crossings(waves["time"], waves["v(fb)"], corner.vdd / 2),
-                                               1 / REFERENCE, count, stop)
-    step_index = int(np.count_nonzero(judged <= step_at))
-    model = model_sv.phase_step(params, model_presets(params, codes), PHASE_STEP, PHASE_ERROR, transistor.size,
-                                folder / "phase_step", step_cycle=step_index, sigma_t=0.0)
-    model_errors = np.asarray(model["error_s"], dtype=float)[:transistor.size]
-    print(f"model_error_pct = {model_error_pct(transistor, model_errors, step_index, PHASE_STEP):.4g}")
-    Path(folder, "trajectory.json").write_text(json.dumps({"ref": judged.tolist(), "error": transistor.tolist(),
-                                                           "model": model_errors.tolist(), "step_index": step_index,
-                                                           "codes": codes, "exact": exact}))
+    agreement, trajectory = model_comparison(params, codes, waves, corner.vdd, step_at, stop, folder / "phase_step")
+    print(f"model_error_pct = {agreement:.4g}")
+    Path(folder, "trajectory.json").write_text(json.dumps(trajectory | {"codes": codes, "exact": exact}))
+
+
+def loop_bench(corner, folder, params):
+    point, bias_cpu = bias_point(corner, folder)
+    codes = model_codes(params, folder)
+    for name in ("band", "m", "k", "pump"):
+        print(f"trim_{name} = {codes[name]}")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settle = pool.submit(settle_run, corner, folder, params, codes, point)
+        check = pool.submit(transistor_run, corner, folder, params, codes, point)
+        settled, checked = settle.result(), check.result()
+    show(settled, "settle_")
+    show(checked, "transistor_")
+    print(f"bias_cpu_s = {bias_cpu:.1f}")
+
+    # the row figures, each from its run
+    right = checked["count_errors"] == 0 and checked["sign_errors"] == 0
+    show({"locked": int(settled["locked"] == 1 and right),
+          "static_error_ps": settled["static_error_ps"],
+          "wander_rms_ps": settled["wander_rms_ps"],
+          "spur_dbc": settled["spur_dbc"],
+          "model_error_pct": settled["model_error_pct"],
+          "power_mw": checked["power_mw"]})
 
 
 def main():
@@ -473,14 +732,16 @@ def main():
     print(f"characterise_cpu_s = {cpu:.1f}")
     if "--model" in sys.argv[1:]:
         model_bench(corner, folder, params)
+    elif "--full" in sys.argv[1:]:
+        full_bench(corner, folder, params, walk=corner.name == "tt")
     else:
-        loop_bench(corner, folder, params, walk=corner.name == "tt")
+        loop_bench(corner, folder, params)
 
 
 if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, measure.MeasureError, model_sv.ModelError, budget.BudgetError, noise.NoiseError,
-            subprocess.CalledProcessError) as error:
+            oscillator.OscillatorError, subprocess.CalledProcessError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

@@ -181,3 +181,74 @@ def average_power(time, current, volts, start, stop):
     i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
     charge = np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2
     return -volts * charge / (stop - start)
+
+
+def phase_edges(time, cycles):
+    """Times at which a phase in cycles passes each whole number, by linear interpolation."""
+    time, cycles = _series(time, cycles)
+    if np.any(np.diff(cycles) < 0):
+        raise MeasureError("the phase runs backwards")
+    levels = np.arange(math.ceil(cycles[0]), math.floor(cycles[-1]) + 1)
+    return np.interp(levels, cycles, time)
+
+
+def clock_counts(feedback, output):
+    """Output edges in each feedback cycle.
+
+    Each cycle is counted between points a fixed time after its two FB edges, half an
+    output period after the output edge nearest the first FB edge, so that an output edge
+    close to an FB edge cannot pass from one cycle to the next."""
+    feedback = np.asarray(feedback, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if feedback.size < 2 or output.size < 2:
+        raise MeasureError("counting needs two FB edges and two output edges or more")
+    if not (np.all(np.isfinite(feedback)) and np.all(np.isfinite(output))):
+        raise MeasureError("edge list holds a value that is not a number")
+    if np.any(np.diff(feedback) <= 0) or np.any(np.diff(output) <= 0):
+        raise MeasureError("edges must rise")
+    period = float(np.median(np.diff(output)))
+    nearest = output[np.argmin(np.abs(output - feedback[0]))]
+    bounds = feedback + (nearest - feedback[0] + period / 2)
+    if bounds[0] < output[0] or bounds[-1] > output[-1]:
+        raise MeasureError("the output edges do not cover the FB cycles")
+    return np.diff(np.searchsorted(output, bounds))
+
+
+def net_charge(time, voltage, resistance, capacitance, start, stop):
+    """Charge delivered into a resistor and a capacitor in parallel between two times, from their voltage."""
+    time, voltage = _series(time, voltage)
+    if resistance <= 0 or capacitance < 0:
+        raise MeasureError("the filter needs a positive resistance and a capacitance of zero or more")
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasureError("charge window lies outside the run")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.interp(t, time, voltage)
+    area = np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2
+    return float(area / resistance + capacitance * (v[-1] - v[0]))
+
+
+def corrects(errors, charge):
+    """True when the pump's net charge has the sign that the first error calls for (positive
+    while FB lags) and the error has shrunk by the last."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2:
+        raise MeasureError("a correction needs two errors or more")
+    if not (np.all(np.isfinite(errors)) and math.isfinite(charge)):
+        return False
+    right_sign = charge > 0 if errors[0] > 0 else charge < 0
+    return bool(right_sign and abs(errors[-1]) < abs(errors[0]))
+
+
+def line_at(x, y, at):
+    """Value at `at` of the least-squares straight line through the points."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+        raise MeasureError("a line needs two points or more, each with both values")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y)) and math.isfinite(at)):
+        raise MeasureError("a point holds a value that is not a number")
+    if np.ptp(x) <= 0:
+        raise MeasureError("a line needs two distinct abscissae")
+    slope, offset = np.polyfit(x, y, 1)
+    return float(offset + slope * at), float(slope)

@@ -93,3 +93,83 @@ def test_tuning_past_the_end_of_the_code_range_fails(monkeypatch):
     bent_tuning(monkeypatch, lambda code: -7e-12 * (code + 40))
     with pytest.raises(loop.spice.SimulationError):
         loop.tune(None, None, {"band": 3, "preset": 20.0}, "", 0.0)
+
+
+PERIOD = 1 / loop.REFERENCE
+LAG = [500e-12, 330e-12, 210e-12, 140e-12, 90e-12, 60e-12]
+LEAD = [-450e-12, -300e-12, -200e-12, -130e-12, -90e-12, -60e-12]
+
+
+def pulses(edges, high=PERIOD / 2, vdd=1.8, ramp=10e-12):
+    """(time, value) corners of a clock with the given rising edges."""
+    corners = [(-1.0, 0.0)]
+    for edge in edges:
+        corners += [(edge - ramp / 2, 0.0), (edge + ramp / 2, vdd), (edge + high - ramp / 2, vdd), (edge + high + ramp / 2, 0.0)]
+    return np.array(corners).T
+
+
+def check_waves(errors=LAG + LEAD, charge_sign=1.0, dropped_fb=None, dropped_output=None, vdd=1.8):
+    """Waveforms of a ten-cycle transistor run: REF, FB after it by the errors, 20 CLK_OUT edges a cycle,
+    and VPROP moved by the charge of a 40 uA pump over each error."""
+    reference = 1e-9 + np.arange(len(errors)) * PERIOD
+    feedback = reference + np.asarray(errors)
+    stop = reference[-1] + PERIOD / 2 + 1e-9
+    output = np.concatenate([fb + 0.3e-9 + np.arange(20) * (later - fb) / 20
+                             for fb, later in zip(feedback, np.append(feedback[1:], feedback[-1] + PERIOD))])
+    output = np.concatenate((feedback[0] + 0.3e-9 - np.arange(1, 4)[::-1] * 1e-9, output))
+    if dropped_output is not None:
+        output = np.delete(output, dropped_output)
+    kept_fb = np.delete(feedback, dropped_fb) if dropped_fb is not None else feedback
+    shapes = {"v(ref)": pulses(reference), "v(fb)": pulses(kept_fb), "v(clk_out)": pulses(output, high=0.4e-9, ramp=2e-12)}
+    time = np.unique(np.concatenate([np.linspace(0, stop, 24001), reference, reference - 1e-15,
+                                     *(corner_times for corner_times, _ in shapes.values())]))
+    time = time[(time >= 0) & (time <= stop)]
+    waves = {"time": time}
+    for name, (corner_times, values) in shapes.items():
+        waves[name] = np.interp(time, corner_times, values)
+    resistance, capacitance = 12e3, 0.75e-12
+    vprop = np.zeros_like(time)
+    for edge, error in zip(reference, errors):
+        after = time >= edge
+        vprop[after] += charge_sign * 40e-6 * error / capacitance * np.exp(-(time[after] - edge) / (resistance * capacitance))
+    waves["v(xtop.vref)"] = np.full_like(time, 0.9)
+    waves["v(xtop.vprop)"] = 0.9 + vprop
+    waves["i(vdda)"] = np.full_like(time, -5e-3)
+    return waves, {"r_ohm": resistance, "c2_f": capacitance}, stop
+
+
+def test_check_run_with_the_right_count_and_sign():
+    waves, params, stop = check_waves()
+    figures = loop.measure_check(waves, 1.8, params, stop)
+    assert figures["count_errors"] == 0 and figures["sign_errors"] == 0
+    assert figures["fb_cycles"] == 11 and figures["clock_cycles_min"] == figures["clock_cycles_max"] == 20
+    assert figures["power_mw"] == pytest.approx(9.0)
+    assert figures["lag_first_error_ps"] == pytest.approx(500, abs=0.01)
+    assert figures["lead_first_error_ps"] == pytest.approx(-450, abs=0.01)
+    # what the lag half's pulses leave after the lead half's window opens is counted there
+    assert figures["lag_charge_fc"] == pytest.approx(40e-6 * sum(LAG) * 1e15, rel=0.1)
+    assert figures["lead_charge_fc"] == pytest.approx(40e-6 * sum(LEAD) * 1e15, rel=0.1)
+
+
+def test_check_run_with_the_pump_the_wrong_way_round():
+    waves, params, stop = check_waves(charge_sign=-1.0)
+    figures = loop.measure_check(waves, 1.8, params, stop)
+    assert figures["count_errors"] == 0 and figures["sign_errors"] == 2
+
+
+def test_check_run_whose_error_grows():
+    waves, params, stop = check_waves(errors=LAG[::-1] + LEAD)
+    assert loop.measure_check(waves, 1.8, params, stop)["sign_errors"] == 1
+
+
+def test_check_run_that_starts_leading():
+    waves, params, stop = check_waves(errors=LEAD + LAG)
+    assert loop.measure_check(waves, 1.8, params, stop)["sign_errors"] == 2
+
+
+def test_check_run_with_a_lost_fb_edge_or_clock_edge():
+    waves, params, stop = check_waves(dropped_fb=8)
+    assert loop.measure_check(waves, 1.8, params, stop)["count_errors"] >= 1
+    waves, params, stop = check_waves(dropped_output=100)
+    figures = loop.measure_check(waves, 1.8, params, stop)
+    assert figures["count_errors"] == 1 and figures["clock_cycles_min"] == 19

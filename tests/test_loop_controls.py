@@ -1,5 +1,8 @@
 import re
 
+import numpy as np
+import pytest
+
 from cordon import loop, spice
 
 
@@ -75,3 +78,53 @@ def test_initial_levels_follow_the_driver_or_the_line(tmp_path, monkeypatch):
     # u26 switches and is high at 845, u27 holds low
     assert ".ic v(n_u26)=0" in text and ".ic v(u27)=0" in text
     assert (tmp_path / "logic.inc").exists()
+
+
+def test_settle_controls_hold_the_preset_on_the_lines_that_the_deck_uses(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop.subprocess, "run", lambda *args, **kwargs: None)
+    codes = {"band": 3, "pump": 17, "m": 2, "k": 9}
+    text = loop.settle_controls(tmp_path, 1.8, codes, (845 << 8) + 40)
+    include = (tmp_path / "logic.inc").read_text()
+    # 845 = 1101001101
+    assert ".ic v(code9)=1.8" in text and ".ic v(code8)=1.8" in text and ".ic v(code7)=0" in text
+    assert ".ic v(code1)=0" in text and ".ic v(code0)=1.8" in text
+    assert ".ic v(band1)=1.8" in text and ".ic v(band2)=0" in text
+    assert ".ic v(en_pump)=1.8" in text and ".ic v(bias_fast)=0" in text
+    # pump code 17 = 010001
+    assert ".ic v(trim4)=1.8" in text and ".ic v(trim0)=1.8" in text and ".ic v(trim5)=0" in text
+    assert ".param resume_level=1.8" in text
+    bridge = next(line for line in include.splitlines() if line.startswith("abridge_out"))
+    inputs, outputs = re.findall(r"\[([^\]]*)\]", bridge)
+    assert inputs.split() == [f"{name}_d" for name in loop.SETTLE_CONTROLS]
+    assert outputs.split() == [f"b_{name}" for name in loop.SETTLE_CONTROLS]
+    for name in loop.SETTLE_CONTROLS:
+        assert f"rout_{name} b_{name} {name} 20k" in include
+        assert (f"cline_{name} {name} 0 5f" in include) == name.startswith(("band", "code"))
+    assert "u31" not in include.split("alogic")[0] and "xd_" not in include
+
+
+def pwl_pairs(text):
+    numbers = [float(value) for value in re.findall(r"[-\d.]+e[-+]\d+ [-\d.]+", text.replace("\n+", " ")) for value in value.split()]
+    return numbers[0::2], numbers[1::2]
+
+
+def test_reference_corners_leave_the_edges_where_they_were():
+    edges = [1e-9, 21e-9, 41e-9]
+    plain = pwl_pairs(loop.reference_source(1.8, edges, 50e-9))
+    corners = loop.step_corners(edges, [True, False, False])
+    gridded = pwl_pairs(loop.reference_source(1.8, edges, 50e-9, corners=corners))
+    assert len(gridded[0]) > len(plain[0]) + 40
+    fine = np.linspace(0, 50e-9, 200001)
+    assert np.interp(fine, *gridded) == pytest.approx(np.interp(fine, *plain), abs=1e-9)
+    times = np.array(gridded[0])
+    assert np.all(np.diff(times) > 0) and times[-1] < 50e-9
+
+
+def test_step_corners_are_wide_where_asked_and_quiet_at_the_start():
+    corners = loop.step_corners([0.43e-9, 20.43e-9, 40.43e-9], [True, False, True])
+    assert corners.min() >= loop.SETTLE_QUIET
+    second = corners[(corners > 10e-9) & (corners < 30e-9)] - 20.43e-9
+    third = corners[corners > 30e-9] - 40.43e-9
+    assert second.min() == pytest.approx(loop.SETTLE_NARROW[0]) and second.max() <= loop.SETTLE_NARROW[1] + 1e-15
+    assert third.min() == pytest.approx(loop.SETTLE_WIDE[0]) and third.max() <= loop.SETTLE_WIDE[1] + 1e-15
+    assert np.diff(third) == pytest.approx(np.full(third.size - 1, loop.SETTLE_GRID_STEP))

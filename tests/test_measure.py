@@ -183,3 +183,124 @@ def test_wander_about_the_mean():
         measure.wander([1e-12])
     with pytest.raises(measure.MeasureError):
         measure.wander([1e-12, math.nan, 2e-12])
+
+
+def test_edges_where_a_phase_passes_whole_cycles():
+    time = np.linspace(0, 10e-9, 37)
+    cycles = 1.0e9 * time + 0.25
+    assert measure.phase_edges(time, cycles) == pytest.approx(np.arange(1, 11) * 1e-9 - 0.25e-9, abs=1e-18)
+
+
+def test_edges_follow_a_phase_that_speeds_up():
+    # the frequency doubles at 5 ns, so edges come every 0.5 ns from there
+    time = np.linspace(0, 8e-9, 801)
+    cycles = np.where(time < 5e-9, 1e9 * time, 5 + 2e9 * (time - 5e-9))
+    edges = measure.phase_edges(time, cycles)
+    assert edges == pytest.approx(np.concatenate((np.arange(0, 6) * 1e-9, 5e-9 + np.arange(1, 7) * 0.5e-9)), abs=1e-18)
+
+
+def test_a_phase_that_runs_backwards_or_is_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_edges([0, 1e-9, 2e-9], [0.0, 1.5, 1.2])
+    with pytest.raises(measure.MeasureError):
+        measure.phase_edges([0, 1e-9, 2e-9], [0.0, math.nan, 2.0])
+    with pytest.raises(measure.MeasureError):
+        measure.phase_edges([0, 1e-9], [0.0, 1.0, 2.0])
+
+
+def divided(ratio=20, cycles=12, offset=1e-12, period=1e-9, jitter=0.0):
+    """Output edges every period and FB edges every ratio outputs, an offset after an output edge."""
+    output = np.arange(ratio * cycles + 40) * period
+    output = output + jitter * np.sin(np.arange(output.size))
+    feedback = output[10::ratio][:cycles] + offset
+    return feedback, output
+
+
+@pytest.mark.parametrize("offset", [1e-12, -1e-12, 0.5e-9, 0.0])
+def test_clock_counts_whatever_the_edges_offset(offset):
+    feedback, output = divided(offset=offset, jitter=3e-12)
+    assert list(measure.clock_counts(feedback, output)) == [20] * 11
+
+
+def test_clock_counts_catch_a_lost_and_an_extra_edge():
+    feedback, output = divided()
+    assert list(measure.clock_counts(feedback, np.delete(output, 75))) == [20, 20, 20, 19] + [20] * 7
+    feedback[6:] += 1e-9
+    counts = list(measure.clock_counts(feedback, output))
+    assert counts[5] == 21 and counts.count(20) == 10
+
+
+def test_clock_counts_of_a_divider_by_ten_read_ten():
+    feedback, output = divided(ratio=10)
+    assert list(measure.clock_counts(feedback, output)) == [10] * 11
+
+
+def test_clock_counts_need_edges_around_the_cycles():
+    feedback, output = divided()
+    with pytest.raises(measure.MeasureError):
+        measure.clock_counts(feedback, output[:200])
+    with pytest.raises(measure.MeasureError):
+        measure.clock_counts(feedback[:1], output)
+    with pytest.raises(measure.MeasureError):
+        measure.clock_counts(feedback[::-1], output)
+
+
+def test_net_charge_of_a_pulse_into_the_filter():
+    # 20 fC dumped at 1 ns on 12 kOhm and 0.75 pF decays with 9 ns; the window holds it all
+    resistance, capacitance, charge = 12e3, 0.75e-12, 20e-15
+    time = np.linspace(0, 20e-9, 20001)
+    voltage = np.where(time >= 1e-9, charge / capacitance * np.exp(-(time - 1e-9) / (resistance * capacitance)), 0.0)
+    assert measure.net_charge(time, voltage, resistance, capacitance, 0.5e-9, 20e-9) == pytest.approx(charge, rel=1e-4)
+    assert measure.net_charge(time, -voltage, resistance, capacitance, 0.5e-9, 12e-9) == pytest.approx(-charge, rel=1e-4)
+
+
+def test_net_charge_of_a_steady_current():
+    # 1 uA held for 10 ns leaves 12 mV across 12 kOhm, and carries 10 fC
+    time = np.linspace(0, 10e-9, 11)
+    assert measure.net_charge(time, np.full(11, 12e-3), 12e3, 1e-12, 0, 10e-9) == pytest.approx(10e-15)
+
+
+def test_net_charge_window_must_lie_in_the_run():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.net_charge(time, np.zeros(11), 12e3, 1e-12, 0, 11e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.net_charge(time, np.zeros(11), 12e3, 1e-12, 5e-9, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.net_charge(time, np.zeros(11), 0.0, 1e-12, 0, 10e-9)
+
+
+def test_a_correction_needs_the_right_charge_and_a_shrinking_error():
+    lagging = np.array([500e-12, 320e-12, 200e-12, 120e-12])
+    assert measure.corrects(lagging, 30e-15)
+    assert not measure.corrects(lagging, -30e-15)
+    assert measure.corrects(-lagging, -30e-15)
+    assert not measure.corrects(-lagging, 30e-15)
+    assert not measure.corrects(lagging[::-1], 30e-15)
+    assert not measure.corrects(-lagging[::-1], -30e-15)
+
+
+def test_a_correction_with_a_lost_edge_fails():
+    assert not measure.corrects([500e-12, math.nan, 100e-12], 30e-15)
+    with pytest.raises(measure.MeasureError):
+        measure.corrects([500e-12], 30e-15)
+
+
+def test_line_through_points_read_at_a_point():
+    errors = np.array([-40e-12, -20e-12, 0.0, 20e-12, 40e-12])
+    charges = 38e-6 * (errors + 43e-12)
+    value, slope = measure.line_at(errors, charges, -8e-12)
+    assert value == pytest.approx(38e-6 * 35e-12) and slope == pytest.approx(38e-6)
+    value, slope = measure.line_at(errors[::-1], -charges[::-1], -8e-12)
+    assert value == pytest.approx(-38e-6 * 35e-12) and slope == pytest.approx(-38e-6)
+
+
+def test_line_through_too_few_or_garbled_points_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.line_at([1e-12], [1e-15], 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.line_at([1e-12, 1e-12], [1e-15, 2e-15], 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.line_at([1e-12, math.nan], [1e-15, 2e-15], 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.line_at([1e-12, 2e-12], [1e-15], 0.0)
