@@ -13,8 +13,8 @@ BENCHES = ["osc", "char_ring", "char_pump", "vi", "dac", "pfd", "bbpd"]
 PRINTED = re.compile(r"(?m)^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 VPROP_STEP = 0.03
 TRIM_CODES = 64
-# against a hung run, a few times each bench's measured CPU seconds
-CPU_S = {"osc": 1200, "char_ring": 1200, "char_pump": 1200, "vi": 1200, "dac": 1200, "pfd": 1200, "bbpd": 1200}
+# against a hung run, several times each bench's CPU seconds on a loaded machine
+CPU_S = {"osc": 3600, "char_ring": 3600, "char_pump": 3600, "vi": 3600, "dac": 3600, "pfd": 3600, "bbpd": 3600}
 
 
 def printed(text):
