@@ -88,32 +88,44 @@ let supply = @vdd[dc]
 
 * band: the first whose mid code runs at 1.0 GHz or faster, or the one below if that is nearer
 * values pass between runs as variables, because each run's vectors stay in its own plot
+* the bands rise in frequency, so a bisection finds that band in three or four runs and
+* meets the band below it on the way
 alter vc9 dc = 0
+set lo = 0
+set hi = 8
+set flo = 0
+set fhi = 0
+while $lo lt $hi
+  let mid = floor(($lo + $hi) / 2)
+  set b = $&mid
+  let rest = $b
+  foreach bit 0 1 2
+    let level = supply * (1 - (rest - 2 * floor(rest / 2)))
+    alter vb{$bit} dc = $&level
+    let rest = floor(rest / 2)
+  end
+  tran 20p 30n
+  meas tran tstart when v(ck)=0.9 rise=1 td=10n
+  meas tran tstop when v(ck)=0.9 rise=11 td=10n
+  let fmid = 10/(tstop-tstart)/1e6
+  echo "f_b{$b}_mid_mhz = $&fmid"
+  if fmid ge 1000
+    set hi = $b
+    set fhi = $&fmid
+  else
+    let next = $b + 1
+    set lo = $&next
+    set flo = $&fmid
+  end
+end
 set chosen = 7
-set found = 0
-set fbelow = 0
-foreach b 0 1 2 3 4 5 6 7
-  if $found = 0
-    let rest = $b
-    foreach bit 0 1 2
-      let level = supply * (1 - (rest - 2 * floor(rest / 2)))
-      alter vb{$bit} dc = $&level
-      let rest = floor(rest / 2)
+if $lo lt 8
+  set chosen = $lo
+  if $lo gt 0
+    if 1000 - $flo lt $fhi - 1000
+      let below = $lo - 1
+      set chosen = $&below
     end
-    tran 20p 30n
-    meas tran tstart when v(ck)=0.9 rise=1 td=10n
-    meas tran tstop when v(ck)=0.9 rise=11 td=10n
-    let fmid = 10/(tstop-tstart)/1e6
-    echo "f_b{$b}_mid_mhz = $&fmid"
-    if fmid ge 1000
-      set chosen = $b
-      set found = 1
-      if 1000 - $fbelow lt fmid - 1000
-        let below = $b - 1
-        set chosen = $&below
-      end
-    end
-    set fbelow = $&fmid
   end
 end
 echo "band_chosen = $chosen"
@@ -154,9 +166,11 @@ foreach bit 0 1 2 3 4 5 6 7 8 9
   let rest = floor(rest / 2)
 end
 
-* rippled run at 200 steps a cycle, settling first
+* rippled run at 100 steps a cycle, settling first
+* against 200 steps a cycle the edges move by a few hundredths of a ps here, and by over half
+* a ps at 50 steps a cycle
 alter @vdd[sin] = [ $&supply 0.01 10meg 0 0 0 ]
-tran 5p 265n 0 5p
+tran 10p 255n 0 10p
 meas tran viin avg v(iin) from=50n to=250n
 let supply_power = -v(vdd)*i(vdd)
 meas tran psupply avg supply_power from=50n to=250n
