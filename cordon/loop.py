@@ -52,7 +52,8 @@ SETTLE_FB_DELAY = 107e-12
 # and the steps reach well past the balance on both sides at every corner.
 PUMP_ERRORS = [40e-12] * 2 + [step * 20e-12 for step in range(-2, 11)]
 PUMP_START = 2
-PUMP_SPAN = 30e-12
+PUMP_NEAREST = 4
+PUMP_SPAN = 50e-12
 # REF's corners hold the settling deck's time step to a few picoseconds about REF's rising edges,
 # over a window wide in the cycles that start the run and follow the step, narrow in the rest
 SETTLE_GRID_STEP = 20e-12
@@ -495,13 +496,27 @@ def run_settle_deck(corner, folder, params, codes, accumulator, edges, stop, poi
     return spice.read_waves(folder / "waves.txt"), cpu, points
 
 
+def pump_line(errors, charges, target):
+    """(charge, gain) at the target of the line through the PUMP_NEAREST cycles nearest it.
+
+    The pump's gain bends some 40 ps from the detector's balance, so those cycles must lie on
+    both sides of the target and within PUMP_SPAN of it."""
+    errors = np.asarray(errors, dtype=float)
+    distance = np.abs(errors - target)
+    near = np.argsort(np.where(np.isfinite(distance), distance, np.inf))[:PUMP_NEAREST]
+    if not (near.size == PUMP_NEAREST and np.all(distance[near] <= PUMP_SPAN) and
+            np.min(errors[near]) < target < np.max(errors[near])):
+        raise measure.MeasureError(f"the pump's run has no {PUMP_NEAREST} cycles within {PUMP_SPAN * 1e12:g} ps "
+                                   f"on both sides of {target * 1e12:.1f} ps: {np.round(errors * 1e12, 1)} ps")
+    return measure.line_at(errors[near], np.asarray(charges, dtype=float)[near], target)
+
+
 def pump_run(corner, folder, params, codes, point):
     """VPROP - VREF that the transistor PFD and pump hold with FB leading REF by the detector's offset.
 
     The settling deck runs with its oscillator held at the target, so FB keeps the lead that REF's
     edges give it. After a start, the lead steps across the offset, each cycle's net charge into the
-    filter is read from VPROP, and the line through the cycles within PUMP_SPAN of the offset is read
-    there. The pump's gain bends some 40 ps from the offset, so the line is kept local."""
+    filter is read from VPROP, and pump_line reads the charge at the offset."""
     run_folder = folder / "pump"
     target = -params["bbpd_offset_s"]
     accumulator = int(round(oscillator.preset_code(params, codes["band"], 0.0, TARGET) * 256))
@@ -516,12 +531,9 @@ def pump_run(corner, folder, params, codes, point):
     judged, errors = measure.judged_errors(reference, measure.crossings(time, waves["v(fb)"], corner.vdd / 2),
                                            1 / REFERENCE, len(PUMP_ERRORS), stop)
     vprop = waves["v(vprop)"] - waves["v(vref)"]
-    near = [index for index in range(PUMP_START, judged.size) if abs(errors[index] - target) <= PUMP_SPAN]
-    if len(near) < 3:
-        raise measure.MeasureError(f"{len(near)} cycles of the pump's run fall within {PUMP_SPAN * 1e12:g} ps of its offset")
-    charges = [measure.net_charge(time, vprop, params["r_ohm"], params["c2_f"], judged[index] - 0.5 / REFERENCE,
-                                  judged[index] + 0.5 / REFERENCE) for index in near]
-    charge, gain = measure.line_at(errors[near], charges, target)
+    charges = [measure.net_charge(time, vprop, params["r_ohm"], params["c2_f"], edge - 0.5 / REFERENCE,
+                                  edge + 0.5 / REFERENCE) for edge in judged[PUMP_START:]]
+    charge, gain = pump_line(errors[PUMP_START:], charges, target)
     level = charge * REFERENCE * params["r_ohm"]
     figures = {"pump_static_mv": level * 1e3, "pump_gain_ua": gain * 1e6, "pump_balance_ps": (target - charge / gain) * 1e12,
                "pump_cpu_s": cpu}
@@ -574,11 +586,12 @@ def measure_check(waves, vdd, params, stop):
     count_errors = int(np.count_nonzero(~found) + np.count_nonzero(counts != RATIO) + max(CHECK_CYCLES + 1 - counts.size, 0))
 
     # net charge of each half, from one half-period before its first edge
+    # The deck's stop time is printed to six digits, so the run can end a little short of stop.
     vprop = waves["v(xtop.vprop)"] - waves["v(xtop.vref)"]
     flip = judged[CHECK_FLIP] - 0.5 / REFERENCE
     start = max(judged[0] - 0.5 / REFERENCE, time[0])
     charges = [measure.net_charge(time, vprop, params["r_ohm"], params["c2_f"], start, flip),
-               measure.net_charge(time, vprop, params["r_ohm"], params["c2_f"], flip, stop)]
+               measure.net_charge(time, vprop, params["r_ohm"], params["c2_f"], flip, min(stop, time[-1]))]
     halves = [errors[:CHECK_FLIP], errors[CHECK_FLIP:]]
     sign_errors = sum(not measure.corrects(half, charge) for half, charge in zip(halves, charges))
     sign_errors += int(not halves[0][0] > 0) + int(not halves[1][0] < 0)

@@ -173,3 +173,41 @@ def test_check_run_with_a_lost_fb_edge_or_clock_edge():
     waves, params, stop = check_waves(dropped_output=100)
     figures = loop.measure_check(waves, 1.8, params, stop)
     assert figures["count_errors"] == 1 and figures["clock_cycles_min"] == 19
+
+
+def test_check_run_that_ends_just_short_of_its_stop():
+    waves, params, stop = check_waves()
+    keep = waves["time"] <= stop - 0.4e-12
+    waves = {name: values[keep] for name, values in waves.items()}
+    figures = loop.measure_check(waves, 1.8, params, stop)
+    assert figures["count_errors"] == 0 and figures["sign_errors"] == 0
+
+
+def bent_pump(errors):
+    """Net charge of a pump of 70 uA about its balance at -38 ps, 40 uA beyond a bend at -45 ps."""
+    errors = np.asarray(errors, dtype=float)
+    return np.where(errors > -45e-12, 70e-6 * (errors + 38e-12), 70e-6 * -7e-12 + 40e-6 * (errors + 45e-12))
+
+
+def test_pump_line_reads_the_local_gain_at_the_offset():
+    errors = np.arange(-125e-12, 120e-12, 20e-12)
+    charge, gain = loop.pump_line(errors, bent_pump(errors), -8e-12)
+    assert gain == pytest.approx(70e-6) and charge == pytest.approx(70e-6 * 30e-12)
+    charge, gain = loop.pump_line(errors[::-1], bent_pump(errors[::-1]), -16e-12)
+    assert gain == pytest.approx(70e-6) and charge == pytest.approx(70e-6 * 22e-12)
+
+
+def test_pump_line_skips_a_lost_edge():
+    errors = np.arange(-125e-12, 120e-12, 20e-12)
+    errors[6] = math.nan
+    charge, _ = loop.pump_line(errors, bent_pump(np.nan_to_num(errors)), -8e-12)
+    assert charge == pytest.approx(70e-6 * 30e-12)
+
+
+def test_pump_line_needs_cycles_on_both_sides_of_the_offset():
+    errors = np.arange(-125e-12, -20e-12, 20e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.pump_line(errors, bent_pump(errors), -8e-12)
+    errors = np.array([-100e-12, -90e-12, 60e-12, 80e-12])
+    with pytest.raises(measure.MeasureError):
+        loop.pump_line(errors, bent_pump(errors), -8e-12)
