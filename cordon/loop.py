@@ -80,6 +80,16 @@ LOGIC_OUTPUTS = ["loss", "lock", "en_out", "en_div", "en_pump", "en_bias", "sel1
     ["bias_fast"] + LSB + UNARY
 
 
+LOGIC_LINES = ["* loop logic in co-simulation",
+               "vreset_n reset_n 0 {vdd}",
+               "vresume resume 0 {resume_level}",
+               "abridge_in [reset_n resume early fb ref] [reset_d resume_d early_d fb_d ref_d] bridge_in",
+               ".model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+               "alogic [reset_d resume_d early_d fb_d ref_d] [" + " ".join(f"{name}_d" for name in LOGIC_OUTPUTS) + "] logic_core",
+               '.model logic_core d_cosim simulation="ivlng" sim_args=["./logic.vvp"] delay=1p',
+               ""]
+
+
 def logic_sources():
     # the wrapper goes first so that its timescale reaches every module
     wrapper = spice.ROOT / "rtl" / "pll_logic_cosim.sv"
@@ -110,15 +120,7 @@ def logic_include(code):
     control that can switch in the run."""
     driven = switching_controls(code)
     held = [name for name in CONTROLS if name not in driven]
-    lines = ["* loop logic in co-simulation",
-             "vreset_n reset_n 0 {vdd}",
-             "vresume resume 0 {resume_level}",
-             "abridge_in [reset_n resume early fb ref] [reset_d resume_d early_d fb_d ref_d] bridge_in",
-             ".model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-             "alogic [reset_d resume_d early_d fb_d ref_d] [" + " ".join(f"{name}_d" for name in LOGIC_OUTPUTS) + "] logic_core",
-             '.model logic_core d_cosim simulation="ivlng" sim_args=["./logic.vvp"] delay=1p',
-             "",
-             "* A control that can switch leaves the logic inverted, so the kit inverter ahead of the block",
+    lines = LOGIC_LINES + ["* A control that can switch leaves the logic inverted, so the kit inverter ahead of the block",
              "* restores it. One that holds still through the run reaches its block through the register's",
              "* output resistance alone, because a kit driver on each of the 52 lines adds a fifth to the",
              "* deck's devices and took the loop past 30 minutes of CPU a corner."]
@@ -460,15 +462,7 @@ def settle_controls(folder, vdd, codes, accumulator):
     compile_logic(folder, codes, accumulator)
     levels = dict(zip(CONTROLS, control_levels(accumulator >> 8, codes["band"], codes["pump"], SELECT[RATIO], [1, 0, 1, 1, 1])))
     levels.update(zip(RECORDED, bits(accumulator >> 8, 10)))
-    lines = ["* loop logic in co-simulation",
-             "vreset_n reset_n 0 {vdd}",
-             "vresume resume 0 {resume_level}",
-             "abridge_in [reset_n resume early fb ref] [reset_d resume_d early_d fb_d ref_d] bridge_in",
-             ".model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-             "alogic [reset_d resume_d early_d fb_d ref_d] [" + " ".join(f"{name}_d" for name in LOGIC_OUTPUTS) + "] logic_core",
-             '.model logic_core d_cosim simulation="ivlng" sim_args=["./logic.vvp"] delay=1p',
-             "",
-             "* lines of the blocks and the oscillator",
+    lines = LOGIC_LINES + ["* lines of the blocks and the oscillator",
              "abridge_out [" + " ".join(f"{name}_d" for name in SETTLE_CONTROLS) + "] [" +
              " ".join(f"b_{name}" for name in SETTLE_CONTROLS) + "] bridge_out",
              ".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p"]

@@ -40,8 +40,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 6
      - A transistor loop that acquires from cold cannot stay under 30 minutes a corner.
      - serious
-     - Resume loads band, codes, gain and the whole accumulator with its delta-sigma state. The preset code comes from proportional-only runs of the loop deck at the corner. The run is 6.46 us.
-     - The ``loop`` bench prints its simulated time, time steps and CPU seconds.
+     - Resume loads band, codes, gain and the whole accumulator with its delta-sigma state. The run is 6.46 us. With its tuning runs the whole transistor loop took about 40 CPU minutes a corner, so CI runs the specification's two-run form: a settling run with the oscillator and dividers behavioural and fitted to the corner's block benches, and ten reference cycles of the whole transistor loop started in lock. The whole transistor loop stays as ``make loop-full``.
+     - The ``loop`` bench prints each run's simulated time, time steps and CPU seconds, and ``make loop-full`` runs the whole transistor loop.
    * - 7
      - The DAC is not monotonic at 100 kHz an LSB with small unary cells.
      - moderate
@@ -128,7 +128,7 @@ A review of the first closed loop, with short simulations at tt, added findings 
      - Device bypass made the noiseless locked loop wander 13 to 21 ps rms and shifted the tuning runs' frequency by tens of LSBs.
      - serious
      - No device bypass in any deck that measures timing. The loop bench prints the wander about the mean over the settled cycles.
-     - The project row ``locked_wander`` (at most 4 ps rms) at every corner.
+     - The project row ``locked_wander`` (at most 4 ps rms) at every corner, from the settling run in CI and from the whole transistor loop in ``make loop-full``.
 
 A review of the calibrated loop, with short simulations at tt and a clean-clone CI run, added findings 22 to 29. Findings 28 (a known-answer check of the ring's noise) and 29 (the transistors' own trim against the model's) are listed in ``signoff/pending`` and have no row here yet.
 
@@ -169,6 +169,6 @@ A review of the calibrated loop, with short simulations at tt and a clean-clone 
    * - 27
      - Wall-clock limits inside the benches failed CI on a loaded machine, and the whole CI took 435 to 530 CPU minutes against 240 on a two-core machine.
      - serious
-     - Every ngspice, Verilator and Icarus run is bounded by its simulated time or cycle count and by CPU seconds (RLIMIT_CPU) against a hang, and each bench's ``minutes`` is the only wall guard. The benches set their lines without reloading the kit, read free-running rings from 10 ns, take the ripple tone over two periods and use 16 and 12 kicks for the impulse sensitivity. The CI still exceeds 240 CPU minutes (listed).
-     - The pytest cases of the CPU limit, and the quiet clean-clone CI named in the README's cost section.
+     - Every ngspice, Verilator and Icarus run is bounded by its simulated time or cycle count and by CPU seconds (RLIMIT_CPU) against a hang, and each bench's ``minutes`` is the only wall guard. The benches set their lines without reloading the kit, read free-running rings from 10 ns, take the ripple tone over two periods and use 16 and 12 kicks for the impulse sensitivity. Block and noise runs are kept in a store keyed by what they simulate, so a corner is characterised once and a planted fault reruns only the decks it touches. The loop runs in the two-run form, and the hop, mismatch, detector and ripple decks were cut to a third or a quarter of their cost. The CI still exceeds 240 CPU minutes (listed).
+     - The pytest cases of the CPU limit and of the run store, and the quiet clean-clone CI named in the README's cost section.
 

@@ -49,7 +49,7 @@ The ripple figure is now taken over two ripple periods after 50 ns of settling, 
 
 The random jitter is an estimate from ngspice's `.noise` at bias points and the ring's impulse sensitivity function, shaped by the model's loop, since ngspice's devices are silent in transient. At tt its largest lines are the proportional path (4.86 ps), the band and base sources (4.43 ps) and the bias generator (4.12 ps). The sense-amplifier detector (0.008 ps) and the output buffer (0.029 ps) have lines of their own, and the feed's noise reaches the ring through the virtual-supply pole of the band in use, which the characterisation measures in every band at mid-code (340 to 413 MHz at tt, 294 to 374 MHz at ss_hot and 452 to 482 MHz at ff_cold). The bias generator's line was 40.8 ps before its core was drawn at 16 times the area and its gate lines were filtered near 30 kHz, and the filters are bypassed by FAST at start-up and after a band change so that the bias still settles within the sequencer's 200-cycle hold (IB_CP within 5 % 1.32, 2.32 and 0.45 us after EN at tt, ss_hot and ff_cold on the schematic, from `signoff sim signoff/pll.toml bias` on the netlist of commit c1aeb43, a bench that the sign-off run does not hold to a row, and within 2.3 us at the four corner crossings in `doc/crossings.md`). The model's noiseless in-band wander (0.61 to 0.77 ps rms) is added to it in `jitter_ps` and never counted as random jitter. Attempts at the jitter limit are in the failure log.
 
-The loop bench takes the band, the integral gain and the pump code that the trim chose in the model at the corner, presets the integral code from runs of the loop deck closed by its proportional path alone, and runs the whole transistor loop from resume with a 0.5 ns phase error. The tuning runs continue near the preset until one lies within 1.5 LSB of it. At tt the loop holds within 0.4 LSB of its preset (845.44) through the run, while at ss_hot and ff_cold it settles about 0.8 LSB below its presets of 524.78 and 697.78 within 2 us and stays there, which is listed. A 300 ps reference step falls on the end of the second 64-cycle lock window, and the run ends after the fifth, at 6.46 us. Locked means that each of the last ten REF edges has its FB edge within 100 ps, that the output's mean period over them is within 0.1 % of 1 ns, and that the logic's lock flag is set at the end of the run. The static error, the wander and the spur are taken over every cycle from 32 cycles after the step to the end. At tt a second run starts two LSBs above the preset and walks down to the main run's code, where it is judged locked (static error -7.2 ps, code drift -0.16 LSB over the settled cycles).
+The whole transistor loop with its tuning runs took about 40 CPU minutes a corner, over the 30 minutes that the specification allows, so the `loop` bench runs the specification's two-run form, and each row figure names its run. Both runs take the band, the integral gain and the pump code that the trim chose in the model at the corner. The settling run keeps the bias, the PFD, the pump with its filter, the detector and the reference driver as transistors, with the logic in d_cosim, and replaces the DAC, the V-to-I, the ring, the dividers and the output buffer by a behavioural oscillator (`cordon/oscillator.py`, `bench/loop_settle.sp`) fitted to the corner's block benches: the ring's frequency by band at codes 0 and 1023, the V-to-I's gain and range and the mirror pole, as the model has them. FB and CLK_OUT are taken from the oscillator's integrated phase. A short run with the oscillator held at 1.0 GHz first reads the VPROP level at which the transistor pump balances with FB at the detector's offset, and the preset is the code at which the fitted oscillator then runs at 1.0 GHz, so no tuning runs are needed. The settling run starts from resume with a 0.5 ns phase error, takes a 300 ps reference step at the end of the second 64-cycle lock window and ends after the fifth, at 6.46 us. It gives the lock, the static error, the wander, the spur and the agreement with the model. Locked means that each of the last ten REF edges has its FB edge within 100 ps, that the output's mean period over them is within 0.1 % of 1 ns, and that the logic's lock flag is set at the end of the run, and the static error, the wander and the spur are taken over every cycle from 32 cycles after the step to the end. The transistor run is the whole transistor loop for ten reference cycles after a start cycle, from resume at the model's preset, with FB lagging REF in the first half and leading in the second. It must show an FB edge for every REF edge, 20 CLK_OUT cycles in every FB cycle, and a net pump charge of the sign that corrects each half's error, and it gives the power. The `locked` figure is 1 only when both runs pass. At tt the settling run locked with a static error of 6.30 ps (FB leads), a wander of 0.68 ps rms, a spur of -47.7 dBc and 7.2 % against the model (170 s of CPU), and the transistor run counted 20 cycles in each of 11 FB cycles with no sign error, at 5.90 mW (221 s of CPU), in a development run of the two-run bench at tt. The whole transistor loop stays as `make loop-full` (`signoff/sweeps/loop_full.toml`), with the tuning runs and, at tt, the run that starts two LSBs above the preset and walks. It has not run to its end on the steered band cells (listed).
 
 The plots below are drawn by `scripts/plot_lock.py` and `scripts/plot_noise.py` (`make plots`) from the tt loop and model runs of the sign-off run of commit f94c628, before the bias, DAC and divider changes, and are not redrawn yet.
 

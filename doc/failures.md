@@ -144,3 +144,6 @@ Figures are dj_pp_ps of the ripple bench (20 mV peak-to-peak at 10 MHz on VDD, r
 - **Transient hop testbench too slow for CI.** The free-running ring with the bias, DAC, V-to-I and the loop's loads costs about 11.6 ms of CPU a time point at about 4.2 Newton iterations, so the two hops of 5.3 us each at 50 steps a cycle take about 3050 s of CPU each, and a corner about 6800 s at tt (a 1 us trial at ss_hot suggests 9000 s). Three corners would add 5 to 6 CPU hours to a CI of 240 CPU minutes. Not fixed: the testbench runs outside CI as `make hop-settle`, and its row is listed.
 - **CI over 240 CPU minutes, attempt 1.** The quiet CI of commit 09782c1 took 435 CPU minutes. Measured at tt on a loaded machine, the model bench spent 1270 s in characterisation (osc 811 s, bbpd 137 s, char_ring 185 s) and 1560 s of its noise runs in the three impulse-sensitivity transients (643, 661 and 253 s), against about 3 s for each of the 24 ring noise points. The ripple testbench took over 1500 s at tt, and one mismatch sample 386 s. Each alterparam with a reset reloaded the kit's models (about 6 s of CPU a reset on the ring decks, 192 resets in the pump characterisation). Changes: lines set by alter without a reset, free-running rings read from 10 ns instead of 25 to 30 ns (the ring settles within 10 ns of its start, and its frequency over 10 to 150 ns moves by 0.05 MHz), the ripple tone over two ripple periods after 50 ns, 16 ring and 12 supply kicks instead of 32 and 16, and 8 periods in the mismatch testbench's ring runs. The characterisation's frequencies moved by at most 0.08 MHz and the pump currents not at all (tt). The result is in the README's cost section.
 
+- **CI timed out, attempt 2.** The CI of commit e6cf226 did not finish within its 120 minutes. Measured at tt on the tree of that commit: the loop and model benches each characterised the corner (1563 and 1728 s of CPU, osc 744 to 855 s, bbpd 329 to 381 s), the hop bench reloaded the kit at each of its 126 resets (360 s), a mismatch sample cost about 290 s quiet (the 72 DAC-code operating points 142 s of it), a detector sample 24 transients of 25 ns (about 160 s loaded), the ripple bench 1653 s, and the tt loop 1551 s of tuning before a main run and a walking run. Changes: block and noise runs kept in a store keyed by the deck's own lines and the subcircuits it reaches, so the two benches characterise a corner once and a planted fault reruns only the decks that it touches; the hop bench sets its lines by alter (the same 42 band units, 88 s loaded); the mismatch bench takes its codes and bands by dc sweeps with a raised operating-point iteration limit and ends its ring runs at 26 ns (about 129 s a sample loaded, every figure within 0.001 LSB and 0.003 percentage points on two samples); the detector bench finds each flip by regula falsi in 7 to 12 transients in place of 24 (65 to 84 s a nominal run on a loaded machine, offsets within 0.053 ps and hysteresis within 0.15 ps at the three corners); the ripple bench finds its band by bisection and runs the rippled ring at 100 steps a cycle to 255 ns (740 s at tt, figures within 0.13 ps, and the planted decoupling fault still gives 775.6 ps); the loop runs in the specification's two-run form. Not fixed in full: the oscillator deck, the impulse-sensitivity transients and the ripple deck still carry most of the cost, and the CI stays over 240 CPU minutes (listed).
+- **CPU seconds rise with the machine's load.** With twelve simulations on eight cores, a run's CPU seconds rose up to four times over a quiet run: the tt loop's first tuning run took over 600 s against about 150 s, and its main run passed its guard of 5400 CPU seconds against 1439 s quiet. A guard set at twice the quiet cost therefore fails a run on a loaded machine. Fix: the CPU guards stand at several times a run's loaded cost (3600 s for a characterisation deck, 14400 s for the whole transistor loop), and they serve against a hang only.
+- **Two-run form at ss_hot, first attempt.** The pump's balance was read from the cycles within 30 ps of the detector's offset, and at ss_hot fewer than three cycles fell there; the ten-cycle transistor run's last charge window also ended past the run's last time point, since the deck prints its stop time to six digits. Fix: the four cycles nearest the offset, which must lie on both sides of it within 50 ps, and the charge window held inside the run.
