@@ -21,7 +21,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator,
 
 ## Results
 
-The band cells are steered since commit 2962aa0. The oscillator, ripple and model rows come from a clean-clone CI run of commit 2f70c7e (`.ci/run` with an empty HOME, nothing else running), which had not finished its transistor loops, mismatch and detector samples after 50 minutes, when these figures were taken. The loop's rows and the mismatch and detector rows still come from the CI runs of commits 3cb4c04 and d60e8ff, on the band cells as they were before, and are marked so. Figures come from the schematic with junction areas and estimated wire loads, or from the model for the rows that the specification gives to the model. No block is drawn yet, so no figure comes from an extracted layout. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high resistance and capacitance) and ff_cold (ff, 1.89 V, -40 C, low resistance and capacitance), and figures are given in that order.
+Every figure below comes from the quiet clean-clone CI run of commit 9631a8c (`.ci/run` with an empty HOME, nothing else running), unless marked otherwise. Figures come from the schematic with junction areas and estimated wire loads, from the model for the rows that the specification gives to the model, and for the loop rows from the two runs described below, each named. No block is drawn yet, so no figure comes from an extracted layout. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high resistance and capacitance) and ff_cold (ff, 1.89 V, -40 C, low resistance and capacitance), and figures are given in that order.
 
 | Row of the specification | Limit | Figure at tt / ss_hot / ff_cold | From | Bench |
 | --- | --- | --- | --- | --- |
@@ -30,20 +30,20 @@ The band cells are steered since commit 2962aa0. The oscillator, ripple and mode
 | Least overlap of adjacent bands | at least 20 % of a band | 32.3 / 33.7 / 32.1 % | schematic | `osc` |
 | Phase margin after trim, worst of N, detector gain and one count of trim error | at least 50 degrees | 56.9 / 56.1 / 58.3 degrees | model | `model` |
 | Random jitter, 10 kHz to 25 MHz at 1.0 GHz | at most 12 ps rms (stretch 9) | 7.72 / 8.73 / 7.39 ps | model estimate | `model` |
-| Supply-ripple jitter, 20 mV peak-to-peak at 10 MHz | at most 30 ps pk-pk (stretch 15) | 24.9 / 24.1 / 25.9 ps | schematic | `ripple` |
-| Reference spur after trim | at most -32 dBc | -46.9 / -45.7 / -49.5 dBc (before the steered cells) | schematic | `loop` |
-| Static phase error of the loop, mean over the settled cycles | at most 50 ps | 6.7 / 0.9 / 15.4 ps, FB leads (before the steered cells) | schematic | `loop` |
-| Detector offset, one sigma over 30 mismatch samples | at most 16.67 ps | 2.44 ps, mean offset -8.4 ps (commit d60e8ff) | schematic | `bbpd` |
-| Static error plus three sigma of offset | at most 50 ps | 14.1 / 8.2 / 22.7 ps (before the steered cells) | schematic | `loop` and `bbpd` |
+| Supply-ripple jitter, 20 mV peak-to-peak at 10 MHz | at most 30 ps pk-pk (stretch 15) | 24.9 / 24.1 / 25.7 ps | schematic | `ripple` |
+| Reference spur after trim | at most -32 dBc | -47.7 / -46.6 / -52.8 dBc | settling run (transistor PFD, pump and detector, behavioural oscillator) | `loop` |
+| Static phase error of the loop, mean over the settled cycles | at most 50 ps | 6.2 / 0.5 / 15.4 ps | settling run | `loop` |
+| Detector offset, one sigma over 30 mismatch samples | at most 16.67 ps | 2.43 ps, mean offset -8.4 ps | schematic | `bbpd` |
+| Static error plus three sigma of offset | at most 50 ps | 13.5 / 7.8 / 22.7 ps | settling run and schematic | `loop` and `bbpd` |
 | Cold-start lock with band search and trim, worst of N and four start phases, one trim retry | at most 100 us | 61.6 / 62.6 / 60.3 us | model | `model` |
-| Power at 1.0 GHz | at most 14 mW | 5.19 mW at tt before the steered cells; their dump adds 0.4 to 0.7 mA (the ripple bench's blocks draw 5.70 mW at tt) | schematic | `loop` |
-| Lock of the transistor loop | locked at every corner | locked / locked / locked, worst error of the last ten cycles -7.8 / -1.2 / -16.8 ps (before the steered cells) | schematic | `loop` |
-| Model against transistors after a 300 ps phase step | at most 20 % | 9.0 / 10.4 / 9.7 % (before the steered cells) | model and schematic | `loop` |
+| Power at 1.0 GHz | at most 14 mW | 5.90 mW at tt (5.66 and 6.37 mW at ss_hot and ff_cold) | transistor run (schematic) | `loop` |
+| Lock of the transistor loop | locked at every corner | locked / locked / locked in the settling run, and in the transistor run an FB edge for every REF edge, 20 output cycles in each FB cycle and a correction of the right sign either way | settling and transistor runs | `loop` |
+| Model against transistors after a 300 ps phase step | at most 20 % | 7.6 / 9.5 / 6.3 % | model and settling run | `loop` |
 | Logic bench around the model, Verilator | no failure | 0 failures of 22 cases | model | `logic` |
 | Outputs unknown after every reset path, Icarus | none | 0 | RTL | `reset` |
 | Slack and violations of the routed logic | none negative | pending, the flow is not built | | |
 
-The project's own rows add the locked wander (at most 4 ps rms, 0.73 / 0.84 / 0.96 ps before the steered cells), the divider count at 1.1 times the ring's highest reachable frequency (0 errors at /16, /18 and /20 at every corner), the DAC and band bank under 30 mismatch samples (band overlap at least 29.6 %, the DAC's worst step +0.39 LSB, so every sample is monotonic, commit d60e8ff), and the band hop from operating points (at most 17 LSBs, 3.6 / 12.7 / 6.8 LSBs on commit 2962aa0). The supply-ripple stretch of 15 ps is missed at every corner. Every unmet row is in `signoff/pending` with its reason.
+The project's own rows add the locked wander (at most 4 ps rms, 0.61 / 1.09 / 0.56 ps in the settling run), the divider count at 1.1 times the ring's highest reachable frequency (0 errors at /16, /18 and /20 at every corner), the DAC and band bank under 30 mismatch samples (band overlap at least 29.7 %, the DAC's worst step +0.39 LSB, so every sample is monotonic), and the band hop from operating points (at most 17 LSBs, 3.6 / 12.7 / 6.8 LSBs). The supply-ripple stretch of 15 ps is missed at every corner. Every unmet row is in `signoff/pending` with its reason.
 
 The ripple figure is now taken over two ripple periods after 50 ns of settling, where it was five periods after 150 ns. With the steered cells the ring's supply pole at mid-code lies at 262 to 269 MHz at tt and 232 to 241 MHz at ss_hot, against 340 to 413 MHz and 294 to 374 MHz before, because the switches' junctions hang on IIN. The phase margin still holds, since the pole stays over a hundred times crossover.
 
@@ -59,7 +59,7 @@ The plots below are drawn by `scripts/plot_lock.py` and `scripts/plot_noise.py` 
 
 ## Cost of a simulation
 
-The loop deck has 484 transistors in its blocks, and the kit's model gives each a body-resistance network and drain and source resistances. The logic drives the 52 control lines through bridges and a 20 kOhm register output resistance. The five binary DAC lines and the thermometer line of the group within 16 LSBs of the preset, the lines that can switch in a run, go through kit inverters as in the product, and the lines that hold still reach their blocks through the resistance alone, because a kit driver on every line took the loop past 30 minutes a corner (1957, 1813 and 2227 s of CPU at tt, ss_hot and ff_cold in the CI run of commit d60e8ff). Without device bypass, which the loop deck keeps off because it disturbed the locked timing, the 6.46 us run took 329,379 time steps and 1439 s of CPU at tt, 328,042 steps and 1272 s at ss_hot and 336,222 steps and 1548 s at ff_cold in the CI run of commit 3cb4c04, and the walking run at tt took 1423 s beside the main run. Every corner therefore stays under the 30 minutes that the specification allows, and the two-run form is not built. The CI run of commit d60e8ff took 121 minutes on 8 cores and 530 CPU-minutes, and the quiet CI run of commit 09782c1 78 minutes and 435 CPU-minutes, against the 240 CPU-minutes that a two-core machine's 120 minutes hold. Every run is now bounded by its simulated time and by CPU seconds against a hang, with no wall-clock kill inside a bench, and the benches set their lines without reloading the kit, read free-running rings from 10 ns, take the ripple tone over two periods and use fewer impulse-sensitivity kicks (the failure log gives the measured costs). The quiet clean-clone CI of commit 2f70c7e had finished the oscillator, ripple and model benches at every corner and the tt loop's tuning runs (preset 828.70, 887 CPU seconds) after 50 minutes, with the transistor loops and the 30-sample benches still running, so its total is not known here. The whole CI still exceeds 240 CPU-minutes, and this is listed. The transient hop testbench costs about 6800 CPU seconds a corner and runs outside CI.
+The whole transistor loop deck has 484 transistors in its blocks, and the kit's model gives each a body-resistance network and drain and source resistances. Without device bypass, which the decks keep off because it disturbed the locked timing, its 6.46 us run took 1272 to 1548 s of CPU a corner (CI run of commit 3cb4c04), and with its tuning runs and the walking run at tt a corner took about 40 CPU minutes, so CI runs the two-run form and the whole loop stays as `make loop-full`. In the quiet clean-clone CI of commit 9631a8c the settling run took 233, 242 and 245 s of CPU and the transistor run 271, 238 and 326 s at tt, ss_hot and ff_cold. Block and noise runs are kept in a store (`build/memo`, or `CORDON_MEMO`) keyed by the deck's own lines and the subcircuits that it reaches, so the loop and model benches characterise a corner once, and a planted fault reruns only the decks whose cells it changes. Every run is bounded by its simulated time and by CPU seconds against a hang, with no wall-clock kill inside a bench. The guards stand at several times a run's cost, because a run's CPU seconds rose up to four times on a machine loaded with twelve simulations. The sign-off's specification check of that CI took 3334 s on 8 cores; the whole CI took 75.4 minutes and 460.7 CPU-minutes (CPU seconds of `.ci/run` and its children; the sign-off keeps more simulations running than cores, and CPU seconds rise with load), against the 240 CPU-minutes that a two-core machine's 120 minutes hold, so the cost is still listed. The largest items are the oscillator deck (run by signoff and by the characterisation at each corner), the impulse-sensitivity transients (1372 to 1704 s of noise runs a corner), the ripple deck with its planted fault (six runs) and the 30 mismatch samples. The transient hop testbench costs about 6800 CPU seconds a corner and runs outside CI.
 
 ## Blocks
 
