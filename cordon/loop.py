@@ -508,8 +508,8 @@ def pump_line(errors, charges, target):
 def pump_run(corner, folder, params, codes, point):
     """VPROP - VREF that the transistor PFD and pump hold with FB leading REF by the detector's offset.
 
-    The settling deck runs with its oscillator held at the target, so FB keeps the lead that REF's
-    edges give it. After a start, the lead steps across the offset, each cycle's net charge into the
+    The settling deck runs with its oscillator held at the target, so FB stays ahead of REF by what
+    REF's edges set. After a start, that advance steps across the offset, each cycle's net charge into the
     filter is read from VPROP, and pump_line reads the charge at the offset."""
     run_folder = folder / "pump"
     target = -params["bbpd_offset_s"]

@@ -146,7 +146,7 @@ def test_check_run_with_the_right_count_and_sign():
     assert figures["power_mw"] == pytest.approx(9.0)
     assert figures["lag_first_error_ps"] == pytest.approx(500, abs=0.01)
     assert figures["lead_first_error_ps"] == pytest.approx(-450, abs=0.01)
-    # what the lag half's pulses leave after the lead half's window opens is counted there
+    # what the first half's pulses leave after the second half's window opens is counted there
     assert figures["lag_charge_fc"] == pytest.approx(40e-6 * sum(LAG) * 1e15, rel=0.1)
     assert figures["lead_charge_fc"] == pytest.approx(40e-6 * sum(LEAD) * 1e15, rel=0.1)
 

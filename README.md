@@ -7,7 +7,7 @@ make loop
 make check
 ```
 
-`make loop` sets up the Python environment and runs the main job, the closed transistor loop at the typical corner. `make check` sets up the environment, runs the tests and the whole sign-off on every configuration in `signoff/`, and prints the pending list. CI runs `make check` in a clean clone with an empty HOME.
+`make loop` sets up the Python environment and runs the main job, the closed loop in its two runs at the typical corner (`make loop-full` runs the whole transistor loop). `make check` sets up the environment, runs the tests and the whole sign-off on every configuration in `signoff/`, and prints the pending list. CI runs `make check` in a clean clone with an empty HOME.
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is listed in `signoff/pending`.
 
@@ -49,7 +49,7 @@ The ripple figure is now taken over two ripple periods after 50 ns of settling, 
 
 The random jitter is an estimate from ngspice's `.noise` at bias points and the ring's impulse sensitivity function, shaped by the model's loop, since ngspice's devices are silent in transient. At tt its largest lines are the proportional path (4.86 ps), the band and base sources (4.43 ps) and the bias generator (4.12 ps). The sense-amplifier detector (0.008 ps) and the output buffer (0.029 ps) have lines of their own, and the feed's noise reaches the ring through the virtual-supply pole of the band in use, which the characterisation measures in every band at mid-code (340 to 413 MHz at tt, 294 to 374 MHz at ss_hot and 452 to 482 MHz at ff_cold). The bias generator's line was 40.8 ps before its core was drawn at 16 times the area and its gate lines were filtered near 30 kHz, and the filters are bypassed by FAST at start-up and after a band change so that the bias still settles within the sequencer's 200-cycle hold (IB_CP within 5 % 1.32, 2.32 and 0.45 us after EN at tt, ss_hot and ff_cold on the schematic, from `signoff sim signoff/pll.toml bias` on the netlist of commit c1aeb43, a bench that the sign-off run does not hold to a row, and within 2.3 us at the four corner crossings in `doc/crossings.md`). The model's noiseless in-band wander (0.61 to 0.77 ps rms) is added to it in `jitter_ps` and never counted as random jitter. Attempts at the jitter limit are in the failure log.
 
-The whole transistor loop with its tuning runs took about 40 CPU minutes a corner, over the 30 minutes that the specification allows, so the `loop` bench runs the specification's two-run form, and each row figure names its run. Both runs take the band, the integral gain and the pump code that the trim chose in the model at the corner. The settling run keeps the bias, the PFD, the pump with its filter, the detector and the reference driver as transistors, with the logic in d_cosim, and replaces the DAC, the V-to-I, the ring, the dividers and the output buffer by a behavioural oscillator (`cordon/oscillator.py`, `bench/loop_settle.sp`) fitted to the corner's block benches: the ring's frequency by band at codes 0 and 1023, the V-to-I's gain and range and the mirror pole, as the model has them. FB and CLK_OUT are taken from the oscillator's integrated phase. A short run with the oscillator held at 1.0 GHz first reads the VPROP level at which the transistor pump balances with FB at the detector's offset, and the preset is the code at which the fitted oscillator then runs at 1.0 GHz, so no tuning runs are needed. The settling run starts from resume with a 0.5 ns phase error, takes a 300 ps reference step at the end of the second 64-cycle lock window and ends after the fifth, at 6.46 us. It gives the lock, the static error, the wander, the spur and the agreement with the model. Locked means that each of the last ten REF edges has its FB edge within 100 ps, that the output's mean period over them is within 0.1 % of 1 ns, and that the logic's lock flag is set at the end of the run, and the static error, the wander and the spur are taken over every cycle from 32 cycles after the step to the end. The transistor run is the whole transistor loop for ten reference cycles after a start cycle, from resume at the model's preset, with FB lagging REF in the first half and leading in the second. It must show an FB edge for every REF edge, 20 CLK_OUT cycles in every FB cycle, and a net pump charge of the sign that corrects each half's error, and it gives the power. The `locked` figure is 1 only when both runs pass. At tt the settling run locked with a static error of 6.30 ps (FB leads), a wander of 0.68 ps rms, a spur of -47.7 dBc and 7.2 % against the model (170 s of CPU), and the transistor run counted 20 cycles in each of 11 FB cycles with no sign error, at 5.90 mW (221 s of CPU), in a development run of the two-run bench at tt. The whole transistor loop stays as `make loop-full` (`signoff/sweeps/loop_full.toml`), with the tuning runs and, at tt, the run that starts two LSBs above the preset and walks. It has not run to its end on the steered band cells (listed).
+The whole transistor loop with its tuning runs took about 40 CPU minutes a corner, over the 30 minutes that the specification allows, so the `loop` bench runs the specification's two-run form, and each row figure names its run. Both runs take the band, the integral gain and the pump code that the trim chose in the model at the corner. The settling run keeps the bias, the PFD, the pump with its filter, the detector and the reference driver as transistors, with the logic in d_cosim, and replaces the DAC, the V-to-I, the ring, the dividers and the output buffer by a behavioural oscillator (`cordon/oscillator.py`, `bench/loop_settle.sp`) fitted to the corner's block benches: the ring's frequency by band at codes 0 and 1023, the V-to-I's gain and range and the mirror pole, as the model has them. FB and CLK_OUT are taken from the oscillator's integrated phase. A short run with the oscillator held at 1.0 GHz first reads the VPROP level at which the transistor pump balances with FB at the detector's offset, and the preset is the code at which the fitted oscillator then runs at 1.0 GHz, so no tuning runs are needed. The settling run starts from resume with a 0.5 ns phase error, takes a 300 ps reference step at the end of the second 64-cycle lock window and ends after the fifth, at 6.46 us. It gives the lock, the static error, the wander, the spur and the agreement with the model. Locked means that each of the last ten REF edges has its FB edge within 100 ps, that the output's mean period over them is within 0.1 % of 1 ns, and that the logic's lock flag is set at the end of the run, and the static error, the wander and the spur are taken over every cycle from 32 cycles after the step to the end. The transistor run is the whole transistor loop for ten reference cycles after a start cycle, from resume at the model's preset, with FB lagging REF in the first half and leading in the second. It must show an FB edge for every REF edge, 20 CLK_OUT cycles in every FB cycle, and a net pump charge of the sign that corrects each half's error, and it gives the power. The `locked` figure is 1 only when both runs pass. In the CI run of commit 9631a8c the settling run locked at every corner and the transistor run counted 20 CLK_OUT cycles in each of 11 FB cycles with no sign error at every corner (figures in the table above). The settling run has no DAC or V-to-I transistors, only their bias diodes and 73 fF on VPROP for the V-to-I's input pair, a value taken from an AC run at tt and used at every corner, and its FB leaves through a copy of the divider's output inverter driven by the phase. The divider's delay is left out, since it is a fixed phase shift that the loop takes up. The whole transistor loop stays as `make loop-full` (`signoff/sweeps/loop_full.toml`), with the tuning runs and, at tt, the run that starts two LSBs above the preset and walks. It has not run to its end on the steered band cells (listed).
 
 The plots below are drawn by `scripts/plot_lock.py` and `scripts/plot_noise.py` (`make plots`) from the tt loop and model runs of the sign-off run of commit f94c628, before the bias, DAC and divider changes, and are not redrawn yet.
 
@@ -151,4 +151,4 @@ With the unsteered cells' error the loop never loses lock through the drift, but
 | `scripts/` | The plots and the corner crossings |
 | `doc/` | The design review table, the failure log, the crossings table and plots |
 
-Each block has its own bench (`make bias pfd cp bbpd dac vi ring div outbuf osc hop ripple mismatch model logic reset`, with `CORNER=ss_hot` or `CORNER=ff_cold` for the extremes). `make hop-settle` runs the transient hop testbench, `make loop-behav` runs the behavioural loop around the real logic, `make crossings` runs the block benches at the corner crossings and writes `doc/crossings.md`, and `make plots` draws the lock transient and the phase noise from the last `make loop` and `make model`.
+Each block has its own bench (`make bias pfd cp bbpd dac vi ring div outbuf osc hop ripple mismatch model logic reset`, with `CORNER=ss_hot` or `CORNER=ff_cold` for the extremes). `make hop-settle` runs the transient hop testbench, `make loop-behav` runs the behavioural loop around the real logic, `make crossings` runs the block benches at the corner crossings and writes `doc/crossings.md`, `make loop-full` runs the whole transistor loop outside CI, and `make plots` draws the lock transient and the phase noise from the last `make loop-full` and `make model`.
