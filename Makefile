@@ -4,6 +4,8 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/pll.toml
 CORNER ?= tt
+# one simulation for every two cores: eight runs at once on eight cores cost 1.31 times the CPU of one, four runs 1.03
+JOBS ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
 # one store of block runs for the whole check, planted-fault copies included
 export CORDON_MEMO ?= $(CURDIR)/build/memo
 SIM = signoff sim $(CONFIG) $(1) --corner $(CORNER) --out build/sim/$(1)
@@ -26,7 +28,7 @@ test: venv
 check: test
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  signoff run -j $(JOBS) $$config || exit 1; \
 	done
 	@echo "pending items:"
 	@cat signoff/pending

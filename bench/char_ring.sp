@@ -76,6 +76,9 @@ let supply = @vdd[dc]
 * the lines are set by alter, since alterparam needs a reset that reloads the kit for each run
 
 * supply impedance of the feed in each band at mid-code, ring at its operating point
+* these operating points skip the plain Newton attempt, which fails at the ring's balance point and then sent
+* some of them on to true gmin stepping at ff_cold, at about 20 s each
+option noopiter
 foreach band 0 1 2 3 4 5 6 7
   let rest = $band
   foreach k 0 1 2
@@ -93,10 +96,14 @@ foreach band 0 1 2 3 4 5 6 7
 end
 
 * band 4 at mid-code, and its gain from VPROP
-* the ring settles within 10 ns of its start, so 30 periods after that give its frequency
+* the ring settles within 10 ns of its start, so eight periods from the second rise after that give its
+* frequency, as in the oscillator bench
+* the first run allows for a period of 1.25 ns and the others for 5 % more than the first run's
+option noopiter=0
 alter vnb0 dc = $&supply
 alter vnb1 dc = $&supply
 alter vnb2 dc = 0
+set period = 1.25e-9
 foreach step 0 1 2
   if $step = 1
     alter vprop dc = 0.03
@@ -104,16 +111,19 @@ foreach step 0 1 2
   if $step = 2
     alter vprop dc = -0.03
   end
-  tran 20p 45n
-  meas tran tstart when v(ck)=0.9 rise=1 td=10n
-  meas tran tstop when v(ck)=0.9 rise=31 td=10n
-  let fhz = 30 / (tstop - tstart)
+  let tend = 10e-9 + 11 * $period
+  tran 20p $&tend
+  meas tran tstart when v(ck)=0.9 rise=2 td=10n
+  meas tran tstop when v(ck)=0.9 rise=10 td=10n
+  let fhz = 8 / (tstop - tstart)
   echo "f_dv{$step}_hz = $&fhz"
   if $step = 0
     meas tran tfb when v(fb)=0.9 rise=1 td=10n
     meas tran tck when v(ck)=0.9 rise=1 td=$&tfb
-    let divider_delay_s = tfb - (tck - (tstop - tstart) / 30)
+    let divider_delay_s = tfb - (tck - (tstop - tstart) / 8)
     print divider_delay_s
+    let slower = 1.05 * (tstop - tstart) / 8
+    set period = "$&slower"
   end
   destroy all
 end

@@ -13,17 +13,17 @@ xmnib ibm nref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 
 * VBPC is not used inside the block, so it is only tied off
 vbpc vbpc 0 {vdd/4}
 
-* code levels through standard-cell buffers, stepping 511 -> 512 at 5 ns
-vc9 in9 0 dc 0 pulse(0 {vdd} 5n 50p 50p 10n 40n)
-vc8 in8 0 dc 0 pulse({vdd} 0 5n 50p 50p 10n 40n)
-vc7 in7 0 dc 0 pulse({vdd} 0 5n 50p 50p 10n 40n)
-vc6 in6 0 dc 0 pulse({vdd} 0 5n 50p 50p 10n 40n)
-vc5 in5 0 dc 0 pulse({vdd} 0 5n 50p 50p 10n 40n)
-vc4 in4 0 dc 0 pulse({vdd} 0 5n 50p 50p 10n 40n)
-vc3 in3 0 dc 0 pulse({vdd} 0 5n 50p 50p 10n 40n)
-vc2 in2 0 dc 0 pulse({vdd} 0 5n 50p 50p 10n 40n)
-vc1 in1 0 dc 0 pulse({vdd} 0 5n 50p 50p 10n 40n)
-vc0 in0 0 dc 0 pulse({vdd} 0 5n 50p 50p 10n 40n)
+* code levels through standard-cell buffers, stepping 511 -> 512 at 1 ns
+vc9 in9 0 dc 0 pulse(0 {vdd} 1n 50p 50p 10n 40n)
+vc8 in8 0 dc 0 pulse({vdd} 0 1n 50p 50p 10n 40n)
+vc7 in7 0 dc 0 pulse({vdd} 0 1n 50p 50p 10n 40n)
+vc6 in6 0 dc 0 pulse({vdd} 0 1n 50p 50p 10n 40n)
+vc5 in5 0 dc 0 pulse({vdd} 0 1n 50p 50p 10n 40n)
+vc4 in4 0 dc 0 pulse({vdd} 0 1n 50p 50p 10n 40n)
+vc3 in3 0 dc 0 pulse({vdd} 0 1n 50p 50p 10n 40n)
+vc2 in2 0 dc 0 pulse({vdd} 0 1n 50p 50p 10n 40n)
+vc1 in1 0 dc 0 pulse({vdd} 0 1n 50p 50p 10n 40n)
+vc0 in0 0 dc 0 pulse({vdd} 0 1n 50p 50p 10n 40n)
 xb9 in9 0 0 vdd vdd code9 sky130_fd_sc_hd__buf_1
 xb8 in8 0 0 vdd vdd code8 sky130_fd_sc_hd__buf_1
 xb7 in7 0 0 vdd vdd code7 sky130_fd_sc_hd__buf_1
@@ -141,20 +141,20 @@ let rout_mohm = 0.45/(i_fs_0v8_ua - i_fs_1v25_ua)
 print v(xdut.com_u16) v(xdut.src_u16) v(xdut.vcas)
 print i_fs_0v8_ua i_fs_1v25_ua rout_mohm
 
-* code step 511 -> 512 at 5 ns
+* code step 511 -> 512 at 1 ns, since the operating point leaves nothing to settle before it
 * gear for the step, because trapezoidal integration rings in the kit's internal device nodes and
 * holds the output current one to two lsbs off in alternate time steps to the end of the run
 alter vout dc = 1.0
 alter vc9 dc = 0
 option method=gear
-tran 10p 14.5n
-meas tran ifinal avg i(vout) from=13.5n to=14.5n
+tran 10p 10.5n
+meas tran ifinal avg i(vout) from=9.5n to=10.5n
 let ierr = i(vout) - ifinal
 let ierr_abs = abs(ierr)
-meas tran qglitch integ ierr from=5n to=14.5n
+meas tran qglitch integ ierr from=1n to=10.5n
 meas tran tsettle when ierr_abs=$ilsb/2 fall=last
 let glitch_fc = qglitch*1e15
-let settle_ns = tsettle*1e9 - 5
+let settle_ns = tsettle*1e9 - 1
 print glitch_fc settle_ns
 .endc
 .end

@@ -114,11 +114,13 @@ let half = v_supply / 2
 set vt = "$&half"
 
 * highest ring frequency at this corner
-tran 20p 60n
-meas tran tstart when v(ring_ck)=$vt rise=1 td=30n
-meas tran tstop when v(ring_ck)=$vt rise=21 td=30n
-meas tran i_vi avg i(vmvi) from=30n to=60n
-meas tran v_iin avg v(iin) from=30n to=60n
+* read from 20 ns, within 0.3 MHz of the reading from 30 ns at ss_hot, the slowest corner
+* to settle, and the run leaves room for a ring down to 1.05 GHz
+tran 20p 40n
+meas tran tstart when v(ring_ck)=$vt rise=1 td=20n
+meas tran tstop when v(ring_ck)=$vt rise=21 td=20n
+meas tran i_vi avg i(vmvi) from=$&tstart to=$&tstop
+meas tran v_iin avg v(iin) from=$&tstart to=$&tstop
 let f_ring_max_mhz = 20/(tstop - tstart)/1e6
 let f_test_mhz = 1.1*f_ring_max_mhz
 let i_vi_ua = i_vi*1e6
@@ -133,9 +135,11 @@ let f_in = $f_test*1e6
 set f_hz = "$&f_in"
 alterparam f_in = $f_hz
 reset
-let t_stop = 2n + 170/f_in
+
+* the last edge read, the eighth rise of fb10, comes about 142 input periods after the release
+let t_stop = 2n + 148/f_in
 let t_step = 0.2/f_in
-let t_max = 1/(50*f_in)
+let t_max = 1/(25*f_in)
 tran $&t_step $&t_stop 0 $&t_max
 
 * rising edges of each feedback output, a missing edge stays at zero

@@ -98,10 +98,12 @@ let vt = v_supply/2
 set vt = "$&vt"
 
 * free-running points of the ring over the whole range, band and code
-* the ring settles within 10 ns of its start, and 8 periods from there fit in the run down to 500 MHz,
-* so a slower point fails its measure and voids the run
+* the ring settles within 10 ns of its start, and each run stops about a nanosecond after four
+* periods from there at the point's nominal frequency, so a point slower by a tenth fails its
+* measure and voids the run
 compose point_band values 0 2 4 7
 compose point_code values 0 0 512 1023
+compose point_stop values 20n 17.5n 16n 15n
 let point_f = vector(4)*0
 let v_run = 0
 let p = 0
@@ -110,11 +112,13 @@ while p lt 4
   alter vband dc = $&level
   let level = point_code[p] + 0.25
   alter vcode dc = $&level
-  tran 20p 26n
+  let stop = point_stop[p]
+  set stop = "$&stop"
+  tran 20p $stop
   meas tran tstart when v(ck)=$vt rise=1 td=10n
-  meas tran tstop when v(ck)=$vt rise=9 td=10n
-  meas tran iin_avg avg v(iin) from=10n to=26n
-  let f_run = 8/(tstop - tstart)/1e6
+  meas tran tstop when v(ck)=$vt rise=5 td=10n
+  meas tran iin_avg avg v(iin) from=$&tstart to=$&tstop
+  let f_run = 4/(tstop - tstart)/1e6
   set f_run = "$&f_run"
   set iin_run = "$&iin_avg"
   setplot const

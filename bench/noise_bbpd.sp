@@ -1,6 +1,7 @@
 detector input pair noise in evaluation, with the edge and the window it is judged over
 .include ../spice/pll_bbpd.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.option sparse
 
 vdd vdd 0 {vdd}
 

@@ -1,5 +1,6 @@
 output buffer noise by stage, each with its input held where its output crosses mid-supply
 .include ../spice/pll_outbuf.spice
+.option sparse
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -30,20 +31,62 @@ set top = "$&top"
 set half = "$&half"
 destroy all
 
-* trip points
-dc vhold1 0 $top 1m
+* trip points, found on a 20 mV grid and then on the 1 mV grid around it
+* every sweep point is solved from the start in the kit's hspice mode, and at ff_cold each
+* falls back to gmin stepping, so the fine grid covers only 60 mV
+dc vhold1 0 $top 20m
+meas dc trip when v(x1.ng)=$half fall=1
+let low = 0.02*floor(trip/0.02) - 0.02
+if low lt 0
+  let low = 0
+end
+let high = low + 0.06
+set low = "$&low"
+set high = "$&high"
+destroy all
+dc vhold1 $low $high 1m
 meas dc trip when v(x1.ng)=$half fall=1
 set trip1 = "$&trip"
 destroy all
-dc vhold2 0 $top 1m
+dc vhold2 0 $top 20m
+meas dc trip when v(x2.n1)=$half fall=1
+let low = 0.02*floor(trip/0.02) - 0.02
+if low lt 0
+  let low = 0
+end
+let high = low + 0.06
+set low = "$&low"
+set high = "$&high"
+destroy all
+dc vhold2 $low $high 1m
 meas dc trip when v(x2.n1)=$half fall=1
 set trip2 = "$&trip"
 destroy all
-dc vhold3 0 $top 1m
+dc vhold3 0 $top 20m
+meas dc trip when v(x3.n2)=$half fall=1
+let low = 0.02*floor(trip/0.02) - 0.02
+if low lt 0
+  let low = 0
+end
+let high = low + 0.06
+set low = "$&low"
+set high = "$&high"
+destroy all
+dc vhold3 $low $high 1m
 meas dc trip when v(x3.n2)=$half fall=1
 set trip3 = "$&trip"
 destroy all
-dc vhold4 0 $top 1m
+dc vhold4 0 $top 20m
+meas dc trip when v(out4)=$half fall=1
+let low = 0.02*floor(trip/0.02) - 0.02
+if low lt 0
+  let low = 0
+end
+let high = low + 0.06
+set low = "$&low"
+set high = "$&high"
+destroy all
+dc vhold4 $low $high 1m
 meas dc trip when v(out4)=$half fall=1
 set trip4 = "$&trip"
 destroy all

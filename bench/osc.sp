@@ -67,8 +67,17 @@ set fhi = ( )
 let supply = @vdd[dc]
 
 * band sweep at both ends of the integral code
-* the lines are set by alter, since alterparam needs a reset that reloads the kit for each run,
-* and the ring settles within 10 ns of its start, so ten periods after that give its frequency
+* the lines are set by alter, since alterparam needs a reset that reloads the kit for each run
+* ten periods from the first rise after the ring has settled give the frequency, an even count because the
+* divide-by-two load makes alternate periods differ by 0.2 %
+* a ring settles more slowly the faster it runs, so a point is read from 5 ns where its bound runs below
+* 900 MHz, from 7.5 ns below 1.1 GHz and from 10 ns above
+* rises are counted from one bound period before that, because ngspice extrapolates a crossing that falls
+* between the first two points after td
+* the bound is a slower point measured before: band 0 at code 0 allows for 2 ns, code 0 takes the band below,
+* and code 1023 takes the band above at code 0, which the band overlap keeps slower, or band 6 for band 7
+* a run ends eleven bound periods after the settling time, so a ring slower than its bound fails its measure
+* the lists are composed with a leading zero, since compose makes a scalar of a single value
 foreach k 0 1
   let level = supply * (1 - $k)
   alter vcode dc = $&level
@@ -84,9 +93,42 @@ foreach k 0 1
       alter vb{$bit} dc = $&level
       let rest = floor(rest / 2)
     end
-    tran 20p 32n
-    meas tran tstart when v(ck)=0.9 rise=1 td=10n
-    meas tran tstop when v(ck)=0.9 rise=11 td=10n
+    if $k = 0
+      if $b = 0
+        let bound = 2e-9
+      else
+        compose vlo values 0 $flo
+        let bound = 1e-6 / vlo[$b]
+      end
+    else
+      if $b = 7
+        compose vhi values 0 $fhi
+        let bound = 1e-6 / vhi[7]
+      else
+        compose vlo values 0 $flo
+        let bound = 1e-6 / vlo[$b + 2]
+      end
+    end
+    let settle = 10e-9
+    if bound > 1 / 1.1e9
+      let settle = 7.5e-9
+    end
+    if bound > 1 / 0.9e9
+      let settle = 5e-9
+    end
+    let early = settle - bound
+    let tend = settle + 11 * bound
+    set settle = "$&settle"
+    set early = "$&early"
+    tran 20p $&tend
+    meas tran tfirst when v(ck)=0.9 rise=1 td=$early
+    let first = 1
+    if tfirst < $settle
+      let first = 2
+    end
+    let last = first + 10
+    meas tran tstart when v(ck)=0.9 rise=$&first td=$early
+    meas tran tstop when v(ck)=0.9 rise=$&last td=$early
     let fmhz = 10/(tstop-tstart)/1e6
     echo "f_b{$b}_{$tag}_mhz = $&fmhz"
     if $k = 0
@@ -97,10 +139,10 @@ foreach k 0 1
   end
 end
 
-* top point, band 7 and code 1023
-meas tran viinmax avg v(iin) from=10n to=32n
-meas tran vnbase avg v(xring.nbase) from=10n to=32n
-meas tran vsupply avg v(vdd) from=10n to=32n
+* top point, band 7 and code 1023, over its measured periods
+meas tran viinmax avg v(iin) from=$&tstart to=$&tstop
+meas tran vnbase avg v(xring.nbase) from=$&tstart to=$&tstop
+meas tran vsupply avg v(vdd) from=$&tstart to=$&tstop
 let vsrc = vsupply - vnbase
 let vcas = vnbase - viinmax
 echo "v_iin_max = $&viinmax"

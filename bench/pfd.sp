@@ -7,10 +7,10 @@ vdd vdd 0 {vdd}
 
 * reference and feedback clocks, feedback delayed by the skew of each copy
 .subckt skewed_clocks vdd ref fb skew=0
-vrefs refs 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
+vrefs refs 0 pulse(0 {vdd} 1n 50p 50p 9.95n 20n)
 xdrvref1 refs 0 0 vdd vdd refm sky130_fd_sc_hd__inv_2
 xdrvref2 refm 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
-vfbs fbs 0 pulse(0 {vdd} {5n+skew*1p} 50p 50p 9.95n 20n)
+vfbs fbs 0 pulse(0 {vdd} {1n+skew*1p} 50p 50p 9.95n 20n)
 xdrvfb1 fbs 0 0 vdd vdd fbm sky130_fd_sc_hd__inv_2
 xdrvfb2 fbm 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
 .ends skewed_clocks
@@ -49,27 +49,30 @@ xlag20 vdd ref_lag20 fb_lag20 up_lag20 dn_lag20 loaded_pfd
 
 .control
 set num_threads=1
-tran 5p 60n 0 5p
+
+* the clocks start at 1 ns, and the second cycle (edges at 21 ns) is read, since it matches the third to
+* 0.01 ps and the first still carries the initial state
+tran 5p 24n 0 5p
 let half = v(vdd)[0] / 2
-meas tran up_zero_s trig v(up_zero) val=$&half td=40n rise=1 targ v(up_zero) val=$&half td=40n fall=1
-meas tran dn_zero_s trig v(dn_zero) val=$&half td=40n rise=1 targ v(dn_zero) val=$&half td=40n fall=1
-meas tran up_lead10_s trig v(up_lead10) val=$&half td=40n rise=1 targ v(up_lead10) val=$&half td=40n fall=1
-meas tran dn_lead10_s trig v(dn_lead10) val=$&half td=40n rise=1 targ v(dn_lead10) val=$&half td=40n fall=1
-meas tran up_lead20_s trig v(up_lead20) val=$&half td=40n rise=1 targ v(up_lead20) val=$&half td=40n fall=1
-meas tran dn_lead20_s trig v(dn_lead20) val=$&half td=40n rise=1 targ v(dn_lead20) val=$&half td=40n fall=1
-meas tran up_lead1000_s trig v(up_lead1000) val=$&half td=40n rise=1 targ v(up_lead1000) val=$&half td=40n fall=1
-meas tran dn_lead1000_s trig v(dn_lead1000) val=$&half td=40n rise=1 targ v(dn_lead1000) val=$&half td=40n fall=1
-meas tran up_lag20_s trig v(up_lag20) val=$&half td=40n rise=1 targ v(up_lag20) val=$&half td=40n fall=1
-meas tran dn_lag20_s trig v(dn_lag20) val=$&half td=40n rise=1 targ v(dn_lag20) val=$&half td=40n fall=1
-meas tran both_start_s when v(dn_zero)=$&half td=40n rise=1
-meas tran both_end_s when v(up_zero)=$&half td=40n fall=1
-meas tran ref_edge_s when v(ref_zero)=$&half td=40n rise=1
-meas tran up_edge_s when v(up_zero)=$&half td=40n rise=1
+meas tran up_zero_s trig v(up_zero) val=$&half td=20n rise=1 targ v(up_zero) val=$&half td=20n fall=1
+meas tran dn_zero_s trig v(dn_zero) val=$&half td=20n rise=1 targ v(dn_zero) val=$&half td=20n fall=1
+meas tran up_lead10_s trig v(up_lead10) val=$&half td=20n rise=1 targ v(up_lead10) val=$&half td=20n fall=1
+meas tran dn_lead10_s trig v(dn_lead10) val=$&half td=20n rise=1 targ v(dn_lead10) val=$&half td=20n fall=1
+meas tran up_lead20_s trig v(up_lead20) val=$&half td=20n rise=1 targ v(up_lead20) val=$&half td=20n fall=1
+meas tran dn_lead20_s trig v(dn_lead20) val=$&half td=20n rise=1 targ v(dn_lead20) val=$&half td=20n fall=1
+meas tran up_lead1000_s trig v(up_lead1000) val=$&half td=20n rise=1 targ v(up_lead1000) val=$&half td=20n fall=1
+meas tran dn_lead1000_s trig v(dn_lead1000) val=$&half td=20n rise=1 targ v(dn_lead1000) val=$&half td=20n fall=1
+meas tran up_lag20_s trig v(up_lag20) val=$&half td=20n rise=1 targ v(up_lag20) val=$&half td=20n fall=1
+meas tran dn_lag20_s trig v(dn_lag20) val=$&half td=20n rise=1 targ v(dn_lag20) val=$&half td=20n fall=1
+meas tran both_start_s when v(dn_zero)=$&half td=20n rise=1
+meas tran both_end_s when v(up_zero)=$&half td=20n fall=1
+meas tran ref_edge_s when v(ref_zero)=$&half td=20n rise=1
+meas tran up_edge_s when v(up_zero)=$&half td=20n rise=1
 
 * complements, crossing offset of each pair
-meas tran upb_edge_s when v(xzero.upb)=$&half td=40n fall=1
-meas tran dnb_edge_s when v(xzero.dnb)=$&half td=40n fall=1
-meas tran dn_edge_s when v(dn_zero)=$&half td=40n rise=1
+meas tran upb_edge_s when v(xzero.upb)=$&half td=20n fall=1
+meas tran dnb_edge_s when v(xzero.dnb)=$&half td=20n fall=1
+meas tran dn_edge_s when v(dn_zero)=$&half td=20n rise=1
 
 let reset_ps = (both_end_s - both_start_s) * 1e12
 let up_ps_p0 = up_zero_s * 1e12

@@ -85,26 +85,26 @@ let supply = @vdd[dc]
 
 * the lines are set by alter, since alterparam needs a reset that reloads the kit for each run,
 * and the ring settles within 10 ns of its start, so ten periods after that give its frequency
+* a search run ends at 25 ns, which holds those ten periods down to 740 MHz
 
 * band: the first whose mid code runs at 1.0 GHz or faster, or the one below if that is nearer
 * values pass between runs as variables, because each run's vectors stay in its own plot
-* the bands rise in frequency, so a bisection finds that band in three or four runs and
-* meets the band below it on the way
+* the bands rise in frequency, so a walk from band 3, where the ring crosses 1.0 GHz at every
+* corner, meets that band and the one below it in two runs
 alter vc9 dc = 0
-set lo = 0
+set lo = -1
 set hi = 8
 set flo = 0
 set fhi = 0
-while $lo lt $hi
-  let mid = floor(($lo + $hi) / 2)
-  set b = $&mid
+set b = 3
+while $hi - $lo gt 1
   let rest = $b
   foreach bit 0 1 2
     let level = supply * (1 - (rest - 2 * floor(rest / 2)))
     alter vb{$bit} dc = $&level
     let rest = floor(rest / 2)
   end
-  tran 20p 30n
+  tran 20p 25n
   meas tran tstart when v(ck)=0.9 rise=1 td=10n
   meas tran tstop when v(ck)=0.9 rise=11 td=10n
   let fmid = 10/(tstop-tstart)/1e6
@@ -112,45 +112,46 @@ while $lo lt $hi
   if fmid ge 1000
     set hi = $b
     set fhi = $&fmid
+    let next = $b - 1
   else
-    let next = $b + 1
-    set lo = $&next
+    set lo = $b
     set flo = $&fmid
+    let next = $b + 1
   end
+  set b = $&next
 end
-set chosen = 7
-if $lo lt 8
-  set chosen = $lo
-  if $lo gt 0
+set chosen = $hi
+set fchosen = $fhi
+if $hi eq 8
+  set chosen = 7
+  set fchosen = $flo
+end
+if $hi gt 0
+  if $hi lt 8
     if 1000 - $flo lt $fhi - 1000
-      let below = $lo - 1
-      set chosen = $&below
+      set chosen = $lo
+      set fchosen = $flo
     end
   end
 end
 echo "band_chosen = $chosen"
 
-* code: linear between two runs in the chosen band
+* code: linear through the chosen band's mid code, from the band walk, and code 768
+* the rippled run's operating point depends on the state that the run before it left, and one
+* found from scratch put the ring 2.7 MHz lower and the figure 0.56 ps higher at ff_cold, so the
+* code run stays at code 768
 let rest = $chosen
 foreach bit 0 1 2
   let level = supply * (1 - (rest - 2 * floor(rest / 2)))
   alter vb{$bit} dc = $&level
   let rest = floor(rest / 2)
 end
-alter vc9 dc = $&supply
 alter vc8 dc = 0
-tran 20p 30n
+tran 20p 25n
 meas tran tstart when v(ck)=0.9 rise=1 td=10n
 meas tran tstop when v(ck)=0.9 rise=11 td=10n
 let fcode = 10/(tstop-tstart)/1e6
-set fcode1 = $&fcode
-alter vc9 dc = 0
-alter vc8 dc = 0
-tran 20p 30n
-meas tran tstart when v(ck)=0.9 rise=1 td=10n
-meas tran tstop when v(ck)=0.9 rise=11 td=10n
-let fcode = 10/(tstop-tstart)/1e6
-let codefit = floor(256 + (1000 - $fcode1)/(fcode - $fcode1)*512 + 0.5)
+let codefit = floor(512 + (1000 - $fchosen)/(fcode - $fchosen)*256 + 0.5)
 if codefit lt 0
   let codefit = 0
 end
@@ -166,11 +167,13 @@ foreach bit 0 1 2 3 4 5 6 7 8 9
   let rest = floor(rest / 2)
 end
 
-* rippled run at 100 steps a cycle, settling first
-* against 200 steps a cycle the edges move by a few hundredths of a ps here, and by over half
-* a ps at 50 steps a cycle
+* rippled run at 71 steps a cycle, settling first
+* each edge's error follows the phase of the step grid against the ring, so the figure moves from
+* its value at 100 steps a cycle by under 0.2 ps here and by 0.65 ps at 50 steps a cycle
+* the sine starts with the run and the gate filter's own transient lies in the window, so the
+* figure also moves by up to 1.2 ps if the window starts earlier or spans one ripple period
 alter @vdd[sin] = [ $&supply 0.01 10meg 0 0 0 ]
-tran 10p 255n 0 10p
+tran 14p 255n 0 14p
 meas tran viin avg v(iin) from=50n to=250n
 let supply_power = -v(vdd)*i(vdd)
 meas tran psupply avg supply_power from=50n to=250n

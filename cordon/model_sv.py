@@ -131,33 +131,36 @@ def logic_sources(rtl=None):
 
 
 def build(folder, rtl=None):
-    """Verilate the model once into folder; later calls reuse it while the sources stay the same."""
+    """Verilate the model into the run store, once for each set of sources; every bench of a check shares it.
+
+    The folder keeps a copy of the build's log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     sources = [MODEL / name for name in MODEL_FILES] + logic_sources(rtl)
     digest = hashlib.sha256()
     for path in sources:
-        digest.update(str(path).encode())
+        digest.update(path.name.encode())
         digest.update(path.read_bytes())
-    stamp = folder / "build.stamp"
-    binary = folder / "obj" / BINARY
-    with open(folder / "build.lock", "w") as lock:
+    store = spice.memo_folder() / "model" / digest.hexdigest()
+    store.mkdir(parents=True, exist_ok=True)
+    binary = store / "obj" / BINARY
+    with open(store / "build.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        if binary.exists() and stamp.exists() and stamp.read_text() == digest.hexdigest():
-            return binary
-        if shutil.which("verilator") is None:
-            raise ModelError("verilator is not on PATH")
-        stamp.unlink(missing_ok=True)
-        command = ["verilator", "--binary", "--timing", "--assert", "-j", "2",
-                   "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY",
-                   "--top-module", "model_top", "-Mdir", str(folder / "obj"), "-o", BINARY]
-        command += [str(path) for path in sources]
-        done = subprocess.run(command, capture_output=True, text=True, preexec_fn=spice.cpu_limit(BUILD_CPU_S))
-        (folder / "build.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0 or not binary.exists():
-            tail = "\n".join((done.stdout + done.stderr).splitlines()[-20:])
-            raise ModelError(f"verilator build failed in {folder}:\n{tail}")
-        stamp.write_text(digest.hexdigest())
+        if not (store / "build.done").exists():
+            if shutil.which("verilator") is None:
+                raise ModelError("verilator is not on PATH")
+            shutil.rmtree(store / "obj", ignore_errors=True)
+            command = ["verilator", "--binary", "--timing", "--assert", "-j", "2",
+                       "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY",
+                       "--top-module", "model_top", "-Mdir", str(store / "obj"), "-o", BINARY]
+            command += [str(path) for path in sources]
+            done = subprocess.run(command, capture_output=True, text=True, preexec_fn=spice.cpu_limit(BUILD_CPU_S))
+            (store / "build.log").write_text(done.stdout + done.stderr)
+            if done.returncode != 0 or not binary.exists():
+                tail = "\n".join((done.stdout + done.stderr).splitlines()[-20:])
+                raise ModelError(f"verilator build failed in {store}:\n{tail}")
+            (store / "build.done").write_text("")
+    shutil.copy2(store / "build.log", folder / "build.log")
     return binary
 
 

@@ -201,6 +201,12 @@ def write_config(folder):
     return path
 
 
+def bench_log(out, bench, crossing):
+    """The log of one signoff sim run: run.log for a deck, command.log for a command bench."""
+    folder = out / "spec" / bench / crossing.name
+    return next((folder / name for name in ("run.log", "command.log") if (folder / name).exists()), folder / "run.log")
+
+
 def run_one(config, bench, crossing, folder):
     out = folder / "runs" / f"{bench}_{crossing.name}"
     command = ["signoff", "sim", str(config), bench, "--corner", crossing.name, "--samples", "0", "-j", "1", "--out", str(out)]
@@ -210,7 +216,7 @@ def run_one(config, bench, crossing, folder):
         return {}, [(label, False, f"timed out after {RUN_MINUTES} minutes") for label, _, _ in TESTS[bench]]
     (ROOT / out).mkdir(parents=True, exist_ok=True)
     (ROOT / out / "signoff.log").write_text(done.stdout + done.stderr)
-    log = ROOT / out / "spec" / bench / crossing.name / "run.log"
+    log = bench_log(ROOT / out, bench, crossing)
     if not log.exists():
         reason = f"no run log (signoff sim exit {done.returncode})"
         return {}, [(label, False, reason) for label, _, _ in TESTS[bench]]
@@ -300,7 +306,7 @@ def main():
     missing = [bench for bench in BENCHES if bench not in benches]
     for bench in missing:
         for crossing in CROSSINGS:
-            log = folder / "runs" / f"{bench}_{crossing.name}" / "spec" / bench / crossing.name / "run.log"
+            log = bench_log(folder / "runs" / f"{bench}_{crossing.name}", bench, crossing)
             if log.exists():
                 results[(bench, crossing.name)] = check_log(bench, log.read_text(errors="replace"))
             else:

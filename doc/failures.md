@@ -147,3 +147,7 @@ Figures are dj_pp_ps of the ripple bench (20 mV peak-to-peak at 10 MHz on VDD, r
 - **CI timed out, attempt 2.** The CI of commit e6cf226 did not finish within its 120 minutes. Measured at tt on the tree of that commit: the loop and model benches each characterised the corner (1563 and 1728 s of CPU, osc 744 to 855 s, bbpd 329 to 381 s), the hop bench reloaded the kit at each of its 126 resets (360 s), a mismatch sample cost about 290 s quiet (the 72 DAC-code operating points 142 s of it), a detector sample 24 transients of 25 ns (about 160 s loaded), the ripple bench 1653 s, and the tt loop 1551 s of tuning before a main run and a walking run. Changes: block and noise runs kept in a store keyed by the deck's own lines and the subcircuits it reaches, so the two benches characterise a corner once and a planted fault reruns only the decks that it touches; the hop bench sets its lines by alter (the same 42 band units, 88 s loaded); the mismatch bench takes its codes and bands by dc sweeps with a raised operating-point iteration limit and ends its ring runs at 26 ns (about 129 s a sample loaded, every figure within 0.001 LSB and 0.003 percentage points on two samples); the detector bench finds each flip by regula falsi in 7 to 12 transients in place of 24 (65 to 84 s a nominal run on a loaded machine, offsets within 0.053 ps and hysteresis within 0.15 ps at the three corners); the ripple bench finds its band by bisection and runs the rippled ring at 100 steps a cycle to 255 ns (740 s at tt, figures within 0.13 ps, and the planted decoupling fault still gives 775.6 ps); the loop runs in the specification's two-run form. Not fixed in full: the oscillator deck, the impulse-sensitivity transients and the ripple deck still carry most of the cost, and the CI stays over 240 CPU minutes (listed).
 - **CPU seconds rise with the machine's load.** With twelve simulations on eight cores, a run's CPU seconds rose up to four times over a quiet run: the tt loop's first tuning run took over 600 s against about 150 s, and its main run passed its guard of 5400 CPU seconds against 1439 s quiet. A guard set at twice the quiet cost therefore fails a run on a loaded machine. Fix: the CPU guards stand at several times a run's loaded cost (3600 s for a characterisation deck, 14400 s for the whole transistor loop), and they serve against a hang only.
 - **Two-run form at ss_hot, first attempt.** The pump's balance was read from the cycles within 30 ps of the detector's offset, and at ss_hot fewer than three cycles fell there; the ten-cycle transistor run's last charge window also ended past the run's last time point, since the deck prints its stop time to six digits. Fix: the four cycles nearest the offset, which must lie on both sides of it within 50 ps, and the charge window held inside the run.
+- **Noise decks stopped under KLU.** With KLU named for every simulation, the detector and output buffer noise decks stopped with "Noise simulation is not (yet) supported with 'option KLU'", so the model bench failed at every corner. Fix: both decks name Sparse, as the ring and feed noise decks already did; the AC analyses of the pump, ring and V-to-I decks run under KLU with the same figures (tt).
+- **Output buffer noise deck at ff_cold.** In the kit's hspice mode each point of a dc sweep is solved from the start, and at ff_cold every point of the four 1 mV trip sweeps fell back to gmin stepping (389 s of CPU against 12 to 17 s at the other corners). Fix: each trip is found on a 20 mV grid and then on the 1 mV grid around it, which gives the same trip voltages and noise files at ff_cold in 25 s.
+- **CI over 240 CPU minutes, attempt 3.** The quiet clean-clone CI of commit 6b61672 took 69.2 minutes and 439 CPU minutes. Eight copies of one mismatch sample run at once on the eight cores cost 1.31 times the CPU of one run alone, and four at once 1.03 times, so the sign-off's own parallelism, with the loop and model benches each running two simulations, raised the CPU figure by about a third. Changes: every simulation solves with KLU (the oscillator deck at tt took 313 in place of 413 s with the same frequencies); the oscillator bench runs through the run store, so each corner's deck runs once instead of twice; the oscillator, ring, PFD and DAC decks stop soon after the periods they read (the oscillator deck 41 to 43 % cheaper loaded, the ring deck 31 to 51 %, the PFD deck 56 to 65 %, frequencies within 0.11 MHz and PFD times within 0.007 ps, and two old mis-read crossings of a few ps corrected); the impulse-sensitivity deck set its static code and band lines from ideal levels behind a kit inverter's output resistance and capacitance at tt (30 % less CPU), which was taken back because it put ideal sources between the logic and the DAC with one corner's impedance at every corner; the ripple bench walks from band 3, fits the code from one run and steps the rippled run at 14 ps (26 to 29 % less CPU, dj_pp_ps within 0.17 ps, the planted decoupling fault still 775 and 892 ps); the divider bench reads its ring from 20 ns in a 40 ns run and ends its divider run after the last edge it reads (37 to 43 % less CPU, count errors still 0); the sign-off runs one simulation for every two cores. Not changed: the detector bench, whose search already resolves its offset only to its own 0.1 ps bracket (KLU alone moved some offsets by up to 0.14 ps), and the mismatch samples. Result: the quiet clean-clone CI of commit 198ef68 took 64.1 minutes and 258.8 CPU-minutes, with every row and fault as before, and the 30 mismatch samples, at about 150 s each in the kit's hspice mode, were the largest item. Fix: the mismatch bench reads four ring periods and stops each run about a nanosecond after them (band overlap within 0.011 points and DAC steps within 1e-7 LSB on four samples), and the model is verilated once for each set of sources. The quiet clean-clone CI of commit 395db1c took 52.5 minutes and 203.2 CPU-minutes.
+- **Transient hop testbench out of memory.** The hop runs keep every time point of their 5.3 us transients, about 5 GB a run near the end, and six of them side by side on a 24 GB machine lost the ss_hot up run to the kernel's out-of-memory killer at 4.2 us. Not fixed: the runs outside CI are made at most four at a time.
