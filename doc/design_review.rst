@@ -145,7 +145,7 @@ A review of the calibrated loop, with short simulations at tt and a clean-clone 
      - A band hop in tracking kicked every ring source. Band cells switched by their cascode gates put charge on VBPC and, through FAST, on the sources' gate line, and the free-running ring at tt ran 15.5 MHz (1.5 %) fast for microseconds after the hop.
      - serious
      - Each band cascode stays on VBPC and the cell's current is steered below it by a pair of lvt pmos switches, to IIN or to a dump at VSS, make-before-break. The model's ring carries the error that a hop leaves.
-     - The transient hop testbench (``make hop-settle``, outside CI because a corner costs about two CPU hours): over the whole 5 us the steered ring stays within 3.2 LSBs up and 2.4 LSBs down at tt and 4.3 up and 3.5 down at ff_cold, against 146.6 LSBs at tt before, and within 3.7 LSBs down at ss_hot, whose up run has no figure yet (listed). The ``hop`` bench (``band_hop``) at every corner, and the logic bench's drift case.
+     - The transient hop testbench (``make hop-settle``, outside CI because a corner costs about 50 CPU minutes on a quiet machine): over the whole 5 us the steered ring stays within 3.2 LSBs up and 2.4 LSBs down at tt, 4.5 up and 3.7 down at ss_hot and 4.3 up and 3.5 down at ff_cold, against 146.6 LSBs at tt before (schematic of commit 1613d59, each hop a separate run; the row stays listed because CI does not run it). The ``hop`` bench (``band_hop``) at every corner, and the logic bench's drift case.
    * - 23
      - The budget linearises the detector at a time error of 3 ps while its own estimate at the detector is about 8 ps, so the integral path suppresses less low-frequency noise than designed, and the self-consistent jitter is about 9.2 to 9.6 ps.
      - moderate
@@ -169,6 +169,6 @@ A review of the calibrated loop, with short simulations at tt and a clean-clone 
    * - 27
      - Wall-clock limits inside the benches failed CI on a loaded machine, and the whole CI took 435 to 530 CPU minutes against 240 on a two-core machine.
      - serious
-     - Every ngspice, Verilator and Icarus run is bounded by its simulated time or cycle count and by CPU seconds (RLIMIT_CPU) against a hang, and each bench's ``minutes`` is the only wall guard. The benches set their lines without reloading the kit, read free-running rings from 10 ns, take the ripple tone over two periods and use 16 and 12 kicks for the impulse sensitivity. Block and noise runs are kept in a store keyed by what they simulate, so a corner is characterised once and a planted fault reruns only the decks it touches. The loop runs in the two-run form, and the hop, mismatch, detector and ripple decks were cut to a third or a quarter of their cost. Every simulation but the noise analyses solves with KLU, the oscillator bench shares its runs with the characterisation, the block, ripple, divider and mismatch decks stop soon after what they read, and the sign-off runs one simulation for every two cores. The quiet clean-clone CI of commit 395db1c took 52.5 minutes and 203.2 CPU minutes, within 60 minutes and 240 CPU minutes.
+     - Every ngspice, Verilator and Icarus run is bounded by its simulated time or cycle count and by CPU seconds (RLIMIT_CPU) against a hang, and each bench's ``minutes`` is the only wall guard. The benches set their lines without reloading the kit, read free-running rings from 10 ns, take the ripple tone over two periods and use 16 and 12 kicks for the impulse sensitivity. Block and noise runs are kept in a store keyed by what they simulate, so a corner is characterised once and a planted fault reruns only the decks it touches. The loop runs in the two-run form, and the hop, mismatch, detector and ripple decks were cut to a third or a quarter of their cost. Every simulation but the noise analyses solves with KLU, the oscillator bench shares its runs with the characterisation, the block, ripple, divider and mismatch decks stop soon after what they read, and the sign-off runs one simulation for every two cores. The quiet clean-clone CI of commit 1613d59 took 35.5 minutes and 142.6 CPU minutes, within 60 minutes and 240 CPU minutes.
      - The pytest cases of the CPU limit and of the run store, and the quiet clean-clone CI named in the README's cost section.
 

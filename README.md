@@ -21,7 +21,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator,
 
 ## Results
 
-Every figure below comes from the quiet clean-clone CI run of commit 198ef68 (`.ci/run` with an empty HOME, nothing else running), unless marked otherwise. Figures come from the schematic with junction areas and estimated wire loads, from the model for the rows that the specification gives to the model, and for the loop rows from the two runs described below, each named. No block is drawn yet, so no figure comes from an extracted layout. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high resistance and capacitance) and ff_cold (ff, 1.89 V, -40 C, low resistance and capacitance), and figures are given in that order.
+Every figure below comes from the quiet clean-clone CI run of commit 1613d59 (`.ci/run` with an empty HOME, nothing else running), unless marked otherwise. Figures come from the schematic with junction areas and estimated wire loads, from the model for the rows that the specification gives to the model, and for the loop rows from the two runs described below, each named. No block is drawn yet, so no figure comes from an extracted layout. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high resistance and capacitance) and ff_cold (ff, 1.89 V, -40 C, low resistance and capacitance), and figures are given in that order.
 
 | Row of the specification | Limit | Figure at tt / ss_hot / ff_cold | From | Bench |
 | --- | --- | --- | --- | --- |
@@ -47,9 +47,9 @@ The project's own rows add the locked wander (at most 4 ps rms, 0.62 / 1.14 / 0.
 
 The ripple figure is now taken over two ripple periods after 50 ns of settling, where it was five periods after 150 ns. With the steered cells the ring's supply pole at mid-code lies at 262 to 269 MHz at tt and 232 to 241 MHz at ss_hot, against 340 to 413 MHz and 294 to 374 MHz before, because the switches' junctions hang on IIN. The phase margin still holds, since the pole stays over a hundred times crossover.
 
-The random jitter is an estimate from ngspice's `.noise` at bias points and the ring's impulse sensitivity function, shaped by the model's loop, since ngspice's devices are silent in transient. At tt its largest lines are the proportional path (4.72 ps), the band and base sources (4.34 ps) and the bias generator (4.01 ps), in the CI run of commit 198ef68. The sense-amplifier detector (0.008 ps) and the output buffer (0.029 ps) have lines of their own, and the feed's noise reaches the ring through the virtual-supply pole of the band in use, which the characterisation measures in every band at mid-code (340 to 413 MHz at tt, 294 to 374 MHz at ss_hot and 452 to 482 MHz at ff_cold). The bias generator's line was 40.8 ps before its core was drawn at 16 times the area and its gate lines were filtered near 30 kHz, and the filters are bypassed by FAST at start-up and after a band change so that the bias still settles within the sequencer's 200-cycle hold (IB_CP within 5 % 1.32, 2.32 and 0.45 us after EN at tt, ss_hot and ff_cold on the schematic, from `signoff sim signoff/pll.toml bias` on the netlist of commit c1aeb43, a bench that the sign-off run does not hold to a row, and within 2.3 us at the four corner crossings in `doc/crossings.md`). The model's noiseless in-band wander (0.61 to 0.77 ps rms) is added to it in `jitter_ps` and never counted as random jitter. Attempts at the jitter limit are in the failure log.
+The random jitter is an estimate from ngspice's `.noise` at bias points and the ring's impulse sensitivity function, shaped by the model's loop, since ngspice's devices are silent in transient. At tt its largest lines are the proportional path (4.72 ps), the band and base sources (4.34 ps) and the bias generator (4.01 ps), in the CI run of commit 1613d59. The sense-amplifier detector (0.008 ps) and the output buffer (0.029 ps) have lines of their own, and the feed's noise reaches the ring through the virtual-supply pole of the band in use, which the characterisation measures in every band at mid-code (340 to 413 MHz at tt, 294 to 374 MHz at ss_hot and 452 to 482 MHz at ff_cold). The bias generator's line was 40.8 ps before its core was drawn at 16 times the area and its gate lines were filtered near 30 kHz, and the filters are bypassed by FAST at start-up and after a band change so that the bias still settles within the sequencer's 200-cycle hold (IB_CP within 5 % 1.32, 2.32 and 0.45 us after EN at tt, ss_hot and ff_cold on the schematic, from `signoff sim signoff/pll.toml bias` on the netlist of commit c1aeb43, a bench that the sign-off run does not hold to a row, and within 2.3 us at the four corner crossings in `doc/crossings.md`). The model's noiseless in-band wander (0.61 to 0.77 ps rms) is added to it in `jitter_ps` and never counted as random jitter. Attempts at the jitter limit are in the failure log.
 
-The whole transistor loop with its tuning runs took about 40 CPU minutes a corner, over the 30 minutes that the specification allows, so the `loop` bench runs the specification's two-run form, and each row figure names its run. Both runs take the band, the integral gain and the pump code that the trim chose in the model at the corner. The settling run keeps the bias, the PFD, the pump with its filter, the detector and the reference driver as transistors, with the logic in d_cosim, and replaces the DAC, the V-to-I, the ring, the dividers and the output buffer by a behavioural oscillator (`cordon/oscillator.py`, `bench/loop_settle.sp`) fitted to the corner's block benches: the ring's frequency by band at codes 0 and 1023, the V-to-I's gain and range and the mirror pole, as the model has them. FB and CLK_OUT are taken from the oscillator's integrated phase. A short run with the oscillator held at 1.0 GHz first reads the VPROP level at which the transistor pump balances with FB at the detector's offset, and the preset is the code at which the fitted oscillator then runs at 1.0 GHz, so no tuning runs are needed. The settling run starts from resume with a 0.5 ns phase error, takes a 300 ps reference step at the end of the second 64-cycle lock window and ends after the fifth, at 6.46 us. It gives the lock, the static error, the wander, the spur and the agreement with the model. Locked means that each of the last ten REF edges has its FB edge within 100 ps, that the output's mean period over them is within 0.1 % of 1 ns, and that the logic's lock flag is set at the end of the run, and the static error, the wander and the spur are taken over every cycle from 32 cycles after the step to the end. The transistor run is the whole transistor loop for ten reference cycles after a start cycle, from resume at the model's preset, with FB lagging REF in the first half and leading in the second. It must show an FB edge for every REF edge, 20 CLK_OUT cycles in every FB cycle, and a net pump charge of the sign that corrects each half's error, and it gives the power. The `locked` figure is 1 only when both runs pass. In the CI run of commit 198ef68 the settling run locked at every corner and the transistor run counted 20 CLK_OUT cycles in each of 11 FB cycles with no sign error at every corner (figures in the table above). The settling run has no DAC or V-to-I transistors, only their bias diodes and 73 fF on VPROP for the V-to-I's input pair, a value taken from an AC run at tt and used at every corner, and its FB leaves through a copy of the divider's output inverter driven by the phase. The divider's delay is left out, since it is a fixed phase shift that the loop takes up. The whole transistor loop stays as `make loop-full` (`signoff/sweeps/loop_full.toml`), with the tuning runs and, at tt, the run that starts two LSBs above the preset and walks. It has not run to its end on the steered band cells (listed).
+The whole transistor loop with its tuning runs took about 40 CPU minutes a corner, over the 30 minutes that the specification allows, so the `loop` bench runs the specification's two-run form, and each row figure names its run. Both runs take the band, the integral gain and the pump code that the trim chose in the model at the corner. The settling run keeps the bias, the PFD, the pump with its filter, the detector and the reference driver as transistors, with the logic in d_cosim, and replaces the DAC, the V-to-I, the ring, the dividers and the output buffer by a behavioural oscillator (`cordon/oscillator.py`, `bench/loop_settle.sp`) fitted to the corner's block benches: the ring's frequency by band at codes 0 and 1023, the V-to-I's gain and range and the mirror pole, as the model has them. FB and CLK_OUT are taken from the oscillator's integrated phase. A short run with the oscillator held at 1.0 GHz first reads the VPROP level at which the transistor pump balances with FB at the detector's offset, and the preset is the code at which the fitted oscillator then runs at 1.0 GHz, so no tuning runs are needed. The settling run starts from resume with a 0.5 ns phase error, takes a 300 ps reference step at the end of the second 64-cycle lock window and ends after the fifth, at 6.46 us. It gives the lock, the static error, the wander, the spur and the agreement with the model. Locked means that each of the last ten REF edges has its FB edge within 100 ps, that the output's mean period over them is within 0.1 % of 1 ns, and that the logic's lock flag is set at the end of the run, and the static error, the wander and the spur are taken over every cycle from 32 cycles after the step to the end. The transistor run is the whole transistor loop for ten reference cycles after a start cycle, from resume at the model's preset, with FB lagging REF in the first half and leading in the second. It must show an FB edge for every REF edge, 20 CLK_OUT cycles in every FB cycle, and a net pump charge of the sign that corrects each half's error, and it gives the power. The `locked` figure is 1 only when both runs pass. In the CI run of commit 1613d59 the settling run locked at every corner and the transistor run counted 20 CLK_OUT cycles in each of 11 FB cycles with no sign error at every corner (figures in the table above). The settling run has no DAC or V-to-I transistors, only their bias diodes and 73 fF on VPROP for the V-to-I's input pair, a value taken from an AC run at tt and used at every corner, and its FB leaves through a copy of the divider's output inverter driven by the phase. The divider's delay is left out, since it is a fixed phase shift that the loop takes up. The whole transistor loop stays as `make loop-full` (`signoff/sweeps/loop_full.toml`), with the tuning runs and, at tt, the run that starts two LSBs above the preset and walks. It has not run to its end on the steered band cells (listed).
 
 The plots below are drawn by `scripts/plot_lock.py` and `scripts/plot_noise.py` (`make plots`) from the tt loop and model runs of the sign-off run of commit f94c628, before the bias, DAC and divider changes, and are not redrawn yet.
 
@@ -59,7 +59,7 @@ The plots below are drawn by `scripts/plot_lock.py` and `scripts/plot_noise.py` 
 
 ## Cost of a simulation
 
-The whole transistor loop deck has 484 transistors in its blocks, and the kit's model gives each a body-resistance network and drain and source resistances. Without device bypass, which the decks keep off because it disturbed the locked timing, its 6.46 us run took 1272 to 1548 s of CPU a corner (CI run of commit 3cb4c04), and with its tuning runs and the walking run at tt a corner took about 40 CPU minutes, so CI runs the two-run form and the whole loop stays as `make loop-full`. In the quiet clean-clone CI of commit 198ef68 the settling run took 199, 206 and 195 s of CPU and the transistor run 218, 199 and 228 s at tt, ss_hot and ff_cold. Block and noise runs are kept in a store (`build/memo`, or `CORDON_MEMO`) keyed by the deck's own lines and the subcircuits that it reaches, so the oscillator bench and the loop and model benches simulate a corner's block decks once, and a planted fault reruns only the decks whose cells it changes. Every simulation solves with KLU, except the noise analyses, which ngspice runs only under Sparse. Every run is bounded by its simulated time and by CPU seconds against a hang, with no wall-clock kill inside a bench. The guards stand at several times a run's cost, because a run's CPU seconds rose up to four times on a machine loaded with twelve simulations. Eight copies of one mismatch sample run at once on the eight cores cost 1.31 times the CPU of one run alone and four copies 1.03 times, so `make check` runs the sign-off with one simulation for every two cores (`JOBS`). The whole CI of commit 395db1c took 52.5 minutes and 203.2 CPU-minutes (CPU seconds of `.ci/run` and its children, from a quiet clean clone with an empty HOME), within the 60 minutes on 8 cores and the 240 CPU-minutes that a two-core machine's 120 minutes hold. Its specification check took 2436 s and the planted faults 641 s, and every figure of the results table is the same as in the CI run of commit 198ef68 (64.1 minutes and 258.8 CPU-minutes), which the mismatch samples' shorter ring runs and the shared model build separate from it. The quiet clean-clone CI of commit 6b61672, before these cuts, took 69.2 minutes and 439.3 CPU-minutes. The transient hop testbench costs about 6800 CPU seconds a corner and runs outside CI. On the schematic of commit 84a36dd, with each corner's two hops run apart, it gave 3.2 LSBs up and 2.4 down at tt, 4.3 up and 3.5 down at ff_cold and 3.7 down at ss_hot, against its row of 17 LSBs; the ss_hot up run has no figure.
+The whole transistor loop deck has 484 transistors in its blocks, and the kit's model gives each a body-resistance network and drain and source resistances. Without device bypass, which the decks keep off because it disturbed the locked timing, its 6.46 us run took 1272 to 1548 s of CPU a corner (CI run of commit 3cb4c04), and with its tuning runs and the walking run at tt a corner took about 40 CPU minutes, so CI runs the two-run form and the whole loop stays as `make loop-full`. In the quiet clean-clone CI of commit 1613d59 the settling run took 127, 123 and 119 s of CPU and the transistor run 139, 120 and 143 s at tt, ss_hot and ff_cold. Block and noise runs are kept in a store (`build/memo`, or `CORDON_MEMO`) keyed by the deck's own lines and the subcircuits that it reaches, so the oscillator bench and the loop and model benches simulate a corner's block decks once, and a planted fault reruns only the decks whose cells it changes. Every simulation solves with KLU, except the noise analyses, which ngspice runs only under Sparse. Every run is bounded by its simulated time and by CPU seconds against a hang, with no wall-clock kill inside a bench. The guards stand at several times a run's cost, because a run's CPU seconds rose up to four times on a machine loaded with twelve simulations. Eight copies of one mismatch sample run at once on the eight cores cost 1.31 times the CPU of one run alone and four copies 1.03 times, so `make check` runs the sign-off with one simulation for every two cores (`JOBS`). The whole CI of commit 1613d59 took 35.5 minutes and 142.6 CPU-minutes (2128 s of wall time and 8556 s of CPU for `.ci/run` and its children, from a quiet clean clone with an empty HOME), within the 60 minutes on 8 cores and the 240 CPU-minutes that a two-core machine's 120 minutes hold. Its specification check took 1682 s and the planted faults 367 s. On an earlier day's machine, where the same settling run took 199 s at tt, the same changes with a cheaper impulse-sensitivity deck that was later taken back had taken 52.5 minutes and 203.2 CPU-minutes in a quiet clean-clone CI (a tree not kept in the history, with the same figures), and the quiet clean-clone CI of commit 6b61672, before these cuts, 69.2 minutes and 439.3 CPU-minutes. The transient hop testbench costs about 50 CPU minutes a corner on a quiet machine and runs outside CI. On the schematic of commit 1613d59, with each hop run apart, it gave 3.2 LSBs up and 2.4 down at tt, 4.5 up and 3.7 down at ss_hot and 4.3 up and 3.5 down at ff_cold, against its row of 17 LSBs.
 
 ## Blocks
 
@@ -82,7 +82,7 @@ The logic `pll_logic` is synthesisable SystemVerilog for sky130_fd_sc_hd, clocke
 
 In tracking, a code of 32 or less steps the band down and a code of 991 or more steps it up, and the accumulator moves the other way by the band step on the same edge. The band step is taken as 695 codes, close to the band bank's 100 uA over the DAC's LSB. The hop bench (`hop`) holds IIN at 0.95, 1.05 and 1.15 V and compares the feed's current on both sides of every hop, and gives a band unit of 691.6 to 692.3 LSBs at tt, 683.4 to 685.6 at ss_hot and 701.3 to 701.9 at ff_cold on the schematic (CI run of commit d60e8ff), because the band cells and the DAC's sources are mirrored from different branches of the bias in different geometries. A hop therefore leaves at most 11.6 LSBs (about 1.4 MHz at ss_hot) for the integral path to take up. The step is not counted during calibration, because one count in a 512-cycle window is 17 codes at N = 20, and an error of that size puts FB about 170 ps off REF after a hop. No hop is made below band 0 or above band 7, where the code clamps.
 
-A band cell's current is steered below its fixed cascode, to IIN or to a dump at VSS, so a hop leaves the sources' shared gate line where it was. The transient hop testbench (`make hop-settle`, with `CORNER=ss_hot` or `CORNER=ff_cold`) runs the free-running ring with the bias, the DAC, the V-to-I and the loop's loads, band, code and FAST lines through kit inverters, and makes the hop as the logic makes it at the band boundary nearest 1.0 GHz, up from band b and code 991 and down from band b + 1 and code 32. It prints `hop_settle_lsb`, the largest frequency error over 100 ns windows from FAST's release to 5 us after the hop, in the DAC's LSBs at that band, against the ring's settled frequency at the hop's destination. At tt the cells as they were gave 146.6 LSBs up and 45.0 LSBs down (+15.8 MHz in the first window, decaying over 6.9 us), and the steered cells stay within 3.2 LSBs up and 2.4 LSBs down over the 2.5 us after the hop that the runs reached (schematic, commits d147e01 and 2962aa0). A corner costs about 6800 CPU seconds, so the testbench runs outside CI, and its row stays listed until every corner has its full run.
+A band cell's current is steered below its fixed cascode, to IIN or to a dump at VSS, so a hop leaves the sources' shared gate line where it was. The transient hop testbench (`make hop-settle`, with `CORNER=ss_hot` or `CORNER=ff_cold`) runs the free-running ring with the bias, the DAC, the V-to-I and the loop's loads, band, code and FAST lines through kit inverters, and makes the hop as the logic makes it at the band boundary nearest 1.0 GHz, up from band b and code 991 and down from band b + 1 and code 32. It prints `hop_settle_lsb`, the largest frequency error over 100 ns windows from FAST's release to 5 us after the hop, in the DAC's LSBs at that band, against the ring's settled frequency at the hop's destination. At tt the cells as they were gave 146.6 LSBs up and 45.0 LSBs down (+15.8 MHz in the first window, decaying over 6.9 us), and the steered cells stay within 3.2 LSBs up and 2.4 LSBs down at tt, 4.5 up and 3.7 down at ss_hot and 4.3 up and 3.5 down at ff_cold over the whole 5 us, against the row's 17 LSBs (schematic of commit 1613d59, each hop run apart, outside the sign-off). A corner costs about 50 CPU minutes on a quiet machine, so CI does not run the testbench, and its row stays listed.
 
 The bias bypass `bias_fast` is asserted from reset through the first 190 cycles of the bias hold, and through the 9 settling cycles of every band trial, of the first trim count at each band and of every hop. It is low in acquisition, in tracking outside a hop, in manual and after resume.
 
