@@ -139,6 +139,8 @@ reset
 * the last edge read, the eighth rise of fb10, comes about 142 input periods after the release
 let t_stop = 2n + 148/f_in
 let t_step = 0.2/f_in
+* at 25 steps an input cycle against 50 the edges read move by under 2.5 ps and the ratios by under
+* 6e-6 (tt and ff_cold), and the count is the same
 let t_max = 1/(25*f_in)
 tran $&t_step $&t_stop 0 $&t_max
 

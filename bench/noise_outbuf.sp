@@ -34,62 +34,24 @@ destroy all
 * trip points, found on a 20 mV grid and then on the 1 mV grid around it
 * every sweep point is solved from the start in the kit's hspice mode, and at ff_cold each
 * falls back to gmin stepping, so the fine grid covers only 60 mV
-dc vhold1 0 $top 20m
-meas dc trip when v(x1.ng)=$half fall=1
-let low = 0.02*floor(trip/0.02) - 0.02
-if low lt 0
-  let low = 0
+set outs = ( x1.ng x2.n1 x3.n2 out4 )
+foreach k 1 2 3 4
+  set node = $outs[$k]
+  dc vhold{$k} 0 $top 20m
+  meas dc trip when v($node)=$half fall=1
+  let low = 0.02*floor(trip/0.02) - 0.02
+  if low lt 0
+    let low = 0
+  end
+  let high = low + 0.06
+  set low = "$&low"
+  set high = "$&high"
+  destroy all
+  dc vhold{$k} $low $high 1m
+  meas dc trip when v($node)=$half fall=1
+  set trip{$k} = "$&trip"
+  destroy all
 end
-let high = low + 0.06
-set low = "$&low"
-set high = "$&high"
-destroy all
-dc vhold1 $low $high 1m
-meas dc trip when v(x1.ng)=$half fall=1
-set trip1 = "$&trip"
-destroy all
-dc vhold2 0 $top 20m
-meas dc trip when v(x2.n1)=$half fall=1
-let low = 0.02*floor(trip/0.02) - 0.02
-if low lt 0
-  let low = 0
-end
-let high = low + 0.06
-set low = "$&low"
-set high = "$&high"
-destroy all
-dc vhold2 $low $high 1m
-meas dc trip when v(x2.n1)=$half fall=1
-set trip2 = "$&trip"
-destroy all
-dc vhold3 0 $top 20m
-meas dc trip when v(x3.n2)=$half fall=1
-let low = 0.02*floor(trip/0.02) - 0.02
-if low lt 0
-  let low = 0
-end
-let high = low + 0.06
-set low = "$&low"
-set high = "$&high"
-destroy all
-dc vhold3 $low $high 1m
-meas dc trip when v(x3.n2)=$half fall=1
-set trip3 = "$&trip"
-destroy all
-dc vhold4 0 $top 20m
-meas dc trip when v(out4)=$half fall=1
-let low = 0.02*floor(trip/0.02) - 0.02
-if low lt 0
-  let low = 0
-end
-let high = low + 0.06
-set low = "$&low"
-set high = "$&high"
-destroy all
-dc vhold4 $low $high 1m
-meas dc trip when v(out4)=$half fall=1
-set trip4 = "$&trip"
-destroy all
 echo "outbuf_trip_v = $trip1 $trip2 $trip3 $trip4"
 alter vhold1 dc = $trip1
 alter vhold2 dc = $trip2
@@ -97,20 +59,12 @@ alter vhold3 dc = $trip3
 alter vhold4 dc = $trip4
 
 * noise at each stage output
-noise v(x1.ng) vhold1 dec 10 1k 100g 1
-setplot noise1
-write noise_1.raw
-destroy all
-noise v(x2.n1) vhold2 dec 10 1k 100g 1
-setplot noise1
-write noise_2.raw
-destroy all
-noise v(x3.n2) vhold3 dec 10 1k 100g 1
-setplot noise1
-write noise_3.raw
-destroy all
-noise v(out4) vhold4 dec 10 1k 100g 1
-setplot noise1
-write noise_4.raw
+foreach k 1 2 3 4
+  set node = $outs[$k]
+  noise v($node) vhold{$k} dec 10 1k 100g 1
+  setplot noise1
+  write noise_{$k}.raw
+  destroy all
+end
 .endc
 .end

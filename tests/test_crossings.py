@@ -84,3 +84,16 @@ def test_render_lists_failures_and_starts_with_the_generator():
     assert not [failure for failure in failures if failure[0] == "div"]
     assert ("bias", "ss_cold", "one equilibrium", "missing equilibria") in failures
     assert "| f_test_mhz | 1555 |" in text
+
+
+def test_bench_log_takes_a_command_log_and_else_the_deck_log(tmp_path):
+    crossing = crossings.CROSSINGS[0]
+    folder = tmp_path / "spec" / "osc" / crossing.name
+    folder.mkdir(parents=True)
+    assert crossings.bench_log(tmp_path, "osc", crossing) == folder / "run.log"
+    (folder / "command.log").write_text("f_low_mhz = 700\n")
+    assert crossings.bench_log(tmp_path, "osc", crossing) == folder / "command.log"
+    (folder / "run.log").write_text("")
+    assert crossings.bench_log(tmp_path, "osc", crossing) == folder / "run.log"
+    assert crossings.bench_log(tmp_path, "div", crossing).parent.name == crossing.name
+    assert not crossings.bench_log(tmp_path, "div", crossing).exists()
