@@ -11,7 +11,10 @@ export CORDON_MEMO ?= $(CURDIR)/build/memo
 SIM = signoff sim $(CONFIG) $(1) --corner $(CORNER) --out build/sim/$(1)
 BENCHES := bias pfd cp bbpd dac vi ring div outbuf osc hop ripple mismatch cost model logic reset
 
-.PHONY: all venv test check signoff loop loop-full loop-behav logic-image $(BENCHES) hop-settle crossings plots pending clean
+LAYOUTS := pll_ring pll_bias
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all venv test check layout signoff loop loop-full loop-behav logic-image $(BENCHES) hop-settle crossings plots pending clean
 
 all: test
 
@@ -25,13 +28,22 @@ venv: $(VENV)/done
 test: venv
 	$(PY) -m pytest -q tests
 
-check: test
+check: test layout
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "signoff run $$config"; \
 	  signoff run -j $(JOBS) $$config || exit 1; \
 	done
 	@echo "pending items:"
 	@cat signoff/pending
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# magic exits 0 after a script error, which stops the script before it writes the gds
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../$< < /dev/null > $*.log 2>&1
+	test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 $(BENCHES): venv
 	$(call SIM,$@)
