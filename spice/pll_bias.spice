@@ -66,7 +66,10 @@ xmvsw NV EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8
 * sink gates
 * the output sinks take VBN through a 30 khz low-pass, for the ripple and the core's noise
 xrbn VBN VBNF VSS sky130_fd_pr__res_high_po w=0.69 l=1445 $ 680 kohm
-xcbnf VBNF VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pf and 1 pf of sink gates
+xcbnf1 VBNF VSS sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ four units, 6 pf and 1 pf of sink gates
+xcbnf2 VBNF VSS sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xcbnf3 VBNF VSS sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xcbnf4 VBNF VSS sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
 * filter bypass
 * FAST shorts both filter resistors, so the outputs follow the core within a few hundred ns at start-up and after a band change
@@ -76,38 +79,17 @@ xmfbn_n VBN FAST VBNF VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.2
 xmfbn_p VBN FASTB VBNF VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * decoupling
-xcbp1 VDD VBP sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pf each, so VBP follows VDD at 10 mhz
-xcbp2 VDD VBP sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xcbpc VDD VBPC sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pf holds vbpc to VDD against the sink's ripple
+xcbp1 VDD VBP sky130_fd_pr__cap_mim_m3_1 w=25.9 l=25.9 $ two 4 pf in three units each, so VBP follows VDD at 10 mhz
+xcbp2 VDD VBP sky130_fd_pr__cap_mim_m3_1 w=25.9 l=25.9
+xcbp3 VDD VBP sky130_fd_pr__cap_mim_m3_1 w=25.9 l=25.9
+xcbp4 VDD VBP sky130_fd_pr__cap_mim_m3_1 w=25.9 l=25.9
+xcbp5 VDD VBP sky130_fd_pr__cap_mim_m3_1 w=25.9 l=25.9
+xcbp6 VDD VBP sky130_fd_pr__cap_mim_m3_1 w=25.9 l=25.9
+xcbpc1 VDD VBPC sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57 $ 2 pf in two units holds vbpc to VDD against the sink's ripple
+xcbpc2 VDD VBPC sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57
 xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pf, because the core restores this node with only a third of its gm
-xcref VREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf for the pump's return pulses
-
-* wiring
-cw_enb ENB VSS 1f
-cw_en EN VSS 1f
-cw_fast FAST VSS 1f
-cw_fastb FASTB VSS 1f
-cw_pc PC VSS 0.5f
-cw_nc NC VSS 0.5f
-cw_nr NR VSS 1f
-cw_pb PB VSS 3f
-cw_op VOP VSS 1f
-cw_ns NS VSS 0.5f
-cw_vbp VBP VSS 3f
-cw_vbpc VBPC VSS 3f
-cw_vbpd VBPD VSS 2f
-cw_vbnf VBNF VSS 2f
-cw_pcas PCAS VSS 1f
-cw_pcr PCR VSS 1f
-cw_vbn VBN VSS 3f
-cw_vbnc VBNC VSS 3f
-cw_oc1 OC1 VSS 0.5f
-cw_oc2 OC2 VSS 0.5f
-cw_oc3 OC3 VSS 0.5f
-cw_ibcp IB_CP VSS 3f
-cw_ibdac IB_DAC VSS 3f
-cw_ibvi IB_VI VSS 3f
-cw_vref VREF VSS 3f
-cw_nv NV VSS 0.5f
+xcref1 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=28.79 l=28.79 $ 5 pf in three units for the pump's return pulses
+xcref2 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=28.79 l=28.79
+xcref3 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=28.79 l=28.79
 
 .ends pll_bias
