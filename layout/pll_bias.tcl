@@ -44,7 +44,7 @@ set spine_w 0.5
 set spine_pitch 1.1
 set power_spine_w 2.0
 
-# spines on metal3; the resistors lie west of the main column, the transistors and capacitors east of it
+# metal3 spines, with the resistors west of the main column and the transistors east of it
 # the nets that switch after start-up get their own column east of the capacitors, away from the outputs
 set spine_nets {VBP VBPC VDD VSS VREF VBNF VBN VBPD NR PCR NV VBNC PB NC NS PCAS OC1 OC2 OC3 IB_CP IB_DAC IB_VI}
 set east_nets {ENB EN FASTB FAST}
@@ -62,7 +62,8 @@ proc place_spines {nets x} {
 }
 set spine_right [place_spines $spine_nets 0.0]
 
-# capacitor units: bottom plates on VSS east of the spines, the VDD-referred ones over the resistors
+# capacitor units
+# the units with VSS bottom plates lie over the transistor wiring and shield it, and the VDD-referred ones lie over the resistors
 set bnf 27.4
 set bp 25.9
 set bpc 22.57
@@ -123,13 +124,10 @@ proc mos {name type w l x yb} {
     set term($name,g) $x
     set term($name,yb) $yb
     set term($name,yt) [expr {$yb + $w}]
-    set term($name,pad) $pad
     set term($name,top) [expr {$pad + 0.23}]
-    set term($name,hw) $hw
 }
 
-# a row of transistors at one diffusion bottom; each unit is {name w l source gate drain}
-# returns the x just past the last unit
+# a row of units {name w l source gate drain} on one diffusion bottom, returning the x past its end
 proc row {type units x0 yb gap} {
     global term conn
     set x $x0
@@ -183,7 +181,7 @@ proc channel {kind nets y0} {
     return $y
 }
 
-# tap ring on centre line x1 y1 x2 y2, strapped on metal1 at both sides; the rail track takes both straps
+# tap ring on the centre line x1 y1 x2 y2, strapped on metal1 at both sides down to the rail track
 proc ring {kind x1 y1 x2 y2 stubs} {
     global conn
     at $x1 $y1 $x2 $y2
@@ -194,7 +192,7 @@ proc ring {kind x1 y1 x2 y2 stubs} {
     }
 }
 
-# one transistor band: source/drain tracks, ring, row, gate tracks; returns the top of its gate tracks
+# transistor band of source and drain tracks, ring, row and gate tracks, returning the top of its gate tracks
 proc band {type units sd_nets g_nets y0 x0 gap} {
     global track_w power_w track_gap conn
     if {$type eq "n"} { set rail VSS } else { set rail VDD }
@@ -220,14 +218,14 @@ proc band {type units sd_nets g_nets y0 x0 gap} {
 
 set band_x [expr {$spine_right + 3.0}]
 
-# --- resistor band, west of the spines ---
+# resistors
 # fingers of 85 um keep every bend's extra length within the lvs tolerance
 set finger 85.0
 set res_bottom_nets {NR PCR NV VBPD VBN VDD VSS}
 set res_top_nets {VBNF VBP VREF VDD VSS}
 set pitch 1.17
 
-# resistor cell positions, each {name fingers bottom_net top_net}; snakes start at the west finger's foot
+# west to east as {name fingers bottom top}, a snake starting at the foot of its west finger
 set resistors {
     {xrbn 17 VBN VBNF}
     {xrbp 11 VBPD VBP}
@@ -244,7 +242,6 @@ foreach r $resistors {
 set res_x0 [expr {-3.0 - $res_width - 2.4}]
 
 # the bottom resistor channel is the lowest strip of the cell
-set y 0.0
 set depth 0.0
 foreach net $res_bottom_nets {
     if {$net in {VSS VDD}} { set w $power_w } else { set w $track_w }
@@ -265,15 +262,13 @@ foreach r $resistors {
         # the snake leaves its end contacts without metal
         set xa [expr {$x + 0.345}]
         set xb [expr {$x + $width - 0.345}]
-        set ya [expr {$res_body_bottom}]
-        set yt [expr {$res_body_bottom + $l + 5.36}]
-        foreach {cx c0 c1} [list $xa $ya [expr {$ya + 2.16}] $xb [expr {$yt - 2.16}] $yt] {
+        set foot $res_body_bottom
+        set head [expr {$foot + $l + 5.36}]
+        foreach {cx c0 c1} [list $xa $foot [expr {$foot + 2.16}] $xb [expr {$head - 2.16}] $head] {
             at [expr {$cx - 0.265}] [expr {$c0 + 0.085}] [expr {$cx + 0.265}] [expr {$c1 - 0.085}]
             paint mcon
             rect metal1 [expr {$cx - 0.295}] [expr {$c0 + 0.025}] [expr {$cx + 0.295}] [expr {$c1 - 0.025}]
         }
-        set foot $ya
-        set head $yt
     } else {
         set l [dict get $lengths $name]
         at $x $res_body_bottom $x $res_body_bottom
@@ -291,7 +286,7 @@ set res_ring_top [expr {$res_body_bottom + $finger + 5.36 + 3.0}]
 ring n $res_x0 $res_ring_bottom [expr {$res_x0 + $res_width + 3.0}] $res_ring_top rb,VSS
 channel rb $res_bottom_nets [expr {$res_ring_bottom - 0.6}]
 
-# --- transistor bands, east of the spines ---
+# transistor bands
 set core_n {
     {xmdn1 4 4 VSS VSS VSS}
     {xmo1 4 4 VSS VBNF OC1}
@@ -377,10 +372,9 @@ set bands_top $y
 
 # resistor top channel above everything else
 set res_top_y [expr {max($bands_top, $res_ring_top) + 1.5}]
-set y [channel rt $res_top_nets $res_top_y]
-set top_y $y
+channel rt $res_top_nets $res_top_y
 
-# --- decoupling capacitors on metal3 and metal4, over the transistors and resistors ---
+# decoupling capacitors
 # a unit's bottom plate also reaches metal4 on a strip along its east side
 proc mim {name size x y} {
     at $x $y $x $y
@@ -473,7 +467,7 @@ for {set r 0} {$r < 4} {incr r} {
     set y [expr {$y + $size + 0.4 + $gap}]
 }
 
-# --- spines and ports ---
+# spines and ports
 set ports {VDD VSS EN FAST IB_CP IB_DAC IB_VI VBP VBPC VBN VBNC VREF}
 set port_y -2.0
 foreach net $ports {
