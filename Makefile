@@ -14,7 +14,7 @@ BENCHES := bias pfd cp bbpd dac vi ring div outbuf osc hop ripple mismatch cost 
 LAYOUTS := pll_ring pll_bias
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv test check layout signoff loop loop-full loop-behav logic-image $(BENCHES) hop-settle crossings plots pending clean
+.PHONY: all venv test check layout layout-plots signoff loop loop-full loop-behav logic-image $(BENCHES) hop-settle crossings plots pending clean
 
 all: test
 
@@ -70,6 +70,12 @@ crossings: venv
 	$(PY) scripts/crossings.py
 
 MODEL_RUN = build/sim/model/spec/model/tt
+
+# klayout's python module renders the gds
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout-plots: layout
+	$(foreach cell,$(LAYOUTS),$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/$(cell).gds doc/$(cell).png &&) true
 
 plots: venv
 	$(PY) scripts/plot_lock.py build/sim/loop_full_tt doc/lock_transient.png
