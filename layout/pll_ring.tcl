@@ -66,12 +66,12 @@ proc guard {kind x1 y1 x2 y2} {
 # one generated device per parameter set, placed by its gate centre; a device with a gate contact on
 # one side only has its centre shifted by the generator, by the amounts below
 set made [dict create]
-proc mos {inst device x y w l nf {topc 1} {botc 1}} {
+proc mos {inst device x y w l nf {topc 1} {botc 1} args} {
     global made
-    set key "$device $w $l $nf $topc $botc"
+    set key "$device $w $l $nf $topc $botc $args"
     if {![dict exists $made $key]} {
         box 0um 0um 0um 0um
-        magic::gencell sky130::$device $inst w $w l $l nf $nf guard 0 topc $topc botc $botc
+        magic::gencell sky130::$device $inst w $w l $l nf $nf guard 0 topc $topc botc $botc {*}$args
         set before [dict values $made]
         foreach child [cellname list children pll_ring] {
             if {[lsearch $before $child] < 0} {dict set made $key $child}
@@ -373,8 +373,10 @@ rect nwell -1.0 55.2 49.0 62.7
 guard n -0.4 55.7 48.4 62.1
 guard p -0.4 63.3 48.4 73.9
 foreach {stage x in out} {1 8 ring1 ring2 2 24 ring2 ring3 3 40 ring3 ring1} {
-    mos xrp$stage sky130_fd_pr__pfet_01v8 $x $yp 4 0.18 28
-    mos xrn$stage sky130_fd_pr__nfet_01v8_lvt $x $yn 4 0.3 8
+    # metal on each contact column only over the part that meets its via, so the drain and source
+    # columns do not face each other and less metal lies along the gates
+    mos xrp$stage sky130_fd_pr__pfet_01v8 $x $yp 4 0.18 28 1 1 viadrn +40 viasrc -40
+    mos xrn$stage sky130_fd_pr__nfet_01v8_lvt $x $yn 4 0.3 8 1 1 viadrn -40 viasrc +40
 
     # pmos: sources on IIN, drains up to the output
     for {set i 0} {$i <= 28} {incr i} {
