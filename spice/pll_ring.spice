@@ -3,7 +3,10 @@
 * gate filter
 * the VBP route has tens of fF to VSS, so the unit gates take it through a low-pass of their own to follow VDD at 10 MHz
 xrg VBP vbpg VSS sky130_fd_pr__res_high_po_0p69 l=39.5 $ 20 kOhm, 0.16 us with the gates
-xcg VDD vbpg sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 m=4 $ 4 pF in four units
+xcg1 VDD vbpg sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ 4 pF in four units
+xcg2 VDD vbpg sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+xcg3 VDD vbpg sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+xcg4 VDD vbpg sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 
 * base source
 xpbase nbase vbpg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=45 mult=45 $ 45 unit cells of 10 uA, wide for a low vdsat
