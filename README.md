@@ -9,7 +9,7 @@ make check
 
 `make loop` sets up the Python environment and runs the main job, the closed loop in its two runs at the typical corner (`make loop-full` runs the whole transistor loop). `make check` sets up the environment, runs the tests and the whole sign-off on every configuration in `signoff/`, and prints the pending list. CI runs `make check` in a clean clone with an empty HOME.
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is listed in `signoff/pending`.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, Magic, netgen, KLayout (with its Python module for the layout pictures), the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is listed in `signoff/pending`.
 
 ```
  REF --+--> PFD --> pump (trim) --> R || C2 --> V-to-I --+
@@ -75,6 +75,23 @@ The whole transistor loop deck has 484 transistors in its blocks, and the kit's 
 | pll_div2 | VDD VSS CK CKB EN Q QB | TSPC divide-by-2, EN retimed on the rising edge of CKB |
 | pll_div | VDD VSS CK SEL1 SEL0 EN Q | Divide by 8, 9 or 10 (SEL = 0, 1, 2) in a five-stage TSPC Johnson counter |
 | pll_outbuf | VDD VSS CK CKB EN OUT | Tapered buffer into 0.5 pF |
+
+## Layout
+
+A drawn block is one Magic Tcl script in `layout/`, run in batch by `make layout`, which places the kit's device generators and joins them with wires and vias written for that block. The GDS goes to `build/layout/` and is never committed. `signoff/ring.toml` (kind analog) judges the drawing with DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen, and a capacitance-only extraction, and holds the extracted netlist to the ring and bias rows. `signoff/pll.toml` simulates the extracted netlist of every drawn block in all of its benches, the loop and the model. A drawn block's schematic carries no estimated wire loads, because it must match the layout.
+
+| Block | State | Area | Checks |
+| --- | --- | --- | --- |
+| pll_bias | drawn and in both configurations | 23,846 um2 (191 x 125 um) | DRC and LVS clean, 2.1 pF of extracted wiring |
+| pll_ring | on its schematic | | a first drawing is listed in `signoff/pending` |
+
+The bias generator places its three pmos mirror units as two W = 4 um devices each in the order D A B C C B A D between end dummies, and the 1:4 nmos pair as B B A B B in the row of the output sinks, which are the same 4/4 units. Each row of transistors has its own tap ring. The 440 and 680 kOhm filter resistors are snakes of 85 um fingers, and the capacitors are MIM units of at most 30 um. The units with VSS bottom plates lie over the transistor wiring, and those on VDD over the resistors. FAST, FASTB, EN and ENB run in a column of their own, away from VBP and the bias outputs. The extracted bias runs 0.2 to 1.0 % above the schematic's currents (bias testbench at the three corners).
+
+The first drawing of the ring held its range on the extracted netlist but missed the supply-ripple row at ss_hot and ff_cold, so it is not in the project yet. The failure log has the attempts.
+
+The picture is drawn by `scripts/plot_layout.py` (`make layout-plots`) from the GDS that `make layout` writes.
+
+![pll_bias, drawn](doc/pll_bias.png)
 
 ## Logic
 
@@ -142,13 +159,14 @@ With the unsteered cells' error the loop never loses lock through the drift, but
 | Folder | Contents |
 | --- | --- |
 | `spice/` | One hand-written subcircuit a block, and `pll_top`, which only connects them |
+| `layout/` | The Magic Tcl script of each drawn block |
 | `rtl/` | The loop logic in SystemVerilog and its d_cosim wrapper |
 | `model/` | Real-number SystemVerilog models of the analog blocks around the real logic, for Verilator |
 | `bench/` | ngspice decks: one a block, the oscillator, ripple, mismatch and characterisation decks, the noise decks, the transistor loop and the behavioural loop |
 | `cordon/` | The loop and model bench script, the block characterisation, the budget, the SystemVerilog model's driver, the logic and reset benches, and the measurements |
 | `tests/` | pytest tests, the logic's Icarus testbenches, the planted faults and the cases they use |
-| `signoff/` | The configuration, the locked limits, the pending list, and in `sweeps/` the configuration of the transient hop testbench, which CI does not run |
-| `scripts/` | The plots and the corner crossings |
+| `signoff/` | The loop's configuration, the drawn blocks' configuration, the locked limits, the pending list, and in `sweeps/` the configuration of the transient hop testbench, which CI does not run |
+| `scripts/` | The plots, the layout pictures and the corner crossings |
 | `doc/` | The design review table, the failure log, the crossings table and plots |
 
 Each block has its own bench (`make bias pfd cp bbpd dac vi ring div outbuf osc hop ripple mismatch model logic reset`, with `CORNER=ss_hot` or `CORNER=ff_cold` for the extremes). `make hop-settle` runs the transient hop testbench, `make loop-behav` runs the behavioural loop around the real logic, `make crossings` runs the block benches at the corner crossings and writes `doc/crossings.md`, `make loop-full` runs the whole transistor loop outside CI, and `make plots` draws the lock transient and the phase noise from the last `make loop-full` and `make model`.

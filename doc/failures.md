@@ -151,3 +151,11 @@ Figures are dj_pp_ps of the ripple bench (20 mV peak-to-peak at 10 MHz on VDD, r
 - **Output buffer noise deck at ff_cold.** In the kit's hspice mode each point of a dc sweep is solved from the start, and at ff_cold every point of the four 1 mV trip sweeps fell back to gmin stepping (389 s of CPU against 12 to 17 s at the other corners). Fix: each trip is found on a 20 mV grid and then on the 1 mV grid around it, which gives the same trip voltages and noise files at ff_cold in 25 s.
 - **CI over 240 CPU minutes, attempt 3.** The quiet clean-clone CI of commit 6b61672 took 69.2 minutes and 439 CPU minutes. Eight copies of one mismatch sample run at once on the eight cores cost 1.31 times the CPU of one run alone, and four at once 1.03 times, so the sign-off's own parallelism, with the loop and model benches each running two simulations, raised the CPU figure by about a third. Changes: every simulation solves with KLU (the oscillator deck at tt took 313 in place of 413 s with the same frequencies); the oscillator bench runs through the run store, so each corner's deck runs once instead of twice; the oscillator, ring, PFD and DAC decks stop soon after the periods they read (the oscillator deck 41 to 43 % cheaper loaded, the ring deck 31 to 51 %, the PFD deck 56 to 65 %, frequencies within 0.11 MHz and PFD times within 0.007 ps, and two old mis-read crossings of a few ps corrected); the impulse-sensitivity deck set its static code and band lines from ideal levels behind a kit inverter's output resistance and capacitance at tt (30 % less CPU), which was taken back because it put ideal sources between the logic and the DAC with one corner's impedance at every corner; the ripple bench walks from band 3, fits the code from one run and steps the rippled run at 14 ps (26 to 29 % less CPU, dj_pp_ps within 0.17 ps, the planted decoupling fault still 775 and 892 ps); the divider bench reads its ring from 20 ns in a 40 ns run and ends its divider run after the last edge it reads (37 to 43 % less CPU, count errors still 0); the sign-off runs one simulation for every two cores. Not changed: the detector bench, whose search already resolves its offset only to its own 0.1 ps bracket (KLU alone moved some offsets by up to 0.14 ps), and the mismatch samples. Result: a quiet clean-clone CI of these changes, on a tree not kept in the history, took 64.1 minutes and 258.8 CPU-minutes, with every row and fault as before, and the 30 mismatch samples, at about 150 s each in the kit's hspice mode, were the largest item. Fix: the mismatch bench reads four ring periods and stops each run about a nanosecond after them (band overlap within 0.011 points and DAC steps within 1e-7 LSB on four samples), and the model is verilated once for each set of sources. With it the same machine's quiet clean-clone CI took 52.5 minutes and 203.2 CPU-minutes (again a tree not kept), and the quiet clean-clone CI of commit 1613d59, which holds every change above, took 35.5 minutes and 142.6 CPU-minutes on a later day's machine, where the settling run at tt took 127 s of CPU against 199 s, with every figure the same.
 - **Transient hop testbench out of memory.** The hop runs keep every time point of their 5.3 us transients, about 5 GB a run near the end, and six of them side by side on a 24 GB machine lost the ss_hot up run to the kernel's out-of-memory killer at 4.2 us. Not fixed: the runs outside CI are made at most four at a time. The ss_hot up run, made again alone, took 23 minutes for its 5.31 us at 4.6 GB and gave 4.53 LSBs, against 17, with its LSB taken from a separate 400 ns run of the band above at code 32.
+
+## Layout
+
+- **Drawn ring, supply ripple at tt.** The first drawing of pll_ring (DRC and LVS clean, extracted with capacitance only) ran at 553.0 to 1172.6 MHz at tt, 602.4 to 1210.2 MHz at ss_hot and 544.1 to 1193.4 MHz at ff_cold with overlaps of 32.2 to 33.7 %, about 0.88 of the schematic, but the ripple testbench gave 33.66 ps at tt (band 5, code 611, schematic bias), over the 30 ps limit. Each ring node carried about 60 fF of wiring, 31 fF of it to IIN from the metal columns along the gates, and vbpg had 42 fF to ground, mostly the MIM's bottom plate over the substrate. Attempt 1: the filter resistor drawn as res_high_po_0p69 at 39.5 um, which extracts at the schematic's 19.8 kOhm, gave 33.60 ps. Attempt 2: a VDD plane on metal 2 under the MIM units and the VDD well extended under the gate-line spines took vbpg from 42 to 12 fF to ground and gave 28.18 ps. Attempt 3: the ring tracks spaced 1.4 um apart and the transistors' contact columns metalled only where their vias land took the ring nodes from about 60 to 42 fF and gave 27.23 ps at tt, with 590.9 to 1248.6 MHz at tt, 641.6 to 1284.0 MHz at ss_hot and 582.1 to 1272.8 MHz at ff_cold (signoff sim on the ring-only configuration, schematic bias).
+- **Drawn ring, supply ripple at ss_hot and ff_cold (open).** With the drawn bias as well, the ring configuration's run gave 28.17 / 47.38 / 31.04 ps at tt / ss_hot / ff_cold (bands 4, 3 and 4), against 24.77 / 24.14 / 25.63 ps on the schematic, and the ring with the schematic bias gave 43.6 ps at ss_hot (band 4, code 251). The drawn bias alone with the schematic ring gave 24.3 ps at ss_hot and 25.66 ps at tt, so the rise at ss_hot is the ring's. IIN at 1.0 GHz is 1.035 V against the schematic's 1.021 V, so the feed keeps its headroom and the cause is not found. The ring stays on its schematic in both configurations until this row holds.
+- **Drawn ring and bias, operating point at ff_cold (open).** In the oscillator deck at ff_cold, with both blocks drawn, two of the sixteen transients (band 2 and band 4 at the low code) found no operating point by gmin or source stepping from the state that the run before left, and ngspice fell back to its pseudo-transient start, which left VBP at 0.76 V for 0.56 V. Their measures failed, and the bounds that later runs take from them stretched the deck past the bench's 40 minutes. A fresh operating point at the same settings converges at once, and the schematic and the drawn ring with the schematic bias show no such fallback.
+- **Drawn bias.** pll_bias is drawn with common-centroid mirrors (D A B C C B A D for the three pmos units, B B A B B for the 1:4 nmos pair), matched sinks, tap rings, snake filter resistors of 85 um fingers and MIM units of at most 30 um. Its first arrangement ran the FAST and FASTB lines past VBP, coupling about 7 fF into VBP and 0.1 fF into IB_CP, and the bias testbench's start-up time, which counts any instant outside the 5 % band, read 3801 ns from the kick at FAST's release. Fix: those lines have a column of their own east of the capacitors, with 0.16 fF to VBP. The extracted bias runs 0.2 to 1.0 % above the schematic's currents, about 0.35 % of it from the W = 8 um pmos units drawn as two W = 4 um devices.
+
