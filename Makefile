@@ -11,7 +11,7 @@ export CORDON_MEMO ?= $(CURDIR)/build/memo
 SIM = signoff sim $(CONFIG) $(1) --corner $(CORNER) --out build/sim/$(1)
 BENCHES := bias pfd cp bbpd dac vi ring div outbuf osc hop ripple mismatch cost model logic reset
 
-LAYOUTS := pll_bias
+LAYOUTS := pll_ring pll_bias
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all venv test check layout layout-plots signoff loop loop-full loop-behav logic-image $(BENCHES) hop-settle crossings plots pending clean

@@ -63,7 +63,9 @@ cw_ring_ckb ring_ckb 0 8f
 cw_ring_ck2 ring_ck2 0 4f
 cw_ring_ck2b ring_ck2b 0 2f
 
-.ic v(xring.ring1)=0
+* start pulse on the first ring node, in place of an initial condition there, which holds that node
+* against the third stage in the operating point and left it unsolved at ff_cold with the drawn bias
+ikick xring.ring1 0 pulse(0 200u 0 20p 20p 100p)
 
 * divider supplies, drivers apart from each chain
 vdrv vdrv 0 {vdd}

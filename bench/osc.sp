@@ -58,7 +58,9 @@ cwck ck 0 8f
 cwckb ckb 0 8f
 cwck2 ck2 0 4f
 
-.ic v(xring.ring1)=0
+* start pulse on the first ring node, in place of an initial condition there, which holds that node
+* against the third stage in the operating point and left it unsolved at ff_cold with the drawn bias
+ikick xring.ring1 0 pulse(0 200u 0 20p 20p 100p)
 
 .control
 set num_threads=1

@@ -2,8 +2,15 @@
 
 * gate filter
 * the VBP route has tens of fF to VSS, so the unit gates take it through a low-pass of their own to follow VDD at 10 MHz
-xrg VBP vbpg VSS sky130_fd_pr__res_high_po w=0.69 l=42 $ 20 kOhm, 0.16 us with the gates
-xcg VDD vbpg sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF
+xrg VBP vbpg VSS sky130_fd_pr__res_high_po_0p69 l=39.5 $ 20 kOhm, 0.24 us with the gates
+xcg1 VDD vbpg sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ 8 pF in eight units; at 4 pF the gates' wiring to their drains and ground cost 2 ps of ripple jitter at ff_cold
+xcg2 VDD vbpg sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+xcg3 VDD vbpg sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+xcg4 VDD vbpg sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+xcg5 VDD vbpg sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+xcg6 VDD vbpg sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+xcg7 VDD vbpg sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+xcg8 VDD vbpg sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 
 * base source
 xpbase nbase vbpg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=45 mult=45 $ 45 unit cells of 10 uA, wide for a low vdsat
@@ -66,11 +73,11 @@ xrp3 ring1 ring3 IIN IIN sky130_fd_pr__pfet_01v8 W=4 L=0.18 nf=1 ad=1.16 as=1.16
 * level restorer
 * ring1 and ring2 are one stage apart, so the latch on shift1 and shift2 makes
 * both halves switch together and centres the duty cycle
-xln1 shift1 ring1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with the 1.2 um pmos, trips near the ring's mid-swing
+xln1 shift1 ring1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds shift low against the latch and the pmos, which the ring's top at IIN leaves partly on; at 1 um shift1 stuck at 0.5 V at ss_hot
 xlp1 shift1 ring1 VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
-xln2 shift2 ring2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xln2 shift2 ring2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlp2 shift2 ring2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
-xln3 dummy ring3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal load on the third node
+xln3 dummy ring3 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal load on the third node
 xlp3 dummy ring3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
 
 xkn1 shift2 shift1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ latch weaker than the shifters
@@ -84,42 +91,4 @@ xop1 CK shift1 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 p
 xon2 CKB shift2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xop2 CKB shift2 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* wiring
-cw_iin IIN VSS 20f
-cw_vbp VBP VSS 15f
-cw_vbpg vbpg VSS 5f
-cw_vbpc VBPC VSS 15f
-cw_nbase nbase VSS 8f
-cw_nband0 nband0 VSS 1f
-cw_nband1 nband1 VSS 3f
-cw_nband2 nband2 VSS 6f
-cw_com0 com0 VSS 2f
-cw_com1 com1 VSS 3f
-cw_com2 com2 VSS 6f
-cw_swi0 swi0 VSS 1f
-cw_swd0 swd0 VSS 1f
-cw_swi1 swi1 VSS 2f
-cw_swd1 swd1 VSS 2f
-cw_swi2 swi2 VSS 4f
-cw_swd2 swd2 VSS 4f
-cw_bandb0 bandb0 VSS 1f
-cw_hi0 hi0 VSS 0.5f
-cw_hd0 hd0 VSS 0.5f
-cw_bandb1 bandb1 VSS 1f
-cw_hi1 hi1 VSS 0.5f
-cw_hd1 hd1 VSS 0.5f
-cw_bandb2 bandb2 VSS 1f
-cw_hi2 hi2 VSS 0.5f
-cw_hd2 hd2 VSS 0.5f
-cw_ring1 ring1 VSS 6f
-cw_ring2 ring2 VSS 6f
-cw_ring3 ring3 VSS 6f
-cw_shift1 shift1 VSS 1f
-cw_shift2 shift2 VSS 1f
-cw_dummy dummy VSS 0.5f
-cw_ck CK VSS 3f
-cw_ckb CKB VSS 3f
-cw_band0 BAND0 VSS 2f
-cw_band1 BAND1 VSS 2f
-cw_band2 BAND2 VSS 2f
 .ends pll_ring
