@@ -139,14 +139,29 @@ option reltol=1e-5 abstol=1e-13
 optran 1 1 1 10p 5n 0
 
 * dac codes on both sides of every group change and of every binary lsb change, at band 0
-* in the kit's hspice mode every point of a dc sweep is solved from the start, as a separate op is,
-* so the sweep gives the same currents
 alter vband dc = 0.25
 alter vcode dc = 0.25
 dc vpick 0 71 1
 let codes = floor(v(code_level))
 let i_code = i(vmdac)
 let n_codes = length(codes)
+
+* a point can land on a false solution of amperes from the state that the points before it left,
+* and such a point is solved again on its own
+set sweep_plot = $curplot
+let c = 0
+while c lt n_codes
+  if abs(i_code[c]) gt 1e-3
+    alter vpick dc = $&c
+    op
+    let i_alone = i(vmdac)
+    set i_alone = "$&i_alone"
+    setplot $sweep_plot
+    let i_code[c] = $i_alone
+    echo "sweep point $&c solved alone"
+  end
+  let c = c + 1
+end
 
 * steps between adjacent codes as a share of the end-point lsb
 let lsb = (i_code[n_codes - 1] - i_code[0])/1023

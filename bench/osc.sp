@@ -58,9 +58,11 @@ cwck ck 0 8f
 cwckb ckb 0 8f
 cwck2 ck2 0 4f
 
-* start pulse on the first ring node, in place of an initial condition there, which holds that node
-* against the third stage in the operating point and left it unsolved at ff_cold with the drawn bias
-ikick xring.ring1 0 pulse(0 200u 0 20p 20p 100p)
+.ic v(xring.ring1)=0
+
+* sparse rather than klu: with klu the operating point under this initial condition failed every
+* stepping method at ff_cold with the drawn bias, and a start without it puts IIN far from its running level
+.option sparse
 
 .control
 set num_threads=1

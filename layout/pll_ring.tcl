@@ -455,7 +455,7 @@ foreach x {54.6 58.6 60 64} {via1 $x 63.1}
 set mimx -40.5
 set mimy 21.0
 box 0um 0um 0um 0um
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 xrg w 0.69 l 39.5 nx 1 guard 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 xrg w 0.69 l 19.75 nx 1 guard 0
 select cell xrg
 move to -13.145um 4.42um
 select clear
@@ -515,7 +515,7 @@ proc pin {name layer x y} {
 pin VDD metal1 -0.8 20.0
 pin VSS metal1 20.0 73.9
 pin IIN metal3 [dict get $spine iin] 30.0
-pin VBP metal1 -12.8 47.0
+pin VBP metal1 -12.8 27.25
 pin VBPC metal3 $vbpcx 20.0
 pin CK metal1 62.6 64.0
 pin CKB metal1 64.6 64.0

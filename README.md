@@ -87,14 +87,14 @@ A drawn block is one Magic Tcl script in `layout/`, run in batch by `make layout
 
 The bias generator places its three pmos mirror units as two W = 4 um devices each in the order D A B C C B A D between end dummies, and the 1:4 nmos pair as B B A B B in the row of the output sinks, which are the same 4/4 units. Each row of transistors has its own tap ring. The 440 and 680 kOhm filter resistors are snakes of 85 um fingers, and the capacitors are MIM units of at most 30 um. The units with VSS bottom plates lie over the transistor wiring, and those on VDD over the resistors. FAST, FASTB, EN and ENB run in a column of their own, away from VBP and the bias outputs. The extracted bias runs 0.2 to 1.0 % above the schematic's currents (bias testbench at the three corners).
 
-The ring's base and band sources are one interdigitated array of 4/1 pmos units with dummies at both ends, their cascodes and the band switches below them in the same VDD well, and the three stages alike in an IIN well, each node on its own track to the level restorer so that the three carry the same wire and the same load. The switch drivers sit in one slice a band, and the gate filter's resistor and eight MIM units lie west of the sources, their bottom plates over a VDD plane on metal 2 so that vbpg follows the supply. The ring's tracks are spaced 1.4 um apart and its transistors' contact columns are metalled only where their vias land, which took each ring node from about 60 to 42 fF of wiring. Extracted, the ring runs about 5 % below its schematic at the top of band 7 and keeps its range and overlap at every corner (table below); the failure log has the attempts that brought its supply-ripple jitter under 30 ps.
+The ring's base and band sources are one interdigitated array of 4/1 pmos units with dummies at both ends, their cascodes and the band switches below them in the same VDD well, and the three stages alike in an IIN well, each node on its own track to the level restorer so that the three carry the same wire and the same load. The switch drivers sit in one slice a band, and the gate filter's 10 kOhm resistor and eight MIM units lie west of the sources, their bottom plates over a VDD plane on metal 2 so that vbpg follows the supply. The ring's tracks are spaced 1.4 um apart and its transistors' contact columns are metalled only where their vias land, which took each ring node from about 60 to 42 fF of wiring. Extracted, the ring runs about 5 % below its schematic at the top of band 7 and keeps its range and overlap at every corner (table below); the failure log has the attempts that brought its supply-ripple jitter under 30 ps.
 
 | Figure (extracted ring and bias) | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
 | Band 0, code 0 | 595.2 MHz | 650.4 MHz | 584.8 MHz |
 | Band 7, code 1023 | 1317.8 MHz | 1353.6 MHz | 1334.8 MHz |
 | Least band overlap | 33.4 % | 34.5 % | 30.4 % |
-| Supply-ripple jitter, 20 mV pk-pk at 10 MHz | 26.80 ps | 27.93 ps | 28.94 ps |
+| Supply-ripple jitter, 20 mV pk-pk at 10 MHz | 26.28 ps | 27.36 ps | 28.82 ps |
 
 These come from `signoff sim signoff/ring.toml osc` and `ripple` at each corner on the drawing of this commit. The layout faults are planted as patches to a copy of the layout script: `ring_restorer_via_missing` (the via stack from the ring3 track to the restorer's third inverter left out) is caught by LVS in the ring configuration, and `ring_gate_decap_to_vss` (the filter's top plates strapped to ground, in the drawing and the schematic alike) by the supply-ripple row in the loop's.
 
