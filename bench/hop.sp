@@ -45,6 +45,10 @@ bb2 band2 0 v={vdd}*(floor(v(band_level)/4) - 2*floor(v(band_level)/8))
 vforce iin 0 1.05
 xring vdd 0 band2 band1 band0 iin vbp vbpc ck ckb pll_ring
 
+* sparse rather than klu: with klu and the drawn ring, an operating point at ff_cold failed every stepping
+* method and fell to a pseudo-transient start that ran for over 25 minutes
+.option sparse
+
 .control
 set num_threads=1
 set unit_min = 2000

@@ -157,6 +157,7 @@ Figures are dj_pp_ps of the ripple bench (20 mV peak-to-peak at 10 MHz on VDD, r
 - **Drawn ring, supply ripple at tt.** The first drawing of pll_ring (DRC and LVS clean, extracted with capacitance only) ran at 553.0 to 1172.6 MHz at tt, 602.4 to 1210.2 MHz at ss_hot and 544.1 to 1193.4 MHz at ff_cold with overlaps of 32.2 to 33.7 %, about 0.88 of the schematic, but the ripple testbench gave 33.66 ps at tt (band 5, code 611, schematic bias), over the 30 ps limit. Each ring node carried about 60 fF of wiring, 31 fF of it to IIN from the metal columns along the gates, and vbpg had 42 fF to ground, mostly the MIM's bottom plate over the substrate. Attempt 1: the filter resistor drawn as res_high_po_0p69 at 39.5 um, which extracts at the schematic's 19.8 kOhm, gave 33.60 ps. Attempt 2: a VDD plane on metal 2 under the MIM units and the VDD well extended under the gate-line spines took vbpg from 42 to 12 fF to ground and gave 28.18 ps. Attempt 3: the ring tracks spaced 1.4 um apart and the transistors' contact columns metalled only where their vias land took the ring nodes from about 60 to 42 fF and gave 27.23 ps at tt, with 590.9 to 1248.6 MHz at tt, 641.6 to 1284.0 MHz at ss_hot and 582.1 to 1272.8 MHz at ff_cold (signoff sim on the ring-only configuration, schematic bias).
 - **Drawn ring, level restorer at ss_hot.** With the drawn bias as well, the ring configuration's run gave 28.17 / 47.38 / 31.04 ps at tt / ss_hot / ff_cold, against 24.77 / 24.14 / 25.63 ps on the schematic, and the ring with the schematic bias gave 43.6 ps at ss_hot. Fitting a 10 MHz sine to the time error left about 19 ps for the ripple itself in every case; the rest alternated from edge to edge. A run at ss_hot with no ripple showed alternate periods differing by 19.6 ps (5.1 ps on the schematic), and none once the divide-by-two was taken off CK. Cause: shift1 swung only from 0.53 to 1.63 V and CK only to 1.19 V, because the restorer's 1 um nmos could not pull shift1 down against the latch and the 1.2 um pmos, which the ring's top at IIN (about 1.17 V against 1.71 V) leaves partly on; the half-switched latch then took its timing from the divider's load on CK, which differs on alternate cycles. Removing some of the ring's wiring capacitance in a copy of the extracted netlist stopped CK altogether. Fix: the three restorer nmos at 2 um, in the schematic and the drawing, which gave full swing on shift1 and CK and an alternation of 4.6 ps. The ring configuration's ripple run then gave 27.71 / 29.30 / 30.09 ps at tt / ss_hot / ff_cold (signoff sim on the ring configuration, extracted ring and bias).
 - **Drawn ring, supply ripple at ff_cold.** With the restorer mended, 30.09 ps at ff_cold still missed the 30 ps row. Copies of the extracted run at band 4, code 642 gave 30.7 ps as drawn, 27.1 ps with the 70 fF of wiring from vbpg to the source drains and to ground taken out, 28.2 ps with VBPC's wiring to other nets taken out, 31.7 ps with the filter resistor doubled and 28.6 ps with the filter capacitor doubled. Fix: a second array of four MIM units west of the first, 8 pF in all, which halves what that wiring leaves on the gates; the ring configuration's runs gave 26.80 / 27.93 / 28.94 ps at tt / ss_hot / ff_cold, and the ring grew from 10,560 to 15,155 um2.
+- **Hop bench, operating point at ff_cold.** With the drawn ring, one of the hop bench's operating points at ff_cold failed every stepping method under KLU and fell to a pseudo-transient start that had run for 25 minutes when the clean-clone CI of commit 3f7c874 was stopped. Fix: the hop bench solves with the sparse solver, and its run at ff_cold took 2.3 minutes and gave 6.81 LSBs.
 - **Drawn ring, gate filter resistor.** The filter resistor at 10 kOhm (19.75 um) with the 8 pF, 0.12 us with the gate capacitance, gave 26.28 / 27.36 / 28.82 ps at tt / ss_hot / ff_cold against 26.80 / 27.93 / 28.94 ps at 20 kOhm, and the gates recover from a step on the source drains twice as fast.
 - **Mismatch bench, false points in the DAC sweep.** With the drawn ring, sample 12 at tt gave a worst DAC step of -1.07e7 LSB, because three points of the 72-point dc sweep landed on a solution of -1.604 A from the state that the points before them left, while an operating point at the same code alone gave 83.9 uA. Holding a ring node so that the ring has no metastable point did not remove them. Fix: a point over 1 mA, which the DAC cannot source, is solved again as an operating point of its own, and the deck says so in its log.
 - **Drawn ring and bias, operating point at ff_cold.** In the oscillator deck at ff_cold, with the drawn bias, some transients found no operating point by gmin or source stepping, and ngspice fell back to its pseudo-transient start, which left VBP at 0.76 V for 0.56 V. Their measures failed, and the bounds that later runs take from them stretched the deck past the bench's 40 minutes; in a clean-clone CI with the drawn bias alone, the oscillator characterisation of the loop and model benches failed the same way. With KLU, the operating point under the initial condition that holds ring1 at 0 V failed by every stepping method in a copy of the deck, and without KLU it converged by gmin stepping. Attempt: a 100 ps current pulse out of ring1 in place of the initial condition. Every operating point then converged, but the ring sat at its metastable point with IIN at 1.65 V, and as it started VBPC fell 55 mV and took over 250 ns to recover, so the deck read band 4 at code 1023 as 1075 MHz where a start from the initial condition holds 1041 MHz from 5 ns on. The model's preset then put the loop bench's transistor run 22 MHz low at ff_cold, and it failed its sign check. Fix: the initial condition kept, and the oscillator and divider decks solved with the sparse solver instead of KLU.
