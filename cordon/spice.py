@@ -121,10 +121,16 @@ def expand(path, kit, seen=()):
     return lines
 
 
+def cell_line(line):
+    """A line of a subcircuit as ngspice reads it: no trailing $ comment, one case, single spaces."""
+    return " ".join(re.sub(r"\s\$.*$", "", line).lower().split())
+
+
 def memo_key(deck):
     """Digest of what a deck simulates: its own lines, and of the subcircuits only those that it reaches.
 
-    A change to a cell that the deck does not instantiate leaves the key alone."""
+    A change to a cell that the deck does not instantiate leaves the key alone. A cell's lines count
+    without their comments and case, since signoff's netlist writes a schematic cell so."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve()
     top, cells, inside = [], {}, None
     for line in expand(deck, kit):
@@ -150,7 +156,7 @@ def memo_key(deck):
     status = os.stat(simulator) if simulator else None
     digest = hashlib.sha256()
     digest.update(f"{simulator} {status.st_size if status else 0} {int(status.st_mtime) if status else 0}\n".encode())
-    for line in top + [text for name in sorted(reached) for text in cells[name]]:
+    for line in top + [cell_line(text) for name in sorted(reached) for text in cells[name]]:
         digest.update(line.encode() + b"\n")
     return digest.hexdigest()
 

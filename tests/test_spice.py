@@ -77,6 +77,14 @@ def test_memo_key_follows_a_reached_cell_and_the_deck(tmp_path):
     assert spice.memo_key(write_deck(tmp_path / "c", deck=DECK.replace("rb=3k", "rb=4k"))) != first
 
 
+def test_memo_key_reads_a_cell_as_ngspice_does(tmp_path):
+    first = spice.memo_key(write_deck(tmp_path / "a"))
+    written = CELLS.replace("r1 top out 1k", "R1 top  out 1K $ upper leg")
+    assert spice.memo_key(write_deck(tmp_path / "b", cells=written)) == first
+    assert spice.memo_key(write_deck(tmp_path / "c", cells=written.replace("1K", "1.5K"))) != first
+    assert spice.memo_key(write_deck(tmp_path / "d", deck=DECK.replace("print v(out)", "PRINT v(out)"))) != first
+
+
 def test_memo_key_fails_on_a_missing_include(tmp_path):
     deck = write_deck(tmp_path / "a")
     (tmp_path / "a" / "cells.inc").unlink()
