@@ -14,7 +14,7 @@ BENCHES := bias pfd cp bbpd dac vi ring div outbuf osc hop ripple mismatch cost 
 LAYOUTS := pll_ring pll_bias
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv test check layout layout-plots signoff loop loop-full loop-behav logic-image $(BENCHES) hop-settle crossings plots pending clean
+.PHONY: all venv test check layout extracted layout-plots signoff loop loop-full loop-behav logic-image $(BENCHES) hop-settle crossings plots pending clean
 
 all: test
 
@@ -28,7 +28,7 @@ venv: $(VENV)/done
 test: venv
 	$(PY) -m pytest -q tests
 
-check: test layout
+check: test extracted
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "signoff run $$config"; \
 	  signoff run -j $(JOBS) $$config || exit 1; \
@@ -38,6 +38,8 @@ check: test layout
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
+extracted: $(LAYOUTS:%=build/extracted/%.joined.spice)
+
 # magic exits 0 after a script error, which stops the script before it writes the gds
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
@@ -45,10 +47,15 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && $(MAGIC) ../../$< < /dev/null > $*.log 2>&1
 	test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
-$(BENCHES): venv
+# magic's extraction as signoff reads it, with the fingers of each array joined into lines with m
+build/extracted/%.joined.spice: build/layout/%.gds
+	signoff extract layout/extract.toml $*
+	$(PYTHON) -m cordon.parallel build/extracted/$*.spice $@
+
+$(BENCHES): venv extracted
 	$(call SIM,$@)
 
-loop: venv
+loop: venv extracted
 	$(call SIM,loop)
 
 build/pll_logic_cosim.vvp: rtl/*.sv
@@ -81,7 +88,7 @@ plots: venv
 	$(PY) scripts/plot_lock.py build/sim/loop_full_tt doc/lock_transient.png
 	$(PY) scripts/plot_noise.py $(MODEL_RUN)/params.json $(MODEL_RUN)/noise.json doc/phase_noise.png --codes $(MODEL_RUN)/codes.json
 
-signoff: venv
+signoff: venv extracted
 	signoff run $(CONFIG)
 
 pending:

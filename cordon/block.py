@@ -1,26 +1,22 @@
 """A block bench run as a signoff command through the run store.
 
-The loop and model benches characterise the same decks at the same corner, and the loop's and
-the drawn ring's configurations run the same supply-ripple deck, so each corner's deck is
-simulated once in a whole check, by whichever bench reaches it first."""
+The loop and model benches characterise the same decks at the same corner, so each corner's
+deck is simulated once in a whole check, by whichever bench reaches it first."""
 
 import sys
 
 from cordon import characterise, spice
 
-# the supply-ripple deck writes the waves that cordon.ripple reads, restored with its folder
-CPU_S = {**characterise.CPU_S, "ripple": 3600}
-
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in CPU_S:
-        print(f"usage: python -m cordon.block {{{','.join(CPU_S)}}}", file=sys.stderr)
+    if len(arguments) != 1 or arguments[0] not in characterise.BENCHES:
+        print(f"usage: python -m cordon.block {{{','.join(characterise.BENCHES)}}}", file=sys.stderr)
         return 2
     name = arguments[0]
     try:
         corner = spice.Corner()
         deck = spice.compose(corner, spice.ROOT / "bench" / f"{name}.sp", corner.folder)
-        text, cpu, _, _ = spice.run(deck, corner.folder, cpu_seconds=CPU_S[name], memo=True)
+        text, cpu, _, _ = spice.run(deck, corner.folder, cpu_seconds=characterise.CPU_S[name], memo=True)
     except (spice.SimulationError, OSError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1

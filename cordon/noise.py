@@ -329,7 +329,8 @@ def characterise(corner, folder, band=4, code=512, pump_code=26):
     runs = {"isf_reference": f"{settings}\n{kicks} kicks={KICKS} qkick=0 qsupply=0",
             "isf_ring": f"{settings}\n{kicks} kicks={KICKS} qkick={KICK_CHARGE:g} qsupply=0",
             "isf_supply": f"{settings}\n{kicks} kicks={SUPPLY_KICKS} qkick=0 qsupply={SUPPLY_CHARGE:g}"}
-    with ThreadPoolExecutor(SIMULATIONS) as pool:
+    # the three transients at once, since the loop bench waits for them
+    with ThreadPoolExecutor(len(runs)) as pool:
         jobs = [pool.submit(_run, corner, BENCH / "isf.sp", folder / name, extra) for name, extra in runs.items()]
         for job in jobs:
             job.result()

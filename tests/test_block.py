@@ -3,8 +3,8 @@ import pytest
 from cordon import block, spice
 
 
-@pytest.mark.parametrize("arguments", [[], ["hop"], ["osc", "dac"]])
-def test_a_bench_outside_the_store_is_refused(arguments, capsys):
+@pytest.mark.parametrize("arguments", [[], ["ripple"], ["osc", "dac"]])
+def test_a_bench_outside_the_characterisation_is_refused(arguments, capsys):
     assert block.main(arguments) == 2
     assert "usage" in capsys.readouterr().err
 
@@ -50,19 +50,3 @@ def test_another_corner_is_not_taken_from_the_store(tmp_path, monkeypatch):
     key = spice.memo_key(spice.compose(spice.Corner(), spice.ROOT / "bench" / "vi.sp", run))
     (tmp_path / "header.spice").write_text("* ss\n.temp 125\n")
     assert spice.memo_key(spice.compose(spice.Corner(), spice.ROOT / "bench" / "vi.sp", run)) != key
-
-
-def test_a_ripple_run_before_restores_its_waves(tmp_path, monkeypatch, capsys):
-    run = corner_environment(tmp_path, monkeypatch)
-    key = spice.memo_key(spice.compose(spice.Corner(), spice.ROOT / "bench" / "ripple.sp", run))
-    kept = tmp_path / "memo" / key
-    kept.mkdir(parents=True)
-    (kept / "memo.json").write_text('{"deck": "ripple.sp", "cpu_s": 340.0, "points": 0}')
-    (kept / "ripple.log").write_text("power_mw = 5.9\n")
-    (kept / "ripple.err").write_text("")
-    (kept / "ripple.txt").write_text("0 0.9\n")
-    assert block.main(["ripple"]) == 0
-    out, err = capsys.readouterr()
-    assert "power_mw = 5.9" in out
-    assert "ripple: 0.0 s of CPU" in err
-    assert (run / "ripple.txt").read_text() == "0 0.9\n"
