@@ -169,6 +169,6 @@ A review of the calibrated loop, with short simulations at tt and a clean-clone 
    * - 27
      - Wall-clock limits inside the benches failed CI on a loaded machine, and the whole CI took 435 to 530 CPU minutes against 240 on a two-core machine.
      - serious
-     - Every ngspice, Verilator and Icarus run is bounded by its simulated time or cycle count and by CPU seconds (RLIMIT_CPU) against a hang, and each bench's ``minutes`` is the only wall guard. The benches set their lines without reloading the kit, read free-running rings from 10 ns, take the ripple tone over two periods and use 16 and 12 kicks for the impulse sensitivity. Block and noise runs are kept in a store keyed by what they simulate, so a corner is characterised once and a planted fault reruns only the decks it touches. The loop runs in the two-run form, and the hop, mismatch, detector and ripple decks were cut to a third or a quarter of their cost. Every simulation but the noise analyses solves with KLU, the oscillator bench shares its runs with the characterisation, the block, ripple, divider and mismatch decks stop soon after what they read, and the sign-off runs one simulation for every two cores. The quiet clean-clone CI of commit 1613d59 took 35.5 minutes and 142.6 CPU minutes, within 60 minutes and 240 CPU minutes.
+     - Every ngspice, Verilator and Icarus run is bounded by its simulated time or cycle count and by CPU seconds (RLIMIT_CPU) against a hang, and each bench's ``minutes`` is the only wall guard. The benches set their lines without reloading the kit, read free-running rings from 10 ns, take the ripple tone over two periods and use 16 and 12 kicks for the impulse sensitivity. Block and noise runs are kept in a store keyed by what they simulate, so a corner is characterised once and a planted fault reruns only the decks it touches. The loop runs in the two-run form, and the hop, mismatch, detector and ripple decks were cut to a third or a quarter of their cost. Every simulation but the noise analyses solves with KLU, the oscillator bench shares its runs with the characterisation, the block, ripple, divider and mismatch decks stop soon after what they read, and the sign-off runs one simulation for every two cores. With the ring and bias drawn, the benches simulate Magic's extraction with each array's parallel fingers joined into lines with m. The quiet clean-clone CI of commit c780d90 took 36.5 minutes and 141.7 CPU minutes, within 60 minutes and 240 CPU minutes.
      - The pytest cases of the CPU limit and of the run store, and the quiet clean-clone CI named in the README's cost section.
 

@@ -21,35 +21,35 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator,
 
 ## Results
 
-Every figure below comes from the quiet clean-clone CI run of commit 1613d59 (`.ci/run` with an empty HOME, nothing else running), unless marked otherwise. Figures come from the schematic with junction areas and estimated wire loads, from the model for the rows that the specification gives to the model, and for the loop rows from the two runs described below, each named. No block is drawn yet, so no figure comes from an extracted layout. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high resistance and capacitance) and ff_cold (ff, 1.89 V, -40 C, low resistance and capacitance), and figures are given in that order.
+Every figure in the table below comes from the quiet clean-clone CI run of commit c780d90 (`.ci/run` with an empty HOME, nothing else running). The ring and the bias generator are drawn, and every bench, the loop and the model simulate their extracted netlists (capacitance only, see Layout); the other blocks are schematics with junction areas and estimated wire loads. Rows that the specification gives to the model come from the model, characterised on those netlists, and the loop rows from the two runs described below, each named. signoff's table reads "met on the schematic" for every simulated row of the loop's configuration, because the other blocks are schematics. Figures in the paragraphs below name their own run. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high resistance and capacitance) and ff_cold (ff, 1.89 V, -40 C, low resistance and capacitance), and figures are given in that order.
 
 | Row of the specification | Limit | Figure at tt / ss_hot / ff_cold | From | Bench |
 | --- | --- | --- | --- | --- |
-| Lowest frequency (band 0, code 0) | at most 800 MHz | 628.8 / 671.9 / 628.3 MHz | schematic | `osc` |
-| Highest frequency (band 7, code 1023) | at least 1000 MHz | 1324.9 / 1343.2 / 1369.2 MHz | schematic | `osc` |
-| Least overlap of adjacent bands | at least 20 % of a band | 32.9 / 33.7 / 32.1 % | schematic | `osc` |
-| Phase margin after trim, worst of N, detector gain and one count of trim error | at least 50 degrees | 56.9 / 56.1 / 58.3 degrees | model | `model` |
-| Random jitter, 10 kHz to 25 MHz at 1.0 GHz | at most 12 ps rms (stretch 9) | 7.74 / 8.73 / 7.38 ps | model estimate | `model` |
-| Supply-ripple jitter, 20 mV peak-to-peak at 10 MHz | at most 30 ps pk-pk (stretch 15) | 24.8 / 24.1 / 25.6 ps | schematic | `ripple` |
-| Reference spur after trim | at most -32 dBc | -47.7 / -46.6 / -52.6 dBc | settling run (transistor PFD, pump and detector, behavioural oscillator) | `loop` |
-| Static phase error of the loop, mean over the settled cycles | at most 50 ps | 6.0 / 0.5 / 15.2 ps | settling run | `loop` |
+| Lowest frequency (band 0, code 0) | at most 800 MHz | 590.1 / 645.8 / 580.4 MHz | extracted ring and bias | `osc` |
+| Highest frequency (band 7, code 1023) | at least 1000 MHz | 1246.9 / 1291.9 / 1269.4 MHz | extracted ring and bias | `osc` |
+| Least overlap of adjacent bands | at least 20 % of a band | 32.9 / 33.7 / 32.0 % | extracted ring and bias | `osc` |
+| Phase margin after trim, worst of N, detector gain and one count of trim error | at least 50 degrees | 57.0 / 56.4 / 58.4 degrees | model on the extracted ring and bias | `model` |
+| Random jitter, 10 kHz to 25 MHz at 1.0 GHz | at most 12 ps rms (stretch 9) | 6.85 / 7.91 / 6.16 ps | model estimate on the extracted ring and bias | `model` |
+| Supply-ripple jitter, 20 mV peak-to-peak at 10 MHz | at most 30 ps pk-pk (stretch 15) | 26.3 / 27.5 / 28.8 ps | extracted ring and bias | `ripple` |
+| Reference spur after trim | at most -32 dBc | -48.2 / -46.8 / -52.5 dBc | settling run (transistor PFD, pump and detector, extracted bias, behavioural oscillator fitted to the extracted ring) | `loop` |
+| Static phase error of the loop, mean over the settled cycles | at most 50 ps | 6.2 / 0.6 / 15.3 ps | settling run | `loop` |
 | Detector offset, one sigma over 30 mismatch samples | at most 16.67 ps | 2.43 ps, mean offset -8.4 ps | schematic | `bbpd` |
-| Static error plus three sigma of offset | at most 50 ps | 13.3 / 7.8 / 22.5 ps | settling run and schematic | `loop` and `bbpd` |
-| Cold-start lock with band search and trim, worst of N and four start phases, one trim retry | at most 100 us | 61.6 / 61.4 / 59.0 us | model | `model` |
-| Power at 1.0 GHz | at most 14 mW | 5.90 mW at tt (5.66 and 6.37 mW at ss_hot and ff_cold) | transistor run (schematic) | `loop` |
+| Static error plus three sigma of offset | at most 50 ps | 13.5 / 7.9 / 22.6 ps | settling run and schematic | `loop` and `bbpd` |
+| Cold-start lock with band search and trim, worst of N and four start phases, one trim retry | at most 100 us | 65.2 / 59.0 / 60.2 us | model on the extracted ring and bias | `model` |
+| Power at 1.0 GHz | at most 14 mW | 5.97 mW at tt (5.75 and 6.45 mW at ss_hot and ff_cold) | transistor run (extracted ring and bias) | `loop` |
 | Lock of the transistor loop | locked at every corner | locked / locked / locked in the settling run, and in the transistor run an FB edge for every REF edge, 20 output cycles in each FB cycle and a correction of the right sign either way | settling and transistor runs | `loop` |
-| Model against transistors after a 300 ps phase step | at most 20 % | 6.9 / 9.0 / 6.3 % | model and settling run | `loop` |
+| Model against transistors after a 300 ps phase step | at most 20 % | 7.4 / 9.2 / 6.0 % | model and settling run | `loop` |
 | Logic bench around the model, Verilator | no failure | 0 failures of 22 cases | model | `logic` |
 | Outputs unknown after every reset path, Icarus | none | 0 | RTL | `reset` |
 | Slack and violations of the routed logic | none negative | pending, the flow is not built | | |
 
-The project's own rows add the locked wander (at most 4 ps rms, 0.62 / 1.14 / 0.61 ps in the settling run), the divider count at 1.1 times the ring's highest reachable frequency (0 errors at /16, /18 and /20 at every corner), the DAC and band bank under 30 mismatch samples (band overlap at least 29.7 %, the DAC's worst step +0.39 LSB, so every sample is monotonic), and the band hop from operating points (at most 17 LSBs, 3.6 / 12.7 / 6.8 LSBs). The supply-ripple stretch of 15 ps is missed at every corner. Every unmet row is in `signoff/pending` with its reason.
+The project's own rows add the locked wander (at most 4 ps rms, 0.53 / 1.11 / 0.57 ps in the settling run), the divider count at 1.1 times the ring's highest reachable frequency (0 errors at /16, /18 and /20 at every corner), the DAC and band bank under 30 mismatch samples (band overlap at least 30.7 %, the DAC's worst step +0.23 LSB, so every sample is monotonic), and the band hop from operating points (at most 17 LSBs, 3.6 / 12.9 / 6.8 LSBs), all on the extracted ring and bias. The supply-ripple stretch of 15 ps is missed at every corner. Every unmet row is in `signoff/pending` with its reason.
 
-The ripple figure is now taken over two ripple periods after 50 ns of settling, where it was five periods after 150 ns. With the steered cells the ring's supply pole at mid-code lies at 262 to 269 MHz at tt and 232 to 241 MHz at ss_hot, against 340 to 413 MHz and 294 to 374 MHz before, because the switches' junctions hang on IIN. The phase margin still holds, since the pole stays over a hundred times crossover.
+The ripple figure is now taken over two ripple periods after 50 ns of settling, where it was five periods after 150 ns. The steered band cells hang their switches' junctions on IIN and so lower the ring's supply pole; on the drawn ring at mid-code it lies at 269 to 337 MHz at tt, 244 to 297 MHz at ss_hot and 308 to 472 MHz at ff_cold over the eight bands (CI run of commit c780d90). The phase margin still holds, since the pole stays over a hundred times crossover.
 
-The random jitter is an estimate from ngspice's `.noise` at bias points and the ring's impulse sensitivity function, shaped by the model's loop, since ngspice's devices are silent in transient. At tt its largest lines are the proportional path (4.72 ps), the band and base sources (4.34 ps) and the bias generator (4.01 ps), in the CI run of commit 1613d59. The sense-amplifier detector (0.008 ps) and the output buffer (0.029 ps) have lines of their own, and the feed's noise reaches the ring through the virtual-supply pole of the band in use, which the characterisation measures in every band at mid-code (340 to 413 MHz at tt, 294 to 374 MHz at ss_hot and 452 to 482 MHz at ff_cold). The bias generator's line was 40.8 ps before its core was drawn at 16 times the area and its gate lines were filtered near 30 kHz, and the filters are bypassed by FAST at start-up and after a band change so that the bias still settles within the sequencer's 200-cycle hold (IB_CP within 5 % 1.32, 2.32 and 0.45 us after EN at tt, ss_hot and ff_cold on the schematic, from `signoff sim signoff/pll.toml bias` on the netlist of commit c1aeb43, a bench that the sign-off run does not hold to a row, and within 2.3 us at the four corner crossings in `doc/crossings.md`). The model's noiseless in-band wander (0.61 to 0.77 ps rms) is added to it in `jitter_ps` and never counted as random jitter. Attempts at the jitter limit are in the failure log.
+The random jitter is an estimate from ngspice's `.noise` at bias points and the ring's impulse sensitivity function, shaped by the model's loop, since ngspice's devices are silent in transient. At tt its largest lines are the proportional path (4.58 ps), the bias generator (3.81 ps) and the band and base sources (3.05 ps), on the extracted ring and bias in the CI run of commit c780d90. The sense-amplifier detector (0.008 ps) and the output buffer (0.029 ps) have lines of their own, and the feed's noise reaches the ring through the virtual-supply pole of the band in use, which the characterisation measures in every band at mid-code. The bias generator's line was 40.8 ps before its core was drawn at 16 times the area and its gate lines were filtered near 30 kHz, and the filters are bypassed by FAST at start-up and after a band change so that the bias still settles within the sequencer's 200-cycle hold (IB_CP within 5 % 1.32, 2.32 and 0.45 us after EN at tt, ss_hot and ff_cold on the schematic, from `signoff sim signoff/pll.toml bias` on the netlist of commit c1aeb43, a bench that the sign-off run does not hold to a row, and within 2.3 us at the four corner crossings in `doc/crossings.md`). The model's noiseless in-band wander (0.60 to 0.71 ps rms in the same run) is added to it in `jitter_ps` and never counted as random jitter. Attempts at the jitter limit are in the failure log.
 
-The whole transistor loop with its tuning runs took about 40 CPU minutes a corner, over the 30 minutes that the specification allows, so the `loop` bench runs the specification's two-run form, and each row figure names its run. Both runs take the band, the integral gain and the pump code that the trim chose in the model at the corner. The settling run keeps the bias, the PFD, the pump with its filter, the detector and the reference driver as transistors, with the logic in d_cosim, and replaces the DAC, the V-to-I, the ring, the dividers and the output buffer by a behavioural oscillator (`cordon/oscillator.py`, `bench/loop_settle.sp`) fitted to the corner's block benches: the ring's frequency by band at codes 0 and 1023, the V-to-I's gain and range and the mirror pole, as the model has them. FB and CLK_OUT are taken from the oscillator's integrated phase. A short run with the oscillator held at 1.0 GHz first reads the VPROP level at which the transistor pump balances with FB at the detector's offset, and the preset is the code at which the fitted oscillator then runs at 1.0 GHz, so no tuning runs are needed. The settling run starts from resume with a 0.5 ns phase error, takes a 300 ps reference step at the end of the second 64-cycle lock window and ends after the fifth, at 6.46 us. It gives the lock, the static error, the wander, the spur and the agreement with the model. Locked means that each of the last ten REF edges has its FB edge within 100 ps, that the output's mean period over them is within 0.1 % of 1 ns, and that the logic's lock flag is set at the end of the run, and the static error, the wander and the spur are taken over every cycle from 32 cycles after the step to the end. The transistor run is the whole transistor loop for ten reference cycles after a start cycle, from resume at the model's preset, with FB lagging REF in the first half and leading in the second. It must show an FB edge for every REF edge, 20 CLK_OUT cycles in every FB cycle, and a net pump charge of the sign that corrects each half's error, and it gives the power. The `locked` figure is 1 only when both runs pass. In the CI run of commit 1613d59 the settling run locked at every corner and the transistor run counted 20 CLK_OUT cycles in each of 11 FB cycles with no sign error at every corner (figures in the table above). The settling run has no DAC or V-to-I transistors, only their bias diodes and 73 fF on VPROP for the V-to-I's input pair, a value taken from an AC run at tt and used at every corner, and its FB leaves through a copy of the divider's output inverter driven by the phase. The divider's delay is left out, since it is a fixed phase shift that the loop takes up. The whole transistor loop stays as `make loop-full` (`signoff/sweeps/loop_full.toml`), with the tuning runs and, at tt, the run that starts two LSBs above the preset and walks. It has not run to its end on the steered band cells (listed).
+The whole transistor loop with its tuning runs took about 40 CPU minutes a corner, over the 30 minutes that the specification allows, so the `loop` bench runs the specification's two-run form, and each row figure names its run. Both runs take the band, the integral gain and the pump code that the trim chose in the model at the corner. The settling run keeps the bias, the PFD, the pump with its filter, the detector and the reference driver as transistors, with the logic in d_cosim, and replaces the DAC, the V-to-I, the ring, the dividers and the output buffer by a behavioural oscillator (`cordon/oscillator.py`, `bench/loop_settle.sp`) fitted to the corner's block benches: the ring's frequency by band at codes 0 and 1023, the V-to-I's gain and range and the mirror pole, as the model has them. FB and CLK_OUT are taken from the oscillator's integrated phase. A short run with the oscillator held at 1.0 GHz first reads the VPROP level at which the transistor pump balances with FB at the detector's offset, and the preset is the code at which the fitted oscillator then runs at 1.0 GHz, so no tuning runs are needed. The settling run starts from resume with a 0.5 ns phase error, takes a 300 ps reference step at the end of the second 64-cycle lock window and ends after the fifth, at 6.46 us. It gives the lock, the static error, the wander, the spur and the agreement with the model. Locked means that each of the last ten REF edges has its FB edge within 100 ps, that the output's mean period over them is within 0.1 % of 1 ns, and that the logic's lock flag is set at the end of the run, and the static error, the wander and the spur are taken over every cycle from 32 cycles after the step to the end. The transistor run is the whole transistor loop for ten reference cycles after a start cycle, from resume at the model's preset, with FB lagging REF in the first half and leading in the second. It must show an FB edge for every REF edge, 20 CLK_OUT cycles in every FB cycle, and a net pump charge of the sign that corrects each half's error, and it gives the power. The `locked` figure is 1 only when both runs pass. In the CI run of commit c780d90, on the extracted ring and bias, the settling run locked at every corner and the transistor run counted 20 CLK_OUT cycles in each of 11 FB cycles with no sign error at every corner (figures in the table above). The settling run has no DAC or V-to-I transistors, only their bias diodes and 73 fF on VPROP for the V-to-I's input pair, a value taken from an AC run at tt and used at every corner, and its FB leaves through a copy of the divider's output inverter driven by the phase. The divider's delay is left out, since it is a fixed phase shift that the loop takes up. The whole transistor loop stays as `make loop-full` (`signoff/sweeps/loop_full.toml`), with the tuning runs and, at tt, the run that starts two LSBs above the preset and walks. It has not run to its end on the steered band cells (listed).
 
 The plots below are drawn by `scripts/plot_lock.py` and `scripts/plot_noise.py` (`make plots`) from the tt loop and model runs of the sign-off run of commit f94c628, before the bias, DAC and divider changes, and are not redrawn yet.
 
@@ -59,7 +59,7 @@ The plots below are drawn by `scripts/plot_lock.py` and `scripts/plot_noise.py` 
 
 ## Cost of a simulation
 
-The whole transistor loop deck has 484 transistors in its blocks, and the kit's model gives each a body-resistance network and drain and source resistances. Without device bypass, which the decks keep off because it disturbed the locked timing, its 6.46 us run took 1272 to 1548 s of CPU a corner (CI run of commit 3cb4c04), and with its tuning runs and the walking run at tt a corner took about 40 CPU minutes, so CI runs the two-run form and the whole loop stays as `make loop-full`. In the quiet clean-clone CI of commit 1613d59 the settling run took 127, 123 and 119 s of CPU and the transistor run 139, 120 and 143 s at tt, ss_hot and ff_cold. Block and noise runs are kept in a store (`build/memo`, or `CORDON_MEMO`) keyed by the deck's own lines and the subcircuits that it reaches, so the oscillator bench and the loop and model benches simulate a corner's block decks once, and a planted fault reruns only the decks whose cells it changes. Every simulation solves with KLU, except the noise analyses, which ngspice runs only under Sparse. Every run is bounded by its simulated time and by CPU seconds against a hang, with no wall-clock kill inside a bench. The guards stand at several times a run's cost, because a run's CPU seconds rose up to four times on a machine loaded with twelve simulations. Eight copies of one mismatch sample run at once on the eight cores cost 1.31 times the CPU of one run alone and four copies 1.03 times, so `make check` runs the sign-off with one simulation for every two cores (`JOBS`). The whole CI of commit 1613d59 took 35.5 minutes and 142.6 CPU-minutes (2128 s of wall time and 8556 s of CPU for `.ci/run` and its children, from a quiet clean clone with an empty HOME), within the 60 minutes on 8 cores and the 240 CPU-minutes that a two-core machine's 120 minutes hold. Its specification check took 1682 s and the planted faults 367 s. On an earlier day's machine, where the same settling run took 199 s at tt, the same changes with a cheaper impulse-sensitivity deck that was later taken back had taken 52.5 minutes and 203.2 CPU-minutes in a quiet clean-clone CI (a tree not kept in the history, with the same figures), and the quiet clean-clone CI of commit 6b61672, before these cuts, 69.2 minutes and 439.3 CPU-minutes. The transient hop testbench costs about 50 CPU minutes a corner on a quiet machine and runs outside CI. On the schematic of commit 1613d59, with each hop run apart, it gave 3.2 LSBs up and 2.4 down at tt, 4.5 up and 3.7 down at ss_hot and 4.3 up and 3.5 down at ff_cold, against its row of 17 LSBs.
+The whole transistor loop deck has 484 transistors in its blocks, and the kit's model gives each a body-resistance network and drain and source resistances. Without device bypass, which the decks keep off because it disturbed the locked timing, its 6.46 us run took 1272 to 1548 s of CPU a corner (CI run of commit 3cb4c04), and with its tuning runs and the walking run at tt a corner took about 40 CPU minutes, so CI runs the two-run form and the whole loop stays as `make loop-full`. In the quiet clean-clone CI of commit c780d90, on the extracted ring and bias, the settling run took 103, 106 and 112 s of CPU and the transistor run 105, 88 and 112 s at tt, ss_hot and ff_cold. Block and noise runs are kept in a store (`build/memo`, or `CORDON_MEMO`) keyed by the deck's own lines and the subcircuits that it reaches, so the oscillator bench and the loop and model benches simulate a corner's block decks once, and a planted fault reruns only the decks whose cells it changes. Every simulation solves with KLU, except the noise analyses, which ngspice runs only under Sparse. Every run is bounded by its simulated time and by CPU seconds against a hang, with no wall-clock kill inside a bench. The guards stand at several times a run's cost, because a run's CPU seconds rose up to four times on a machine loaded with twelve simulations. Eight copies of one mismatch sample run at once on the eight cores cost 1.31 times the CPU of one run alone and four copies 1.03 times, so `make check` runs the sign-off with one simulation for every two cores (`JOBS`). The whole CI of commit c780d90, with both blocks drawn, took 36.5 minutes and 141.7 CPU-minutes (2192 s of wall time and 8502 s of CPU for `.ci/run` and its children, from a quiet clean clone with an empty HOME), within the 60 minutes on 8 cores and the 240 CPU-minutes that a two-core machine's 120 minutes hold. Its specification check took 1555 s and the planted faults 382 s. Before the drawn blocks' parallel fingers were joined, the quiet clean-clone CI of commit 09ca478 took 74.5 minutes and 272.5 CPU-minutes (failure log). The whole CI of commit 1613d59, on the schematics, took 35.5 minutes and 142.6 CPU-minutes. On an earlier day's machine, where the same settling run took 199 s at tt, the same changes with a cheaper impulse-sensitivity deck that was later taken back had taken 52.5 minutes and 203.2 CPU-minutes in a quiet clean-clone CI (a tree not kept in the history, with the same figures), and the quiet clean-clone CI of commit 6b61672, before these cuts, 69.2 minutes and 439.3 CPU-minutes. The transient hop testbench costs about 50 CPU minutes a corner on a quiet machine and runs outside CI. On the schematic of commit 1613d59, with each hop run apart, it gave 3.2 LSBs up and 2.4 down at tt, 4.5 up and 3.7 down at ss_hot and 4.3 up and 3.5 down at ff_cold, against its row of 17 LSBs.
 
 ## Blocks
 
@@ -80,6 +80,8 @@ The whole transistor loop deck has 484 transistors in its blocks, and the kit's 
 
 A drawn block is one Magic Tcl script in `layout/`, run in batch by `make layout`, which places the kit's device generators and joins them with wires and vias written for that block. The GDS goes to `build/layout/` and is never committed. `signoff/ring.toml` (kind analog) judges the drawing with DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen, and a capacitance-only extraction, and holds the extracted netlist to the ring and bias rows. `signoff/pll.toml` simulates the extracted netlist of every drawn block in all of its benches, the loop and the model. A drawn block's schematic carries no estimated wire loads, because it must match the layout.
 
+The benches simulate Magic's extraction as `signoff extract` writes it, with the fingers of each array that share their four nets, model and geometry joined into one line with m and mult (`cordon/parallel.py`, run by `make extracted` with the small configuration `layout/extract.toml`). The ring's 523 transistors become 79 lines and the bias generator's 64 become 39, and every wiring capacitor is kept; signoff's extraction check holds the joined netlist to the schematic and to Magic's capacitance. The kit scales a transistor's mismatch by the root of mult, so a joined line draws the mismatch of its fingers' sum. At tt the joined ring gave the same oscillator and ripple figures as Magic's netlist (590.095 and 1246.94 MHz, 32.871 %, 26.31 ps) for 41 % of the oscillator deck's CPU, while the mismatch samples draw other values, since the kit draws one mismatch a line.
+
 | Block | State | Area | Checks |
 | --- | --- | --- | --- |
 | pll_bias | drawn and in both configurations | 23,846 um2 (191 x 125 um) | DRC and LVS clean, 2.1 pF of extracted wiring |
@@ -87,16 +89,16 @@ A drawn block is one Magic Tcl script in `layout/`, run in batch by `make layout
 
 The bias generator places its three pmos mirror units as two W = 4 um devices each in the order D A B C C B A D between end dummies, and the 1:4 nmos pair as B B A B B in the row of the output sinks, which are the same 4/4 units. Each row of transistors has its own tap ring. The 440 and 680 kOhm filter resistors are snakes of 85 um fingers, and the capacitors are MIM units of at most 30 um. The units with VSS bottom plates lie over the transistor wiring, and those on VDD over the resistors. FAST, FASTB, EN and ENB run in a column of their own, away from VBP and the bias outputs. The extracted bias runs 0.2 to 1.0 % above the schematic's currents (bias testbench at the three corners).
 
-The ring's base and band sources are one interdigitated array of 4/1 pmos units with dummies at both ends, their cascodes and the band switches below them in the same VDD well, and the three stages alike in an IIN well, each node on its own track to the level restorer so that the three carry the same wire and the same load. The switch drivers sit in one slice a band, and the gate filter's 10 kOhm resistor and eight MIM units lie west of the sources, their bottom plates over a VDD plane on metal 2 so that vbpg follows the supply. The ring's tracks are spaced 1.4 um apart and its transistors' contact columns are metalled only where their vias land, which took each ring node from about 60 to 42 fF of wiring. Extracted, the ring runs about 5 % below its schematic at the top of band 7 and keeps its range and overlap at every corner (table below); the failure log has the attempts that brought its supply-ripple jitter under 30 ps.
+The ring's base and band sources are one interdigitated array of 4/1 pmos units with dummies at both ends, their cascodes and the band switches below them in the same VDD well, and the three stages alike in an IIN well, each node on its own track to the level restorer so that the three carry the same wire and the same load. The switch drivers sit in one slice a band, and the gate filter's 10 kOhm resistor and eight MIM units lie west of the sources, their bottom plates over a VDD plane on metal 2 so that vbpg follows the supply. The ring's tracks are spaced 1.4 um apart and its transistors' contact columns are metalled only where their vias land, which took each ring node from about 60 to 42 fF of wiring. Extracted, the ring runs about 6 % below its schematic at both ends of its range and keeps its range and overlap at every corner (table below, schematic figures from the CI run of commit 1613d59 in brackets); the failure log has the attempts that brought its supply-ripple jitter under 30 ps.
 
 | Figure (extracted ring and bias) | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
-| Band 0, code 0 | 595.2 MHz | 650.4 MHz | 584.8 MHz |
-| Band 7, code 1023 | 1317.8 MHz | 1353.6 MHz | 1334.8 MHz |
-| Least band overlap | 33.4 % | 34.5 % | 30.4 % |
-| Supply-ripple jitter, 20 mV pk-pk at 10 MHz | 26.28 ps | 27.36 ps | 28.82 ps |
+| Band 0, code 0 | 590.1 (628.8) MHz | 645.8 (671.9) MHz | 580.4 (628.3) MHz |
+| Band 7, code 1023 | 1246.9 (1324.9) MHz | 1291.9 (1343.2) MHz | 1269.4 (1369.2) MHz |
+| Least band overlap | 32.9 (32.9) % | 33.7 (33.7) % | 32.0 (32.1) % |
+| Supply-ripple jitter, 20 mV pk-pk at 10 MHz | 26.31 (24.77) ps | 27.48 (24.14) ps | 28.78 (25.63) ps |
 
-These come from `signoff sim signoff/ring.toml osc` and `ripple` at each corner on the drawing of this commit. The layout faults are planted as patches to a copy of the layout script: `ring_restorer_via_missing` (the via stack from the ring3 track to the restorer's third inverter left out) is caught by LVS in the ring configuration, and `ring_gate_decap_to_vss` (the filter's top plates strapped to ground, in the drawing and the schematic alike) by the supply-ripple row in the loop's.
+These come from the loop's configuration in the quiet clean-clone CI run of commit c780d90. The ring's configuration in the same run gave the same oscillator figures and 26.28 / 27.36 / 28.82 ps for the ripple row, since its ripple deck carries the undrawn blocks in another order. The layout faults are planted as patches to a copy of the layout script: `ring_restorer_via_missing` (the via stack from the ring3 track to the restorer's third inverter left out) is caught by LVS in the ring configuration, and `ring_gate_decap_to_vss` (the filter's top plates strapped to ground, in the drawing and the schematic alike) by the supply-ripple row in the loop's.
 
 The picture is drawn by `scripts/plot_layout.py` (`make layout-plots`) from the GDS that `make layout` writes.
 
@@ -170,11 +172,11 @@ With the unsteered cells' error the loop never loses lock through the drift, but
 | Folder | Contents |
 | --- | --- |
 | `spice/` | One hand-written subcircuit a block, and `pll_top`, which only connects them |
-| `layout/` | The Magic Tcl script of each drawn block |
+| `layout/` | The Magic Tcl script of each drawn block, and the configuration that `signoff extract` reads |
 | `rtl/` | The loop logic in SystemVerilog and its d_cosim wrapper |
 | `model/` | Real-number SystemVerilog models of the analog blocks around the real logic, for Verilator |
 | `bench/` | ngspice decks: one a block, the oscillator, ripple, mismatch and characterisation decks, the noise decks, the transistor loop and the behavioural loop |
-| `cordon/` | The loop and model bench script, the block characterisation, the budget, the SystemVerilog model's driver, the logic and reset benches, and the measurements |
+| `cordon/` | The loop and model bench script, the block characterisation, the budget, the SystemVerilog model's driver, the logic and reset benches, the joining of an extracted netlist's parallel fingers, and the measurements |
 | `tests/` | pytest tests, the logic's Icarus testbenches, the planted faults and the cases they use |
 | `signoff/` | The loop's configuration, the drawn blocks' configuration, the locked limits, the pending list, and in `sweeps/` the configuration of the transient hop testbench, which CI does not run |
 | `scripts/` | The plots, the layout pictures and the corner crossings |

@@ -151,6 +151,7 @@ Figures are dj_pp_ps of the ripple bench (20 mV peak-to-peak at 10 MHz on VDD, r
 - **Output buffer noise deck at ff_cold.** In the kit's hspice mode each point of a dc sweep is solved from the start, and at ff_cold every point of the four 1 mV trip sweeps fell back to gmin stepping (389 s of CPU against 12 to 17 s at the other corners). Fix: each trip is found on a 20 mV grid and then on the 1 mV grid around it, which gives the same trip voltages and noise files at ff_cold in 25 s.
 - **CI over 240 CPU minutes, attempt 3.** The quiet clean-clone CI of commit 6b61672 took 69.2 minutes and 439 CPU minutes. Eight copies of one mismatch sample run at once on the eight cores cost 1.31 times the CPU of one run alone, and four at once 1.03 times, so the sign-off's own parallelism, with the loop and model benches each running two simulations, raised the CPU figure by about a third. Changes: every simulation solves with KLU (the oscillator deck at tt took 313 in place of 413 s with the same frequencies); the oscillator bench runs through the run store, so each corner's deck runs once instead of twice; the oscillator, ring, PFD and DAC decks stop soon after the periods they read (the oscillator deck 41 to 43 % cheaper loaded, the ring deck 31 to 51 %, the PFD deck 56 to 65 %, frequencies within 0.11 MHz and PFD times within 0.007 ps, and two old mis-read crossings of a few ps corrected); the impulse-sensitivity deck set its static code and band lines from ideal levels behind a kit inverter's output resistance and capacitance at tt (30 % less CPU), which was taken back because it put ideal sources between the logic and the DAC with one corner's impedance at every corner; the ripple bench walks from band 3, fits the code from one run and steps the rippled run at 14 ps (26 to 29 % less CPU, dj_pp_ps within 0.17 ps, the planted decoupling fault still 775 and 892 ps); the divider bench reads its ring from 20 ns in a 40 ns run and ends its divider run after the last edge it reads (37 to 43 % less CPU, count errors still 0); the sign-off runs one simulation for every two cores. Not changed: the detector bench, whose search already resolves its offset only to its own 0.1 ps bracket (KLU alone moved some offsets by up to 0.14 ps), and the mismatch samples. Result: a quiet clean-clone CI of these changes, on a tree not kept in the history, took 64.1 minutes and 258.8 CPU-minutes, with every row and fault as before, and the 30 mismatch samples, at about 150 s each in the kit's hspice mode, were the largest item. Fix: the mismatch bench reads four ring periods and stops each run about a nanosecond after them (band overlap within 0.011 points and DAC steps within 1e-7 LSB on four samples), and the model is verilated once for each set of sources. With it the same machine's quiet clean-clone CI took 52.5 minutes and 203.2 CPU-minutes (again a tree not kept), and the quiet clean-clone CI of commit 1613d59, which holds every change above, took 35.5 minutes and 142.6 CPU-minutes on a later day's machine, where the settling run at tt took 127 s of CPU against 199 s, with every figure the same.
 - **Transient hop testbench out of memory.** The hop runs keep every time point of their 5.3 us transients, about 5 GB a run near the end, and six of them side by side on a 24 GB machine lost the ss_hot up run to the kernel's out-of-memory killer at 4.2 us. Not fixed: the runs outside CI are made at most four at a time. The ss_hot up run, made again alone, took 23 minutes for its 5.31 us at 4.6 GB and gave 4.53 LSBs, against 17, with its LSB taken from a separate 400 ns run of the band above at code 32.
+- **CI over 60 minutes and 240 CPU minutes with the blocks drawn, attempt 4.** The quiet clean-clone CI of commit 09ca478, the first with the drawn ring and bias in every bench, took 74.5 minutes and 272.5 CPU minutes (4468.6 s of wall time, 16347 s of CPU). Its specification check took 3388 s: the chain at ff_cold from the oscillator deck (619 s of CPU) through the noise runs (1129 s) to the transistor run (294 s) filled the first 28 minutes, and the 30 mismatch samples most of the rest. In that commit the ripple bench ran through the run store, so that the ring configuration took the loop's runs, and the planted decoupling fault then ran the command's three corners one after another (about 16 minutes), where a deck bench's corners run at once. Magic writes every finger of an array as a transistor of its own, 523 in the ring against about 50 lines with m in its schematic, and each costs a model evaluation at every Newton iteration: at tt the oscillator deck took 340 s of CPU, the ripple deck 323 s and a mismatch sample about 150 s (185 s alone, 68 s of it in the 72 DAC points, most of which fell to gmin stepping, in a copy without the kit's hspice mode too and with the ring and bias from their schematics). Tried on one sample and not kept, each as slow or slower: iteration limits of 10 to 400 for the dc sweep, gmin factors of 100 and 1000, a tighter voltage tolerance, the sparse solver, a shunt of 10 or 1000 GOhm on every node, a ring node held, and the DAC codes as a staircase in one transient. Fix: the benches simulate Magic's extraction with the fingers on the same nets, of the same model and geometry joined into lines with m and mult (`cordon/parallel.py`, 523 ring transistors as 79 lines and 64 bias transistors as 39), and signoff checks that netlist against the schematic and Magic's capacitance. At tt the oscillator deck then took 141 s of CPU and the ripple deck about 137 s, with the same figures (590.095 and 1246.94 MHz, 32.871 %, 26.31 ps), and a mismatch sample 61 to 94 s. The samples draw other values than before, because the kit draws one mismatch a line. The ripple bench is a deck again, and a corner's three impulse-sensitivity transients run together. The result is in the README's cost section.
 
 ## Layout
 
