@@ -1,0 +1,26 @@
+set ref_period 20.0
+set fb_period 10.0
+set port_budget 4.0
+
+create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
+
+# The fastest FB is the ring at band 7 and code 1023 at ff_cold (1.37 GHz)
+# over 16, so fb_clk is timed at 100 MHz although it runs at 50 MHz in lock.
+create_clock -name fb_clk -period $fb_period [get_ports fb_clk]
+
+# fb_clk only feeds the Gray counter, whose value is read through two
+# registers on the falling edge of REF.
+set_clock_groups -asynchronous -group ref_clk -group fb_clk
+
+set_clock_uncertainty 0.1 [all_clocks]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# ports
+set inputs [delete_from_list [all_inputs] [get_ports {ref_clk fb_clk}]]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
+set_load 0.01 [all_outputs]
+set_input_delay -clock ref_clk -max $port_budget $inputs
+set_input_delay -clock ref_clk -min 0.0 $inputs
+set_output_delay -clock ref_clk -max $port_budget [all_outputs]
+set_output_delay -clock ref_clk -min 0.0 [all_outputs]
