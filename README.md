@@ -41,7 +41,7 @@ Every figure below comes from the quiet clean-clone CI run of commit 1613d59 (`.
 | Model against transistors after a 300 ps phase step | at most 20 % | 6.9 / 9.0 / 6.3 % | model and settling run | `loop` |
 | Logic bench around the model, Verilator | no failure | 0 failures of 22 cases | model | `logic` |
 | Outputs unknown after every reset path, Icarus | none | 0 | RTL | `reset` |
-| Slack and violations of the routed logic | none negative | pending, the flow is not built | | |
+| Slack and violations of the routed logic, worst of the slow and fast corners | no negative slack, no violation | setup +0.93 ns, hold +0.06 ns, 0 violations (`signoff sim` of commit befb740) | routed layout | `flow` |
 
 The project's own rows add the locked wander (at most 4 ps rms, 0.62 / 1.14 / 0.61 ps in the settling run), the divider count at 1.1 times the ring's highest reachable frequency (0 errors at /16, /18 and /20 at every corner), the DAC and band bank under 30 mismatch samples (band overlap at least 29.7 %, the DAC's worst step +0.39 LSB, so every sample is monotonic), and the band hop from operating points (at most 17 LSBs, 3.6 / 12.7 / 6.8 LSBs). The supply-ripple stretch of 15 ps is missed at every corner. Every unmet row is in `signoff/pending` with its reason.
 
@@ -165,6 +165,22 @@ The case misses on loss of lock, a reference cycle without its FB edge, a code a
 
 With the unsteered cells' error the loop never loses lock through the drift, but after each hop the proportional path holds the fast ring with FB 0.73 to 1.25 ns ahead of REF. That error also reaches the calibration, because the band search and the trim change the band before the trim's first count: the trim chooses m = 0 and k = 8 at N = 18 and 20, and with the ring's gain at 41 kHz an LSB and N = 20 the pump that its integral gain needs lies above the pump's top code, so that case misses. With the steered cells' error the bench has no failure in 22 cases, and the whole bench took about 5 CPU minutes with its Verilator build.
 
+## Logic flow
+
+The logic is placed and routed by the stock OpenROAD flow on sky130hd. `flow/run.sh` runs `make -f $FLOW_HOME/Makefile` with `flow/config.mk`, takes NUM_CORES from `nproc` unless it is set, and writes the flow's work, results, logs and reports under `build/flow/`. Yosys reads the same SystemVerilog files as the benches, without the co-simulation wrapper, through its slang front end. The flow repairs and times two Liberty corners, ss at 1.60 V and 100 C and ff at 1.95 V and -40 C, with a hold margin of 50 ps. The core is filled to 35 % and kept 5 um inside the die, because with the default margin the router could not clear nine met3 pins on the right edge from the via stack of the last met4 strap.
+
+The constraints (`flow/pll_logic.sdc`) clock ref_clk at 50 MHz and fb_clk at 100 MHz, above the fastest FB, which is the ring's 1.37 GHz at band 7 and code 1023 at ff_cold divided by 16. The two clocks are asynchronous, since fb_clk reaches only the Gray counter, whose value is taken through two registers on the falling edge of REF. Every other input and output is given 4 ns of the reference period outside the block (0 ns for hold), with a buf_2 driver and 10 fF of load. Cell and net delays are derated by 5 % early and late, and every clock has 100 ps of uncertainty.
+
+The bench `flow` runs the flow from an empty folder and times the routed design (the final database with its extracted SPEF) in OpenROAD with both corners' Liberty and the SDC. Its violations are the detailed router's DRC violations, counted in its report and checked against its log, plus the nets that break the antenna rule after routing. Area and power come from the flow's final report, the power being the larger corner total at the SDC's clocks with OpenSTA's default switching activity. The figures below are from `signoff sim signoff/pll.toml flow --corner tt` on commit befb740, where the bench took 13.1 minutes and 23 CPU-minutes on two cores of a loaded machine.
+
+| Figure | Slow (ss, 1.60 V, 100 C) | Fast (ff, 1.95 V, -40 C) | Row |
+| --- | --- | --- | --- |
+| Setup slack | +0.93 ns | +4.34 ns | at least 0 |
+| Hold slack | +0.43 ns | +0.06 ns | at least 0 |
+| DRC and antenna violations | 0 | | at most 0 |
+| Power at 50 MHz | 3.90 mW | 5.64 mW | |
+| Design area | 50,408 um2 (41 % of the core) | | |
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -174,10 +190,11 @@ With the unsteered cells' error the loop never loses lock through the drift, but
 | `rtl/` | The loop logic in SystemVerilog and its d_cosim wrapper |
 | `model/` | Real-number SystemVerilog models of the analog blocks around the real logic, for Verilator |
 | `bench/` | ngspice decks: one a block, the oscillator, ripple, mismatch and characterisation decks, the noise decks, the transistor loop and the behavioural loop |
-| `cordon/` | The loop and model bench script, the block characterisation, the budget, the SystemVerilog model's driver, the logic and reset benches, and the measurements |
+| `cordon/` | The loop and model bench script, the block characterisation, the budget, the SystemVerilog model's driver, the logic, reset and flow benches, and the measurements |
 | `tests/` | pytest tests, the logic's Icarus testbenches, the planted faults and the cases they use |
 | `signoff/` | The loop's configuration, the drawn blocks' configuration, the locked limits, the pending list, and in `sweeps/` the configuration of the transient hop testbench, which CI does not run |
+| `flow/` | The OpenROAD flow's configuration, constraints and run script for the logic, and the timing script of its bench |
 | `scripts/` | The plots, the layout pictures and the corner crossings |
 | `doc/` | The design review table, the failure log, the crossings table and plots |
 
-Each block has its own bench (`make bias pfd cp bbpd dac vi ring div outbuf osc hop ripple mismatch model logic reset`, with `CORNER=ss_hot` or `CORNER=ff_cold` for the extremes). `make hop-settle` runs the transient hop testbench, `make loop-behav` runs the behavioural loop around the real logic, `make crossings` runs the block benches at the corner crossings and writes `doc/crossings.md`, `make loop-full` runs the whole transistor loop outside CI, and `make plots` draws the lock transient and the phase noise from the last `make loop-full` and `make model`.
+Each block has its own bench (`make bias pfd cp bbpd dac vi ring div outbuf osc hop ripple mismatch model logic reset flow`, with `CORNER=ss_hot` or `CORNER=ff_cold` for the extremes). `make hop-settle` runs the transient hop testbench, `make loop-behav` runs the behavioural loop around the real logic, `make crossings` runs the block benches at the corner crossings and writes `doc/crossings.md`, `make loop-full` runs the whole transistor loop outside CI, and `make plots` draws the lock transient and the phase noise from the last `make loop-full` and `make model`.

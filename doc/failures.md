@@ -76,6 +76,10 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 - **Pump request out of range at the low gain end.** With PUMP_SCALE fixed by code 26 at tt (34 units at 110 kHz an LSB, N = 20), the request at 41 kHz an LSB is 71.6 units at N = 16, 82.5 at N = 18 and 89.0 at N = 20, where the clamp ends at 88.75 units, so calibration fails at N = 20. Fix: the pump's unit grew by 5/4 (see pll_pfd and pll_cp), which puts the typical corner at code 19.
 - **Pump code grew with N.** The trim's pump request was PUMP_SCALE sqrt(N (4 + m) 2^-k 959 / d), but the counted gain d is proportional to N f_lsb already, so N cancels when Kp²/Ki is held at 9 N fref and the extra factor raised the request by sqrt(N). Fix: r = PUMP_SCALE sqrt((4 + m) 2^-k 959 / d) with PUMP_SCALE = 56.38 from σ_t, fref, the V-to-I's transconductance, R and the 5/4 larger pump unit. In the logic testbench (Icarus, RTL) 41 kHz an LSB now asks for 62, 66 and 69 units at N = 16, 18 and 20 and 245 kHz an LSB for 10 to 11 units, all inside the range.
 
+## Logic flow
+
+- **Nine met3 spacing violations left by the router.** The pins on the right edge of the die sat on met3 within spacing of the via stack that joins the last met4 strap to the rails, and neither is moved by the router. Fix: CORE_MARGIN = 5 um, after which the route ends clean.
+
 ## Closed loop
 
 - **Ring 15 % slow for the first 200 ns of every run.** The bias core's operating point was a half-started state, and the ring's 115 unit gates on VBP sat inside the core's slow loop. Fix: the core runs on its own node, VBP comes from a separate 40 uA output branch, and the VBN and VBPC decaps shrank to 0.5 pF. The bias bench now checks that the operating point equals the state after 2 us.
