@@ -4,12 +4,10 @@ set port_budget 4.0
 
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
 
-# The fastest FB is the ring at band 7 and code 1023 at ff_cold (1.37 GHz)
-# over 16, so fb_clk is timed at 100 MHz although it runs at 50 MHz in lock.
+# fb_clk is timed at 100 MHz, above the fastest ring (1.37 GHz at ff_cold) over 16
 create_clock -name fb_clk -period $fb_period [get_ports fb_clk]
 
-# fb_clk only feeds the Gray counter, whose value is read through two
-# registers on the falling edge of REF.
+# fb_clk only clocks the gray counter, read through two registers on the falling edge of ref_clk
 set_clock_groups -asynchronous -group ref_clk -group fb_clk
 
 set_clock_uncertainty 0.1 [all_clocks]
