@@ -21,7 +21,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator,
 
 ## Results
 
-Every figure in the table below comes from the quiet clean-clone CI run of commit c780d90 (`.ci/run` with an empty HOME, nothing else running). The ring and the bias generator are drawn, and every bench, the loop and the model simulate their extracted netlists (capacitance only, see Layout); the other blocks are schematics with junction areas and estimated wire loads. Rows that the specification gives to the model come from the model, characterised on those netlists, and the loop rows from the two runs described below, each named. signoff's table reads "met on the schematic" for every simulated row of the loop's configuration, because the other blocks are schematics. Figures in the paragraphs below name their own run. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high resistance and capacitance) and ff_cold (ff, 1.89 V, -40 C, low resistance and capacitance), and figures are given in that order.
+Every figure in the table below comes from the quiet clean-clone CI run of commit c780d90 (`.ci/run` with an empty HOME, nothing else running), except the routed logic's row, which names its run. The ring and the bias generator are drawn, and every bench, the loop and the model simulate their extracted netlists (capacitance only, see Layout); the other blocks are schematics with junction areas and estimated wire loads. Rows that the specification gives to the model come from the model, characterised on those netlists, and the loop rows from the two runs described below, each named. signoff's table reads "met on the schematic" for every simulated row of the loop's configuration, because the other blocks are schematics. Figures in the paragraphs below name their own run. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high resistance and capacitance) and ff_cold (ff, 1.89 V, -40 C, low resistance and capacitance), and figures are given in that order.
 
 | Row of the specification | Limit | Figure at tt / ss_hot / ff_cold | From | Bench |
 | --- | --- | --- | --- | --- |
@@ -41,7 +41,7 @@ Every figure in the table below comes from the quiet clean-clone CI run of commi
 | Model against transistors after a 300 ps phase step | at most 20 % | 7.4 / 9.2 / 6.0 % | model and settling run | `loop` |
 | Logic bench around the model, Verilator | no failure | 0 failures of 22 cases | model | `logic` |
 | Outputs unknown after every reset path, Icarus | none | 0 | RTL | `reset` |
-| Slack and violations of the routed logic | none negative | pending, the flow is not built | | |
+| Slack and violations of the routed logic, worst of the slow and fast corners | no negative slack, no violation | setup +0.57 ns, hold +0.06 ns, 0 violations (`signoff sim` on the tree of this commit, see Logic flow) | routed layout | `flow` |
 
 The project's own rows add the locked wander (at most 4 ps rms, 0.53 / 1.11 / 0.57 ps in the settling run), the divider count at 1.1 times the ring's highest reachable frequency (0 errors at /16, /18 and /20 at every corner), the DAC and band bank under 30 mismatch samples (band overlap at least 30.7 %, the DAC's worst step +0.23 LSB, so every sample is monotonic), and the band hop from operating points (at most 17 LSBs, 3.6 / 12.9 / 6.8 LSBs), all on the extracted ring and bias. The supply-ripple stretch of 15 ps is missed at every corner. Every unmet row is in `signoff/pending` with its reason.
 
@@ -167,6 +167,22 @@ The case misses on loss of lock, a reference cycle without its FB edge, a code a
 
 With the unsteered cells' error the loop never loses lock through the drift, but after each hop the proportional path holds the fast ring with FB 0.73 to 1.25 ns ahead of REF. That error also reaches the calibration, because the band search and the trim change the band before the trim's first count: the trim chooses m = 0 and k = 8 at N = 18 and 20, and with the ring's gain at 41 kHz an LSB and N = 20 the pump that its integral gain needs lies above the pump's top code, so that case misses. With the steered cells' error the bench has no failure in 22 cases, and the whole bench took about 5 CPU minutes with its Verilator build.
 
+## Logic flow
+
+The logic is placed and routed by the stock OpenROAD flow on sky130hd. `flow/run.sh` runs `make -f $FLOW_HOME/Makefile` with `flow/config.mk`, takes NUM_CORES from `nproc` unless it is set, and writes the flow's work, results, logs and reports under `build/flow/`. Yosys reads the same SystemVerilog files as the benches, without the co-simulation wrapper, through its slang front end. The flow repairs and times two Liberty corners, ss at 1.60 V and 100 C and ff at 1.95 V and -40 C, with a hold margin of 50 ps. The core is filled to 35 % and kept 5 um inside the die, because with the default margin the router could not clear nine met3 pins on the right edge from the via stack of the last met4 strap.
+
+The constraints (`flow/pll_logic.sdc`) clock ref_clk at 50 MHz and fb_clk at 100 MHz, above the fastest FB, which is the ring's 1.37 GHz at band 7 and code 1023 at ff_cold divided by 16. The two clocks are asynchronous: fb_clk reaches only the Gray counter, whose value is taken through two registers on the falling edge of REF. The crossings, the Gray count into the first of those registers and reset_n into the counter, are held to one fb period by set_max_delay without clock latency and have no hold check; the worst, fb_binary[11] into its synchroniser, has 8.78 ns of slack at the slow corner. Every other input and output is given 4 ns of the reference period outside the block (0 ns for hold), with a buf_2 driver and 10 fF of load. Cell and net delays are derated by 5 % early and late, and every clock has 100 ps of uncertainty.
+
+The bench `flow` runs the flow from an empty folder and times the routed design (the final database with its extracted SPEF) in OpenROAD with both corners' Liberty and the SDC. Its violations are the detailed router's DRC violations, counted in its report and checked against its log, plus the nets that break the antenna rule after routing. Area and power come from the flow's final report, the power being the larger corner total at the SDC's clocks with OpenSTA's default switching activity. The figures below are from `signoff sim signoff/pll.toml flow --corner tt` on the tree of this commit, with two cores while a CI ran beside it, where the bench took about 16 minutes; on commit befb740 it took 13.1 minutes and 23 CPU-minutes on two cores of a loaded machine.
+
+| Figure | Slow (ss, 1.60 V, 100 C) | Fast (ff, 1.95 V, -40 C) | Row |
+| --- | --- | --- | --- |
+| Setup slack | +0.57 ns | +4.29 ns | at least 0 |
+| Hold slack | +0.43 ns | +0.06 ns | at least 0 |
+| DRC and antenna violations | 0 | | at most 0 |
+| Power at 50 MHz | 3.92 mW | 5.68 mW | |
+| Design area | 50,543 um2 | | |
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -176,10 +192,11 @@ With the unsteered cells' error the loop never loses lock through the drift, but
 | `rtl/` | The loop logic in SystemVerilog and its d_cosim wrapper |
 | `model/` | Real-number SystemVerilog models of the analog blocks around the real logic, for Verilator |
 | `bench/` | ngspice decks: one a block, the oscillator, ripple, mismatch and characterisation decks, the noise decks, the transistor loop and the behavioural loop |
-| `cordon/` | The loop and model bench script, the block characterisation, the budget, the SystemVerilog model's driver, the logic and reset benches, the joining of an extracted netlist's parallel fingers, and the measurements |
+| `cordon/` | The loop and model bench script, the block characterisation, the budget, the SystemVerilog model's driver, the logic, reset and flow benches, the joining of an extracted netlist's parallel fingers, and the measurements |
 | `tests/` | pytest tests, the logic's Icarus testbenches, the planted faults and the cases they use |
 | `signoff/` | The loop's configuration, the drawn blocks' configuration, the locked limits, the pending list, and in `sweeps/` the configuration of the transient hop testbench, which CI does not run |
+| `flow/` | The OpenROAD flow's configuration, constraints and run script for the logic, and the timing script of its bench |
 | `scripts/` | The plots, the layout pictures and the corner crossings |
 | `doc/` | The design review table, the failure log, the crossings table and plots |
 
-Each block has its own bench (`make bias pfd cp bbpd dac vi ring div outbuf osc hop ripple mismatch model logic reset`, with `CORNER=ss_hot` or `CORNER=ff_cold` for the extremes). `make hop-settle` runs the transient hop testbench, `make loop-behav` runs the behavioural loop around the real logic, `make crossings` runs the block benches at the corner crossings and writes `doc/crossings.md`, `make loop-full` runs the whole transistor loop outside CI, and `make plots` draws the lock transient and the phase noise from the last `make loop-full` and `make model`.
+Each block has its own bench (`make bias pfd cp bbpd dac vi ring div outbuf osc hop ripple mismatch model logic reset flow`, with `CORNER=ss_hot` or `CORNER=ff_cold` for the extremes). `make hop-settle` runs the transient hop testbench, `make loop-behav` runs the behavioural loop around the real logic, `make crossings` runs the block benches at the corner crossings and writes `doc/crossings.md`, `make loop-full` runs the whole transistor loop outside CI, and `make plots` draws the lock transient and the phase noise from the last `make loop-full` and `make model`.
