@@ -36,7 +36,7 @@ Every figure in the table below comes from the quiet clean-clone CI run of commi
 | Detector offset, one sigma over 30 mismatch samples | at most 16.67 ps | 2.43 ps, mean offset -8.4 ps | schematic | `bbpd` |
 | Static error plus three sigma of offset | at most 50 ps | 13.5 / 7.9 / 22.6 ps | settling run and schematic | `loop` and `bbpd` |
 | Cold-start lock with band search and trim, worst of N and four start phases, one trim retry | at most 100 us | 65.2 / 59.0 / 60.2 us | model on the extracted ring and bias | `model` |
-| Power at 1.0 GHz | at most 14 mW | 5.97 mW at tt (5.75 and 6.45 mW at ss_hot and ff_cold) | transistor run (extracted ring and bias) | `loop` |
+| Power at 1.0 GHz | at most 14 mW | 5.97 mW at tt (5.75 and 6.45 mW at ss_hot and ff_cold) for the analog blocks and the output buffer; beside it the logic's 3.92 mW (slow) and 5.68 mW (fast) at 50 MHz from the flow's report, with OpenSTA's default activity | transistor run (extracted ring and bias); routed logic | `loop`, `flow` |
 | Lock of the transistor loop | locked at every corner | locked / locked / locked in the settling run, and in the transistor run an FB edge for every REF edge, 20 output cycles in each FB cycle and a correction of the right sign either way | settling and transistor runs | `loop` |
 | Model against transistors after a 300 ps phase step | at most 20 % | 7.4 / 9.2 / 6.0 % | model and settling run | `loop` |
 | Logic bench around the model, Verilator | no failure | 0 failures of 22 cases | model | `logic` |
