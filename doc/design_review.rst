@@ -172,3 +172,68 @@ A review of the calibrated loop, with short simulations at tt and a clean-clone 
      - Every ngspice, Verilator and Icarus run is bounded by its simulated time or cycle count and by CPU seconds (RLIMIT_CPU) against a hang, and each bench's ``minutes`` is the only wall guard. The benches set their lines without reloading the kit, read free-running rings from 10 ns, take the ripple tone over two periods and use 16 and 12 kicks for the impulse sensitivity. Block and noise runs are kept in a store keyed by what they simulate, so a corner is characterised once and a planted fault reruns only the decks it touches. The loop runs in the two-run form, and the hop, mismatch, detector and ripple decks were cut to a third or a quarter of their cost. Every simulation but the noise analyses solves with KLU, the oscillator bench shares its runs with the characterisation, the block, ripple, divider and mismatch decks stop soon after what they read, and the sign-off runs one simulation for every two cores. With the ring and bias drawn, the benches simulate Magic's extraction with each array's parallel fingers joined into lines with m. The quiet clean-clone CI of commit c780d90 took 36.5 minutes and 141.7 CPU minutes, within 60 minutes and 240 CPU minutes.
      - The pytest cases of the CPU limit and of the run store, and the quiet clean-clone CI named in the README's cost section.
 
+   * - 28
+     - The random jitter rests on the impulse-sensitivity method, and no run checks the method against a known answer.
+     - moderate
+     - Not fixed yet (listed).
+     - None yet.
+   * - 29
+     - The model's trim counts at codes 32 and 991 are not checked against the transistor ring, and from power-on at tt the transistors chose pump 14 and preset 848 where the model chose 17 and 861.
+     - moderate
+     - Not fixed yet (listed).
+     - None yet.
+   * - 30
+     - A band hop stalls the ring. The dump switch, an lvt device as large as the ring switch with its gate at 0 V, holds com at 0.64 V, so while a cell's two switches overlap IIN drains into VSS. On the drawn ring a hop up from band 3, code 991 to band 4, code 296 leaves CK 2240 / 2453 / 1969 ps late at tt / ss_hot / ff_cold.
+     - serious
+     - Not fixed yet (listed).
+     - None yet.
+   * - 31
+     - No bench or model can see the stall. The transient hop testbench's frequency windows start at FAST's release, the model's ring treats a hop as a frequency error alone, and the drift case holds no figure.
+     - moderate
+     - Not fixed yet (listed).
+     - None yet.
+   * - 32
+     - The pending headroom row understates the band cells. At ss_hot, band 7, code 1023 with the V-to-I at its limit, the band cascodes sit at 0.82 of their Vdsat, because the steering switch drops 29 mV below them.
+     - moderate
+     - Not fixed yet (listed).
+     - None yet.
+   * - 33
+     - The locked clock's supply-ripple jitter is over 30 ps at every corner if the loop's sensitivity of about 1.2 at 10 MHz scales the open-loop figure.
+     - serious
+     - Not fixed yet (listed).
+     - None yet.
+   * - 34
+     - The settling run replaces the DAC and the V-to-I as well as the oscillator and dividers, so the spur, the static error and the wander never see the transistor DAC.
+     - moderate
+     - Not fixed yet (listed).
+     - None yet.
+   * - 35
+     - The fixed band step of 695 codes leaves the drawn ring 10 to 16 LSBs off after a hop.
+     - moderate
+     - Not fixed yet (listed).
+     - None yet.
+   * - 36
+     - The lock flag drops over a thousand times in the drift case while the loop follows the drift.
+     - moderate
+     - Not fixed yet (listed).
+     - None yet.
+   * - 37
+     - The ``flow`` bench was stopped by its 40-minute limit on a loaded machine, so the CI's verdict depended on load.
+     - moderate
+     - Every bench's ``minutes`` stands at several times its loaded cost (the flow at 160 minutes, the loop and model at 240, the oscillator and ripple benches at 120), since it guards against a hang only.
+     - The closing note's CI run.
+   * - 38
+     - The logic's power is taken at OpenSTA's default switching activity, not at its activity in tracking.
+     - moderate
+     - Not fixed yet (listed).
+     - None yet.
+   * - 39
+     - The drawn ring misses 800 MHz at ss with low resistance and capacitance, 125 C and 1.71 V (843.1 MHz at band 0, code 0) and holds 1.0 GHz by 0.4 % at ss, -40 C, 1.71 V, because every source follows the constant-gm bias, whose current spans 1.6 times over the crossings.
+     - serious
+     - Not fixed yet (listed as ``crossing-ring-range``).
+     - None yet.
+   * - 40
+     - The run store shares block and noise runs between benches, so a bench's figure can come from another bench's run.
+     - moderate
+     - Not fixed yet (listed).
+     - None yet.

@@ -61,6 +61,8 @@ The plots below are drawn by `scripts/plot_lock.py` and `scripts/plot_noise.py` 
 
 The whole transistor loop deck has 484 transistors in its blocks, and the kit's model gives each a body-resistance network and drain and source resistances. Without device bypass, which the decks keep off because it disturbed the locked timing, its 6.46 us run took 1272 to 1548 s of CPU a corner (CI run of commit 3cb4c04), and with its tuning runs and the walking run at tt a corner took about 40 CPU minutes, so CI runs the two-run form and the whole loop stays as `make loop-full`. In the quiet clean-clone CI of commit c780d90, on the extracted ring and bias, the settling run took 103, 106 and 112 s of CPU and the transistor run 105, 88 and 112 s at tt, ss_hot and ff_cold. Block and noise runs are kept in a store (`build/memo`, or `CORDON_MEMO`) keyed by the deck's own lines and the subcircuits that it reaches, so the oscillator bench and the loop and model benches simulate a corner's block decks once, and a planted fault reruns only the decks whose cells it changes. Every simulation solves with KLU, except the noise analyses, which ngspice runs only under Sparse. Every run is bounded by its simulated time and by CPU seconds against a hang, with no wall-clock kill inside a bench. The guards stand at several times a run's cost, because a run's CPU seconds rose up to four times on a machine loaded with twelve simulations. Eight copies of one mismatch sample run at once on the eight cores cost 1.31 times the CPU of one run alone and four copies 1.03 times, so `make check` runs the sign-off with one simulation for every two cores (`JOBS`). The whole CI of commit c780d90, with both blocks drawn, took 36.5 minutes and 141.7 CPU-minutes (2192 s of wall time and 8502 s of CPU for `.ci/run` and its children, from a quiet clean clone with an empty HOME), within the 60 minutes on 8 cores and the 240 CPU-minutes that a two-core machine's 120 minutes hold. Its specification check took 1555 s and the planted faults 382 s. Before the drawn blocks' parallel fingers were joined, the quiet clean-clone CI of commit 09ca478 took 74.5 minutes and 272.5 CPU-minutes (failure log). The whole CI of commit 1613d59, on the schematics, took 35.5 minutes and 142.6 CPU-minutes. On an earlier day's machine, where the same settling run took 199 s at tt, the same changes with a cheaper impulse-sensitivity deck that was later taken back had taken 52.5 minutes and 203.2 CPU-minutes in a quiet clean-clone CI (a tree not kept in the history, with the same figures), and the quiet clean-clone CI of commit 6b61672, before these cuts, 69.2 minutes and 439.3 CPU-minutes. The transient hop testbench costs about 50 CPU minutes a corner on a quiet machine and runs outside CI. On the schematic of commit 1613d59, with each hop run apart, it gave 3.2 LSBs up and 2.4 down at tt, 4.5 up and 3.7 down at ss_hot and 4.3 up and 3.5 down at ff_cold, against its row of 17 LSBs.
 
+A bench's `minutes` in the configurations guards against a hang only, so it stands at several times the bench's cost on a loaded machine, where a run's CPU time about doubles: 160 minutes for the flow, which routes on one thread, 240 for the loop and model benches, and 120 for the oscillator and ripple benches.
+
 ## Blocks
 
 | Block | Ports | Function |
