@@ -21,7 +21,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator,
 
 ## Results
 
-Every figure in the table below comes from the quiet clean-clone CI run of commit c780d90 (`.ci/run` with an empty HOME, nothing else running), except the routed logic's row, which names its run. The ring and the bias generator are drawn, and every bench, the loop and the model simulate their extracted netlists (capacitance only, see Layout); the other blocks are schematics with junction areas and estimated wire loads. Rows that the specification gives to the model come from the model, characterised on those netlists, and the loop rows from the two runs described below, each named. signoff's table reads "met on the schematic" for every simulated row of the loop's configuration, because the other blocks are schematics. Figures in the paragraphs below name their own run. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high resistance and capacitance) and ff_cold (ff, 1.89 V, -40 C, low resistance and capacitance), and figures are given in that order.
+Every figure in the table below comes from the quiet clean-clone CI run of commit c780d90 (`.ci/run` with an empty HOME, nothing else running), except the routed logic's row, which names its run. The ring and the bias generator are drawn, and every bench, the loop and the model simulate their extracted netlists (capacitance only, see Layout); the other blocks are schematics with junction areas and estimated wire loads. Rows that the specification gives to the model come from the model, characterised on those netlists, and the loop rows from the two runs described below, each named. signoff's table reads "met on the schematic" for every simulated row of the loop's configuration, because the other blocks are schematics. The quiet clean-clone CI run of commit def3859, whose circuits are those of c780d90, gave the same worst-corner figure for every row. Figures in the paragraphs below name their own run. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high resistance and capacitance) and ff_cold (ff, 1.89 V, -40 C, low resistance and capacitance), and figures are given in that order.
 
 | Row of the specification | Limit | Figure at tt / ss_hot / ff_cold | From | Bench |
 | --- | --- | --- | --- | --- |
@@ -41,7 +41,7 @@ Every figure in the table below comes from the quiet clean-clone CI run of commi
 | Model against transistors after a 300 ps phase step | at most 20 % | 7.4 / 9.2 / 6.0 % | model and settling run | `loop` |
 | Logic bench around the model, Verilator | no failure | 0 failures of 22 cases | model | `logic` |
 | Outputs unknown after every reset path, Icarus | none | 0 | RTL | `reset` |
-| Slack and violations of the routed logic, worst of the slow and fast corners | no negative slack, no violation | setup +0.57 ns, hold +0.06 ns, 0 violations (`signoff sim` on the tree of this commit, see Logic flow) | routed layout | `flow` |
+| Slack and violations of the routed logic, worst of the slow and fast corners | no negative slack, no violation | setup +0.57 ns, hold +0.06 ns, 0 violations (quiet clean-clone CI run of commit def3859, see Logic flow) | routed layout | `flow` |
 
 The project's own rows add the locked wander (at most 4 ps rms, 0.53 / 1.11 / 0.57 ps in the settling run), the divider count at 1.1 times the ring's highest reachable frequency (0 errors at /16, /18 and /20 at every corner), the DAC and band bank under 30 mismatch samples (band overlap at least 30.7 %, the DAC's worst step +0.23 LSB, so every sample is monotonic), and the band hop from operating points (at most 17 LSBs, 3.6 / 12.9 / 6.8 LSBs), all on the extracted ring and bias. The supply-ripple stretch of 15 ps is missed at every corner. Every unmet row is in `signoff/pending` with its reason.
 

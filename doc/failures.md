@@ -19,7 +19,7 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 - **Supply ripple worse with the steered cells (open).** The ripple testbench on commit 248097f (signoff sim ripple, schematic) gives 24.2 / 21.4 / 25.0 ps at tt / ss_hot / ff_cold, against 19.3 / 18.8 / 21.6 ps before, inside the 30 ps limit. An AC run with IIN held at 1.059 V (band 3, code 835, tt) gives 53.1 uA/V from VDD into IIN at 10 MHz against 44.0 uA/V for the old ring. With no junction areas on the switches it gives 47.8 uA/V, and with their bodies on com 49.0 uA/V, so most of the rise is the switches' and com nodes' junctions to the VDD well, which the on switches hang on IIN, and the rest is the off switches' gate overlap to VDD. Not yet fixed.
 - **Static hop larger in frequency than in current (open).** The hop testbench holds IIN at fixed voltages and compares the feed's currents, and gives 3.4 to 3.6 LSBs at tt. The transient hop testbench's settled runs on either side of the 3 to 4 boundary at tt disagree by more: on the ring of commit d147e01 the ring ran at 1016.70 MHz at band 3 and code 991 and 1014.59 MHz at band 4 and code 296 (17.7 LSBs), and at 982.93 MHz at band 4 and code 32 against 985.23 MHz at band 3 and code 727 (19.3 LSBs), so the band unit in frequency is about 676 LSBs. On the steered ring a free-running run at band 3 and code 991 gave 1019.36 MHz against 1017.48 MHz at band 4 and code 296 (about 16 LSBs at 118 kHz an LSB). The ring's own draw moves IIN between the two settings, which the fixed-IIN testbench leaves out. The `band_hop` row therefore understates the step that the integral path must take up after a hop. Not yet resolved.
 - **Range at the corner crossings unchanged.** The crossings run on commit 248097f gives band 0 at code 0 at 822.6 MHz at ff_hot_low and 872.4 MHz at ss_rc_low, and 1063 MHz at band 7, code 1023 at ss_cold, as before. No change to the ring alone was simulated to widen it.
-- **Hop stall, range and supply ripple on a redraw not yet landed (open).** A redraw of the ring (commit d870868, not landed) takes the base from 45 to 17 units and the bands from 10, 20 and 40 to 14, 28 and 56 units of the same 115-unit array, the DAC's master from 68 to 49 fingers, a regular-threshold dump switch of W = 0.6 um and L = 0.18 um a unit that holds com at or above IIN, the ring switches' bodies on IIN in a well of their own, and DAC switch inverters at L = 4 um so the DAC's cells move with the band bank at a hop. On its extracted netlist the oscillator bench gave band 0 at code 0 and band 7 at code 1023 at 326.0 / 1289.1 MHz at tt, 368.2 / 1328.4 MHz at ss_hot, 313.2 / 1317.6 MHz at ff_cold, 483.5 / 1636.4 MHz at ss with low resistance and capacitance, hot, low supply, and 239.4 / 1043.5 MHz at ss cold, low supply, so the range held at both crossings. A short hop testbench that reads CK's time error from edge curves before the hop and after the bias bypass gave -33.6 / +19.0 ps at tt, -30.4 / +95.4 ps at ss_hot and +10.5 / -9.2 ps at ff_cold (up / down) against the stall's 2 to 4.7 ns on the drawn ring. The ripple testbench gave 25.88 / 30.41 / 27.97 ps at tt / ss_hot / ff_cold, against 22.0 / 22.4 / 23.2 ps on its schematic, so the 30 ps row is missed at ss_hot and the redraw does not land. Removing the extracted coupling capacitors from IIN to the switch gates gave 30.32 ps at ss_hot, and those from IIN to VDD, VBPC, vbpg, nbase and the band sources 29.88 ps, so the wiring is not the main path. With the bias on its schematic and the redrawn ring extracted the testbench gave 28.81 ps at ss_hot (code 793 of band 4), and with the ring on its schematic and the bias extracted 24.24 ps (code 323), so the drawn ring's share rides on the higher code at which the slower extracted ring reaches 1.0 GHz. At the crossing ss with low resistance and capacitance the same testbench gave 56.84 ps, and at ss cold its band search failed. The hand-over attempts on the schematic before the DAC's inverters were lengthened (dummies on IIN, stronger drivers and interlocks, bodies on IIN) gave 22 to 474 ps late up and 3 to 265 ps off down at tt, and are recorded with the redraw.
+- **Hop stall, range and supply ripple on a redraw not yet landed (open).** A redraw of the ring (commit d870868, not landed) takes the base from 45 to 17 units and the bands from 10, 20 and 40 to 14, 28 and 56 units of the same 115-unit array, the DAC's master from 68 to 49 fingers, a regular-threshold dump switch of W = 0.6 um and L = 0.18 um a unit that holds com at or above IIN, the ring switches' bodies on IIN in a well of their own, and DAC switch inverters at L = 4 um so the DAC's cells move with the band bank at a hop. On its extracted netlist the oscillator bench gave band 0 at code 0 and band 7 at code 1023 at 326.0 / 1289.1 MHz at tt, 368.2 / 1328.4 MHz at ss_hot, 313.2 / 1317.6 MHz at ff_cold, 483.5 / 1636.4 MHz at ss with low resistance and capacitance, hot, low supply, and 239.4 / 1043.5 MHz at ss cold, low supply, so the range held at both crossings. A short hop testbench that reads CK's time error from edge curves before the hop and after the bias bypass gave -33.6 / +19.0 ps at tt, -30.4 / +95.4 ps at ss_hot and +10.5 / -9.2 ps at ff_cold (up / down) against the stall's 2 to 4.7 ns on the drawn ring. The ripple testbench gave 25.88 / 30.41 / 27.97 ps at tt / ss_hot / ff_cold, against 22.0 ps at tt on its schematic before the DAC's inverters were lengthened and 22.4 ps at ss_hot after (ff_cold not run on that schematic), so the 30 ps row is missed at ss_hot and the redraw does not land. Removing the extracted coupling capacitors from IIN to the switch gates gave 30.32 ps at ss_hot, and those from IIN to VDD, VBPC, vbpg, nbase and the band sources 29.88 ps, so the wiring is not the main path. With the bias on its schematic and the redrawn ring extracted the testbench gave 28.81 ps at ss_hot (code 793 of band 4), and with the ring on its schematic and the bias extracted 24.24 ps (code 323), so the drawn ring's share rides on the higher code at which the slower extracted ring reaches 1.0 GHz. At the crossing ss with low resistance and capacitance the same testbench gave 56.84 ps, and at ss cold its band search failed. The hand-over attempts on the schematic before the DAC's inverters were lengthened (dummies on IIN, stronger drivers and interlocks, bodies on IIN) gave 22 to 474 ps late up and 3 to 265 ps off down at tt, and are recorded with the redraw.
 
 ## pll_bias
 
