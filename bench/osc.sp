@@ -78,7 +78,7 @@ let supply = @vdd[dc]
 * 900 MHz, from 7.5 ns below 1.1 GHz and from 10 ns above
 * rises are counted from one bound period before that, because ngspice extrapolates a crossing that falls
 * between the first two points after td
-* the bound is a slower point measured before: band 0 at code 0 allows for 2 ns, code 0 takes the band below,
+* the bound is a slower point measured before: band 0 at code 0 allows for 3 ns, code 0 takes the band below,
 * and code 1023 takes the band above at code 0, which the band overlap keeps slower, or band 6 for band 7
 * a run ends eleven bound periods after the settling time, so a ring slower than its bound fails its measure
 * the lists are composed with a leading zero, since compose makes a scalar of a single value
@@ -99,7 +99,7 @@ foreach k 0 1
     end
     if $k = 0
       if $b = 0
-        let bound = 2e-9
+        let bound = 3e-9
       else
         compose vlo values 0 $flo
         let bound = 1e-6 / vlo[$b]

@@ -101,10 +101,11 @@ proc gatehalf {l} {expr {max($l - 0.04, 0.29) / 2.0}}
 # source array
 # three rows of 19 drain pairs on a 1.29 um pitch, a dummy finger at each end, and the odd base unit
 # at the end of the middle row, whose own dummy stands apart; a is the base, b c d bands 0 1 2
+# the spare base pairs, two at the ends of each row, have their drains on vdd
 set rows {
-    {0.0  {d a c a d b a d c a d a c d b a d a d} 0}
-    {5.2  {a d c a d a c b a d c a d a c d a d a} 1}
-    {10.4 {d a d a b d c a d a c d a b d a c a d} 0}
+    {0.0  {d vdd c a d b a d c a d a c d b a d vdd d} 0}
+    {5.2  {vdd d c a d a c b a d c a d a c d a d vdd} 1}
+    {10.4 {d vdd d a b d c a d a c d a b d a c vdd d} 0}
 }
 set track {a -1.52 b -0.76 vdd 0 c 0.76 d 1.52}
 set spine {a 57 b 58 c 59 d 60}

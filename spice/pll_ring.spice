@@ -13,13 +13,14 @@ xcg7 VDD vbpg sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 xcg8 VDD vbpg sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 
 * base source
-xpbase nbase vbpg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=45 mult=45 $ 45 unit cells of 10 uA, wide for a low vdsat
-xcbase IIN VBPC nbase VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=45 mult=45 $ unit cascode
+xpbase nbase vbpg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=33 mult=33 $ 33 unit cells of 13.9 uA, wide for a low vdsat
+xcbase IIN VBPC nbase VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=45 mult=45 $ the whole cascode array, for a low vds at the top code
+xpspare VDD vbpg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12 $ spare base cells, off, keep the array and the gate load
 
 * band bank
 * each band's current is steered below a cascode that never switches, as in the dac, so its source
 * stays in saturation and neither VBPC nor vbpg sees a switched gate
-xpband0 nband0 vbpg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10 $ 100 uA, two thirds of the dac span
+xpband0 nband0 vbpg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10 $ 139 uA, two thirds of the dac span
 xcband0 com0 VBPC nband0 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10 $ unit cascode, as the base
 xsi0 IIN swi0 com0 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10 $ lvt at its shortest, wide because at 2 um its drop under the cascode cost 3 LSBs of band unit at ss_hot
 xsd0 VSS swd0 com0 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10 $ equal to the ring switch, so com moves little between the two
