@@ -71,6 +71,10 @@ xdvio dvio dvio vddo vddo sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 p
 vfp xbiass.pb 0 dc 0
 xbiass vdd 0 vdd 0 ibcps ibdacs ibvis vbps vbpcs vbns vbncs vrefs pll_bias
 
+* fifth copy with the threshold core's node forced
+vft xbiast.ty 0 dc 0
+xbiast vdd 0 vdd 0 ibcpt ibdact ibvit vbpt vbpct vbnt vbnct vreft pll_bias
+
 .control
 set num_threads=1
 
@@ -80,6 +84,11 @@ let above = i(vfp) gt 0
 let steps = length(above)
 let equilibria = mean(abs(above[1,steps-1] - above[0,steps-2]))*(steps-1)
 print equilibria
+dc vft 0 1.8 0.005
+let above = i(vft) gt 0
+let steps = length(above)
+let equilibria_threshold = mean(abs(above[1,steps-1] - above[0,steps-2]))*(steps-1)
+print equilibria_threshold
 tran 0.5n 6u
 let icp = i(vmcp)*1e6
 

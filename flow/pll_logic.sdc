@@ -1,10 +1,10 @@
 set ref_period 20.0
-set fb_period 10.0
+set fb_period 8.0
 set port_budget 4.0
 
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
 
-# fb_clk is timed at 100 MHz, above the fastest ring (1.37 GHz at ff_cold) over 16
+# fb_clk is timed at 125 MHz, above the fastest ring (about 1.9 GHz at ff_cold) over 16
 create_clock -name fb_clk -period $fb_period [get_ports fb_clk]
 
 # the gray count and reset_n cross between the clocks: bounded to one fb period, no hold check;

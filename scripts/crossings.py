@@ -84,7 +84,8 @@ BAND_NAMES = [f"f_b{band}_{end}_mhz" for end in ("lo", "hi") for band in range(8
 
 TESTS = {
     "bias": [
-        ("one equilibrium", ["equilibria"], lambda f: f["equilibria"] == 1),
+        ("one equilibrium in each core", ["equilibria", "equilibria_threshold"],
+         lambda f: f["equilibria"] == 1 and f["equilibria_threshold"] == 1),
         ("core settles within the 4 us reset window", ["startup_ns"], lambda f: 0 <= f["startup_ns"] <= 4000),
         ("unit source settles before the first band count (4.16 us)", ["startup_unit_p_ns"],
          lambda f: 0 <= f["startup_unit_p_ns"] <= 4160),
@@ -145,7 +146,8 @@ TESTS = {
 
 # figures shown in the table, in this order
 SHOWN = {
-    "bias": ["ib_cp_ua", "ib_dac_ua", "ib_vi_ua", "vref_v", "startup_ns", "startup_unit_p_ns", "equilibria"],
+    "bias": ["ib_cp_ua", "ib_dac_ua", "ib_vi_ua", "vref_v", "startup_ns", "startup_unit_p_ns", "equilibria",
+             "equilibria_threshold"],
     "pfd": ["reset_ps", "net_ps_p10", "net_ps_m20", "net_ps_p1000", "clk_to_up_ps"],
     "cp": ["i_up_ua_c19", "i_dn_ua_c19", "mismatch_pct", "i_c0_ua", "i_c63_ua", "vprop_peak_mv"],
     "bbpd": ["fb_period_ns", "offset_ps", "hysteresis_ps"],
