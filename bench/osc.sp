@@ -16,13 +16,14 @@ ven en 0 {vdd}
 xbias vdd 0 en 0 ibcp ibdac ibvi vbp vbpc vbn vbnc vref pll_bias
 xdcp ibcp ibcp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the pump's input diode
 
-* integral code, all bits at 0 or all at 1, through kit drivers
+* integral code through kit drivers, bits 6 and 5 on a source of their own for codes 96 and 927
 vcode ncode 0 {vdd}
+vcode65 ncode65 0 {vdd}
 xd9 ncode 0 0 vdd vdd c9 sky130_fd_sc_hd__inv_1
 xd8 ncode 0 0 vdd vdd c8 sky130_fd_sc_hd__inv_1
 xd7 ncode 0 0 vdd vdd c7 sky130_fd_sc_hd__inv_1
-xd6 ncode 0 0 vdd vdd c6 sky130_fd_sc_hd__inv_1
-xd5 ncode 0 0 vdd vdd c5 sky130_fd_sc_hd__inv_1
+xd6 ncode65 0 0 vdd vdd c6 sky130_fd_sc_hd__inv_1
+xd5 ncode65 0 0 vdd vdd c5 sky130_fd_sc_hd__inv_1
 xd4 ncode 0 0 vdd vdd c4 sky130_fd_sc_hd__inv_1
 xd3 ncode 0 0 vdd vdd c3 sky130_fd_sc_hd__inv_1
 xd2 ncode 0 0 vdd vdd c2 sky130_fd_sc_hd__inv_1
@@ -85,6 +86,7 @@ let supply = @vdd[dc]
 foreach k 0 1
   let level = supply * (1 - $k)
   alter vcode dc = $&level
+  alter vcode65 dc = $&level
   if $k = 0
     set tag = lo
   else
@@ -152,6 +154,46 @@ let vcas = vnbase - viinmax
 echo "v_iin_max = $&viinmax"
 echo "vsd_base_source = $&vsrc"
 echo "vsd_base_cascode = $&vcas"
+
+* ends of the trim's preset range, band 0 at code 96 and band 7 at code 927, read as the sweep's points
+* each is bounded by its own band at code 0
+foreach p 0 1
+  let level = supply * (1 - $p)
+  alter vcode dc = $&level
+  foreach bit 0 1 2
+    alter vb{$bit} dc = $&level
+  end
+  let level = supply * $p
+  alter vcode65 dc = $&level
+  compose vlo values 0 $flo
+  let bound = 1e-6 / vlo[1 + 7 * $p]
+  let settle = 10e-9
+  if bound > 1 / 1.1e9
+    let settle = 7.5e-9
+  end
+  if bound > 1 / 0.9e9
+    let settle = 5e-9
+  end
+  let early = settle - bound
+  let tend = settle + 11 * bound
+  set settle = "$&settle"
+  set early = "$&early"
+  tran 20p $&tend
+  meas tran tfirst when v(ck)=0.9 rise=1 td=$early
+  let first = 1
+  if tfirst < $settle
+    let first = 2
+  end
+  let last = first + 10
+  meas tran tstart when v(ck)=0.9 rise=$&first td=$early
+  meas tran tstop when v(ck)=0.9 rise=$&last td=$early
+  let fmhz = 10/(tstop-tstart)/1e6
+  if $p = 0
+    echo "f_low_preset_mhz = $&fmhz"
+  else
+    echo "f_high_preset_mhz = $&fmhz"
+  end
+end
 
 * range and overlap
 compose vlo values $flo

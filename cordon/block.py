@@ -1,11 +1,13 @@
 """A block bench run as a signoff command through the run store.
 
 The loop and model benches characterise the same decks at the same corner, so each corner's
-deck is simulated once in a whole check, by whichever bench reaches it first."""
+deck is simulated once in a whole check, by whichever bench reaches it first. The oscillator
+bench's ring is then cold-started in the model at every ratio."""
 
 import sys
 
-from cordon import characterise, spice
+from cordon import characterise, ring_start, spice
+from cordon.model_sv import ModelError
 
 
 def main(arguments):
@@ -22,6 +24,15 @@ def main(arguments):
         return 1
     print(text)
     print(f"{name}: {cpu:.1f} s of CPU", file=sys.stderr)
+
+    if name == "osc":
+        try:
+            printed, cpu = ring_start.report(text, corner.folder / "ring_start")
+        except (ModelError, OSError, ValueError) as error:
+            print(f"ring_start: {error}", file=sys.stderr)
+            return 1
+        print("\n".join(printed))
+        print(f"ring_start: {cpu:.1f} s of CPU", file=sys.stderr)
     return 0
 
 
