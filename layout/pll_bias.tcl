@@ -46,7 +46,7 @@ set power_spine_w 2.0
 
 # metal3 spines, with the resistors west of the main column and the transistors east of it
 # the nets that switch after start-up get their own column east of the capacitors, away from the outputs
-set spine_nets {VBP VBPC VDD VSS VREF VBNF VBN VBPD NR PCR NV VBNC PB NC NS PCAS OC1 OC2 OC3 IB_CP IB_DAC IB_VI}
+set spine_nets {VBP VBPC VDD VSS VREF VBNF VBS VBN TX VBPD NR PCR NV TY TZ VBNC PB NC NS TK PCAS SC OC1 OC2 OC3 IB_CP IB_DAC IB_VI}
 set east_nets {ENB EN FASTB FAST}
 proc place_spines {nets x} {
     global spine_x spine_hw spine_lo spine_hi spine_w spine_pitch power_spine_w
@@ -63,16 +63,18 @@ proc place_spines {nets x} {
 set spine_right [place_spines $spine_nets 0.0]
 
 # capacitor units
-# the units with VSS bottom plates lie over the transistor wiring and shield it, and the VDD-referred ones lie over the resistors
+# the units with VSS bottom plates lie over the lower bands and shield their wiring, and the VDD-referred ones lie over the resistors and the upper pmos bands
 set bnf 27.4
 set bp 25.9
 set bpc 22.57
 set ref 28.79
 set bn 16.0
+set pc 30.0
+set ct 30.0
 set gap 4.0
-set col 32.0
+set col 33.4
 set mx [expr {$spine_right + 4.5}]
-set mim_right [expr {$mx + 2 * $col + $ref + 1.86}]
+set mim_right [expr {$mx + 2 * $col + $pc + 1.86}]
 place_spines $east_nets [expr {$mim_right + 2.5}]
 
 proc spine_reach {net y} {
@@ -102,7 +104,7 @@ proc track {net y taps} {
 }
 
 # transistors: gate centre x, diffusion bottom yb, gate contact on top
-proc mos {name type w l x yb} {
+proc mos {name type w l x yb {flavour ""}} {
     global term
     if {$type eq "n"} {
         set cy [expr {$yb + $w / 2.0 + 0.155}]
@@ -117,6 +119,7 @@ proc mos {name type w l x yb} {
         set pad [expr {$yb + $w + 0.205}]
         set cell sky130_fd_pr__pfet_01v8
     }
+    if {$flavour ne ""} { append cell _$flavour }
     at [expr {$x - $hw}] $ylo [expr {$x - $hw}] $ylo
     magic::gencell sky130::$cell $name w $w l $l nf 1 guard 0 topc 1 botc 0
     set term($name,s) [expr {$x - $l / 2.0 - 0.145}]
@@ -127,15 +130,15 @@ proc mos {name type w l x yb} {
     set term($name,top) [expr {$pad + 0.23}]
 }
 
-# a row of units {name w l source gate drain} on one diffusion bottom, returning the x past its end
+# a row of units {name w l source gate drain ?flavour?} on one diffusion bottom, returning the x past its end
 proc row {type units x0 yb gap} {
     global term conn
     set x $x0
     foreach unit $units {
-        lassign $unit name w l s g d
+        lassign $unit name w l s g d flavour
         if {$type eq "n"} { set hw [expr {$l / 2.0 + 0.29}] } else { set hw [expr {$l / 2.0 + 0.47}] }
         set x [expr {$x + $hw}]
-        mos $name $type $w $l $x $yb
+        mos $name $type $w $l $x $yb $flavour
         if {$s eq $g && $g eq $d} {
             # dummy: source, drain and gate strapped over the gate end
             rect metal1 [expr {$term($name,s) - 0.115}] [expr {$term($name,yt) - 0.1}] \
@@ -192,13 +195,15 @@ proc ring {kind x1 y1 x2 y2 stubs} {
     }
 }
 
-# transistor band of source and drain tracks, ring, row and gate tracks, returning the top of its gate tracks
-proc band {type units sd_nets g_nets y0 x0 gap} {
+# transistor band of source and drain tracks, rings, rows and gate tracks, returning the top of its gate tracks
+# wells is a list of body net and units, each in a tap ring of its own
+proc band {type wells sd_nets g_nets y0 x0 gap} {
     global track_w power_w track_gap conn
-    if {$type eq "n"} { set rail VSS } else { set rail VDD }
     set height 0.0
-    foreach unit $units {
-        set height [expr {max($height, [lindex $unit 1])}]
+    foreach {body units} $wells {
+        foreach unit $units {
+            set height [expr {max($height, [lindex $unit 1])}]
+        }
     }
 
     # source/drain tracks are stacked downwards from just under the ring
@@ -209,9 +214,14 @@ proc band {type units sd_nets g_nets y0 x0 gap} {
     }
     set ring_bottom [expr {$y0 + $sd_depth + 0.6}]
     set yb [expr {$ring_bottom + 1.6}]
-    set x_end [row $type $units [expr {$x0 + 1.2}] $yb $gap]
     set ring_top [expr {$yb + $height + 1.6}]
-    ring $type $x0 $ring_bottom [expr {$x_end - $gap + 1.2}] $ring_top sd,$rail
+    set x $x0
+    foreach {body units} $wells {
+        set x_end [row $type $units [expr {$x + 1.2}] $yb $gap]
+        set ring_right [expr {$x_end - $gap + 1.2}]
+        ring $type $x $ring_bottom $ring_right $ring_top sd,$body
+        set x [expr {$ring_right + 2.4}]
+    }
     channel sd $sd_nets [expr {$ring_bottom - 0.6}]
     return [channel g $g_nets [expr {$ring_top + 0.6}]]
 }
@@ -221,18 +231,19 @@ set band_x [expr {$spine_right + 3.0}]
 # resistors
 # fingers of 85 um keep every bend's extra length within the lvs tolerance
 set finger 85.0
-set res_bottom_nets {NR PCR NV VBPD VBN VDD VSS}
+set res_bottom_nets {NR PCR NV VBPD VBS TX VDD VSS}
 set res_top_nets {VBNF VBP VREF VDD VSS}
 set pitch 1.17
 
 # west to east as {name fingers bottom top}, a snake starting at the foot of its west finger
 set resistors {
-    {xrbn 17 VBN VBNF}
+    {xrbn 17 VBS VBNF}
     {xrbp 11 VBPD VBP}
     {xrv1 1 VDD VREF}
     {xrv2 1 NV VREF}
     {xrpc 1 PCR VDD}
     {xrs 1 NR VSS}
+    {xrt 1 TX VDD}
 }
 set res_gap 2.0
 set res_width 0.0
@@ -251,7 +262,8 @@ set res_ring_bottom [expr {$depth + 0.6}]
 set res_body_bottom [expr {$res_ring_bottom + 3.0}]
 
 set x [expr {$res_x0 + 1.5 + $res_gap / 2.0}]
-set lengths {xrs 24.95 xrpc 64 xrv1 85 xrv2 85}
+set lengths {xrs 24.95 xrpc 55 xrv1 85 xrv2 85 xrt 48}
+set devices {xrt sky130_fd_pr__res_xhigh_po_0p69}
 foreach r $resistors {
     lassign $r name count bottom top
     set width [expr {$count * $pitch - 0.48}]
@@ -271,8 +283,10 @@ foreach r $resistors {
         }
     } else {
         set l [dict get $lengths $name]
+        set device sky130_fd_pr__res_high_po_0p69
+        if {[dict exists $devices $name]} { set device [dict get $devices $name] }
         at $x $res_body_bottom $x $res_body_bottom
-        magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 $name l $l nx 1 guard 0
+        magic::gencell sky130::$device $name l $l nx 1 guard 0
         set xa [expr {$x + 0.345}]
         set xb $xa
         set foot $res_body_bottom
@@ -287,38 +301,52 @@ ring n $res_x0 $res_ring_bottom [expr {$res_x0 + $res_width + 3.0}] $res_ring_to
 channel rb $res_bottom_nets [expr {$res_ring_bottom - 0.6}]
 
 # transistor bands
-set core_n {
-    {xmdn1 4 4 VSS VSS VSS}
-    {xmo1 4 4 VSS VBNF OC1}
-    {xmno1 4 4 VSS VBNF VBPD}
-    {xmo2 4 4 VSS VBNF OC2}
-    {xmno2 4 4 VSS VBNF VBPD}
+# the sinks and their reference in common centroid, the W = 6 um pair at the centre
+set long_n {
+    {xmdn1 8 4 VSS VSS VSS}
+    {xmo1 8 4 VSS VBNF OC1}
+    {xmno1 8 4 VSS VBNF VBPD}
+    {xmno2 8 4 VSS VBNF VBPD}
+    {xmo3 6 4 VSS VBNF OC3}
+    {xmsum 6 4 VSS VBS SC}
+    {xmnpc 8 4 VSS VBNF VBPC}
+    {xmno3 8 4 VSS VBNF VBPD}
+    {xmno4 8 4 VSS VBNF VBPD}
+    {xmo2 8 4 VSS VBNF OC2}
+    {xmdn2 8 4 VSS VSS VSS}
+    {xmdn3 8 2 VSS VSS VSS}
+    {xmtn1 8 2 VSS TZ TY}
+    {xmtn2 8 2 VSS TZ TZ}
+    {xmdn4 8 2 VSS VSS VSS}
+}
+set y [band n [list VSS $long_n] {OC1 OC2 OC3 VBPD VBPC SC TY TZ VSS} {VBNF VBS TZ} \
+    [expr {$res_ring_bottom + 1.0}] $band_x 0.8]
+
+set small_n {
+    {xmdn5 4 4 VSS VSS VSS}
     {xmn2a 4 4 NR VBN PB}
     {xmn2b 4 4 NR VBN PB}
     {xmn1 4 4 VSS VBN NC}
     {xmn2c 4 4 NR VBN PB}
     {xmn2d 4 4 NR VBN PB}
-    {xmno3 4 4 VSS VBNF VBPD}
-    {xmo3 4 4 VSS VBNF OC3}
-    {xmno4 4 4 VSS VBNF VBPD}
-    {xmnpc 4 4 VSS VBNF VBPC}
-    {xmdn2 4 4 VSS VSS VSS}
-}
-set y [band n $core_n {PB NR NC OC1 OC2 OC3 VBPD VBPC VSS} {VBN VBNF} [expr {$res_ring_bottom + 1.0}] $band_x 0.8]
-
-set small_n {
+    {xmdn6 4 4 VSS VSS VSS}
     {xmn1c 1 0.5 NC VBNC VBN}
     {xmo1c 1 0.5 OC1 VBNC IB_CP}
     {xmo2c 1 0.5 OC2 VBNC IB_DAC}
     {xmo3c 1 0.5 OC3 VBNC IB_VI}
+    {xmsc 1.5 0.5 SC VBNC VBS}
     {xmn4 0.42 2.5 VSS VBNC VBNC}
-    {xms2 0.42 2 VSS VBN NS}
+    {xms2 2 1 VSS VBN NS}
     {xms1 0.42 1.5 ENB NS PB}
+    {xmtk2 2 1 VSS TZ TK lvt}
+    {xmtk1 0.42 1 ENB TK TY}
     {xmoff_n 0.42 0.15 VSS ENB VBN}
+    {xmoff_s 0.42 0.15 VSS ENB VBS}
+    {xmoff_z 0.42 0.15 VSS ENB TZ}
     {xmen_n 0.42 0.15 VSS EN ENB}
     {xmfa_n 0.42 0.15 VSS FAST FASTB}
     {xmfbp_n 1 0.15 VBPD FAST VBP}
-    {xmfbn_n 1 0.15 VBN FAST VBNF}
+    {xmfbn_n 1 0.15 VBS FAST VBNF}
     {xmvsw 4 0.15 VSS EN NV}
     {xmn3a 0.42 2 VSS EN PCAS}
     {xmn3b 0.42 2 VSS EN PCAS}
@@ -327,11 +355,13 @@ set small_n {
     {xmn3e 0.42 2 VSS EN PCAS}
     {xmn3f 0.42 2 VSS EN PCAS}
 }
-set y [band n $small_n {IB_CP IB_DAC IB_VI NC OC1 OC2 OC3 VBN VBNC NS PB VBPD VBP VBNF NV PCAS ENB FASTB VSS} \
-    {VBNC VBN NS ENB EN FAST} [expr {$y + 1.6}] $band_x 0.8]
+set y [band n [list VSS $small_n] \
+    {NR PB NC IB_CP IB_DAC IB_VI OC1 OC2 OC3 SC VBS VBN VBNC NS TK TY TZ VBPD VBP VBNF NV PCAS ENB FASTB VSS} \
+    {VBN VBNC NS TZ TK ENB EN FAST} [expr {$y + 1.6}] $band_x 0.8]
 
 set small_p {
     {xms3 0.42 10 VDD VSS NS}
+    {xmtk3 0.42 10 VDD VSS TK}
     {xmp4a 0.42 2 VDD PCAS PCAS}
     {xmp4b 0.42 2 VDD PCAS PCAS}
     {xmp4c 0.42 2 VDD PCAS PCAS}
@@ -341,22 +371,15 @@ set small_p {
     {xmen_p 0.84 0.15 VDD EN ENB}
     {xmfa_p 0.84 0.15 VDD FAST FASTB}
     {xmoff_p 0.42 0.15 VDD EN VBP}
+    {xmoff_t 0.42 0.15 VDD EN TY}
     {xmfbp_p 1 0.15 VBPD FASTB VBP}
-    {xmfbn_p 1 0.15 VBN FASTB VBNF}
+    {xmfbn_p 1 0.15 VBS FASTB VBNF}
 }
-set y [band p $small_p {VBP VBPD VBN VBNF NS PCAS ENB FASTB VDD} {VSS PCAS EN FAST FASTB} [expr {$y + 2.0}] $band_x 0.5]
+set y [band p [list VDD $small_p] {VBP VBPD VBS VBNF NS TK TY PCAS ENB FASTB VDD} {VSS PCAS EN FAST FASTB} \
+    [expr {$y + 2.0}] $band_x 0.5]
 
-# pmos mirror units in common centroid, one dummy at each end
-set core_p {
-    {xmdp1 4 4 VDD VDD VDD}
-    {xmp1a 4 4 VDD PB VBN}
-    {xmp2a 4 4 VDD PB PC}
-    {xmp3a 4 4 VDD PB VBNC}
-    {xmp3b 4 4 VDD PB VBNC}
-    {xmp2b 4 4 VDD PB PC}
-    {xmp1b 4 4 VDD PB VBN}
-    {xmdp2 4 4 VDD VDD VDD}
-    {xmp2c 2 0.5 PC PCAS PB}
+# vbp output units and the vbpc replica
+set out_p {
     {xmpo1 4 1 VDD VBPD VOP}
     {xmpo2 4 1 VDD VBPD VOP}
     {xmpoc1 4 0.5 VOP VBPC VBPD}
@@ -367,7 +390,44 @@ set core_p {
     {xmpo4 4 1 VDD VBPD VOP}
     {xmpc 4 0.5 PCR VBPC VBPC}
 }
-set y [band p $core_p {PC VBN VBNC PB VOP VBPD PCR VBPC VDD} {PB PCAS VBPD VBPC} [expr {$y + 2.0}] $band_x 0.5]
+set y [band p [list VDD $out_p] {VOP VBPD PCR VBPC VDD} {VBPD VBPC} [expr {$y + 2.0}] $band_x 0.5]
+
+# pmos mirrors between end dummies, xmp1 and xmpt beside the reference xmp2
+# the W = 8 um units are drawn whole: as two W = 4 um halves they set PB 11 mV off the schematic's, and the
+# W = 3 um xmpt, which does not follow the halves, took every output current 2 % low
+# the threshold core's 4:7 mirror interleaved, and xmt2 in a well of its own on TX
+set mirror_p {
+    {xmdp1 8 4 VDD VDD VDD}
+    {xmp3 8 4 VDD PB VBNC}
+    {xmp1 8 4 VDD PB VBN}
+    {xmp2 8 4 VDD PB PC}
+    {xmpt 3 4 VDD PB VBS}
+    {xmdp2 8 4 VDD VDD VDD}
+    {xmp2c 2 0.5 PC PCAS PB}
+    {xmdt1 8 2 VDD VDD VDD lvt}
+    {xmcta 8 2 VDD TX VBS lvt}
+    {xmt1a 8 2 VDD TX TY lvt}
+    {xmctb 8 2 VDD TX VBS lvt}
+    {xmctc 8 2 VDD TX VBS lvt}
+    {xmt1b 8 2 VDD TX TY lvt}
+    {xmctd 8 2 VDD TX VBS lvt}
+    {xmt1c 8 2 VDD TX TY lvt}
+    {xmcte 8 2 VDD TX VBS lvt}
+    {xmctf 8 2 VDD TX VBS lvt}
+    {xmt1d 8 2 VDD TX TY lvt}
+    {xmctg 8 2 VDD TX VBS lvt}
+    {xmdt2 8 2 VDD VDD VDD lvt}
+}
+set return_t {
+    {xmdt3 8 1 TX TX TX lvt}
+    {xmt2a 8 1 TX TY TZ lvt}
+    {xmt2b 8 1 TX TY TZ lvt}
+    {xmt2c 8 1 TX TY TZ lvt}
+    {xmt2d 8 1 TX TY TZ lvt}
+    {xmdt4 8 1 TX TX TX lvt}
+}
+set y [band p [list VDD $mirror_p TX $return_t] {PC VBN VBNC PB TY VBS TZ TX VDD} {PB PCAS TX TY} \
+    [expr {$y + 2.0}] $band_x 0.5]
 set bands_top $y
 
 # resistor top channel above everything else
@@ -422,8 +482,9 @@ feed VREF [expr {$x + 0.2 + $ref / 2.0}] $bus
 # east rows b and c: sink gate filter and vbn, bottoms joined down to row a
 set yb [expr {$ya + $ref + 0.4 + $gap}]
 set yc [expr {$yb + $bnf + 0.4 + $gap}]
+set yd [expr {$yc + $ct + 0.4 + $gap}]
 set bus [expr {$yc - $gap / 2.0}]
-set units [list [list xcbnf1 $bnf 0 $yb] [list xcbnf2 $bnf 1 $yb] [list xcbnf3 $bnf 2 $yb] [list xcbnf4 $bnf 0 $yc] [list xcbn $bn 1 $yc]]
+set units [list [list xcbnf1 $bnf 0 $yb] [list xcbnf2 $bnf 1 $yb] [list xcbnf3 $bnf 2 $yb] [list xcbn $bn 1 $yc] [list xcbnf4 $bnf 2 $yc]]
 foreach unit $units {
     lassign $unit name size k y
     set x [expr {$mx + $k * $col}]
@@ -434,10 +495,31 @@ foreach unit $units {
     }
 }
 feed VBNF [expr {$mx + 2 * $col + 0.2 + $bnf / 2.0}] $bus
+
+# the gap above row c carries VBN low and the VDD bus of row d high
+set low [expr {$yc + $ct + 1.2}]
+set high [expr {$yd - 1.2}]
 set x [expr {$mx + $col + 0.2 + $bn / 2.0}]
-set bus [expr {$yc + $bnf + 0.4 + $gap / 2.0}]
-top_stub $x [expr {$yc + 0.2 + $bn}] $bus
-feed VBN $x $bus
+top_stub $x [expr {$yc + 0.2 + $bn}] $low
+feed VBN $x $low 0.8
+
+# threshold core pole at the west end of row c, where no switching line runs under TY
+# its top takes VDD on metal4 straight from the spine, since VBN passes above it
+set mid [expr {$yc + ($ct + 0.4) / 2.0}]
+landing TY $mx $mid
+mim xct $ct $mx $yc
+feed VDD [expr {$mx + 2.0}] [expr {$mid - 8.0}]
+
+# east row d: vbpc, bottoms fed from the west, tops on the VDD bus below
+set mid [expr {$yd + ($pc + 0.4) / 2.0}]
+landing VBPC $mx $mid
+for {set k 0} {$k < 3} {incr k} {
+    set x [expr {$mx + $k * $col}]
+    mim xcbpc[expr {$k + 3}] $pc $x $yd
+    if {$k > 0} { rect metal3 [expr {$x - $col + $pc + 1.8}] [expr {$mid - 1.0}] [expr {$x + 0.1}] [expr {$mid + 1.0}] }
+    top_stub [expr {$x + 0.2 + $pc / 2.0}] [expr {$yd + 0.2}] $high
+}
+feed VDD [expr {$x + 0.2 + $pc / 2.0}] $high
 
 # west block over the resistors: two columns, three rows of vbp and one of vbpc, tops on VDD
 # bottoms are fed on the metal4 strip of the unit next to the spines

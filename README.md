@@ -82,14 +82,14 @@ A bench's `minutes` in the configurations guards against a hang only, so it stan
 
 A drawn block is one Magic Tcl script in `layout/`, run in batch by `make layout`, which places the kit's device generators and joins them with wires and vias written for that block. The GDS goes to `build/layout/` and is never committed. `signoff/ring.toml` (kind analog) judges the drawing with DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen, and a capacitance-only extraction, and holds the extracted netlist to the ring and bias rows. `signoff/pll.toml` simulates the extracted netlist of every drawn block in all of its benches, the loop and the model. A drawn block's schematic carries no estimated wire loads, because it must match the layout.
 
-The benches simulate Magic's extraction as `signoff extract` writes it, with the fingers of each array that share their four nets, model and geometry joined into one line with m and mult (`cordon/parallel.py`, run by `make extracted` with the small configuration `layout/extract.toml`). The ring's 523 transistors become 79 lines and the bias generator's 64 become 39, and every wiring capacitor is kept; signoff's extraction check holds the joined netlist to the schematic and to Magic's capacitance. The kit scales a transistor's mismatch by the root of mult, so a joined line draws the mismatch of its fingers' sum. At tt the joined ring gave the same oscillator and ripple figures as Magic's netlist (590.095 and 1246.94 MHz, 32.871 %, 26.31 ps) for 41 % of the oscillator deck's CPU, while the mismatch samples draw other values, since the kit draws one mismatch a line.
+The benches simulate Magic's extraction as `signoff extract` writes it, with the fingers of each array that share their four nets, model and geometry joined into one line with m and mult (`cordon/parallel.py`, run by `make extracted` with the small configuration `layout/extract.toml`). The ring's 523 transistors become 80 lines and the bias generator's 95 become 58, and every wiring capacitor is kept; signoff's extraction check holds the joined netlist to the schematic and to Magic's capacitance. The kit scales a transistor's mismatch by the root of mult, so a joined line draws the mismatch of its fingers' sum. At tt the joined ring gave the same oscillator and ripple figures as Magic's netlist (590.095 and 1246.94 MHz, 32.871 %, 26.31 ps) for 41 % of the oscillator deck's CPU, while the mismatch samples draw other values, since the kit draws one mismatch a line.
 
 | Block | State | Area | Checks |
 | --- | --- | --- | --- |
-| pll_bias | drawn and in both configurations | 23,846 um2 (191 x 125 um) | DRC and LVS clean, 2.1 pF of extracted wiring |
+| pll_bias | drawn and in both configurations | 28,543 um2 (202 x 142 um) | DRC and LVS clean, 3.1 pF of extracted wiring |
 | pll_ring | drawn and in both configurations | 15,155 um2 (187 x 81 um) | DRC and LVS clean, 2.2 pF of extracted wiring |
 
-The bias generator places its three pmos mirror units as two W = 4 um devices each in the order D A B C C B A D between end dummies, and the 1:4 nmos pair as B B A B B in the row of the output sinks, which are the same 4/4 units. Each row of transistors has its own tap ring. The 440 and 680 kOhm filter resistors are snakes of 85 um fingers, and the capacitors are MIM units of at most 30 um. The units with VSS bottom plates lie over the transistor wiring, and those on VDD over the resistors. FAST, FASTB, EN and ENB run in a column of their own, away from VBP and the bias outputs. The extracted bias runs 0.2 to 1.0 % above the schematic's currents (bias testbench at the three corners).
+The bias generator draws its W = 8 um devices whole, as the schematic writes them; as two W = 4 um halves its pmos mirror units had set PB 11 mV off and every output current 2 % low, since the sum's W = 3 um share xmpt does not follow the halves. The output sinks share one row with xmsum, the sum's diode, which stands at the centroid of the four xmno units with xmo3 and xmnpc on either side of it and xmo1 and xmo2 at the ends, and the threshold core's nmos pair stands between its own dummies at the end of that row. The constant-gm core's 1:4 nmos pair is B B A B B between dummies. Its pmos units stand as D C A B T D, xmp1 and xmpt beside the reference xmp2, in one row with the threshold core's lvt mirror, whose four xmt1 and seven xmct units alternate as B A B B A B A B B A B; xmt2 has a well of its own on TX, its body. Each row of transistors has its own tap ring. The 440 and 680 kOhm filter resistors are snakes of 85 um fingers, the threshold core's 140 kOhm is the kit's xhigh_po device, and the capacitors are MIM units of at most 30 um. The units with VSS bottom plates lie over the lower transistor rows and those on VDD over the resistors and the upper pmos rows, the threshold core's 1.8 pF where no switching line runs under TY. FAST, FASTB, EN and ENB run in a column of their own, away from VBP and the bias outputs, and couple at most 0.9 fF into any bias node but PCAS, which takes 3 fF from ENB. The extracted bias's output currents lie within 0.1 % of the schematic's, and its start-up takes 1058, 1411 and 772 ns against the schematic's 1025, 1374 and 646 ns at tt, ss_hot and ff_cold (bias testbench).
 
 The ring's base and band sources are one interdigitated array of 4/1 pmos units with dummies at both ends, their cascodes and the band switches below them in the same VDD well, and the three stages alike in an IIN well, each node on its own track to the level restorer so that the three carry the same wire and the same load. The switch drivers sit in one slice a band, and the gate filter's 10 kOhm resistor and eight MIM units lie west of the sources, their bottom plates over a VDD plane on metal 2 so that vbpg follows the supply. The ring's tracks are spaced 1.4 um apart and its transistors' contact columns are metalled only where their vias land, which took each ring node from about 60 to 42 fF of wiring. Extracted, the ring runs about 6 % below its schematic at both ends of its range and keeps its range and overlap at every corner (table below, schematic figures from the CI run of commit 1613d59 in brackets); the failure log has the attempts that brought its supply-ripple jitter under 30 ps.
 

@@ -169,4 +169,5 @@ Figures are dj_pp_ps of the ripple bench (20 mV peak-to-peak at 10 MHz on VDD, r
 - **Mismatch bench, false points in the DAC sweep.** With the drawn ring, sample 12 at tt gave a worst DAC step of -1.07e7 LSB, because three points of the 72-point dc sweep landed on a solution of -1.604 A from the state that the points before them left, while an operating point at the same code alone gave 83.9 uA. Holding a ring node so that the ring has no metastable point did not remove them. Fix: a point over 1 mA, which the DAC cannot source, is solved again as an operating point of its own, and the deck says so in its log.
 - **Drawn ring and bias, operating point at ff_cold.** In the oscillator deck at ff_cold, with the drawn bias, some transients found no operating point by gmin or source stepping, and ngspice fell back to its pseudo-transient start, which left VBP at 0.76 V for 0.56 V. Their measures failed, and the bounds that later runs take from them stretched the deck past the bench's 40 minutes; in a clean-clone CI with the drawn bias alone, the oscillator characterisation of the loop and model benches failed the same way. With KLU, the operating point under the initial condition that holds ring1 at 0 V failed by every stepping method in a copy of the deck, and without KLU it converged by gmin stepping. Attempt: a 100 ps current pulse out of ring1 in place of the initial condition. Every operating point then converged, but the ring sat at its metastable point with IIN at 1.65 V, and as it started VBPC fell 55 mV and took over 250 ns to recover, so the deck read band 4 at code 1023 as 1075 MHz where a start from the initial condition holds 1041 MHz from 5 ns on. The model's preset then put the loop bench's transistor run 22 MHz low at ff_cold, and it failed its sign check. Fix: the initial condition kept, and the oscillator and divider decks solved with the sparse solver instead of KLU.
 - **Drawn bias.** pll_bias is drawn with common-centroid mirrors (D A B C C B A D for the three pmos units, B B A B B for the 1:4 nmos pair), matched sinks, tap rings, snake filter resistors of 85 um fingers and MIM units of at most 30 um. Its first arrangement ran the FAST and FASTB lines past VBP, coupling about 7 fF into VBP and 0.1 fF into IB_CP, and the bias testbench's start-up time, which counts any instant outside the 5 % band, read 3801 ns from the kick at FAST's release. Fix: those lines have a column of their own east of the capacitors, with 0.16 fF to VBP. The extracted bias runs 0.2 to 1.0 % above the schematic's currents, about 0.35 % of it from the W = 8 um pmos units drawn as two W = 4 um devices.
+- **Drawn bias with the threshold core, outputs 2 % low.** Redrawn for the threshold core and the current sum, with the W = 8 um pmos mirror units still two W = 4 um devices each, the extracted bias put PB 11 mV above the schematic's at tt (0.392 against 0.382 V) while TX, TY and TZ agreed to the microvolt, and IB_CP, IB_VI and the unit pmos source ran 1.8 to 2.0 % low, because the sum's W = 3 um share xmpt does not follow the halves as the W = 4 um copies did. Fix: the W = 8 um units drawn whole, which brings every output within 0.1 % of the schematic at tt, ss_hot and ff_cold. That arrangement also had the threshold core's capacitor over the small pmos row's EN, FAST and FASTB tracks, 11 fF into TY; it moved to where no switching line runs beneath, and TY keeps 0.9 fF from ENB, which xmtk1 joins to TY.
 
