@@ -141,6 +141,9 @@ TESTS = {
         ("oscillates in every band, rising with band and code", BAND_NAMES, _oscillates),
         ("covers 800 to 1000 MHz", ["f_low_mhz", "f_high_mhz"], lambda f: f["f_low_mhz"] <= 800 and f["f_high_mhz"] >= 1000),
         ("adjacent bands overlap", ["overlap_pct"], lambda f: f["overlap_pct"] > 0),
+        ("trim presets at codes 96 and 927 cover 800 to 1000 MHz", ["f_low_preset_mhz", "f_high_preset_mhz"],
+         lambda f: f["f_low_preset_mhz"] <= 800 and f["f_high_preset_mhz"] >= 1000),
+        ("model cold start locks at N = 16, 18 and 20", ["cold_start_failures"], lambda f: f["cold_start_failures"] == 0),
     ],
 }
 
@@ -156,7 +159,8 @@ SHOWN = {
     "ring": ["f_low_mhz", "f_high_mhz", "overlap_pct", "v_iin_max", "duty_pct"],
     "div": ["f_ring_max_mhz", "f_test_mhz", "count_errors", "ratio_8", "ratio_9", "ratio_10"],
     "outbuf": ["t_rise_ps", "t_fall_ps", "duty_pct", "delay_ps", "outbuf_power_mw"],
-    "osc": ["f_low_mhz", "f_high_mhz", "overlap_pct", "v_iin_max", "k_dac_b4_khz"],
+    "osc": ["f_low_mhz", "f_high_mhz", "overlap_pct", "f_low_preset_mhz", "f_high_preset_mhz", "v_iin_max", "k_dac_b4_khz",
+            "cold_start_failures", "cold_start_lock_us"],
 }
 
 

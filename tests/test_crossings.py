@@ -35,16 +35,29 @@ def test_divider_that_miscounts_fails():
 
 def test_oscillator_log_judged():
     figures, results = crossings.check_log("osc", (CASES / "osc_tt.log").read_text())
-    assert figures["overlap_pct"] == pytest.approx(32.2675)
+    assert figures["overlap_pct"] == pytest.approx(31.7738)
     assert all(passed(results).values())
 
 
 def test_oscillator_short_of_range_or_with_a_swapped_band_fails():
     text = (CASES / "osc_tt.log").read_text()
-    slow = text.replace("f_high_mhz = 1338.12", "f_high_mhz = 990.5")
+    slow = text.replace("f_high_mhz = 1504.88", "f_high_mhz = 990.5")
     assert passed(crossings.check_log("osc", slow)[1])["covers 800 to 1000 MHz"] is False
-    swapped = text.replace("f_b3_lo_mhz = 907.954", "f_b3_lo_mhz = 700.0")
+    swapped = text.replace("f_b3_lo_mhz = 948.243", "f_b3_lo_mhz = 700.0")
     assert passed(crossings.check_log("osc", swapped)[1])["oscillates in every band, rising with band and code"] is False
+
+
+def test_oscillator_preset_short_of_range_or_failed_cold_start_fails():
+    text = (CASES / "osc_tt.log").read_text()
+    presets = "trim presets at codes 96 and 927 cover 800 to 1000 MHz"
+    high = text.replace("f_high_preset_mhz = 1492.15", "f_high_preset_mhz = 995.6")
+    assert passed(crossings.check_log("osc", high)[1])[presets] is False
+    low = text.replace("f_low_preset_mhz = 607.35", "f_low_preset_mhz = 813.4")
+    assert passed(crossings.check_log("osc", low)[1])[presets] is False
+    failed = text.replace("cold_start_failures = 0", "cold_start_failures = 2")
+    results = passed(crossings.check_log("osc", failed)[1])
+    assert results["model cold start locks at N = 16, 18 and 20"] is False
+    assert results[presets] is True
 
 
 def test_missing_figure_fails_its_test():
