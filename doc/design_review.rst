@@ -228,10 +228,10 @@ A review of the calibrated loop, with short simulations at tt and a clean-clone 
      - Not fixed yet (listed).
      - None yet.
    * - 39
-     - The drawn ring misses 800 MHz at ss with low resistance and capacitance, 125 C and 1.71 V (843.1 MHz at band 0, code 0) and holds 1.0 GHz by 0.4 % at ss, -40 C, 1.71 V, because every source follows the constant-gm bias, whose current spans 1.6 times over the crossings.
+     - On the constant-gm bias the drawn ring missed its range at -40 and 125 C, and calibration failed there.
      - serious
-     - Not fixed yet (listed as ``crossing-ring-range``).
-     - None yet.
+     - Outputs follow a threshold-referenced and constant-gm sum (``crossing-ring-range`` listed).
+     - ``osc`` range, preset and cold-start rows at -40 and 125 C.
    * - 40
      - The run store shares block and noise runs between benches, so a bench's figure can come from another bench's run.
      - moderate

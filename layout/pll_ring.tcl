@@ -99,9 +99,9 @@ proc gatey {kind w} {expr {$w / 2.0 + ($kind eq "p" ? 0.32 : 0.275)}}
 proc gatehalf {l} {expr {max($l - 0.04, 0.29) / 2.0}}
 
 # source array
-# three rows of 19 drain pairs on a 1.29 um pitch, a dummy finger at each end, and the odd base unit
+# three rows of 19 drain pairs on a 1.29 um pitch, a dummy finger at each end, and the odd unit
 # at the end of the middle row, whose own dummy stands apart; a is the base, b c d bands 0 1 2
-# the spare base pairs, two at the ends of each row, have their drains on vdd
+# the spare units, two pairs at the ends of each row and the odd unit, have their drains on vdd
 set rows {
     {0.0  {d vdd c a d b a d c a d a c d b a d vdd d} 0}
     {5.2  {vdd d c a d a c b a d c a d a c d a d vdd} 1}
@@ -139,7 +139,7 @@ foreach row $rows {
         rect m1 -0.115 [expr {$y + $side * 1.8}] 0.5 [expr {$yg + $side * 0.115}]
     }
     if {$single} {
-        via1 51.6 [expr {$y + [dict get $track a]}]
+        via1 51.6 $y
         # apart dummy of two fingers, wholly on VDD
         mos xs${index}x sky130_fd_pr__pfet_01v8 54.0 $y 4 1 2
         rect m1 [expr {54.0 - 1.29 - 0.115}] [expr {$y - 2.435}] [expr {54.0 + 1.29 + 0.115}] [expr {$y + 2.435}]

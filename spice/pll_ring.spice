@@ -13,9 +13,9 @@ xcg7 VDD vbpg sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 xcg8 VDD vbpg sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 
 * base source
-xpbase nbase vbpg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=33 mult=33 $ 33 unit cells of 13.9 uA, wide for a low vdsat
+xpbase nbase vbpg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32 $ 32 unit cells of 13.9 uA, wide for a low vdsat
 xcbase IIN VBPC nbase VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=45 mult=45 $ the whole cascode array, for a low vds at the top code
-xpspare VDD vbpg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12 $ spare base cells, off, keep the array and the gate load
+xpspare VDD vbpg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13 mult=13 $ spare base cells, off, keep the array and the gate load
 
 * band bank
 * each band's current is steered below a cascode that never switches, as in the dac, so its source
