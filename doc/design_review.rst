@@ -230,7 +230,7 @@ A review of the calibrated loop, with short simulations at tt and a clean-clone 
    * - 39
      - On the constant-gm bias the drawn ring missed its range at -40 and 125 C, and calibration failed there.
      - serious
-     - Outputs follow a threshold-referenced and constant-gm sum (``crossing-ring-range`` listed).
+     - Outputs follow the sum of a threshold-referenced and a constant-gm core, and the ring's base has 32 units.
      - ``osc`` range, preset and cold-start rows at -40 and 125 C.
    * - 40
      - The run store shares block and noise runs between benches, so a bench's figure can come from another bench's run.

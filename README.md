@@ -45,6 +45,16 @@ Every figure in the table below comes from the quiet clean-clone CI run of commi
 
 The project's own rows add the locked wander (at most 4 ps rms, 0.53 / 1.11 / 0.57 ps in the settling run), the divider count at 1.1 times the ring's highest reachable frequency (0 errors at /16, /18 and /20 at every corner), the DAC and band bank under 30 mismatch samples (band overlap at least 30.7 %, the DAC's worst step +0.23 LSB, so every sample is monotonic), and the band hop from operating points (at most 17 LSBs, 3.6 / 12.9 / 6.8 LSBs), all on the extracted ring and bias. The supply-ripple stretch of 15 ps is missed at every corner. Every unmet row is in `signoff/pending` with its reason.
 
+### Tuning range over temperature
+
+The ring's range, overlap, preset and cold-start rows are judged at -40 and 125 C at each corner, which keeps its own supply and passives. The bias generator sums a threshold-referenced core, whose current falls with heat, and three eighths of the constant-gm core, whose current rises with heat and with the low resistor corner, so the ring's currents move little with temperature. Besides the range and overlap, the oscillator bench measures band 0 at code 96 and band 7 at code 927, the ends of the presets that the trim accepts, and cold-starts the model on the measured ring at N = 16, 18 and 20 (`cordon/ring_start.py`, with the pump, detector and V-to-I of the tt case file). The project's rows hold the presets to 800 and 1000 MHz and the cold start to no failure (`preset_range_low`, `preset_range_high` and `cold_start_crossings` in `signoff/ring.toml`). The table gives the CI run of commit CIRUN on the extracted ring and bias, with frequencies in MHz and lock times in us.
+
+| Corner | Temperature | Band 0, code 0 | Band 0, code 96 | Band 7, code 927 | Band 7, code 1023 | Least overlap | Cold-start lock, N = 16 / 18 / 20 |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+RANGETABLE
+
+The same bench from a scratch configuration on the extracted blocks of commit SCRATCHRUN met every one of these figures at the other supply of each device corner (ss at 1.89 V, ff at 1.71 V and tt at 1.71 and 1.89 V, each at -40 and 125 C) and at ss with low resistance and capacitance, 1.89 V and 125 C, where band 0 at code 96 runs at 798.0 MHz, the least margin found. The crossings in `doc/crossings.md` run the same bench on the schematics.
+
 The ripple figure is now taken over two ripple periods after 50 ns of settling, where it was five periods after 150 ns. The steered band cells hang their switches' junctions on IIN and so lower the ring's supply pole; on the drawn ring at mid-code it lies at 269 to 337 MHz at tt, 244 to 297 MHz at ss_hot and 308 to 472 MHz at ff_cold over the eight bands (CI run of commit c780d90). The phase margin still holds, since the pole stays over a hundred times crossover.
 
 The random jitter is an estimate from ngspice's `.noise` at bias points and the ring's impulse sensitivity function, shaped by the model's loop, since ngspice's devices are silent in transient. At tt its largest lines are the proportional path (4.58 ps), the bias generator (3.81 ps) and the band and base sources (3.05 ps), on the extracted ring and bias in the CI run of commit c780d90. The sense-amplifier detector (0.008 ps) and the output buffer (0.029 ps) have lines of their own, and the feed's noise reaches the ring through the virtual-supply pole of the band in use, which the characterisation measures in every band at mid-code. The bias generator's line was 40.8 ps before its core was drawn at 16 times the area and its gate lines were filtered near 30 kHz, and the filters are bypassed by FAST at start-up and after a band change so that the bias still settles within the sequencer's 200-cycle hold (IB_CP within 5 % 1.32, 2.32 and 0.45 us after EN at tt, ss_hot and ff_cold on the schematic, from `signoff sim signoff/pll.toml bias` on the netlist of commit c1aeb43, a bench that the sign-off run does not hold to a row, and within 2.3 us at the four corner crossings in `doc/crossings.md`). The model's noiseless in-band wander (0.60 to 0.71 ps rms in the same run) is added to it in `jitter_ps` and never counted as random jitter. Attempts at the jitter limit are in the failure log.
@@ -67,13 +77,13 @@ A bench's `minutes` in the configurations guards against a hang only, so it stan
 
 | Block | Ports | Function |
 | --- | --- | --- |
-| pll_bias | VDD VSS EN FAST IB_CP IB_DAC IB_VI VBP VBPC VBN VBNC VREF | Constant-gm reference with a start-up, a core of 4 um long devices, three 10 uA sinks and VBP behind 30 kHz gate filters, a VDD-referenced cascode gate VBPC and the mid-supply VREF. FAST shorts both filter resistors. |
+| pll_bias | VDD VSS EN FAST IB_CP IB_DAC IB_VI VBP VBPC VBN VBNC VREF | A threshold-referenced core (a low-threshold pmos across a 140 kOhm xhigh_po resistor) and a constant-gm core, each with a start-up, summed on VBS as seven quarters of the first and three eighths of the second. The sinks IB_CP and IB_DAC and the four ring units behind VBP carry four thirds of the sum (13.8 uA at tt) and IB_VI the sum itself, behind 30 kHz gate filters, with a VDD-referenced cascode gate VBPC and the mid-supply VREF. FAST shorts both filter resistors. |
 | pll_pfd | VDD VSS REF FB UP UPB DN DNB | Tristate PFD with a reset of about 117 ps at tt |
-| pll_cp | VDD VSS UP UPB DN DNB EN TRIM5..TRIM0 IB_CP VREF VPROP | Pump of (8 + TRIM) x 1.5625 uA into R = 12 kOhm and C2 = 0.74 pF to VREF |
+| pll_cp | VDD VSS UP UPB DN DNB EN TRIM5..TRIM0 IB_CP VREF VPROP | Pump of (8 + TRIM) x 1.5625 uA for 10 uA on IB_CP, into R = 12 kOhm and C2 = 0.74 pF to VREF |
 | pll_bbpd | VDD VSS REF FB EARLY | StrongARM latch on REF's rising edge and a hold latch, EARLY = 1 when FB leads |
-| pll_dac | VDD VSS U31..U1 B4..B0 IB_DAC VBPC IOUT | Segmented 10-bit current-steering DAC, about 0.144 uA an LSB into the ring supply. Uk steers a unit cell of 32 LSBs and is high when the upper five code bits reach k, B4..B0 steer binary cells of 16 to 1 LSBs, and the gates are decoupled to VDD |
-| pll_vi | VDD VSS VPROP VREF IB_VI VBPC IOUT | Degenerated pair, 100 uA at rest and 0.68 mA/V, bounded to 0 to 207 uA at tt |
-| pll_ring | VDD VSS BAND2..BAND0 IIN VBP VBPC CK CKB | Three current-fed stages with low-threshold nmos, a 450 uA base source, a 3-bit band bank of 100 uA steps whose cells keep their cascodes on VBPC and steer their current between IIN and a dump to VSS through make-before-break switch pairs, an RC filter on the source gates and a level restorer |
+| pll_dac | VDD VSS U31..U1 B4..B0 IB_DAC VBPC IOUT | Segmented 10-bit current-steering DAC into the ring supply, about 0.144 uA an LSB for 10 uA on IB_DAC. Uk steers a unit cell of 32 LSBs and is high when the upper five code bits reach k, B4..B0 steer binary cells of 16 to 1 LSBs, and the gates are decoupled to VDD |
+| pll_vi | VDD VSS VPROP VREF IB_VI VBPC IOUT | Degenerated pair, 100 uA at rest and 0.68 mA/V for 10 uA on IB_VI, bounded to 0 to 207 uA at tt |
+| pll_ring | VDD VSS BAND2..BAND0 IIN VBP VBPC CK CKB | Three current-fed stages with low-threshold nmos, a base source of 32 units and a 3-bit band bank of 10-unit steps, 13.9 uA a unit at tt, whose cells keep their cascodes on VBPC and steer their current between IIN and a dump to VSS through make-before-break switch pairs, an RC filter on the source gates and a level restorer |
 | pll_div2 | VDD VSS CK CKB EN Q QB | TSPC divide-by-2, EN retimed on the rising edge of CKB |
 | pll_div | VDD VSS CK SEL1 SEL0 EN Q | Divide by 8, 9 or 10 (SEL = 0, 1, 2) in a five-stage TSPC Johnson counter |
 | pll_outbuf | VDD VSS CK CKB EN OUT | Tapered buffer into 0.5 pF |
@@ -82,14 +92,14 @@ A bench's `minutes` in the configurations guards against a hang only, so it stan
 
 A drawn block is one Magic Tcl script in `layout/`, run in batch by `make layout`, which places the kit's device generators and joins them with wires and vias written for that block. The GDS goes to `build/layout/` and is never committed. `signoff/ring.toml` (kind analog) judges the drawing with DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen, and a capacitance-only extraction, and holds the extracted netlist to the ring and bias rows. `signoff/pll.toml` simulates the extracted netlist of every drawn block in all of its benches, the loop and the model. A drawn block's schematic carries no estimated wire loads, because it must match the layout.
 
-The benches simulate Magic's extraction as `signoff extract` writes it, with the fingers of each array that share their four nets, model and geometry joined into one line with m and mult (`cordon/parallel.py`, run by `make extracted` with the small configuration `layout/extract.toml`). The ring's 523 transistors become 80 lines and the bias generator's 95 become 58, and every wiring capacitor is kept; signoff's extraction check holds the joined netlist to the schematic and to Magic's capacitance. The kit scales a transistor's mismatch by the root of mult, so a joined line draws the mismatch of its fingers' sum. At tt the joined ring gave the same oscillator and ripple figures as Magic's netlist (590.095 and 1246.94 MHz, 32.871 %, 26.31 ps) for 41 % of the oscillator deck's CPU, while the mismatch samples draw other values, since the kit draws one mismatch a line.
+The benches simulate Magic's extraction as `signoff extract` writes it, with the fingers of each array that share their four nets, model and geometry joined into one line with m and mult (`cordon/parallel.py`, run by `make extracted` with the small configuration `layout/extract.toml`). The ring's 523 transistors become 79 lines and the bias generator's 95 become 58, and every wiring capacitor is kept; signoff's extraction check holds the joined netlist to the schematic and to Magic's capacitance. The kit scales a transistor's mismatch by the root of mult, so a joined line draws the mismatch of its fingers' sum. At tt the joined ring gave the same oscillator and ripple figures as Magic's netlist (590.095 and 1246.94 MHz, 32.871 %, 26.31 ps) for 41 % of the oscillator deck's CPU, while the mismatch samples draw other values, since the kit draws one mismatch a line.
 
 | Block | State | Area | Checks |
 | --- | --- | --- | --- |
 | pll_bias | drawn and in both configurations | 28,543 um2 (202 x 142 um) | DRC and LVS clean, 3.1 pF of extracted wiring |
 | pll_ring | drawn and in both configurations | 15,155 um2 (187 x 81 um) | DRC and LVS clean, 2.2 pF of extracted wiring |
 
-The bias generator draws its W = 8 um devices whole, as the schematic writes them; as two W = 4 um halves its pmos mirror units had set PB 11 mV off and every output current 2 % low, since the sum's W = 3 um share xmpt does not follow the halves. The output sinks share one row with xmsum, the sum's diode, which stands at the centroid of the four xmno units with xmo3 and xmnpc on either side of it and xmo1 and xmo2 at the ends, and the threshold core's nmos pair stands between its own dummies at the end of that row. The constant-gm core's 1:4 nmos pair is B B A B B between dummies. Its pmos units stand as D C A B T D, xmp1 and xmpt beside the reference xmp2, in one row with the threshold core's lvt mirror, whose four xmt1 and seven xmct units alternate as B A B B A B A B B A B; xmt2 has a well of its own on TX, its body. Each row of transistors has its own tap ring. The 440 and 680 kOhm filter resistors are snakes of 85 um fingers, the threshold core's 140 kOhm is the kit's xhigh_po device, and the capacitors are MIM units of at most 30 um. The units with VSS bottom plates lie over the lower transistor rows and those on VDD over the resistors and the upper pmos rows, the threshold core's 1.8 pF where no switching line runs under TY. FAST, FASTB, EN and ENB run in a column of their own, away from VBP and the bias outputs, and couple at most 0.9 fF into any bias node but PCAS, which takes 3 fF from ENB. The extracted bias's output currents lie within 0.1 % of the schematic's, and its start-up takes 1058, 1411 and 772 ns against the schematic's 1025, 1374 and 646 ns at tt, ss_hot and ff_cold (bias testbench).
+The bias generator draws its W = 8 um devices whole, as the schematic writes them, so that the sum's W = 3 um share xmpt follows its mirror. The output sinks share one row with xmsum, the sum's diode, which stands at the centroid of the four xmno units with xmo3 and xmnpc on either side of it and xmo1 and xmo2 at the ends, and the threshold core's nmos pair stands between its own dummies at the end of that row. The constant-gm core's 1:4 nmos pair is B B A B B between dummies. Its pmos units stand as D C A B T D, xmp1 and xmpt beside the reference xmp2, in one row with the threshold core's lvt mirror, whose four xmt1 and seven xmct units alternate as B A B B A B A B B A B; xmt2 has a well of its own on TX, its body. Each row of transistors has its own tap ring. The 440 and 680 kOhm filter resistors are snakes of 85 um fingers, the threshold core's 140 kOhm is the kit's xhigh_po device, and the capacitors are MIM units of at most 30 um. The units with VSS bottom plates lie over the lower transistor rows and those on VDD over the resistors and the upper pmos rows, the threshold core's 1.8 pF where no switching line runs under TY. FAST, FASTB, EN and ENB run in a column of their own, away from VBP and the bias outputs, and couple at most 0.9 fF into any bias node but PCAS, which takes 3 fF from ENB. The extracted bias's output currents lie within 0.1 % of the schematic's, and its start-up takes 1058, 1411 and 772 ns against the schematic's 1025, 1374 and 646 ns at tt, ss_hot and ff_cold (bias testbench).
 
 The ring's base and band sources are one interdigitated array of 4/1 pmos units with dummies at both ends, their cascodes and the band switches below them in the same VDD well, and the three stages alike in an IIN well, each node on its own track to the level restorer so that the three carry the same wire and the same load. The switch drivers sit in one slice a band, and the gate filter's 10 kOhm resistor and eight MIM units lie west of the sources, their bottom plates over a VDD plane on metal 2 so that vbpg follows the supply. The ring's tracks are spaced 1.4 um apart and its transistors' contact columns are metalled only where their vias land, which took each ring node from about 60 to 42 fF of wiring. Extracted, the ring runs about 6 % below its schematic at both ends of its range and keeps its range and overlap at every corner (table below, schematic figures from the CI run of commit 1613d59 in brackets); the failure log has the attempts that brought its supply-ripple jitter under 30 ps.
 
@@ -112,7 +122,7 @@ The picture is drawn by `scripts/plot_layout.py` (`make layout-plots`) from the 
 
 The logic `pll_logic` is synthesisable SystemVerilog for sky130_fd_sc_hd, clocked by the reference. Registers are written on the rising edge of REF, while the sequencer, the accumulator, the decision and the FB count work on its falling edge. After reset the sequencer holds the bias for 200 cycles, searches the band (three binary trials of 8 settling and 128 counting cycles at code 512), trims the gain (512-cycle counts at codes 32 and 991, then the integral gain, the pump code that holds Kp^2/Ki at 9 N fref, and the preset, with one retry a band over when the preset falls outside codes 96 to 927), acquires at eight times the integral gain until four reversals, each within 32 cycles of the last, and then tracks. The accumulator carries 10 code bits and 12 fraction bits, with a first-order delta-sigma on the fraction, and both clamp at codes 0 and 1023. The code moves by at most one LSB a cycle, because under drift the modulator's carry can fall on the cycle in which the integer part steps. The DAC lines are decoded from the next code ahead of their register, so they change on the same edge as the code.
 
-In tracking, a code of 32 or less steps the band down and a code of 991 or more steps it up, and the accumulator moves the other way by the band step on the same edge. The band step is taken as 695 codes, close to the band bank's 100 uA over the DAC's LSB. The hop bench (`hop`) holds IIN at 0.95, 1.05 and 1.15 V and compares the feed's current on both sides of every hop, and gives a band unit of 691.6 to 692.3 LSBs at tt, 683.4 to 685.6 at ss_hot and 701.3 to 701.9 at ff_cold on the schematic (CI run of commit d60e8ff), because the band cells and the DAC's sources are mirrored from different branches of the bias in different geometries. A hop therefore leaves at most 11.6 LSBs (about 1.4 MHz at ss_hot) for the integral path to take up. The step is not counted during calibration, because one count in a 512-cycle window is 17 codes at N = 20, and an error of that size puts FB about 170 ps off REF after a hop. No hop is made below band 0 or above band 7, where the code clamps.
+In tracking, a code of 32 or less steps the band down and a code of 991 or more steps it up, and the accumulator moves the other way by the band step on the same edge. The band step is taken as 695 codes, close to a band step of ten source units over the DAC's LSB. The hop bench (`hop`) holds IIN at 0.95, 1.05 and 1.15 V and compares the feed's current on both sides of every hop, and gives a band unit of 691.6 to 692.3 LSBs at tt, 683.4 to 685.6 at ss_hot and 701.3 to 701.9 at ff_cold on the schematic (CI run of commit d60e8ff), because the band cells and the DAC's sources are mirrored from different branches of the bias in different geometries. A hop therefore leaves at most 11.6 LSBs (about 1.4 MHz at ss_hot) for the integral path to take up. The step is not counted during calibration, because one count in a 512-cycle window is 17 codes at N = 20, and an error of that size puts FB about 170 ps off REF after a hop. No hop is made below band 0 or above band 7, where the code clamps.
 
 A band cell's current is steered below its fixed cascode, to IIN or to a dump at VSS, so a hop leaves the sources' shared gate line where it was. The transient hop testbench (`make hop-settle`, with `CORNER=ss_hot` or `CORNER=ff_cold`) runs the free-running ring with the bias, the DAC, the V-to-I and the loop's loads, band, code and FAST lines through kit inverters, and makes the hop as the logic makes it at the band boundary nearest 1.0 GHz, up from band b and code 991 and down from band b + 1 and code 32. It prints `hop_settle_lsb`, the largest frequency error over 100 ns windows from FAST's release to 5 us after the hop, in the DAC's LSBs at that band, against the ring's settled frequency at the hop's destination. At tt the cells as they were gave 146.6 LSBs up and 45.0 LSBs down (+15.8 MHz in the first window, decaying over 6.9 us), and the steered cells stay within 3.2 LSBs up and 2.4 LSBs down at tt, 4.5 up and 3.7 down at ss_hot and 4.3 up and 3.5 down at ff_cold over the whole 5 us, against the row's 17 LSBs (schematic of commit 1613d59, each hop run apart, outside the sign-off). A corner costs about 50 CPU minutes on a quiet machine, so CI does not run the testbench, and its row stays listed.
 
