@@ -228,9 +228,9 @@ A review of the calibrated loop, with short simulations at tt and a clean-clone 
      - Not fixed yet (listed).
      - None yet.
    * - 39
-     - On the constant-gm bias the drawn ring missed its range at -40 and 125 C, and calibration failed there.
+     - On the constant-gm bias the drawn ring missed its range at -40 and 125 C, where calibration failed.
      - serious
-     - Outputs follow the sum of a threshold-referenced and a constant-gm core, and the ring's base has 32 units.
+     - Ring currents follow a threshold-referenced and constant-gm sum.
      - ``osc`` range, preset and cold-start rows at -40 and 125 C.
    * - 40
      - The run store shares block and noise runs between benches, so a bench's figure can come from another bench's run.

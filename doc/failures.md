@@ -30,7 +30,7 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 - **Outputs settle in 1.5 to 2.7 us after EN.** The low-passes on the sink gates and on VBP, which the supply rejection needs, slow the outputs: the bias bench at tt gives 1501 ns for IB_CP and 2568 ns for a unit PMOS source to come within 5 %, against 71 and 158 ns before, and 2004 and 2663 ns at ss_hot. Not fixed: the sequencer's reset phase of 100 reference cycles (2 us) is shorter than this, so the band search must wait longer or the filter resistors need a start-up bypass.
 - **Core loaded by the filter's charging current.** With the 30 kHz filters the sink-gate capacitor charges from VBN through 680 kOhm for tens of microseconds after EN, and that current is taken from the core's own diode, so the core's current crept up by a quarter between 1 and 8 us (bias bench at tt, FAST held low). Fix: FAST shorts both filter resistors while the bias starts.
 - **FAST released too early.** Shorted, the 7 pF of the sink-gate filter sits on VBN inside the core's regenerative loop, which then settles with a time constant of about 0.47 us. Released after 64 reference cycles, VBN was 8 mV short of its final value and IB_CP crept from 9.43 to 9.83 uA over the next 6.6 us through the filter. Fix: FAST for 190 cycles and a bias hold of 200, after which IB_CP is within 5 % 1.32 us after EN and moves by under 0.1 % when FAST drops (bias bench at tt, and a run of the same deck to 10 us).
-- **Ring range lost at -40 and 125 C.** The ring's base, band and DAC currents were mirrored from the constant-gm core, whose current rises with heat and with the low resistor corner. At ss_hot and ff_cold the device and temperature effects cancel, but at the other ends of the temperature range they add. On the extracted ring and bias of commit e045db2 the oscillator bench (band 0 bounded by 3 ns) gave band 0 at code 0 and band 7 at code 1023 at 448.4 and 999.2 MHz at tt and -40 C, 801.9 and 1571.2 MHz at tt and 125 C, 365.3 and 824.4 MHz at ss, 1.71 V, -40 C and high resistance and capacitance, and 1053.3 and 2002.5 MHz at ff, 1.89 V, 125 C and low resistance and capacitance. The model's cold start on those rings (tt pump, detector and V-to-I) raised the calibration failure at N = 20, at N = 16, at N = 18 and 20, and at every N, in that order (`tests/cases/ring_start`). Fix: every output follows VBS, the sum of seven quarters of a threshold-referenced core, whose current falls with heat, and three eighths of the constant-gm unit. The sinks carry four thirds of the sum (13.8 uA at tt), so the ring's base is 33 units and the band and DAC steps grow by the same factor, which widens the range at tt from 590 to 1247 MHz to 590 to 1505 MHz (extracted, -40 C). The osc bench on the extracted blocks of commit 45c41bf met every range, preset and cold-start row at -40 and 125 C at tt, ss_hot and ff_cold (figures in the README).
+- **Ring range lost at -40 and 125 C.** The ring's base, band and DAC currents were mirrored from the constant-gm core, whose current rises with heat and with the low resistor corner. At ss_hot and ff_cold the device and temperature effects cancel, but at the other ends of the temperature range they add. On the extracted ring and bias of commit e045db2 the oscillator bench (band 0 bounded by 3 ns) gave band 0 at code 0 and band 7 at code 1023 at 448.4 and 999.2 MHz at tt and -40 C, 801.9 and 1571.2 MHz at tt and 125 C, 365.3 and 824.4 MHz at ss, 1.71 V, -40 C and high resistance and capacitance, and 1053.3 and 2002.5 MHz at ff, 1.89 V, 125 C and low resistance and capacitance. The model's cold start on those rings (tt pump, detector and V-to-I) raised the calibration failure at N = 20, at N = 16, at N = 18 and 20, and at every N, in that order (`tests/cases/ring_start`). Fix: every output follows VBS, the sum of seven quarters of a threshold-referenced core, whose current falls with heat, and three eighths of the constant-gm unit. The sinks carry four thirds of the sum (13.8 uA at tt), and the band and DAC steps grow by the same factor. With 33 base units the osc bench on the extracted blocks of commit 45c41bf met every range, preset and cold-start row at -40 and 125 C at tt, ss_hot and ff_cold, but at ss with low resistance and capacitance, 1.89 V and 125 C (a scratch configuration) band 0 at code 96 ran at 812.3 MHz and the cold start failed at N = 16. With 32 base units it runs at 798.0 MHz there and every cold start locks, and at tt and -40 C the range is 577.6 to 1495.8 MHz where it was 448.4 to 999.2 MHz (extracted blocks of commit a11b001).
 - **Sum with every unit at the sum's current.** In an earlier sizing of the same sum, not kept in the history, the sinks carried the sum itself and the base had 45 units. The range and the cold start held at every corner and temperature, but the ripple bench gave 34.74 ps at ss_hot. With the sinks at four thirds of the sum and 33 base units it gave 21.87 / 29.70 / 21.64 ps at tt / ss_hot / ff_cold, still 0.3 ps from the row at ss_hot. Fix: VBPC decoupled by 7.4 pF in five MIM units instead of 2 pF, which gave 23.51 ps at ss_hot in that tree and 23.06 ps on the extracted blocks of commit 45c41bf.
 - **Threshold core rang.** Without a capacitor on TY the threshold core's two-stage loop oscillated after start-up. Fix: 1.8 pF from VDD to TY makes it the dominant pole. A weak start-up sense in the constant-gm core (0.42/2 um) then let that core ring near 16 MHz at 1.89 V and -40 C, and at 2/1 um it settles.
 
@@ -84,6 +84,7 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 
 - **Nine met3 spacing violations left by the router.** The pins on the right edge of the die sat on met3 within spacing of the via stack that joins the last met4 strap to the rails, and neither is moved by the router. Fix: CORE_MARGIN = 5 um, after which the route ends clean.
 - **Crossing left without a bound.** The first constraints declared ref_clk and fb_clk asynchronous clock groups, which removes every path between them from timing, so nothing held the Gray count's bits together on their way to the synchroniser. Fix: both directions (the Gray count into the synchroniser, reset_n into the counter) are held to one fb period by set_max_delay without clock latency, with no hold check. The worst such path, fb_binary[11] into its first synchroniser register, has 8.78 ns of slack at the slow corner, and the worst setup slack of the block fell from +0.93 to +0.57 ns in the flow's new placement.
+- **Hold slack of -0.03 ns at the fast corner.** With fb_clk timed at 125 MHz for the wider ring range, the routed logic of the clean-clone CI of commit 5aa6041 missed hold by 0.03 ns on the removal check of reset_n into registers.resume, through the reset's buffer tree. The repair after clock-tree synthesis had left those checks at +0.051 ns, its margin of 0.05 ns, and routing took the rest. Fix: a hold margin of 0.15 ns.
 
 ## Closed loop
 
