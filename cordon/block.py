@@ -7,7 +7,6 @@ bench's ring is then cold-started in the model at every ratio."""
 import sys
 
 from cordon import characterise, ring_start, spice
-from cordon.model_sv import ModelError
 
 
 def main(arguments):
@@ -26,13 +25,7 @@ def main(arguments):
     print(f"{name}: {cpu:.1f} s of CPU", file=sys.stderr)
 
     if name == "osc":
-        try:
-            printed, cpu = ring_start.report(text, corner.folder / "ring_start")
-        except (ModelError, OSError, ValueError) as error:
-            print(f"ring_start: {error}", file=sys.stderr)
-            return 1
-        print("\n".join(printed))
-        print(f"ring_start: {cpu:.1f} s of CPU", file=sys.stderr)
+        return ring_start.run(text, corner.folder / "ring_start")
     return 0
 
 

@@ -108,19 +108,29 @@ def report(text, folder):
     return lines(outcomes), cpu_seconds() - started
 
 
-def main(arguments):
-    parser = argparse.ArgumentParser(prog="python -m cordon.ring_start", description=__doc__.splitlines()[0])
-    parser.add_argument("log", type=Path, help="osc bench log with the f_bB_lo_mhz and f_bB_hi_mhz lines")
-    parser.add_argument("--folder", type=Path, default=model_sv.ROOT / "build" / "ring_start")
-    options = parser.parse_args(arguments)
+def run(text, folder):
+    """Prints the lines for an oscillator bench's log, and returns 1 with a message when they cannot be made."""
     try:
-        printed, cpu = report(options.log.read_text(errors="replace"), options.folder)
+        printed, cpu = report(text, folder)
     except (ModelError, OSError, ValueError) as error:
         print(f"ring_start: {error}", file=sys.stderr)
         return 1
     print("\n".join(printed))
     print(f"ring_start: {cpu:.1f} s of CPU", file=sys.stderr)
     return 0
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="python -m cordon.ring_start", description=__doc__.splitlines()[0])
+    parser.add_argument("log", type=Path, help="osc bench log with the f_bB_lo_mhz and f_bB_hi_mhz lines")
+    parser.add_argument("--folder", type=Path, default=model_sv.ROOT / "build" / "ring_start")
+    options = parser.parse_args(arguments)
+    try:
+        text = options.log.read_text(errors="replace")
+    except OSError as error:
+        print(f"ring_start: {error}", file=sys.stderr)
+        return 1
+    return run(text, options.folder)
 
 
 if __name__ == "__main__":
