@@ -21,7 +21,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator,
 
 ## Results
 
-Every figure in the table below comes from the clean-clone CI run of commit 5aa6041 (`.ci/run` with an empty HOME, nothing else running while it checked the specification), except the routed logic's row, which names its run. The ring and the bias generator are drawn, and every bench, the loop and the model simulate their extracted netlists (capacitance only, see Layout); the other blocks are schematics with junction areas and estimated wire loads. Rows that the specification gives to the model come from the model, characterised on those netlists, and the loop rows from the two runs described below, each named. signoff's table reads "met on the schematic" for every simulated row of the loop's configuration, because the other blocks are schematics. Figures in the paragraphs below name their own run. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high resistance and capacitance) and ff_cold (ff, 1.89 V, -40 C, low resistance and capacitance), and figures are given in that order.
+Every figure in the table below comes from the quiet clean-clone CI run of commit a6640f0 (`.ci/run` with an empty HOME, nothing else running). The ring and the bias generator are drawn, and every bench, the loop and the model simulate their extracted netlists (capacitance only, see Layout); the other blocks are schematics with junction areas and estimated wire loads. Rows that the specification gives to the model come from the model, characterised on those netlists, and the loop rows from the two runs described below, each named. signoff's table reads "met on the schematic" for every simulated row of the loop's configuration, because the other blocks are schematics. Figures in the paragraphs below name their own run. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high resistance and capacitance) and ff_cold (ff, 1.89 V, -40 C, low resistance and capacitance), and figures are given in that order.
 
 | Row of the specification | Limit | Figure at tt / ss_hot / ff_cold | From | Bench |
 | --- | --- | --- | --- | --- |
@@ -36,20 +36,20 @@ Every figure in the table below comes from the clean-clone CI run of commit 5aa6
 | Detector offset, one sigma over 30 mismatch samples | at most 16.67 ps | 2.43 ps, mean offset -8.4 ps | schematic | `bbpd` |
 | Static error plus three sigma of offset | at most 50 ps | 13.1 / 7.6 / 22.3 ps | settling run and schematic | `loop` and `bbpd` |
 | Cold-start lock with band search and trim, worst of N and four start phases, one trim retry | at most 100 us | 61.1 / 60.3 / 59.9 us | model on the extracted ring and bias | `model` |
-| Power at 1.0 GHz | at most 14 mW | 6.66 mW at tt (5.65 and 7.92 mW at ss_hot and ff_cold) for the analog blocks and the output buffer; beside it the logic's 3.92 mW (slow) and 5.68 mW (fast) at 50 MHz from the flow's report, with OpenSTA's default activity | transistor run (extracted ring and bias); routed logic | `loop`, `flow` |
+| Power at 1.0 GHz | at most 14 mW | 6.66 mW at tt (5.65 and 7.92 mW at ss_hot and ff_cold) for the analog blocks and the output buffer; beside it the logic's 4.22 mW (slow) and 6.12 mW (fast) at 50 MHz from the flow's report, with OpenSTA's default activity | transistor run (extracted ring and bias); routed logic | `loop`, `flow` |
 | Lock of the transistor loop | locked at every corner | locked / locked / locked in the settling run, and in the transistor run an FB edge for every REF edge, 20 output cycles in each FB cycle and a correction of the right sign either way | settling and transistor runs | `loop` |
 | Model against transistors after a 300 ps phase step | at most 20 % | 7.9 / 8.7 / 5.8 % | model and settling run | `loop` |
 | Logic bench around the model, Verilator | no failure | 0 failures of 22 cases | model | `logic` |
 | Outputs unknown after every reset path, Icarus | none | 0 | RTL | `reset` |
-| Slack and violations of the routed logic, worst of the slow and fast corners | no negative slack, no violation | setup +0.57 ns, hold +0.06 ns, 0 violations (quiet clean-clone CI run of commit def3859, see Logic flow) | routed layout | `flow` |
+| Slack and violations of the routed logic, worst of the slow and fast corners | no negative slack, no violation | setup +0.90 ns, hold +0.15 ns, 0 violations (see Logic flow) | routed layout | `flow` |
 
 The project's own rows add the locked wander (at most 4 ps rms, 0.54 / 0.96 / 1.00 ps in the settling run), the divider count at 1.1 times the ring's highest reachable frequency (0 errors at /16, /18 and /20 at every corner), the DAC and band bank under 30 mismatch samples (band overlap at least 30.4 %, the DAC's smallest step +0.45 LSB, so every sample is monotonic), the band hop from operating points (at most 17 LSBs, 5.4 / 14.6 / 7.2 LSBs), and the ring's range, presets and cold start at -40 and 125 C (below), all on the extracted ring and bias. The supply-ripple stretch of 15 ps is missed at every corner. Every unmet row is in `signoff/pending` with its reason.
 
-The ripple figure is now taken over two ripple periods after 50 ns of settling, where it was five periods after 150 ns. The steered band cells hang their switches' junctions on IIN and so lower the ring's supply pole; on the drawn ring at mid-code it lies at 304 to 320 MHz at tt, 220 to 245 MHz at ss_hot and 397 to 435 MHz at ff_cold over the eight bands (CI run of commit 5aa6041). The phase margin still holds, since the pole stays over a hundred times crossover.
+The ripple figure is now taken over two ripple periods after 50 ns of settling, where it was five periods after 150 ns. The steered band cells hang their switches' junctions on IIN and so lower the ring's supply pole; on the drawn ring at mid-code it lies at 304 to 320 MHz at tt, 220 to 245 MHz at ss_hot and 397 to 435 MHz at ff_cold over the eight bands (CI run of commit a6640f0). The phase margin still holds, since the pole stays over a hundred times crossover.
 
-The random jitter is an estimate from ngspice's `.noise` at bias points and the ring's impulse sensitivity function, shaped by the model's loop, since ngspice's devices are silent in transient. At tt its largest lines are the proportional path (6.22 ps), the bias generator (4.36 ps) and the band and base sources (3.67 ps), on the extracted ring and bias in the CI run of commit 5aa6041. The sense-amplifier detector (0.008 ps) and the output buffer (0.029 ps) have lines of their own, and the feed's noise reaches the ring through the virtual-supply pole of the band in use, which the characterisation measures in every band at mid-code. The bias generator's line was 40.8 ps before its core was drawn at 16 times the area and its gate lines were filtered near 30 kHz, and the filters are bypassed by FAST at start-up and after a band change so that the bias still settles within the sequencer's 200-cycle hold (IB_CP within 5 % 1.06, 1.41 and 0.77 us after EN at tt, ss_hot and ff_cold on the extracted bias, from `signoff sim signoff/pll.toml bias` on the netlist of commit 6ca87d6, a bench that the sign-off run does not hold to a row, and within 1.5 us at the four corner crossings in `doc/crossings.md`). The model's noiseless in-band wander (0.69 to 1.03 ps rms in the CI run of commit 5aa6041) is added to it in `jitter_ps` and never counted as random jitter. Attempts at the jitter limit are in the failure log.
+The random jitter is an estimate from ngspice's `.noise` at bias points and the ring's impulse sensitivity function, shaped by the model's loop, since ngspice's devices are silent in transient. At tt its largest lines are the proportional path (6.22 ps), the bias generator (4.36 ps) and the band and base sources (3.67 ps), on the extracted ring and bias in the CI run of commit a6640f0. The sense-amplifier detector (0.008 ps) and the output buffer (0.029 ps) have lines of their own, and the feed's noise reaches the ring through the virtual-supply pole of the band in use, which the characterisation measures in every band at mid-code. The bias generator's line was 40.8 ps before its core was drawn at 16 times the area and its gate lines were filtered near 30 kHz, and the filters are bypassed by FAST at start-up and after a band change so that the bias still settles within the sequencer's 200-cycle hold (IB_CP within 5 % 1.06, 1.41 and 0.77 us after EN at tt, ss_hot and ff_cold on the extracted bias, from `signoff sim signoff/pll.toml bias` on the netlist of commit 6ca87d6, a bench that the sign-off run does not hold to a row, and within 1.5 us at the four corner crossings in `doc/crossings.md`). The model's noiseless in-band wander (0.69 to 1.03 ps rms in the CI run of commit a6640f0) is added to it in `jitter_ps` and never counted as random jitter. Attempts at the jitter limit are in the failure log.
 
-The whole transistor loop with its tuning runs took about 40 CPU minutes a corner, over the 30 minutes that the specification allows, so the `loop` bench runs the specification's two-run form, and each row figure names its run. Both runs take the band, the integral gain and the pump code that the trim chose in the model at the corner. The settling run keeps the bias, the PFD, the pump with its filter, the detector and the reference driver as transistors, with the logic in d_cosim, and replaces the DAC, the V-to-I, the ring, the dividers and the output buffer by a behavioural oscillator (`cordon/oscillator.py`, `bench/loop_settle.sp`) fitted to the corner's block benches: the ring's frequency by band at codes 0 and 1023, the V-to-I's gain and range and the mirror pole, as the model has them. FB and CLK_OUT are taken from the oscillator's integrated phase. A short run with the oscillator held at 1.0 GHz first reads the VPROP level at which the transistor pump balances with FB at the detector's offset, and the preset is the code at which the fitted oscillator then runs at 1.0 GHz, so no tuning runs are needed. The settling run starts from resume with a 0.5 ns phase error, takes a 300 ps reference step at the end of the second 64-cycle lock window and ends after the fifth, at 6.46 us. It gives the lock, the static error, the wander, the spur and the agreement with the model. Locked means that each of the last ten REF edges has its FB edge within 100 ps, that the output's mean period over them is within 0.1 % of 1 ns, and that the logic's lock flag is set at the end of the run, and the static error, the wander and the spur are taken over every cycle from 32 cycles after the step to the end. The transistor run is the whole transistor loop for ten reference cycles after a start cycle, from resume at the model's preset, with FB lagging REF in the first half and leading in the second. It must show an FB edge for every REF edge, 20 CLK_OUT cycles in every FB cycle, and a net pump charge of the sign that corrects each half's error, and it gives the power. The `locked` figure is 1 only when both runs pass. In the CI run of commit 5aa6041, on the extracted ring and bias, the settling run locked at every corner and the transistor run counted 20 CLK_OUT cycles in each of 11 FB cycles with no sign error at every corner (figures in the table above). The settling run has no DAC or V-to-I transistors, only their bias diodes and 73 fF on VPROP for the V-to-I's input pair, a value taken from an AC run at tt and used at every corner, and its FB leaves through a copy of the divider's output inverter driven by the phase. The divider's delay is left out, since it is a fixed phase shift that the loop takes up. The whole transistor loop stays as `make loop-full` (`signoff/sweeps/loop_full.toml`), with the tuning runs and, at tt, the run that starts two LSBs above the preset and walks. It has not run to its end on the steered band cells (listed).
+The whole transistor loop with its tuning runs took about 40 CPU minutes a corner, over the 30 minutes that the specification allows, so the `loop` bench runs the specification's two-run form, and each row figure names its run. Both runs take the band, the integral gain and the pump code that the trim chose in the model at the corner. The settling run keeps the bias, the PFD, the pump with its filter, the detector and the reference driver as transistors, with the logic in d_cosim, and replaces the DAC, the V-to-I, the ring, the dividers and the output buffer by a behavioural oscillator (`cordon/oscillator.py`, `bench/loop_settle.sp`) fitted to the corner's block benches: the ring's frequency by band at codes 0 and 1023, the V-to-I's gain and range and the mirror pole, as the model has them. FB and CLK_OUT are taken from the oscillator's integrated phase. A short run with the oscillator held at 1.0 GHz first reads the VPROP level at which the transistor pump balances with FB at the detector's offset, and the preset is the code at which the fitted oscillator then runs at 1.0 GHz, so no tuning runs are needed. The settling run starts from resume with a 0.5 ns phase error, takes a 300 ps reference step at the end of the second 64-cycle lock window and ends after the fifth, at 6.46 us. It gives the lock, the static error, the wander, the spur and the agreement with the model. Locked means that each of the last ten REF edges has its FB edge within 100 ps, that the output's mean period over them is within 0.1 % of 1 ns, and that the logic's lock flag is set at the end of the run, and the static error, the wander and the spur are taken over every cycle from 32 cycles after the step to the end. The transistor run is the whole transistor loop for ten reference cycles after a start cycle, from resume at the model's preset, with FB lagging REF in the first half and leading in the second. It must show an FB edge for every REF edge, 20 CLK_OUT cycles in every FB cycle, and a net pump charge of the sign that corrects each half's error, and it gives the power. The `locked` figure is 1 only when both runs pass. In the CI run of commit a6640f0, on the extracted ring and bias, the settling run locked at every corner and the transistor run counted 20 CLK_OUT cycles in each of 11 FB cycles with no sign error at every corner (figures in the table above). The settling run has no DAC or V-to-I transistors, only their bias diodes and 73 fF on VPROP for the V-to-I's input pair, a value taken from an AC run at tt and used at every corner, and its FB leaves through a copy of the divider's output inverter driven by the phase. The divider's delay is left out, since it is a fixed phase shift that the loop takes up. The whole transistor loop stays as `make loop-full` (`signoff/sweeps/loop_full.toml`), with the tuning runs and, at tt, the run that starts two LSBs above the preset and walks. It has not run to its end on the steered band cells (listed).
 
 The plots below are drawn by `scripts/plot_lock.py` and `scripts/plot_noise.py` (`make plots`) from the tt loop and model runs of the sign-off run of commit f94c628, before the bias, DAC and divider changes, and are not redrawn yet.
 
@@ -59,7 +59,7 @@ The plots below are drawn by `scripts/plot_lock.py` and `scripts/plot_noise.py` 
 
 ### Tuning range over temperature
 
-The ring's range, overlap, preset and cold-start rows are judged at -40 and 125 C at each corner, which keeps its own supply and passives. The bias generator sums a threshold-referenced core, whose current falls with heat, and three eighths of the constant-gm core, whose current rises with heat and with the low resistor corner, so the ring's currents move little with temperature. Besides the range and overlap, the oscillator bench measures band 0 at code 96 and band 7 at code 927, the ends of the presets that the trim accepts, and cold-starts the model on the measured ring at N = 16, 18 and 20 (`cordon/ring_start.py`, with the pump, detector and V-to-I of the tt case file). The project's rows hold the presets to 800 and 1000 MHz and the cold start to no failure (`preset_range_low`, `preset_range_high` and `cold_start_crossings` in `signoff/ring.toml`). The table gives `signoff sim signoff/ring.toml osc` at each corner on the extracted ring and bias of commit a11b001, with frequencies in MHz and lock times in us.
+The ring's range, overlap, preset and cold-start rows are judged at -40 and 125 C at each corner, which keeps its own supply and passives. The bias generator sums a threshold-referenced core, whose current falls with heat, and three eighths of the constant-gm core, whose current rises with heat and with the low resistor corner, so the ring's currents move little with temperature. Besides the range and overlap, the oscillator bench measures band 0 at code 96 and band 7 at code 927, the ends of the presets that the trim accepts, and cold-starts the model on the measured ring at N = 16, 18 and 20 (`cordon/ring_start.py`, with the pump, detector and V-to-I of the tt case file). The project's rows hold the presets to 800 and 1000 MHz and the cold start to no failure (`preset_range_low`, `preset_range_high` and `cold_start_crossings` in `signoff/ring.toml`). The table gives the quiet clean-clone CI run of commit a6640f0, on the extracted ring and bias, with frequencies in MHz and lock times in us.
 
 | Corner | Temperature | Band 0, code 0 | Band 0, code 96 | Band 7, code 927 | Band 7, code 1023 | Least overlap | Cold-start lock, N = 16 / 18 / 20 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -74,7 +74,7 @@ The same bench from a scratch configuration on the extracted blocks of commit a1
 
 ## Cost of a simulation
 
-The whole transistor loop deck has 484 transistors in its blocks, and the kit's model gives each a body-resistance network and drain and source resistances. Without device bypass, which the decks keep off because it disturbed the locked timing, its 6.46 us run took 1272 to 1548 s of CPU a corner (CI run of commit 3cb4c04), and with its tuning runs and the walking run at tt a corner took about 40 CPU minutes, so CI runs the two-run form and the whole loop stays as `make loop-full`. In the clean-clone CI of commit 5aa6041, on the extracted ring and bias, the settling run took 103, 95 and 99 s of CPU and the transistor run 85, 68 and 98 s at tt, ss_hot and ff_cold. Block and noise runs are kept in a store (`build/memo`, or `CORDON_MEMO`) keyed by the deck's own lines and the subcircuits that it reaches, so the oscillator bench and the loop and model benches simulate a corner's block decks once, and a planted fault reruns only the decks whose cells it changes. Every simulation solves with KLU, except the noise analyses, which ngspice runs only under Sparse. Every run is bounded by its simulated time and by CPU seconds against a hang, with no wall-clock kill inside a bench. The guards stand at several times a run's cost, because a run's CPU seconds rose up to four times on a machine loaded with twelve simulations. Eight copies of one mismatch sample run at once on the eight cores cost 1.31 times the CPU of one run alone and four copies 1.03 times, so `make check` runs the sign-off with one simulation for every two cores (`JOBS`). The whole CI of commit c780d90, with both blocks drawn, took 36.5 minutes and 141.7 CPU-minutes (2192 s of wall time and 8502 s of CPU for `.ci/run` and its children, from a quiet clean clone with an empty HOME), within the 60 minutes on 8 cores and the 240 CPU-minutes that a two-core machine's 120 minutes hold. Its specification check took 1555 s and the planted faults 382 s. Before the drawn blocks' parallel fingers were joined, the quiet clean-clone CI of commit 09ca478 took 74.5 minutes and 272.5 CPU-minutes (failure log). The whole CI of commit 1613d59, on the schematics, took 35.5 minutes and 142.6 CPU-minutes. On an earlier day's machine, where the same settling run took 199 s at tt, the same changes with a cheaper impulse-sensitivity deck that was later taken back had taken 52.5 minutes and 203.2 CPU-minutes in a quiet clean-clone CI (a tree not kept in the history, with the same figures), and the quiet clean-clone CI of commit 6b61672, before these cuts, 69.2 minutes and 439.3 CPU-minutes. The transient hop testbench costs about 50 CPU minutes a corner on a quiet machine and runs outside CI. On the schematic of commit 1613d59, with each hop run apart, it gave 3.2 LSBs up and 2.4 down at tt, 4.5 up and 3.7 down at ss_hot and 4.3 up and 3.5 down at ff_cold, against its row of 17 LSBs.
+The whole transistor loop deck has 484 transistors in its blocks, and the kit's model gives each a body-resistance network and drain and source resistances. Without device bypass, which the decks keep off because it disturbed the locked timing, its 6.46 us run took 1272 to 1548 s of CPU a corner (CI run of commit 3cb4c04), and with its tuning runs and the walking run at tt a corner took about 40 CPU minutes, so CI runs the two-run form and the whole loop stays as `make loop-full`. In the quiet clean-clone CI of commit a6640f0, on the extracted ring and bias, the settling run took 100, 99 and 114 s of CPU and the transistor run 84, 75 and 117 s at tt, ss_hot and ff_cold. Block and noise runs are kept in a store (`build/memo`, or `CORDON_MEMO`) keyed by the deck's own lines and the subcircuits that it reaches, so the oscillator bench and the loop and model benches simulate a corner's block decks once, and a planted fault reruns only the decks whose cells it changes. Every simulation solves with KLU, except the noise analyses, which ngspice runs only under Sparse. Every run is bounded by its simulated time and by CPU seconds against a hang, with no wall-clock kill inside a bench. The guards stand at several times a run's cost, because a run's CPU seconds rose up to four times on a machine loaded with twelve simulations. Eight copies of one mismatch sample run at once on the eight cores cost 1.31 times the CPU of one run alone and four copies 1.03 times, so `make check` runs the sign-off with one simulation for every two cores (`JOBS`). The whole CI of commit a6640f0, with both blocks drawn and the ring's rows at -40 and 125 C, took 50.4 minutes and 194.7 CPU-minutes (3026 s of wall time and 11683 s of CPU for `.ci/run` and its children, from a quiet clean clone with an empty HOME), within the 60 minutes on 8 cores and the 240 CPU-minutes that a two-core machine's 120 minutes hold. Its loop configuration's specification check took 2244 s and its planted faults 372 s, and the ring configuration's specification check 318 s. The whole CI of commit c780d90, with the ring's rows at their corners' own temperatures, took 36.5 minutes and 141.7 CPU-minutes. Before the drawn blocks' parallel fingers were joined, the quiet clean-clone CI of commit 09ca478 took 74.5 minutes and 272.5 CPU-minutes (failure log). The transient hop testbench costs about 50 CPU minutes a corner on a quiet machine and runs outside CI. On the schematic of commit 1613d59, with each hop run apart, it gave 3.2 LSBs up and 2.4 down at tt, 4.5 up and 3.7 down at ss_hot and 4.3 up and 3.5 down at ff_cold, against its row of 17 LSBs.
 
 A bench's `minutes` in the configurations guards against a hang only, so it stands at several times the bench's cost on a loaded machine, where a run's CPU time about doubles: 160 minutes for the flow, which routes on one thread, 240 for the loop and model benches, and 120 for the oscillator and ripple benches.
 
@@ -106,7 +106,7 @@ The benches simulate Magic's extraction as `signoff extract` writes it, with the
 
 The bias generator draws its W = 8 um devices whole, as the schematic writes them, so that the sum's W = 3 um share xmpt follows its mirror. The output sinks share one row with xmsum, the sum's diode, which stands at the centroid of the four xmno units with xmo3 and xmnpc on either side of it and xmo1 and xmo2 at the ends, and the threshold core's nmos pair stands between its own dummies at the end of that row. The constant-gm core's 1:4 nmos pair is B B A B B between dummies. Its pmos units stand as D C A B T D, xmp1 and xmpt beside the reference xmp2, in one row with the threshold core's lvt mirror, whose four xmt1 and seven xmct units alternate as B A B B A B A B B A B; xmt2 has a well of its own on TX, its body. Each row of transistors has its own tap ring. The 440 and 680 kOhm filter resistors are snakes of 85 um fingers, the threshold core's 140 kOhm is the kit's xhigh_po device, and the capacitors are MIM units of at most 30 um. The units with VSS bottom plates lie over the lower transistor rows and those on VDD over the resistors and the upper pmos rows, the threshold core's 1.8 pF where no switching line runs under TY. FAST, FASTB, EN and ENB run in a column of their own, away from VBP and the bias outputs, and couple at most 0.9 fF into any bias node but PCAS, which takes 3 fF from ENB. The extracted bias's output currents lie within 0.1 % of the schematic's, and its start-up takes 1058, 1411 and 772 ns against the schematic's 1025, 1374 and 646 ns at tt, ss_hot and ff_cold (bias testbench).
 
-The ring's base and band sources are one interdigitated array of 4/1 pmos units with dummies at both ends, their cascodes and the band switches below them in the same VDD well, and the three stages alike in an IIN well, each node on its own track to the level restorer so that the three carry the same wire and the same load. The switch drivers sit in one slice a band, and the gate filter's 10 kOhm resistor and eight MIM units lie west of the sources, their bottom plates over a VDD plane on metal 2 so that vbpg follows the supply. The ring's tracks are spaced 1.4 um apart and its transistors' contact columns are metalled only where their vias land, which took each ring node from about 60 to 42 fF of wiring. Extracted, the ring runs about 8 % below its schematic at both ends of its range (tt and -40 C) and keeps its range and overlap at every corner (table below); the failure log has the attempts that brought its supply-ripple jitter under 30 ps.
+The ring's base and band sources are one interdigitated array of 4/1 pmos units with dummies at both ends and 13 spare units whose drains sit on VDD, their cascodes and the band switches below them in the same VDD well, and the three stages alike in an IIN well, each node on its own track to the level restorer so that the three carry the same wire and the same load. The switch drivers sit in one slice a band, and the gate filter's 10 kOhm resistor and eight MIM units lie west of the sources, their bottom plates over a VDD plane on metal 2 so that vbpg follows the supply. The ring's tracks are spaced 1.4 um apart and its transistors' contact columns are metalled only where their vias land, which took each ring node from about 60 to 42 fF of wiring. Extracted, the ring runs about 8 % below its schematic at both ends of its range (tt and -40 C) and keeps its range and overlap at every corner (table below); the failure log has the attempts that brought its supply-ripple jitter under 30 ps.
 
 | Figure (extracted ring and bias) | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
@@ -115,7 +115,7 @@ The ring's base and band sources are one interdigitated array of 4/1 pmos units 
 | Least band overlap | 33.2 % | 33.9 % | 31.6 % |
 | Supply-ripple jitter, 20 mV pk-pk at 10 MHz | 18.74 ps | 23.28 ps | 19.04 ps |
 
-These come from the loop's configuration in the clean-clone CI run of commit 5aa6041. The ring's configuration gave 18.86 / 23.28 / 18.97 ps for the ripple row (`signoff sim signoff/ring.toml ripple` on the blocks of commit a11b001), since its ripple deck carries the undrawn blocks in another order. The layout faults are planted as patches to a copy of the layout script: `ring_restorer_via_missing` (the via stack from the ring3 track to the restorer's third inverter left out) is caught by LVS in the ring configuration, and `ring_gate_decap_to_vss` (the filter's top plates strapped to ground, in the drawing and the schematic alike) by the supply-ripple row in the loop's.
+These come from the loop's configuration in the quiet clean-clone CI run of commit a6640f0. The ring's configuration in the same run gave 18.86 / 23.28 / 18.97 ps for the ripple row, since its ripple deck carries the undrawn blocks in another order. The layout faults are planted as patches to a copy of the layout script: `ring_restorer_via_missing` (the via stack from the ring3 track to the restorer's third inverter left out) is caught by LVS in the ring configuration, and `ring_gate_decap_to_vss` (the filter's top plates strapped to ground, in the drawing and the schematic alike) by the supply-ripple row in the loop's.
 
 The picture is drawn by `scripts/plot_layout.py` (`make layout-plots`) from the GDS that `make layout` writes.
 
@@ -186,19 +186,19 @@ With the unsteered cells' error the loop never loses lock through the drift, but
 
 ## Logic flow
 
-The logic is placed and routed by the stock OpenROAD flow on sky130hd. `flow/run.sh` runs `make -f $FLOW_HOME/Makefile` with `flow/config.mk`, takes NUM_CORES from `nproc` unless it is set, and writes the flow's work, results, logs and reports under `build/flow/`. Yosys reads the same SystemVerilog files as the benches, without the co-simulation wrapper, through its slang front end. The flow repairs and times two Liberty corners, ss at 1.60 V and 100 C and ff at 1.95 V and -40 C, with a hold margin of 150 ps, because routing took up to 80 ps from the removal checks of the reset's buffer tree that the repair after clock-tree synthesis had left at 50 ps. The core is filled to 35 % and kept 5 um inside the die, because with the default margin the router could not clear nine met3 pins on the right edge from the via stack of the last met4 strap.
+The logic is placed and routed by the stock OpenROAD flow on sky130hd. `flow/run.sh` runs `make -f $FLOW_HOME/Makefile` with `flow/config.mk`, takes NUM_CORES from `nproc` unless it is set, and writes the flow's work, results, logs and reports under `build/flow/`. Yosys reads the same SystemVerilog files as the benches, without the co-simulation wrapper, through its slang front end. The flow repairs and times two Liberty corners, ss at 1.60 V and 100 C and ff at 1.95 V and -40 C, with a hold margin of 150 ps, which leaves room for the delay that routing adds to the reset's buffer tree after the repair. The core is filled to 35 % and kept 5 um inside the die, because with the default margin the router could not clear nine met3 pins on the right edge from the via stack of the last met4 strap.
 
-The constraints (`flow/pll_logic.sdc`) clock ref_clk at 50 MHz and fb_clk at 100 MHz, above the fastest FB, which is the ring's 1.37 GHz at band 7 and code 1023 at ff_cold divided by 16. The two clocks are asynchronous: fb_clk reaches only the Gray counter, whose value is taken through two registers on the falling edge of REF. The crossings, the Gray count into the first of those registers and reset_n into the counter, are held to one fb period by set_max_delay without clock latency and have no hold check; the worst, fb_binary[11] into its synchroniser, has 8.78 ns of slack at the slow corner. Every other input and output is given 4 ns of the reference period outside the block (0 ns for hold), with a buf_2 driver and 10 fF of load. Cell and net delays are derated by 5 % early and late, and every clock has 100 ps of uncertainty.
+The constraints (`flow/pll_logic.sdc`) clock ref_clk at 50 MHz and fb_clk at 125 MHz, above the fastest FB, which is the ring's 1.73 GHz at band 7 and code 1023 at ff_cold divided by 16. The two clocks are asynchronous: fb_clk reaches only the Gray counter, whose value is taken through two registers on the falling edge of REF. The crossings, the Gray count into the first of those registers and reset_n into the counter, are held to one fb period by set_max_delay without clock latency and have no hold check; the worst, fb_binary[11] into its synchroniser, has 6.78 ns of slack at the slow corner. Every other input and output is given 4 ns of the reference period outside the block (0 ns for hold), with a buf_2 driver and 10 fF of load. Cell and net delays are derated by 5 % early and late, and every clock has 100 ps of uncertainty.
 
-The bench `flow` runs the flow from an empty folder and times the routed design (the final database with its extracted SPEF) in OpenROAD with both corners' Liberty and the SDC. Its violations are the detailed router's DRC violations, counted in its report and checked against its log, plus the nets that break the antenna rule after routing. Area and power come from the flow's final report, the power being the larger corner total at the SDC's clocks with OpenSTA's default switching activity. The figures below are from `signoff sim signoff/pll.toml flow --corner tt` on the tree of this commit, with two cores while a CI ran beside it, where the bench took about 16 minutes; on commit befb740 it took 13.1 minutes and 23 CPU-minutes on two cores of a loaded machine.
+The bench `flow` runs the flow from an empty folder and times the routed design (the final database with its extracted SPEF) in OpenROAD with both corners' Liberty and the SDC. Its violations are the detailed router's DRC violations, counted in its report and checked against its log, plus the nets that break the antenna rule after routing. Area and power come from the flow's final report, the power being the larger corner total at the SDC's clocks with OpenSTA's default switching activity. The figures below are from the flow bench of the quiet clean-clone CI run of commit a6640f0. Run alone by `signoff sim signoff/pll.toml flow --corner tt` on commit a93f117, the bench took 19.6 minutes and 19.3 CPU-minutes.
 
 | Figure | Slow (ss, 1.60 V, 100 C) | Fast (ff, 1.95 V, -40 C) | Row |
 | --- | --- | --- | --- |
-| Setup slack | +0.57 ns | +4.29 ns | at least 0 |
-| Hold slack | +0.43 ns | +0.06 ns | at least 0 |
+| Setup slack | +0.90 ns | +3.78 ns | at least 0 |
+| Hold slack | +0.70 ns | +0.15 ns | at least 0 |
 | DRC and antenna violations | 0 | | at most 0 |
-| Power at 50 MHz | 3.92 mW | 5.68 mW | |
-| Design area | 50,543 um2 | | |
+| Power at 50 MHz | 4.22 mW | 6.12 mW | |
+| Design area | 50,875 um2 | | |
 
 ## Layout of the repository
 
