@@ -82,13 +82,13 @@ A bench's `minutes` in the configurations guards against a hang only, so it stan
 
 | Block | Ports | Function |
 | --- | --- | --- |
-| pll_bias | VDD VSS EN FAST IB_CP IB_DAC IB_VI VBP VBPC VBN VBNC VREF | A threshold-referenced core (a low-threshold pmos across a 140 kOhm xhigh_po resistor) and a constant-gm core, each with a start-up, summed on VBS as seven quarters of the first and three eighths of the second. The sinks IB_CP and IB_DAC and the four ring units behind VBP carry four thirds of the sum (13.8 uA at tt) and IB_VI the sum itself, behind 30 kHz gate filters, with a VDD-referenced cascode gate VBPC and the mid-supply VREF. FAST shorts both filter resistors. |
+| pll_bias | VDD VSS EN FAST IB_CP IB_DAC IB_VI VBP VBPC VBN VBNC VREF | A threshold-referenced core (a low-threshold pmos across a 140 kOhm xhigh_po resistor) and a constant-gm core, each with a start-up, summed on VBS as seven quarters of the first and three eighths of the second. The sinks IB_CP and IB_DAC and the four ring units behind VBP carry four thirds of the sum (13.8 uA at tt, bias testbench on the schematic) and IB_VI the sum itself, behind 30 kHz gate filters, with a VDD-referenced cascode gate VBPC and the mid-supply VREF. FAST shorts both filter resistors. |
 | pll_pfd | VDD VSS REF FB UP UPB DN DNB | Tristate PFD with a reset of about 117 ps at tt |
 | pll_cp | VDD VSS UP UPB DN DNB EN TRIM5..TRIM0 IB_CP VREF VPROP | Pump of (8 + TRIM) x 1.5625 uA for 10 uA on IB_CP, into R = 12 kOhm and C2 = 0.74 pF to VREF |
 | pll_bbpd | VDD VSS REF FB EARLY | StrongARM latch on REF's rising edge and a hold latch, EARLY = 1 when FB leads |
 | pll_dac | VDD VSS U31..U1 B4..B0 IB_DAC VBPC IOUT | Segmented 10-bit current-steering DAC into the ring supply, about 0.144 uA an LSB for 10 uA on IB_DAC. Uk steers a unit cell of 32 LSBs and is high when the upper five code bits reach k, B4..B0 steer binary cells of 16 to 1 LSBs, and the gates are decoupled to VDD |
 | pll_vi | VDD VSS VPROP VREF IB_VI VBPC IOUT | Degenerated pair, 100 uA at rest and 0.68 mA/V for 10 uA on IB_VI, bounded to 0 to 207 uA at tt |
-| pll_ring | VDD VSS BAND2..BAND0 IIN VBP VBPC CK CKB | Three current-fed stages with low-threshold nmos, a base source of 32 units and a 3-bit band bank of 10-unit steps, 13.9 uA a unit at tt, whose cells keep their cascodes on VBPC and steer their current between IIN and a dump to VSS through make-before-break switch pairs, an RC filter on the source gates and a level restorer |
+| pll_ring | VDD VSS BAND2..BAND0 IIN VBP VBPC CK CKB | Three current-fed stages with low-threshold nmos, a base source of 32 units and a 3-bit band bank of 10-unit steps, about 14 uA a unit at tt (bias testbench on the schematic), whose cells keep their cascodes on VBPC and steer their current between IIN and a dump to VSS through make-before-break switch pairs, an RC filter on the source gates and a level restorer |
 | pll_div2 | VDD VSS CK CKB EN Q QB | TSPC divide-by-2, EN retimed on the rising edge of CKB |
 | pll_div | VDD VSS CK SEL1 SEL0 EN Q | Divide by 8, 9 or 10 (SEL = 0, 1, 2) in a five-stage TSPC Johnson counter |
 | pll_outbuf | VDD VSS CK CKB EN OUT | Tapered buffer into 0.5 pF |
@@ -104,9 +104,9 @@ The benches simulate Magic's extraction as `signoff extract` writes it, with the
 | pll_bias | drawn and in both configurations | 28,543 um2 (202 x 142 um) | DRC and LVS clean, 3.1 pF of extracted wiring |
 | pll_ring | drawn and in both configurations | 15,155 um2 (187 x 81 um) | DRC and LVS clean, 2.2 pF of extracted wiring |
 
-The bias generator draws its W = 8 um devices whole, as the schematic writes them, so that the sum's W = 3 um share xmpt follows its mirror. The output sinks share one row with xmsum, the sum's diode, which stands at the centroid of the four xmno units with xmo3 and xmnpc on either side of it and xmo1 and xmo2 at the ends, and the threshold core's nmos pair stands between its own dummies at the end of that row. The constant-gm core's 1:4 nmos pair is B B A B B between dummies. Its pmos units stand as D C A B T D, xmp1 and xmpt beside the reference xmp2, in one row with the threshold core's lvt mirror, whose four xmt1 and seven xmct units alternate as B A B B A B A B B A B; xmt2 has a well of its own on TX, its body. Each row of transistors has its own tap ring. The 440 and 680 kOhm filter resistors are snakes of 85 um fingers, the threshold core's 140 kOhm is the kit's xhigh_po device, and the capacitors are MIM units of at most 30 um. The units with VSS bottom plates lie over the lower transistor rows and those on VDD over the resistors and the upper pmos rows, the threshold core's 1.8 pF where no switching line runs under TY. FAST, FASTB, EN and ENB run in a column of their own, away from VBP and the bias outputs, and couple at most 0.9 fF into any bias node but PCAS, which takes 3 fF from ENB. The extracted bias's output currents lie within 0.1 % of the schematic's, and its start-up takes 1058, 1411 and 772 ns against the schematic's 1025, 1374 and 646 ns at tt, ss_hot and ff_cold (bias testbench).
+The bias generator draws its W = 8 um devices whole, as the schematic writes them, so that the sum's W = 3 um share xmpt follows its mirror. The output sinks share one row with xmsum, the sum's diode, which stands at the centroid of the four xmno units with xmo3 and xmnpc on either side of it and xmo1 and xmo2 at the ends, and the threshold core's nmos pair stands between its own dummies at the end of that row. The constant-gm core's 1:4 nmos pair is B B A B B between dummies. Its pmos units stand as D C A B T D, xmp1 and xmpt beside the reference xmp2, in one row with the threshold core's lvt mirror, whose four xmt1 and seven xmct units alternate as B A B B A B A B B A B; xmt2 has a well of its own on TX, its body. Each row of transistors has its own tap ring. The 440 and 680 kOhm filter resistors are snakes of 85 um fingers, the threshold core's 140 kOhm is the kit's xhigh_po device, and the capacitors are MIM units of at most 30 um. The units with VSS bottom plates lie over the lower transistor rows and those on VDD over the resistors and the upper pmos rows, the threshold core's 1.8 pF where no switching line runs under TY. FAST, FASTB, EN and ENB run in a column of their own, away from VBP and the bias outputs, and couple at most 0.9 fF into any bias node but PCAS, which takes 3 fF from ENB (extraction of commit 6ca87d6). The extracted bias's output currents lie within 0.1 % of the schematic's, and its start-up takes 1058, 1411 and 772 ns against the schematic's 1025, 1374 and 646 ns at tt, ss_hot and ff_cold (`signoff sim signoff/pll.toml bias` on commit 6ca87d6, extracted and with `--schematic`).
 
-The ring's base and band sources are one interdigitated array of 4/1 pmos units with dummies at both ends and 13 spare units whose drains sit on VDD, their cascodes and the band switches below them in the same VDD well, and the three stages alike in an IIN well, each node on its own track to the level restorer so that the three carry the same wire and the same load. The switch drivers sit in one slice a band, and the gate filter's 10 kOhm resistor and eight MIM units lie west of the sources, their bottom plates over a VDD plane on metal 2 so that vbpg follows the supply. The ring's tracks are spaced 1.4 um apart and its transistors' contact columns are metalled only where their vias land, which took each ring node from about 60 to 42 fF of wiring. Extracted, the ring runs about 8 % below its schematic at both ends of its range (tt and -40 C) and keeps its range and overlap at every corner (table below); the failure log has the attempts that brought its supply-ripple jitter under 30 ps.
+The ring's base and band sources are one interdigitated array of 4/1 pmos units with dummies at both ends and 13 spare units whose drains sit on VDD, their cascodes and the band switches below them in the same VDD well, and the three stages alike in an IIN well, each node on its own track to the level restorer so that the three carry the same wire and the same load. The switch drivers sit in one slice a band, and the gate filter's 10 kOhm resistor and eight MIM units lie west of the sources, their bottom plates over a VDD plane on metal 2 so that vbpg follows the supply. The ring's tracks are spaced 1.4 um apart and its transistors' contact columns are metalled only where their vias land, which took each ring node from about 60 to 42 fF of wiring. Extracted, the ring runs about 8 % below its schematic at both ends of its range (osc bench at tt and -40 C with 33 base units, `signoff sim` with and without `--schematic` on commits be4ff79 and 45c41bf) and keeps its range and overlap at every corner (table below); the failure log has the attempts that brought its supply-ripple jitter under 30 ps.
 
 | Figure (extracted ring and bias) | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
